@@ -1,0 +1,145 @@
+Design review
+=============
+
+Each row is a failing case found in a review of the plan, with its severity,
+the fix or the reason for none, and what covers it now. A row whose cover is a
+pending key waits for that part; the key stands in signoff/pending until then.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An nfet drawn where the kit draws it gets lvtn 0.055 from VGND, so
+       mirrored rows leave 0.11 between their lvtn (lvtn.2), and an lvtn corner
+       beside a kit cell comes 0.265 from its hvtp (lvtn.9).
+     - high
+     - lvtn stays 0.19 inside every edge and 0.38 from a neighbour's hvtp; nfet
+       gates start at y = 0.37. The generator refuses a device that breaks
+       either rule.
+     - the rule cases in tests/run.tcl (lvtn_*, outer_nfet_*), `signoff`
+       drc and abutment of inv_2 and buf_4; qa/seam waits under
+       brief:check:seam, the block under brief:study:routed_block
+   * - R2
+     - nsdm ends at 1.015 and psdm starts at 1.355 in every cell, so a rule of no
+       gap between the implants reports 0.34 um at every seam.
+     - high
+     - each implant must reach the boundary over its own band and meet its like
+       neighbour; the band between is no finding.
+     - waits for qa/seam (brief:check:seam) and its fault
+       (brief:fault:nwell_notch)
+   * - R3
+     - The flow's remove_buffers drops a buffer that the block instantiates only
+       to use every cell, and `signoff` routed then fails.
+     - high
+     - instantiated cells are dont_touch before floorplan repair, and the block
+       build fails when 6_final.odb lacks a library cell.
+     - waits for the block (brief:study:routed_block)
+   * - R4
+     - Magic keeps coordinates on 0.005 um, so an off-grid vertex planted in the
+       generator is rounded away.
+     - high
+     - the fault moves one li1 vertex of the built GDS by 0.001 with KLayout.
+     - [[fault]] offgrid_vertex, caught by `signoff` drc
+   * - R5
+     - The characterisation simulated only cells, while the fan-out bench
+       measures to the mux output, and the skew bench's edge differed from the
+       tables'.
+     - high
+     - study runs simulate the benches' own circuits, edge and loads; the edge
+       is 0.05 ns from 20% to 80% everywhere.
+     - waits for the study runs (brief:study:agreement)
+   * - R6
+     - A 10 ps time step moved a skew by 0.72 ps, more than 5% of a 3 ps skew.
+     - medium
+     - study runs and benches use a 0.1 ps maximum step and the same [spice]
+       options; a skew below resolution is a listed miss.
+     - waits for the agreement bench (brief:study:agreement)
+   * - R7
+     - The larger of two unsigned skews hides a swapped sense or edge, and equal
+       loads hide a load-dependent error.
+     - medium
+     - signed skews for A rising and falling, at equal and unequal loads in
+       both orders.
+     - waits for the skew bench (brief:study:clkdiff_skew)
+   * - R8
+     - A seam deck that looks for 236/0 finds no edge in burnish cells, which
+       Magic marks with 235/4 and 81/4.
+     - medium
+     - cell edges come from areaid.standardc (81/4).
+     - qa/corner_rows.py reads edges from 81/4 and fails on a cell without it
+       (test corner_rows_no_standardc); qa/seam waits under brief:check:seam
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Two kit cells meet only at a corner across VPWR, with burnish cells in
+       the other two corners. Their hvtp bands touch at one point, and the
+       kit's sky130A_mr.drc reports hvtp.1 and hvtp.2.
+     - high
+     - every burnish cell draws an hvtp band from 2.53 to 2.91 with a 0.38 wide
+       foot down to 2.34 at each side, and keeps pfet gates 0.18 from both. The
+       band alone, as first suggested, left a 0.19 neck against a kit
+       neighbour's band and failed hvtp.1 in `signoff` abutment.
+     - qa/corner_rows.py on both cells, 36 row pairs with no finding; tests
+       corner_rows_hvtp_none and corner_rows_hvtp_band_only, which must fail;
+       `signoff` drc and abutment
+   * - S2
+     - No check holds clock buffers to rise and fall delays within 10% of each
+       other, so a 60 ps rise and 80 ps fall would pass every check.
+     - medium
+     - a project check of the 10% limit at tt, at the side-by-side table's
+       0.05 ns slew and both of its loads, for every clock buffer.
+     - not built: no clock buffer exists yet (brief:check:clock_match)
+
+Review of the template as built
+-------------------------------
+
+These cases came from `signoff` runs on the first two cells and changed the
+template. Each fix is in the template guide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A burnish npc that stops 0.23 inside the cell meets a kit cell's
+       full-width npc band 0.23 away (npc.2).
+     - high
+     - every cell draws the kit's npc band from 0.975 to 1.345 over its width.
+     - `signoff` abutment
+   * - T2
+     - pfet gates up to 2.54 leave poly ends 0.1 apart across VPWR (poly.2).
+     - high
+     - pfet gates end at 2.35 under the hvtp band; the generator also refuses
+       gates above 2.485.
+     - `signoff` abutment, tests pfet_band_2.350 and pfet_band_2.355
+   * - T3
+     - Fingers of 0.42 and 0.515 on one diffusion 0.28 apart leave 0.15 of
+       diffusion past the taller gate (poly.7).
+     - medium
+     - buf_4's output fingers start 0.325 past its input finger.
+     - Magic's full DRC of buf_4 during development, then `signoff` drc

@@ -1,0 +1,156 @@
+Template and device rules
+=========================
+
+Every burnish cell sits in the sky130_fd_sc_hd template, so it abuts the kit's
+cells on both sides and across both rails. The generator in ``layout/`` draws
+the template in ``layout/template.tcl`` and refuses any device that breaks a
+rule in ``layout/rules.tcl``, naming the rule. This page gives the template as
+built. Where it differs from the plan, the reason is a run on this machine,
+named in the last section.
+
+Template
+--------
+
+Coordinates are in um from the cell origin. W is the cell width, a whole
+number of 0.46 um unithd sites. The height is 2.72 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - layer
+     - drawn as
+   * - nwell
+     - 64/20
+     - x from -0.19 to W + 0.19, y from 1.305 to 2.91
+   * - nsdm
+     - 93/44
+     - mask hint, x from 0 to W, y from -0.19 to 1.015
+   * - psdm
+     - 94/20
+     - mask hint, x from 0 to W, y from 1.355 to 2.91
+   * - npc
+     - 95/20
+     - mask hint, x from 0 to W, y from 0.975 to 1.345
+   * - hvtp band
+     - 78/44
+     - mask hint, x from 0 to W, y from 2.53 to 2.91
+   * - hvtp feet
+     - 78/44
+     - mask hint, x from 0 to 0.38 and from W - 0.38 to W, y from 2.34 to 2.53
+   * - lvtn
+     - 125/44
+     - mask hint, each nfet_01v8_lvt gate grown by 0.18
+   * - met1 rails
+     - 68/20
+     - y from -0.24 to 0.24 and from 2.48 to 2.96
+   * - li1 rails
+     - 67/20
+     - y from -0.085 to 0.085 and from 2.635 to 2.805
+   * - rail contacts
+     - 67/44
+     - at x = 0.23 + 0.46k on both rails
+   * - pins
+     - 67/20
+     - li1, each holding a 0.17 um square centred on x = 0.23 + 0.46i, y = 0.17 + 0.34j
+
+Magic writes areaid.standardc (81/4) and the boundary (235/4) from the fixed
+bounding box. No cell has a tap; the row places sky130_fd_sc_hd__tapvpwrvgnd_1.
+
+Device rules
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - limit
+     - reason
+   * - min_finger
+     - W of 0.42 or more for every finger
+     - the smallest model bin of both devices at L = 0.15
+   * - lvtn_to_edge
+     - lvtn 0.19 or more inside every cell edge
+     - a mirrored or abutting burnish cell keeps its lvtn 0.38 away (lvtn.2)
+   * - lvtn_to_hvtp
+     - lvtn 0.38 or more, euclidean, from a neighbour's hvtp, which starts at y = 1.25 on the side boundary
+     - lvtn.9 of the kit's sky130A.lydrc
+   * - lvtn_top
+     - lvtn no higher than 1.25
+     - lvtn.3b against our own pfet source and drain
+   * - ndiff_to_nwell
+     - nfet gate no higher than 0.965
+     - ndiff 0.34 from the nwell
+   * - pdiff_in_nwell
+     - pfet gate from y = 1.485
+     - pdiff 0.18 inside the nwell
+   * - pfet_to_edge
+     - pfet gate 0.18 or more from every cell edge
+     - hvtp.4 against a neighbour's hvtp, beside and across VPWR
+   * - pfet_to_hvtp
+     - pfet gate 0.18 or more from our own band and feet, so no higher than 2.35
+     - hvtp.4
+   * - pfet_top
+     - pfet gate no higher than 2.485
+     - the poly end stays 0.21 from the poly end of the mirrored row (poly.2)
+   * - pin_on_track
+     - each pin's access square on the li1 track grid
+     - on-track access for the router
+
+Rules the cells keep by their drawing
+-------------------------------------
+
+These hold in the two cell files and are left to `signoff` drc and abutment.
+
+* A poly contact stays 0.19 from ndiff and 0.235 from pdiff (Magic's licon.9
+  with psdm.5a). With the contact inside the npc band, an nfet therefore ends
+  at y = 0.885, so an inner finger is 0.515 wide.
+* Two fingers of different widths on one diffusion need 0.325 between their
+  gates, so that the taller diffusion reaches 0.25 past its gate (poly.7) and
+  stays 0.075 from the shorter finger's poly end (poly.4). Fingers 0.28 apart
+  have equal widths.
+
+Cells as built
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - fingers
+     - nfet_01v8_lvt W
+     - pfet_01v8 W
+   * - burnish__inv_2
+     - 4
+     - 2
+     - 0.515, 0.515
+     - 0.865, 0.865
+   * - burnish__buf_4
+     - 6
+     - 1 input, 3 output
+     - 0.42; 3 x 0.515
+     - 0.685; 3 x 0.865
+
+inv_2 needs 4 sites, because two contacted nfet fingers need 1.46 um under
+the lvtn rules and 3 sites are 1.38 um. buf_4's input finger lies 0.44 from
+the side, where lvtn.9 allows an nfet of 0.42 and the hvtp foot a pfet of
+0.685. Its output fingers lie 0.325 past the input finger, far enough for
+wider fingers on the same diffusion. buf_4's inner node runs on met1 from
+the input stage's drains to the output gates, under no pin's access square.
+
+Where the template differs from the plan
+----------------------------------------
+
+* The plan had no hvtp in burnish cells. Two kit cells whose hvtp bands meet
+  only at a corner across VPWR, with burnish cells in the other two corners,
+  gave hvtp.1 and hvtp.2 in the kit's sky130A_mr.drc. A band from 2.53 to 2.91
+  alone gave hvtp.1 wherever a kit cell stood beside a burnish cell, at a
+  0.19 um neck between the band's lower edge and the kit band's upper edge.
+  The feet widen that neck to 0.38. ``qa/corner_rows.py`` and its tests in
+  ``tests/run.tcl`` show each of the three cases.
+* The plan allowed pfet gates up to 2.54. The hvtp band limits them to 2.35,
+  and `signoff` abutment reported poly.2 across VPWR for gates up to 2.54.
+* The plan gave no npc band. `signoff` abutment reported npc.2 where a burnish
+  cell's own npc met the full-width band of a kit cell, so the template draws
+  the kit's band.
