@@ -1,0 +1,93 @@
+# burnish-gauge
+
+burnish-gauge is a library of high-speed row cells for SKY130 and the QA kit
+that proves it. The cells are inverters, buffers and clock drivers with
+pfet_01v8 pull-ups and nfet_01v8_lvt pull-downs at L = 0.15 um, drawn in the
+sky130_fd_sc_hd template so that they abut the kit's own cells. Every view is
+rebuilt from source on each run, and `signoff` judges the result.
+
+## Cells
+
+| cell | function | ports | sites | area (um2) | nearest kit cell |
+|---|---|---|---|---|---|
+| burnish__inv_2 | Y = !A | A, Y | 4 | 5.0048 | sky130_fd_sc_hd__inv_2 (3 sites) |
+| burnish__buf_4 | X = A | A, X | 6 | 7.5072 | sky130_fd_sc_hd__buf_4 (6 sites) |
+
+Every cell also has VPWR, VGND, VPB and VNB. The areas come from `signoff`
+lvs in the CI run below. inv_2 is one site wider than the kit's, because two
+contacted nfet_01v8_lvt fingers need 1.46 um under the lvtn rules; the miss
+stands in signoff/pending. The template, the device rules and each cell's
+finger widths are in [doc/template.rst](doc/template.rst).
+
+Clock buffers, when they are added, must have rise and fall delays within 10%
+of each other at the typical corner, at 0.05 ns input slew with a load of four
+of their own input capacitances and with 0.02 pF.
+
+## Quick start
+
+On a fresh machine, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds every view into build/ and runs `signoff run signoff/burnish.toml` |
+| `make test` | builds every view, runs the tests in tests/run.tcl, then runs `signoff` |
+
+`signoff` is the project's sign-off tool and must be installed. Only
+`SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that
+everything that failed stands in signoff/pending, the one list of open items,
+which CI prints at the end of every run.
+
+## Tools
+
+| tool | version | used for |
+|---|---|---|
+| signoff | 1.6c | sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs |
+| xschem | 3.4.7 | schematics and their SPICE export, with the kit's xschemrc |
+| Magic | 8.3.629 | layout generator, GDS and LEF |
+| KLayout | 0.30.8 (Python module 0.30.12) | corner-row check and test layouts |
+| ngspice | 45 | simulation |
+| Netgen | 1.5.321 | LVS, run by `signoff` |
+| OpenSTA, OpenROAD, Yosys | 3.1.0, 26Q2, 0.69 | Liberty and block checks, run by `signoff` |
+| Tcl | 8.6.16 with tcltest | generator and tests |
+
+## Layout of the project
+
+| folder | content |
+|---|---|
+| cells/ | xschem schematics and symbols |
+| netlist/ | the SPICE that xschem exports, committed and held equal to build/spice by `signoff` rebuilt |
+| layout/ | the Magic generator: rules.tcl, template.tcl, one short file a cell, and build.tcl |
+| lef/ | the LEF that Magic writes, committed and held equal to build/lef |
+| verilog/ | a functional model of each cell |
+| qa/ | the kit's own checks |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | run.tcl, its cases, and the planted faults |
+| doc/ | the template guide and the design review |
+
+## Checks of the kit
+
+`qa/corner_rows.py` builds rows in which kit cells and burnish cells meet
+corner to corner across VPWR, with the upper row shifted by -4 to 4 sites, and
+runs the kit's sky130A_mr.drc on them. `signoff` abutment does not build these
+rows. The check fails on any finding, on a missing layout or report, and on a
+cell without areaid.standardc.
+
+The faults pin_one_track (a committed LEF pin moved one track) and
+offgrid_vertex (one li1 vertex moved by 0.001 um) are planted by `signoff`
+faults and must fail lef and drc.
+
+## CI
+
+`.ci/run` installs what is missing, fails with the name of a missing tool,
+makes an empty HOME usable for xschem, runs `make test` and prints
+signoff/pending.
+
+| stage | time (s) |
+|---|---|
+| schematic export and layout | 1 |
+| tests | 26 |
+| `signoff run` | 22 |
+| whole `.ci/run` | 50 |
+
+Measured by `bash .ci/run` on a clean clone with an empty HOME on this
+machine, with 8 cores.
