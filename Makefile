@@ -12,10 +12,11 @@ SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 LAYOUT_SOURCES := layout/template.tcl layout/rules.tcl layout/build.tcl
+CHAR_DONE := $(BUILD)/char/done
 
 export PDK_ROOT PDK
 
-.PHONY: all views signoff test unit clean
+.PHONY: all views char signoff test unit update clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -38,8 +39,23 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
 	    || { cat magic.log; exit 1; }
 	@grep '^layout:' $(BUILD)/work/layout/$*/magic.log
 
-signoff: views
+# Characterise both corners after extraction
+char: $(CHAR_DONE)
+
+$(CHAR_DONE): $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice)
+	tclsh char/characterise.tcl
+	touch $@
+
+signoff: views char
 	signoff run $(CONFIG)
+
+# Copy the built views that are committed
+update: views char
+	cp $(BUILD)/spice/*.spice netlist/
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/reports/*.md reports/
 
 unit:
 	tclsh tests/run.tcl
@@ -48,8 +64,9 @@ unit:
 test:
 	@t0=$$(date +%s); \
 	$(MAKE) --no-print-directory views && t1=$$(date +%s) && echo "stage: views $$((t1 - t0)) s" && \
-	tclsh tests/run.tcl && t2=$$(date +%s) && echo "stage: tests $$((t2 - t1)) s" && \
-	signoff run $(CONFIG) && t3=$$(date +%s) && echo "stage: signoff $$((t3 - t2)) s"
+	$(MAKE) --no-print-directory char && t2=$$(date +%s) && echo "stage: char $$((t2 - t1)) s" && \
+	tclsh tests/run.tcl && t3=$$(date +%s) && echo "stage: tests $$((t3 - t2)) s" && \
+	signoff run $(CONFIG) && t4=$$(date +%s) && echo "stage: signoff $$((t4 - t3)) s"
 
 clean:
 	rm -rf $(BUILD)

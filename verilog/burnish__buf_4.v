@@ -1,4 +1,5 @@
-// burnish__buf_4 functional model
+// burnish__buf_4 model, written by char/characterise.tcl
+// Delays from burnish__tt_025C_1v80.lib at 0.05 ns input slew and 0.01 pF load
 
 `timescale 1ns / 1ps
 
@@ -12,5 +13,9 @@ module burnish__buf_4 (
 );
 
     assign X = A;
+
+    specify
+        (A => X) = (0.099, 0.120);
+    endspecify
 
 endmodule

@@ -1,4 +1,5 @@
-// burnish__inv_2 functional model
+// burnish__inv_2 model, written by char/characterise.tcl
+// Delays from burnish__tt_025C_1v80.lib at 0.05 ns input slew and 0.01 pF load
 
 `timescale 1ns / 1ps
 
@@ -12,5 +13,9 @@ module burnish__inv_2 (
 );
 
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.060, 0.039);
+    endspecify
 
 endmodule

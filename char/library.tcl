@@ -1,0 +1,43 @@
+# Library cells and corners for characterisation
+
+namespace eval char {
+    # Largest load: the load at which the rise transition at 0.01 ns input
+    # slew reaches 1.5 ns at tt, rounded down to 0.01 pF, as the kit sizes its own
+    variable cells {
+        burnish__inv_2 {input A output Y function "(!A)" sense negative_unate
+            max_load 0.31 kit sky130_fd_sc_hd__inv_2}
+        burnish__buf_4 {input A output X function "(A)" sense positive_unate
+            max_load 0.46 kit sky130_fd_sc_hd__buf_4}
+    }
+
+    variable corners {
+        tt {process tt vdd 1.80 temp 25 liberty burnish__tt_025C_1v80 kit_liberty sky130_fd_sc_hd__tt_025C_1v80}
+        ss {process ss vdd 1.60 temp 100 liberty burnish__ss_100C_1v60 kit_liberty sky130_fd_sc_hd__ss_100C_1v60}
+    }
+
+    # Table indexes and simulation settings
+    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    variable first_load 0.0005
+    variable points 7
+    variable max_step_ps 5
+    variable settle_ns 10
+    variable edge_start_ns 0.2
+    variable capacitance_slew 0.05
+    variable compare_slew 0.05
+    variable compare_load 0.02
+    variable verilog_slew 0.05
+    variable verilog_load 0.01
+}
+
+# Return the load index of a cell: geometric from the first load to its largest
+proc char::loads {max_load} {
+    variable first_load
+    variable points
+    set ratio [expr {pow($max_load / $first_load, 1.0 / ($points - 1))}]
+    set loads {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend loads [format %.7f [expr {$first_load * pow($ratio, $i)}]]
+    }
+    lset loads end [format %.7f $max_load]
+    return $loads
+}

@@ -1,0 +1,70 @@
+# ngspice results of one corner
+
+# Read the RESULT lines of a log and check them against the promised keys
+proc char::read_results {log expected} {
+    if {![file exists $log]} {
+        error "results: no ngspice log $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+
+    # Stop on any error that ngspice printed
+    foreach line [split $text \n] {
+        if {[regexp {^(Error|ERROR)\y|failed!} $line]} {
+            error "results: ngspice reported '[string trim $line]' in $log"
+        }
+    }
+
+    # Keep each value under its key
+    set results {}
+    set ended 0
+    foreach line [split $text \n] {
+        if {![string match "RESULT *" $line]} continue
+        if {[string trim $line] eq "RESULT END"} {
+            set ended 1
+            continue
+        }
+        set fields [lrange [split [string trim $line]] 1 end]
+        if {[llength $fields] != 5} {
+            error "results: garbled line '$line' in $log"
+        }
+        lassign $fields cell quantity i j value
+        if {![string is double -strict $value]} {
+            error "results: garbled value in '$line' in $log"
+        }
+        set key [list $cell $quantity $i $j]
+        if {[dict exists $results $key]} {
+            error "results: [join $key] appears twice in $log"
+        }
+        dict set results $key $value
+    }
+    if {!$ended} {
+        error "results: $log is truncated, with no RESULT END"
+    }
+
+    # Refuse a missing or unexpected measurement
+    foreach key $expected {
+        if {![dict exists $results $key]} {
+            error "results: missing measurement [join $key] in $log"
+        }
+    }
+    foreach key [dict keys $results] {
+        if {$key ni $expected} {
+            error "results: unexpected measurement [join $key] in $log"
+        }
+    }
+    return $results
+}
+
+# Return the largest value of a list, refusing an empty one
+proc char::largest {values} {
+    if {[llength $values] == 0} {
+        error "largest: no values"
+    }
+    set best [lindex $values 0]
+    foreach value $values {
+        if {$value > $best} { set best $value }
+    }
+    return $best
+}

@@ -1,0 +1,38 @@
+# ngspice processes, one a corner
+
+# Run each deck in its own ngspice process with one thread, printing progress
+proc char::run_decks {decks} {
+    variable running {}
+    variable finished
+    array unset finished
+    foreach {corner deck} $decks {
+        set folder [file dirname $deck]
+        set log [open [file join $folder char.log] w]
+        set pipe [open "|env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b $deck 2>@1" r]
+        fconfigure $pipe -blocking 0 -buffering line
+        dict set running $pipe [list $corner $log [clock milliseconds]]
+        fileevent $pipe readable [list char::read_pipe $pipe]
+    }
+    while {[dict size $running] > 0} { vwait char::finished }
+    return [array get finished]
+}
+
+# Copy one process's output to its log and its progress to the console
+proc char::read_pipe {pipe} {
+    variable running
+    variable finished
+    lassign [dict get $running $pipe] corner log started
+    while {[gets $pipe line] >= 0} {
+        puts $log $line
+        if {[string match "PROGRESS *" $line]} { puts "char: [string range $line 9 end]" }
+    }
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        set status [catch {close $pipe} message]
+        close $log
+        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        puts "char: $corner ngspice finished in [format %.1f $seconds] s"
+        dict unset running $pipe
+        set finished($corner) [list $status $message $seconds]
+    }
+}

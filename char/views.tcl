@@ -1,0 +1,96 @@
+# Verilog models and the side-by-side report
+
+# Write a cell's Verilog model with delays from the typical Liberty
+proc char::write_verilog {path cell liberty} {
+    variable cells
+    variable verilog_slew
+    variable verilog_load
+    set spec [dict get $cells $cell]
+    set input [dict get $spec input]
+    set output [dict get $spec output]
+    set group [liberty_cell $liberty $cell]
+    set rise [interpolate {*}[read_table $group cell_rise] $verilog_slew $verilog_load]
+    set fall [interpolate {*}[read_table $group cell_fall] $verilog_slew $verilog_load]
+    set expression [string map {! ~} [string trim [dict get $spec function] ()]]
+    set lines [list "// $cell model, written by char/characterise.tcl" \
+        "// Delays from [file tail $liberty] at $verilog_slew ns input slew and $verilog_load pF load" \
+        "" \
+        "`timescale 1ns / 1ps" \
+        "" \
+        "module $cell (" \
+        "    input  $input," \
+        "    output $output," \
+        "    inout  VPWR," \
+        "    inout  VGND," \
+        "    inout  VPB," \
+        "    inout  VNB" \
+        ");" \
+        "" \
+        "    assign $output = $expression;" \
+        "" \
+        "    specify" \
+        "        ($input => $output) = ([format %.3f $rise], [format %.3f $fall]);" \
+        "    endspecify" \
+        "" \
+        "endmodule"]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Return a number with fixed decimals for the report
+proc char::cell_text {value scale decimals} {
+    format "%.${decimals}f" [expr {$value * $scale}]
+}
+
+# Write the side-by-side table of one corner
+proc char::write_side_by_side {path corner results figures_by_cell areas} {
+    variable cells
+    variable corners
+    variable compare_slew
+    set setting [dict get $corners $corner]
+    set kit_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $setting kit_liberty].lib]
+    set lines [list "# Side by side at $corner" "" \
+        "Written by char/characterise.tcl. Every simulated figure comes from the ngspice run of build/char/$corner/char.spice, on the netlists of \`signoff extract\`. The kit Liberty column is [dict get $setting kit_liberty], interpolated at the same point, for context." "" \
+        "Input slew $compare_slew ns (20% to 80%). Delays and slews in ps, energies in fJ for each output edge (less leakage and the load's C V^2), leakage in nW (the larger input state)." ""]
+    foreach cell [dict keys $cells] {
+        set kit [dict get $cells $cell kit]
+        set kit_group [liberty_cell $kit_lib $kit]
+        set ours_cap [dict get [point_figures $results $cell $cell fanout4 $corner] capacitance]
+        set kit_cap [dict get [point_figures $results $kit $cell fanout4 $corner] capacitance]
+        lappend lines "## $cell and $kit" "" \
+            "| figure | $cell | $kit | kit Liberty |" "|---|---|---|---|" \
+            "| area (um2) | [format %.4f [dict get $areas $cell]] | [format %.4f [dict get $areas $kit]] | |" \
+            "| input capacitance (fF) | [cell_text $ours_cap 1000 2] | [cell_text $kit_cap 1000 2] | [cell_text [kit_value $kit_group capacitance] 1000 2] |"
+        foreach point {fanout4 0.02pf} {
+            set ours [point_figures $results $cell $cell $point $corner]
+            set theirs [point_figures $results $kit $cell $point $corner]
+            set label [expr {$point eq "fanout4" ? "4 x own input capacitance" : "0.02 pF"}]
+            lappend lines "| load, $label (fF) | [cell_text [dict get $ours load] 1000 2] | [cell_text [dict get $theirs load] 1000 2] | |"
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                set context [interpolate {*}[read_table $kit_group $kind] $compare_slew [dict get $theirs load]]
+                lappend lines "| $kind, $label (ps) | [cell_text [dict get $ours $kind] 1000 1] | [cell_text [dict get $theirs $kind] 1000 1] | [cell_text $context 1000 1] |"
+            }
+            foreach kind {rise_power fall_power} {
+                set context [interpolate {*}[read_table $kit_group $kind] $compare_slew [dict get $theirs load]]
+                lappend lines "| $kind energy, $label (fJ) | [cell_text [dict get $ours $kind] 1000 2] | [cell_text [dict get $theirs $kind] 1000 2] | [cell_text $context 1000 2] |"
+            }
+        }
+        set ours [point_figures $results $cell $cell 0.02pf $corner]
+        set theirs [point_figures $results $kit $cell 0.02pf $corner]
+        lappend lines "| leakage (nW) | [cell_text [dict get $ours leakage] 1 3] | [cell_text [dict get $theirs leakage] 1 3] | [cell_text [kit_value $kit_group cell_leakage_power] 1 3] |" ""
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Return a simple attribute of a kit cell group
+proc char::kit_value {group attribute} {
+    if {![regexp "\\m$attribute\\s*:\\s*(\[-0-9.eE+\]+)\\s*;" $group -> value]} {
+        error "liberty: no $attribute in the kit cell"
+    }
+    return $value
+}

@@ -32,6 +32,9 @@ On a fresh machine, from the project's root:
 | `make` | builds every view into build/ and runs `signoff run signoff/burnish.toml` |
 | `make test` | builds every view, runs the tests in tests/run.tcl, then runs `signoff` |
 
+`make update` copies the built netlists, LEF, Liberty, Verilog and reports
+over the committed ones, which `signoff` rebuilt holds equal to a fresh build.
+
 `signoff` is the project's sign-off tool and must be installed. Only
 `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending, the one list of open items,
@@ -50,6 +53,36 @@ which CI prints at the end of every run.
 | OpenSTA, OpenROAD, Yosys | 3.1.0, 26Q2, 0.69 | Liberty and block checks, run by `signoff` |
 | Tcl | 8.6.16 with tcltest | generator and tests |
 
+## Characterisation
+
+`char/characterise.tcl` runs `signoff extract` for the library's cells and
+their nearest kit cells, writes one ngspice deck for each corner and runs one
+ngspice process a corner, with one thread, both corners at once. It prints
+each corner's progress as it runs.
+
+| corner | process | supply (V) | temperature (C) | Liberty |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 25 | lib/burnish__tt_025C_1v80.lib |
+| ss | ss | 1.60 | 100 | lib/burnish__ss_100C_1v60.lib |
+
+| table | index or method |
+|---|---|
+| input slew | 7 points from 0.01 to 1.5 ns, 20% to 80%, a straight ramp |
+| output load | 7 points from 0.0005 pF, geometric, to the load at which the rise transition at 0.01 ns input slew reaches 1.5 ns at tt |
+| delay and transition | cell_rise, cell_fall at 50%; rise_transition, fall_transition from 20% to 80% |
+| pin capacitance | charge over swing, with a 0.05 ns ramp |
+| leakage | each input state; the cell's figure is the larger |
+| internal energy | each output edge, from the supplies, less leakage and the load's C V^2 |
+| time step | 5 ps at most |
+
+The units and thresholds are the kit's. The Verilog models take their specify
+delays from the typical Liberty at the slew and load that each model names.
+reports/side_by_side_tt.md and reports/side_by_side_ss.md compare each cell
+with its nearest kit cell, both simulated in the same ngspice session, at
+0.05 ns input slew with a load of four of the cell's own input capacitances and
+with 0.02 pF. The kit's Liberty value at the same point stands beside them for
+context.
+
 ## Layout of the project
 
 | folder | content |
@@ -58,7 +91,10 @@ which CI prints at the end of every run.
 | netlist/ | the SPICE that xschem exports, committed and held equal to build/spice by `signoff` rebuilt |
 | layout/ | the Magic generator: rules.tcl, template.tcl, one short file a cell, and build.tcl |
 | lef/ | the LEF that Magic writes, committed and held equal to build/lef |
-| verilog/ | a functional model of each cell |
+| verilog/ | each cell's model with delays, written by char/ |
+| char/ | the characteriser |
+| lib/ | the Liberty files, written by char/ and held equal to build/lib |
+| reports/ | the side-by-side tables, written by char/ |
 | qa/ | the kit's own checks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | run.tcl, its cases, and the planted faults |
