@@ -1,6 +1,6 @@
 # burnish library build
 
-CELLS := burnish__inv_2 burnish__buf_4
+CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 BUILD := build

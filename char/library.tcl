@@ -8,6 +8,8 @@ namespace eval char {
             max_load 0.31 kit sky130_fd_sc_hd__inv_2}
         burnish__buf_4 {input A output X function "(A)" sense positive_unate
             max_load 0.46 kit sky130_fd_sc_hd__buf_4}
+        burnish__clkbuf_8 {input A output X function "(A)" sense positive_unate
+            max_load 0.90 kit sky130_fd_sc_hd__clkbuf_8 clock 1}
     }
 
     variable corners {

@@ -108,7 +108,8 @@ Second review of the plan
      - medium
      - a project check of the 10% limit at tt, at the side-by-side table's
        0.05 ns slew and both of its loads, for every clock buffer.
-     - not built: no clock buffer exists yet (brief:check:clock_match)
+     - the clockmatch bench and its spec rows for clkbuf_8; tests match_* of
+       its post script; the other clock cells wait under brief:check:clock_match
 
 Review of the template as built
 -------------------------------
@@ -134,8 +135,8 @@ template. Each fix is in the template guide.
    * - T2
      - pfet gates up to 2.54 leave poly ends 0.1 apart across VPWR (poly.2).
      - high
-     - pfet gates end at 2.35 under the hvtp band; the generator also refuses
-       gates above 2.485.
+     - pfet gates end at 2.35 under the hvtp band, so poly ends across VPWR
+       are 0.48 apart.
      - `signoff` abutment, tests pfet_band_2.350 and pfet_band_2.355
    * - T3
      - Fingers of 0.42 and 0.515 on one diffusion 0.28 apart leave 0.15 of

@@ -89,10 +89,7 @@ Device rules
      - hvtp.4 against a neighbour's hvtp, beside and across VPWR
    * - pfet_to_hvtp
      - pfet gate 0.18 or more from our own band and feet, so no higher than 2.35
-     - hvtp.4
-   * - pfet_top
-     - pfet gate no higher than 2.485
-     - the poly end stays 0.21 from the poly end of the mirrored row (poly.2)
+     - hvtp.4; it also keeps the poly ends of two rows that share VPWR 0.48 apart (poly.2 needs 0.21)
    * - pin_on_track
      - each pin's access square on the li1 track grid
      - on-track access for the router
@@ -131,6 +128,11 @@ Cells as built
      - 1 input, 3 output
      - 0.42; 3 x 0.515
      - 0.685; 3 x 0.865
+   * - burnish__clkbuf_8
+     - 11
+     - 2 input, 7 output
+     - 2 x 0.42; 7 x 0.515
+     - 2 x 0.865; 7 x 0.70
 
 inv_2 needs 4 sites, because two contacted nfet fingers need 1.46 um under
 the lvtn rules and 3 sites are 1.38 um. buf_4's input finger lies 0.44 from
@@ -138,6 +140,11 @@ the side, where lvtn.9 allows an nfet of 0.42 and the hvtp foot a pfet of
 0.685. Its output fingers lie 0.325 past the input finger, far enough for
 wider fingers on the same diffusion. buf_4's inner node runs on met1 from
 the input stage's drains to the output gates, under no pin's access square.
+
+clkbuf_8's input fingers lie 0.56 from the side, where both devices may take
+their full widths, and its output pfets are 0.70 wide. Narrower output pfets
+and a stronger input pfet bring its rise and fall delays together, which the
+clock buffers need. Its inner node also runs on met1.
 
 Where the template differs from the plan
 ----------------------------------------
@@ -149,8 +156,9 @@ Where the template differs from the plan
   0.19 um neck between the band's lower edge and the kit band's upper edge.
   The feet widen that neck to 0.38. ``qa/corner_rows.py`` and its tests in
   ``tests/run.tcl`` show each of the three cases.
-* The plan allowed pfet gates up to 2.54. The hvtp band limits them to 2.35,
-  and `signoff` abutment reported poly.2 across VPWR for gates up to 2.54.
+* The plan allowed pfet gates up to 2.54. The hvtp band limits them to 2.35.
+  Before the band, `signoff` abutment reported poly.2 across VPWR for gates
+  up to 2.54, whose poly ends came 0.1 apart.
 * The plan gave no npc band. `signoff` abutment reported npc.2 where a burnish
   cell's own npc met the full-width band of a kit cell, so the template draws
   the kit's band.

@@ -20,7 +20,6 @@ namespace eval burnish {
     variable pdiff_bottom 1.485
     variable pfet_to_edge 0.18
     variable pfet_to_hvtp 0.18
-    variable pfet_top 2.485
 
     # hvtp band along VPWR, with a foot at each side
     variable band_bottom 2.53
@@ -160,7 +159,6 @@ proc burnish::check_pfet {x bottom width cell_width} {
     variable pdiff_bottom
     variable pfet_to_edge
     variable pfet_to_hvtp
-    variable pfet_top
     variable gate_length
     on_grid "pfet gate x" $x
     on_grid "pfet gate bottom" $bottom
@@ -171,11 +169,6 @@ proc burnish::check_pfet {x bottom width cell_width} {
     }
     set gate [list $x $bottom [snap [expr {$x + $gate_length}]] [snap [expr {$bottom + $width}]]]
     lassign $gate - - x2 top
-
-    # Keep the poly end 0.21 from the mirrored row's
-    if {$top > $pfet_top + $tolerance} {
-        error "rule pfet_top: pfet gate top $top is above $pfet_top, so its poly end comes within 0.21 of the mirrored row's"
-    }
 
     # Keep clear of a neighbour's hvtp at every edge
     foreach {what distance} [list left $x right [expr {$cell_width - $x2}] top [expr {$height - $top}]] {

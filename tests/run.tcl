@@ -271,6 +271,34 @@ case kit_second_simulation {a hand-written deck agrees with the characteriser on
     set checks
 } {cell_fall 1 cell_rise 1 fall_transition 1 rise_transition 1 rise_power 1 fall_power 1 capacitance 1}
 
+# Clock buffer match: figures around the 10% limit, in both orders
+puts "tests: clock match bench"
+source [file join $root benches clock_match.tcl]
+case match_under {a rise 9.9% slower than the fall gives 9.900} {
+    format %.3f [mismatch 109.9 100]
+} 9.900
+case match_over {a rise 10.1% slower than the fall gives 10.100} {
+    format %.3f [mismatch 110.1 100]
+} 10.100
+case match_order {a fall 9.9% slower than the rise gives the same figure} {
+    format %.3f [mismatch 100 109.9]
+} 9.900
+case match_negative {a negative delay is refused} {
+    refused {mismatch -5 100}
+} {clock_match: delay '-5' is not a positive number}
+case match_report {the bench's log gives both figures} {
+    report [file join $cases clock_match_good.log] clkbuf_8
+} {{clkbuf_8_fanout4_match_pct = 10.100} {clkbuf_8_fixed_match_pct = 9.900}}
+foreach {name message} {garbled {clock_match: garbled figure 'clkbuf_8_fixed_fall_ps = 1O9.9'*}
+                        missing {clock_match: no figure clkbuf_8_fixed_fall_ps in *}} {
+    case match_$name "a $name log stops the bench" -body {
+        refused {report [file join $cases clock_match_$name.log] clkbuf_8}
+    } -result $message -match glob
+}
+case match_no_log {a missing log stops the bench} -body {
+    refused {report [file join $cases no_such.log] clkbuf_8}
+} -result {clock_match: no run log *} -match glob
+
 # Report, with listed misses apart
 set misses {}
 set listed [file join $root tests misses]

@@ -12,6 +12,7 @@ rebuilt from source on each run, and `signoff` judges the result.
 |---|---|---|---|---|---|
 | burnish__inv_2 | Y = !A | A, Y | 4 | 5.0048 | sky130_fd_sc_hd__inv_2 (3 sites) |
 | burnish__buf_4 | X = A | A, X | 6 | 7.5072 | sky130_fd_sc_hd__buf_4 (6 sites) |
+| burnish__clkbuf_8 | X = A | A, X | 11 | 13.7632 | sky130_fd_sc_hd__clkbuf_8 (11 sites) |
 
 Every cell also has VPWR, VGND, VPB and VNB. The areas come from `signoff`
 lvs in the CI run below. inv_2 is one site wider than the kit's, because two
@@ -19,9 +20,11 @@ contacted nfet_01v8_lvt fingers need 1.46 um under the lvtn rules; the miss
 stands in signoff/pending. The template, the device rules and each cell's
 finger widths are in [doc/template.rst](doc/template.rst).
 
-Clock buffers, when they are added, must have rise and fall delays within 10%
-of each other at the typical corner, at 0.05 ns input slew with a load of four
-of their own input capacitances and with 0.02 pF.
+Clock buffers must have rise and fall delays within 10% of each other at the
+typical corner, at 0.05 ns input slew with a load of four of their own input
+capacitances and with 0.02 pF. The clockmatch bench (benches/clock_match.spice
+and its post script) measures both points, and two spec rows in
+signoff/burnish.toml hold the figures to 10% for each clock buffer.
 
 ## Quick start
 

@@ -48,3 +48,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps, energies in fJ for each
 | fall_power energy, 0.02 pF (fJ) | 17.30 | 25.08 | -1.87 |
 | leakage (nW) | 6.946 | 0.037 | 6.940 |
 
+## burnish__clkbuf_8 and sky130_fd_sc_hd__clkbuf_8
+
+| figure | burnish__clkbuf_8 | sky130_fd_sc_hd__clkbuf_8 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 13.7632 | 13.7632 | |
+| input capacitance (fF) | 3.72 | 4.15 | 3.94 |
+| load, 4 x own input capacitance (fF) | 14.86 | 16.62 | |
+| cell_rise, 4 x own input capacitance (ps) | 136.2 | 185.2 | 219.0 |
+| cell_fall, 4 x own input capacitance (ps) | 129.9 | 207.2 | 241.6 |
+| rise_transition, 4 x own input capacitance (ps) | 54.6 | 61.1 | 78.5 |
+| fall_transition, 4 x own input capacitance (ps) | 37.3 | 56.6 | 64.0 |
+| rise_power energy, 4 x own input capacitance (fJ) | 24.03 | 33.16 | 54.38 |
+| fall_power energy, 4 x own input capacitance (fJ) | 33.81 | 40.98 | 17.18 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 144.9 | 190.8 | 226.8 |
+| cell_fall, 0.02 pF (ps) | 136.1 | 212.6 | 248.0 |
+| rise_transition, 0.02 pF (ps) | 64.7 | 66.7 | 86.5 |
+| fall_transition, 0.02 pF (ps) | 42.7 | 61.2 | 69.6 |
+| rise_power energy, 0.02 pF (fJ) | 24.29 | 33.37 | 58.91 |
+| fall_power energy, 0.02 pF (fJ) | 34.14 | 41.27 | 13.35 |
+| leakage (nW) | 11.879 | 0.040 | 10.755 |
+

@@ -48,3 +48,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps, energies in fJ for each
 | fall_power energy, 0.02 pF (fJ) | 21.70 | 31.54 | -3.71 |
 | leakage (nW) | 1.217 | 0.027 | 0.005 |
 
+## burnish__clkbuf_8 and sky130_fd_sc_hd__clkbuf_8
+
+| figure | burnish__clkbuf_8 | sky130_fd_sc_hd__clkbuf_8 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 13.7632 | 13.7632 | |
+| input capacitance (fF) | 3.77 | 4.24 | 3.92 |
+| load, 4 x own input capacitance (fF) | 15.10 | 16.96 | |
+| cell_rise, 4 x own input capacitance (ps) | 93.0 | 119.6 | 129.3 |
+| cell_fall, 4 x own input capacitance (ps) | 95.4 | 144.3 | 144.4 |
+| rise_transition, 4 x own input capacitance (ps) | 38.7 | 41.5 | 48.2 |
+| fall_transition, 4 x own input capacitance (ps) | 26.1 | 37.3 | 38.3 |
+| rise_power energy, 4 x own input capacitance (fJ) | 29.26 | 40.90 | 67.11 |
+| fall_power energy, 4 x own input capacitance (fJ) | 42.82 | 51.59 | 20.37 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 98.9 | 123.0 | 133.9 |
+| cell_fall, 0.02 pF (ps) | 99.5 | 147.4 | 148.2 |
+| rise_transition, 0.02 pF (ps) | 46.1 | 45.2 | 52.9 |
+| fall_transition, 0.02 pF (ps) | 29.3 | 39.8 | 41.3 |
+| rise_power energy, 0.02 pF (fJ) | 29.53 | 41.12 | 72.32 |
+| fall_power energy, 0.02 pF (fJ) | 43.17 | 51.88 | 16.11 |
+| leakage (nW) | 1.806 | 0.054 | 0.007 |
+
