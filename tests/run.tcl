@@ -299,6 +299,35 @@ case match_no_log {a missing log stops the bench} -body {
     refused {report [file join $cases no_such.log] clkbuf_8}
 } -result {clock_match: no run log *} -match glob
 
+# Agreement of the study runs with the skew bench
+puts "tests: agreement bench"
+namespace eval agreement_script {
+    source [file join $::root benches agreement.tcl]
+}
+proc agreement_lines {bench study} {
+    agreement_script::compare [file join $::cases $bench] [file join $::cases $study]
+}
+case agreement_limits {4.9% and 5.1% on each side, with fall listed first in the study} {
+    agreement_lines agreement_bench.log agreement_study.txt
+} {{skew_rise_pct = 4.900} {skew_fall_pct = 5.100}}
+case agreement_swapped {a signed skew of the wrong sense differs by 200%} {
+    lindex [agreement_lines agreement_bench.log agreement_swapped.txt] 0
+} {skew_rise_pct = 200.000}
+case agreement_resolution {a skew of 0.3 ps is below resolution, not a figure} {
+    lindex [agreement_lines agreement_small.log agreement_study.txt] 0
+} {skew_rise: below resolution, 5% of 0.3 ps is under 0.02 ps}
+foreach {name message} {
+    garbled {agreement: garbled figure 'skew_fall_ps = -2.O' in *}
+    missing {agreement: no skew_fall_ps in the study results *}
+} {
+    case agreement_$name "a $name study file stops the bench" -body {
+        refused {agreement_lines agreement_bench.log agreement_$name.txt}
+    } -result $message -match glob
+}
+case agreement_no_study {a missing study file stops the bench} -body {
+    refused {agreement_lines agreement_bench.log no_such.txt}
+} -result {agreement: no study results *} -match glob
+
 # Report, with listed misses apart
 set misses {}
 set listed [file join $root tests misses]

@@ -1,0 +1,61 @@
+# Agreement of the study runs with the skew bench
+
+# Read every "name = number" figure of a file, refusing a garbled one
+proc read_figures {path what} {
+    if {![file exists $path]} {
+        error "agreement: no $what $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(skew_\w+_ps)\s*=\s*(\S+)} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "agreement: garbled figure '[string trim $line]' in $path"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Return the difference of the study's signed skew from the bench's, in percent
+proc agreement {bench study} {
+    set resolution 0.02
+    if {0.05 * abs($bench) < $resolution} {
+        return below
+    }
+    expr {100.0 * abs($study - $bench) / abs($bench)}
+}
+
+# Return the lines that compare each equal-load skew
+proc compare {bench_path study_path} {
+    set bench [read_figures $bench_path "bench log"]
+    set study [read_figures $study_path "study results"]
+    set lines {}
+    foreach edge {rise fall} {
+        set name skew_${edge}_ps
+        foreach {figures what} [list $bench "bench log $bench_path" $study "study results $study_path"] {
+            if {![dict exists $figures $name]} {
+                error "agreement: no $name in the $what"
+            }
+        }
+        set value [agreement [dict get $bench $name] [dict get $study $name]]
+        if {$value eq "below"} {
+            lappend lines "skew_${edge}: below resolution, 5% of [dict get $bench $name] ps is under 0.02 ps"
+        } else {
+            lappend lines [format "skew_%s_pct = %.3f" $edge $value]
+        }
+    }
+    return $lines
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "agreement.tcl"} {
+    set study [file join build char $env(SIGNOFF_CORNER) study.txt]
+    if {[catch {compare [file join $env(SIGNOFF_DIR) run.log] $study} lines]} {
+        puts stderr $lines
+        exit 1
+    }
+    puts [join $lines \n]
+}
