@@ -1,6 +1,6 @@
 # burnish library build
 
-CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8
+CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 BUILD := build

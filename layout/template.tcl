@@ -76,6 +76,21 @@ proc burnish::finger {x nfet_width pfet_width {pfet_bottom 1.485}} {
     rect poly $x $pfet_top $x2 [snap [expr {$pfet_top + $poly_endcap}]]
 }
 
+# Draw a gate column with an nfet_01v8_lvt only, its poly ending at poly_top
+proc burnish::nfinger {x nfet_width poly_top} {
+    variable width
+    variable nfet_bottom
+    variable gate_length
+    variable poly_endcap
+    variable lvtn_rects
+    lappend lvtn_rects [check_nfet $x $nfet_bottom $nfet_width $width]
+    set x2 [snap [expr {$x + $gate_length}]]
+    set nfet_top [snap [expr {$nfet_bottom + $nfet_width}]]
+    rect nfetlvt $x $nfet_bottom $x2 $nfet_top
+    rect poly $x [snap [expr {$nfet_bottom - $poly_endcap}]] $x2 $nfet_bottom
+    rect poly $x $nfet_top $x2 $poly_top
+}
+
 # Label a pin on li1 at a track-grid point
 proc burnish::pin {name x y class} {
     variable pins
