@@ -12,7 +12,7 @@ cd $root
 
 # Extract the library's cells and their kit cells
 set library [dict keys $char::cells]
-set kit [lmap cell $library { dict get $char::cells $cell kit }]
+set kit [lmap bench [char::benches] { expr {[lindex $bench 3] eq "kit" ? [lindex $bench 0] : [continue]} }]
 if {!$from_logs} {
 puts "char: extracting [join [concat $library $kit] {, }]"
 if {[catch {exec signoff extract signoff/burnish.toml {*}$library {*}$kit 2>@1} output]} {
@@ -75,8 +75,13 @@ foreach corner $selected {
         set name [dict get $char::corners $corner liberty]
         char::write_liberty [file join $build lib $name.lib] $corner $figures
         puts "char: wrote build/lib/$name.lib"
-        char::write_side_by_side [file join $build reports side_by_side_$corner.md] $corner $results $figures $areas
+        char::write_side_by_side [file join $build reports side_by_side_$corner.md] $corner $results $areas
         puts "char: wrote build/reports/side_by_side_$corner.md"
+        set handle [open [file join $build char $corner study.txt] w]
+        puts $handle "* skew study at $corner, written by char/characterise.tcl"
+        puts $handle [join [char::study_lines $results] \n]
+        close $handle
+        puts "char: wrote build/char/$corner/study.txt"
     } message]} {
         puts stderr "char: FAIL at $corner: $message"
         set failed 1

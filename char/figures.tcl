@@ -1,30 +1,68 @@
 # Figures of a cell from its ngspice results
 
-# Return the energy of each edge window, less leakage
-proc char::edge_energy {results cell i j vdd slew load sense leakage} {
+# Return the internal energy of each edge window in pJ: less leakage and the C V^2 of each rising load
+proc char::window_energy {results cell i j vdd slew leakage rising_loads} {
     variable edge_start_ns
     lassign [timing $slew] ramp t2 tstop
     set t1 $edge_start_ns
     lassign $leakage leak_high leak_low
+    lassign $rising_loads first_loads second_loads
 
     # Supply energy in pJ, each window less its leakage energy
     set first [expr {-$vdd * [dict get $results [list $cell charge_first $i $j]] * 1e12}]
     set second [expr {-$vdd * [dict get $results [list $cell charge_second $i $j]] * 1e12}]
     set switch_first [expr {$t1 + $ramp / 2}]
-    set leak_first [expr {($leak_low * $switch_first + $leak_high * ($t2 - $switch_first)) * 1e-9 * 1e-9 * 1e12}]
-    set leak_second [expr {($leak_high * $ramp / 2 + $leak_low * ($tstop - $t2 - $ramp / 2)) * 1e-9 * 1e-9 * 1e12}]
-    set first [expr {$first - $leak_first}]
-    set second [expr {$second - $leak_second}]
+    set first [expr {$first - ($leak_low * $switch_first + $leak_high * ($t2 - $switch_first)) * 1e-6}]
+    set second [expr {$second - ($leak_high * $ramp / 2 + $leak_low * ($tstop - $t2 - $ramp / 2)) * 1e-6}]
 
-    # Take the load's C V^2 from the edge that charges it
-    set charge [expr {$load * $vdd * $vdd}]
-    if {$sense eq "negative_unate"} {
-        return [list [expr {$second - $charge}] $first]
-    }
-    return [list [expr {$first - $charge}] $second]
+    # Take each rising load's C V^2 from its window
+    foreach load $first_loads { set first [expr {$first - $load * $vdd * $vdd}] }
+    foreach load $second_loads { set second [expr {$second - $load * $vdd * $vdd}] }
+    list $first $second
 }
 
-# Return the figures of one burnish cell at one corner
+# Return the loads that rise in the first and in the second window
+proc char::rising_loads {outputs loads} {
+    set first {}
+    set second {}
+    foreach {pin sense} $outputs load $loads {
+        if {$sense eq "positive_unate"} { lappend first $load } else { lappend second $load }
+    }
+    list $first $second
+}
+
+# Split a cell's window energies between its outputs, as rise and fall energy of each
+proc char::output_energy {outputs windows} {
+    lassign $windows first second
+    set share [expr {1.0 / [dict size $outputs]}]
+    set energy {}
+    dict for {pin sense} $outputs {
+        if {$sense eq "positive_unate"} {
+            dict set energy $pin [list [expr {$first * $share}] [expr {$second * $share}]]
+        } else {
+            dict set energy $pin [list [expr {$second * $share}] [expr {$first * $share}]]
+        }
+    }
+    return $energy
+}
+
+# Return a cell's leakage in nW for the input high and low
+proc char::leakage {results cell} {
+    list [expr {[dict get $results [list $cell leakage_1 0 0]] * 1e9}] \
+        [expr {[dict get $results [list $cell leakage_0 0 0]] * 1e9}]
+}
+
+# Return a cell's input capacitance in pF for rising and falling input, charge over swing
+proc char::capacitance {results cell vdd corner} {
+    set rise [expr {-[dict get $results [list $cell charge_in_rise 0 0]] / $vdd * 1e12}]
+    set fall [expr {[dict get $results [list $cell charge_in_fall 0 0]] / $vdd * 1e12}]
+    if {$rise <= 0 || $fall <= 0} {
+        error "figures: $cell has input charge of the wrong sign at $corner ($rise, $fall pF)"
+    }
+    list $rise $fall
+}
+
+# Return the figures of one library cell at one corner
 proc char::cell_figures {results cell corner area} {
     variable cells
     variable corners
@@ -32,66 +70,63 @@ proc char::cell_figures {results cell corner area} {
     variable points
     set vdd [dict get $corners $corner vdd]
     set spec [dict get $cells $cell]
-    set loads [loads [dict get $spec max_load]]
+    set outputs [dict map {pin output} [dict get $spec outputs] { dict get $output sense }]
+    lassign [leakage $results $cell] high low
+    set figures [dict create area $area leakage [dict create 1 $high 0 $low] \
+        capacitance [capacitance $results $cell $vdd $corner]]
 
-    # Leakage in nW for A high and A low
-    set high [expr {[dict get $results [list $cell leakage_1 0 0]] * 1e9}]
-    set low [expr {[dict get $results [list $cell leakage_0 0 0]] * 1e9}]
-    set figures [dict create area $area leakage [dict create 1 $high 0 $low]]
-
-    # Pin capacitance in pF, charge over swing
-    set rise [expr {-[dict get $results [list $cell charge_in_rise 0 0]] / $vdd * 1e12}]
-    set fall [expr {[dict get $results [list $cell charge_in_fall 0 0]] / $vdd * 1e12}]
-    if {$rise <= 0 || $fall <= 0} {
-        error "figures: $cell has input charge of the wrong sign at $corner ($rise, $fall pF)"
-    }
-    dict set figures capacitance [list $rise $fall]
-
-    # Tables in ns and pJ
-    foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        set table($kind) {}
+    # Tables in ns and pJ for each output
+    dict for {pin sense} $outputs {
+        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            dict set figures outputs $pin $kind {}
+        }
     }
     for {set i 0} {$i < $points} {incr i} {
-        foreach kind [array names table] { set row($kind) {} }
+        set rows {}
         for {set j 0} {$j < $points} {incr j} {
-            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                set value [expr {[dict get $results [list $cell $kind $i $j]] * 1e9}]
-                if {[string match *transition $kind] && $value <= 0} {
-                    error "figures: $cell $kind at slew $i, load $j is $value ns at $corner"
+            set loads [lmap pin [dict keys $outputs] {
+                lindex [loads [dict get $spec outputs $pin max_load]] $j
+            }]
+            set windows [window_energy $results $cell $i $j $vdd [lindex $slews $i] [list $high $low] \
+                [rising_loads $outputs $loads]]
+            dict for {pin energies} [output_energy $outputs $windows] {
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    set value [expr {[dict get $results [list $cell $pin.$kind $i $j]] * 1e9}]
+                    if {[string match *transition $kind] && $value <= 0} {
+                        error "figures: $cell $pin $kind at slew $i, load $j is $value ns at $corner"
+                    }
+                    dict lappend rows [list $pin $kind] $value
                 }
-                lappend row($kind) $value
+                dict lappend rows [list $pin rise_power] [lindex $energies 0]
+                dict lappend rows [list $pin fall_power] [lindex $energies 1]
             }
-            lassign [edge_energy $results $cell $i $j $vdd [lindex $slews $i] [lindex $loads $j] \
-                [dict get $spec sense] [list $high $low]] rise_energy fall_energy
-            lappend row(rise_power) $rise_energy
-            lappend row(fall_power) $fall_energy
         }
-        foreach kind [array names table] { lappend table($kind) $row($kind) }
+        dict for {key row} $rows {
+            lassign $key pin kind
+            dict set figures outputs $pin $kind [concat [dict get $figures outputs $pin $kind] [list $row]]
+        }
     }
-    foreach kind [array names table] { dict set figures $kind $table($kind) }
     return $figures
 }
 
-# Return the figures of any cell at one comparison point
-proc char::point_figures {results cell reference point corner} {
-    variable cells
+# Return the figures of any cell's output at one comparison point
+proc char::point_figures {results cell outputs pin point corner} {
     variable corners
     variable compare_slew
     set vdd [dict get $corners $corner vdd]
     set load [expr {[dict get $results [list $cell load $point 0]] * 1e12}]
-    set leakage [list [expr {[dict get $results [list $cell leakage_1 0 0]] * 1e9}] \
-        [expr {[dict get $results [list $cell leakage_0 0 0]] * 1e9}]]
+    set leakage [leakage $results $cell]
     set figures [dict create load $load]
     foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-        dict set figures $kind [expr {[dict get $results [list $cell $kind $point 0]] * 1e9}]
+        dict set figures $kind [expr {[dict get $results [list $cell $pin.$kind $point 0]] * 1e9}]
     }
-    lassign [edge_energy $results $cell $point 0 $vdd $compare_slew $load \
-        [dict get $cells $reference sense] $leakage] rise_energy fall_energy
+    set loads [lrepeat [dict size $outputs] $load]
+    set windows [window_energy $results $cell $point 0 $vdd $compare_slew $leakage [rising_loads $outputs $loads]]
+    lassign [dict get [output_energy $outputs $windows] $pin] rise_energy fall_energy
     dict set figures rise_power $rise_energy
     dict set figures fall_power $fall_energy
     dict set figures leakage [largest $leakage]
-    set rise [expr {-[dict get $results [list $cell charge_in_rise 0 0]] / $vdd * 1e12}]
-    set fall [expr {[dict get $results [list $cell charge_in_fall 0 0]] / $vdd * 1e12}]
+    lassign [capacitance $results $cell $vdd $corner] rise fall
     dict set figures capacitance [expr {($rise + $fall) / 2}]
     return $figures
 }
@@ -112,4 +147,18 @@ proc char::lef_area {path cell} {
         error "figures: macro $cell in $path has no SIZE"
     }
     expr {$width * $height}
+}
+
+# Return the signed skews of the study, in ps, as bench-style lines
+proc char::study_lines {results} {
+    variable study_loads
+    set lines {}
+    foreach {case loads} $study_loads {
+        foreach edge {rise fall} {
+            set value [expr {[dict get $results [list study skew_${edge}_$case 0 0]] * 1e12}]
+            set name [expr {$case eq "equal" ? "skew_${edge}_ps" : "skew_${edge}_${case}_ps"}]
+            lappend lines [format "%s = %.4f" $name $value]
+        }
+    }
+    return $lines
 }

@@ -21,8 +21,6 @@ proc char::cell_lines {cell figures} {
     variable slews
     set spec [dict get $cells $cell]
     set input [dict get $spec input]
-    set output [dict get $spec output]
-    set loads [loads [dict get $spec max_load]]
     set leakage [dict get $figures leakage]
     set lines [list "    cell (\"$cell\") \{"]
 
@@ -52,26 +50,31 @@ proc char::cell_lines {cell figures} {
         "            related_power_pin : \"VPWR\";" \
         "            rise_capacitance : [format %.7f $rise];" "        \}"
 
-    # Output pin with its energy and timing tables
-    lappend lines "        pin (\"$output\") \{" \
-        "            direction : \"output\";" \
-        "            function : \"[dict get $spec function]\";" \
-        "            max_capacitance : [format %.7f [lindex $loads end]];" \
-        "            related_ground_pin : \"VGND\";" \
-        "            related_power_pin : \"VPWR\";" \
-        "            internal_power () \{" \
-        "                related_pin : \"$input\";"
-    foreach kind {rise_power fall_power} {
-        lappend lines {*}[table_lines $kind energy_template $slews $loads [dict get $figures $kind] "                "]
+    # Each output pin with its energy and timing tables
+    dict for {pin output} [dict get $spec outputs] {
+        set loads [loads [dict get $output max_load]]
+        set tables [dict get $figures outputs $pin]
+        lappend lines "        pin (\"$pin\") \{" \
+            "            direction : \"output\";" \
+            "            function : \"[dict get $output function]\";" \
+            "            max_capacitance : [format %.7f [lindex $loads end]];" \
+            "            related_ground_pin : \"VGND\";" \
+            "            related_power_pin : \"VPWR\";" \
+            "            internal_power () \{" \
+            "                related_pin : \"$input\";"
+        foreach kind {rise_power fall_power} {
+            lappend lines {*}[table_lines $kind energy_template $slews $loads [dict get $tables $kind] "                "]
+        }
+        lappend lines "            \}" "            timing () \{" \
+            "                related_pin : \"$input\";" \
+            "                timing_sense : \"[dict get $output sense]\";" \
+            "                timing_type : \"combinational\";"
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            lappend lines {*}[table_lines $kind delay_template $slews $loads [dict get $tables $kind] "                "]
+        }
+        lappend lines "            \}" "        \}"
     }
-    lappend lines "            \}" "            timing () \{" \
-        "                related_pin : \"$input\";" \
-        "                timing_sense : \"[dict get $spec sense]\";" \
-        "                timing_type : \"combinational\";"
-    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-        lappend lines {*}[table_lines $kind delay_template $slews $loads [dict get $figures $kind] "                "]
-    }
-    lappend lines "            \}" "        \}" "    \}"
+    lappend lines "    \}"
     return $lines
 }
 

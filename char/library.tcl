@@ -1,16 +1,25 @@
 # Library cells and corners for characterisation
 
 namespace eval char {
-    # Largest load: the load at which the rise transition at 0.01 ns input
-    # slew reaches 1.5 ns at tt, rounded down to 0.01 pF, as the kit sizes its own
+    # Largest load of each output: the load at which its rise transition at
+    # 0.01 ns input slew reaches 1.5 ns at tt, rounded down to 0.01 pF, as the
+    # kit sizes its own. Each output names its nearest kit cell and pin.
     variable cells {
-        burnish__inv_2 {input A output Y function "(!A)" sense negative_unate
-            max_load 0.31 kit sky130_fd_sc_hd__inv_2}
-        burnish__buf_4 {input A output X function "(A)" sense positive_unate
-            max_load 0.46 kit sky130_fd_sc_hd__buf_4}
-        burnish__clkbuf_8 {input A output X function "(A)" sense positive_unate
-            max_load 0.90 kit sky130_fd_sc_hd__clkbuf_8 clock 1}
+        burnish__inv_2 {input A outputs {
+            Y {function "(!A)" sense negative_unate max_load 0.31 kit {sky130_fd_sc_hd__inv_2 Y}}}}
+        burnish__buf_4 {input A outputs {
+            X {function "(A)" sense positive_unate max_load 0.46 kit {sky130_fd_sc_hd__buf_4 X}}}}
+        burnish__clkbuf_8 {input A clock 1 outputs {
+            X {function "(A)" sense positive_unate max_load 0.90 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
+        burnish__clkdiff_4 {input A clock 1 outputs {
+            CLK {function "(A)" sense positive_unate max_load 0.46 kit {sky130_fd_sc_hd__clkbuf_4 X}}
+            CLK_N {function "(!A)" sense negative_unate max_load 0.46 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
     }
+
+    # The skew study: the skew bench's circuit, edge and loads in pF
+    variable study_cell burnish__clkdiff_4
+    variable study_loads {equal {0.01 0.01} clk20_clkn5 {0.02 0.005} clk5_clkn20 {0.005 0.02}}
+    variable study_max_step_ps 0.1
 
     variable corners {
         tt {process tt vdd 1.80 temp 25 liberty burnish__tt_025C_1v80 kit_liberty sky130_fd_sc_hd__tt_025C_1v80}
@@ -31,7 +40,7 @@ namespace eval char {
     variable verilog_load 0.01
 }
 
-# Return the load index of a cell: geometric from the first load to its largest
+# Return the load index of an output: geometric from the first load to its largest
 proc char::loads {max_load} {
     variable first_load
     variable points
@@ -42,4 +51,22 @@ proc char::loads {max_load} {
     }
     lset loads end [format %.7f $max_load]
     return $loads
+}
+
+# Return every testbench: the library's cells, then each kit cell once
+proc char::benches {} {
+    variable cells
+    set benches {}
+    set kits {}
+    dict for {cell spec} $cells {
+        set outputs [dict map {pin output} [dict get $spec outputs] { dict get $output sense }]
+        lappend benches [list $cell [dict get $spec input] $outputs library]
+        dict for {pin output} [dict get $spec outputs] {
+            lassign [dict get $output kit] kit kit_pin
+            if {![dict exists $kits $kit]} {
+                dict set kits $kit [list $kit A [dict create $kit_pin [dict get $output sense]] kit]
+            }
+        }
+    }
+    concat $benches [dict values $kits]
 }

@@ -144,3 +144,53 @@ template. Each fix is in the template guide.
      - medium
      - buf_4's output fingers start 0.325 past its input finger.
      - Magic's full DRC of buf_4 during development, then `signoff` drc
+
+Review of the clock driver as built
+-----------------------------------
+
+These cases came from simulating clkdiff_4's schematic and its extracted
+netlist while it was sized, and from the characteriser's first runs with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With one input stage shared by both paths, the extra pre-driver left
+       CLK_N about 70 ps behind CLK on the schematic at tt.
+     - high
+     - CLK and CLK_N each get their own input stage from A.
+     - the skew bench at tt and ss
+   * - C2
+     - With separate input stages of one finger each, CLK still rose about
+       30 ps before CLK_N fell at tt, with every width at its limit.
+     - high
+     - CLK's input stage pulls down through two nfets in series; the cell
+       grows from 13 to 15 sites, and the area miss is listed.
+     - the skew bench; burnish:goals:burnish__clkdiff_4.area_um2
+   * - C3
+     - Equal series nfets made the rising skew 10 ps more negative at ss than
+       at tt, too wide a spread for a 10 ps window.
+     - medium
+     - the inner series nfet is 0.515 wide, which narrowed the spread; the
+       other widths were then chosen so that both corners fall inside it.
+     - the skew bench at tt and ss
+   * - C4
+     - The skew study inside the characteriser's main circuit carried every
+       other cell through 0.1 ps steps and took about 15 minutes a corner.
+     - medium
+     - the study's circuit is a file of its own, loaded by the deck after the
+       tables.
+     - the characterisation stage time in the README
+   * - C5
+     - The transition slope of a kit cell whose four input capacitances exceed
+       0.02 pF was refused as a falling load.
+     - low
+     - the slope takes the two loads in either order and refuses only loads
+       under 1 fF apart.
+     - tests slope_rising, slope_falling and slope_equal

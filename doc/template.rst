@@ -133,6 +133,11 @@ Cells as built
      - 2 input, 7 output
      - 2 x 0.42; 7 x 0.515
      - 2 x 0.865; 7 x 0.70
+   * - burnish__clkdiff_4
+     - 15
+     - 2 in series for the input stage, 4 for CLK, 4 for CLK_N, 2 pre-drivers
+     - 0.42 and 0.515 in series; 4 x 0.515; 4 x 0.515; 0.42, 0.515
+     - 0.55; 4 x 0.72; 4 x 0.79; 0.685, 0.685
 
 inv_2 needs 4 sites, because two contacted nfet fingers need 1.46 um under
 the lvtn rules and 3 sites are 1.38 um. buf_4's input finger lies 0.44 from
@@ -140,6 +145,13 @@ the side, where lvtn.9 allows an nfet of 0.42 and the hvtp foot a pfet of
 0.685. Its output fingers lie 0.325 past the input finger, far enough for
 wider fingers on the same diffusion. buf_4's inner node runs on met1 from
 the input stage's drains to the output gates, under no pin's access square.
+
+clkdiff_4's input stage has two nfets in series and one pfet, whose column
+alone reaches the p diffusion; the outer nfet's poly ends in the middle band.
+The pre-drivers sit on a diffusion of their own, 0.65 apart, so that each
+gate's poly contact can sit beside it. The input runs on met1 from the stack to
+the first pre-driver, and the stack's output and the first pre-driver's output
+also run on met1.
 
 clkbuf_8's input fingers lie 0.56 from the side, where both devices may take
 their full widths, and its output pfets are 0.70 wide. Narrower output pfets

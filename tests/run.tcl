@@ -227,6 +227,21 @@ case largest_last {the largest leakage is found when it comes last} {
 case largest_none {no value is refused} {
     refused {char::largest {}}
 } {largest: no values}
+case slope_rising {a transition slope from the smaller load to the larger} {
+    format %.3f [char::transition_slope {load 0.010 rise_transition 0.040} {load 0.020 rise_transition 0.060} rise_transition]
+} 2.000
+case slope_falling {the same slope when the first load is the larger} {
+    format %.3f [char::transition_slope {load 0.020 rise_transition 0.060} {load 0.010 rise_transition 0.040} rise_transition]
+} 2.000
+case slope_equal {loads under 1 fF apart are refused} {
+    refused {char::transition_slope {load 0.0200 rise_transition 0.06} {load 0.0205 rise_transition 0.07} rise_transition}
+} {slope: the loads 0.0200 and 0.0205 pF are less than 1 fF apart}
+case energy_split {a cell with two outputs gives each half of each window} {
+    char::output_energy {CLK positive_unate CLK_N negative_unate} {0.04 0.02}
+} {CLK {0.02 0.01} CLK_N {0.01 0.02}}
+case rising_loads {each output's load is taken from the window in which it rises} {
+    char::rising_loads {CLK positive_unate CLK_N negative_unate} {0.01 0.02}
+} {0.01 0.02}
 case loads_index {a load index runs from 0.0005 pF to the largest load} {
     set loads [char::loads 0.31]
     list [llength $loads] [lindex $loads 0] [lindex $loads end]
@@ -250,7 +265,7 @@ case kit_second_simulation {a hand-written deck agrees with the characteriser on
     }
     set expected [char::write_deck [file join $folder promised.spice] tt [file join $root build extracted]]
     set results [char::read_results [file join $root build char tt char.log] $expected]
-    set ours [char::point_figures $results sky130_fd_sc_hd__inv_2 burnish__inv_2 0.02pf tt]
+    set ours [char::point_figures $results sky130_fd_sc_hd__inv_2 {Y negative_unate} Y 0.02pf tt]
     set checks {}
     foreach {kind name} {cell_fall fall_delay cell_rise rise_delay fall_transition fall_slew rise_transition rise_slew} {
         set mine [dict get $ours $kind]

@@ -13,18 +13,52 @@ rebuilt from source on each run, and `signoff` judges the result.
 | burnish__inv_2 | Y = !A | A, Y | 4 | 5.0048 | sky130_fd_sc_hd__inv_2 (3 sites) |
 | burnish__buf_4 | X = A | A, X | 6 | 7.5072 | sky130_fd_sc_hd__buf_4 (6 sites) |
 | burnish__clkbuf_8 | X = A | A, X | 11 | 13.7632 | sky130_fd_sc_hd__clkbuf_8 (11 sites) |
+| burnish__clkdiff_4 | CLK = A, CLK_N = !A | A, CLK, CLK_N | 15 | 18.768 | sky130_fd_sc_hd__clkbuf_4 with __clkinv_4 (6 + 7 sites) |
 
 Every cell also has VPWR, VGND, VPB and VNB. The areas come from `signoff`
 lvs in the CI run below. inv_2 is one site wider than the kit's, because two
-contacted nfet_01v8_lvt fingers need 1.46 um under the lvtn rules; the miss
-stands in signoff/pending. The template, the device rules and each cell's
-finger widths are in [doc/template.rst](doc/template.rst).
+contacted nfet_01v8_lvt fingers need 1.46 um under the lvtn rules. clkdiff_4
+is two sites wider than the kit's pair, for the stacked input stage that keeps
+CLK within 5 ps of CLK_N. Both misses stand in signoff/pending. The template,
+the device rules and each cell's finger widths are in
+[doc/template.rst](doc/template.rst).
+
+clkdiff_4 drives CLK and CLK_N with matched edges for full-time dynamic
+stages, where alternate stages run on the inverted clock. CLK comes from A
+through two inversions: an input stage whose pull-down is two nfets in series,
+and a driver of four fingers. CLK_N comes through three: two pre-drivers and a
+driver of four fingers. The series pull-down slows CLK's rising edge by the
+delay of the extra inversion. Each driver's pfets and nfets carry more
+saturation current than the output stage of sky130_fd_sc_hd__clkbuf_4, and the
+side-by-side tables give each output's transition slope against the kit's.
 
 Clock buffers must have rise and fall delays within 10% of each other at the
 typical corner, at 0.05 ns input slew with a load of four of their own input
 capacitances and with 0.02 pF. The clockmatch bench (benches/clock_match.spice
-and its post script) measures both points, and two spec rows in
-signoff/burnish.toml hold the figures to 10% for each clock buffer.
+and its post script) measures both points for clkbuf_8 and for each output of
+clkdiff_4, and spec rows in signoff/burnish.toml hold the figures to 10%.
+
+## Skew of clkdiff_4
+
+benches/skew.spice is a plain ngspice testbench. It drives three copies of
+clkdiff_4 with a 0.05 ns edge from 20% to 80% and prints the signed skew
+t50(CLK_N) - t50(CLK) for A rising and for A falling, with a maximum time step
+of 0.1 ps.
+
+| loads on CLK and CLK_N (pF) | printed figures |
+|---|---|
+| 0.01 and 0.01 | skew_rise_ps, skew_fall_ps |
+| 0.02 and 0.005 | skew_rise_clk20_clkn5_ps, skew_fall_clk20_clkn5_ps |
+| 0.005 and 0.02 | skew_rise_clk5_clkn20_ps, skew_fall_clk5_clkn20_ps |
+
+The locked spec rows hold the equal-load pair within 5 ps at tt and ss. The
+characteriser runs the same circuit, edge, loads and time step in each
+corner's ngspice session with its own measurement, and writes
+build/char/CORNER/study.txt. The agreement bench runs the skew bench again and
+its post script, benches/agreement.tcl, prints skew_rise_pct and
+skew_fall_pct, the difference of the study from the bench in percent of the
+bench's figure. A skew too small for 5% of it to reach 0.02 ps is printed as
+below resolution, with no figure, so that its row fails and must be listed.
 
 ## Quick start
 
@@ -61,7 +95,9 @@ which CI prints at the end of every run.
 `char/characterise.tcl` runs `signoff extract` for the library's cells and
 their nearest kit cells, writes one ngspice deck for each corner and runs one
 ngspice process a corner, with one thread, both corners at once. It prints
-each corner's progress as it runs.
+each corner's progress as it runs. The skew study's circuit is a second file
+that the deck loads after the tables, so that the 0.1 ps steps do not carry
+the other cells.
 
 | corner | process | supply (V) | temperature (C) | Liberty |
 |---|---|---|---|---|
@@ -75,7 +111,7 @@ each corner's progress as it runs.
 | delay and transition | cell_rise, cell_fall at 50%; rise_transition, fall_transition from 20% to 80% |
 | pin capacitance | charge over swing, with a 0.05 ns ramp |
 | leakage | each input state; the cell's figure is the larger |
-| internal energy | each output edge, from the supplies, less leakage and the load's C V^2 |
+| internal energy | each output edge, from the supplies, less leakage and the load's C V^2; a cell with two outputs gives each half |
 | time step | 5 ps at most |
 
 The units and thresholds are the kit's. The Verilog models take their specify
