@@ -1,8 +1,10 @@
 # burnish library build
 
 CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4
-PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; point it at the folder that holds sky130A)
+endif
 BUILD := build
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

@@ -1,14 +1,22 @@
 # ngspice processes, one a corner
 
-# Run each deck in its own ngspice process with one thread, printing progress
+# Run each deck in its own ngspice process with one thread, printing progress.
+# ngspice runs in the deck's folder, in the HSPICE-compatible mode hsa that
+# `signoff` runs it in: the default mode moved a clkdiff_4 skew at ss by 2.9 ps.
 proc char::run_decks {decks} {
     variable running {}
     variable finished
     array unset finished
+    set here [pwd]
     foreach {corner deck} $decks {
-        set folder [file dirname $deck]
+        set folder [file dirname [file normalize $deck]]
+        set handle [open [file join $folder .spiceinit] w]
+        puts $handle "set ngbehavior=hsa"
+        close $handle
         set log [open [file join $folder char.log] w]
-        set pipe [open "|env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b $deck 2>@1" r]
+        cd $folder
+        set pipe [open "|env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b [file normalize $deck] 2>@1" r]
+        cd $here
         fconfigure $pipe -blocking 0 -buffering line
         dict set running $pipe [list $corner $log [clock milliseconds]]
         fileevent $pipe readable [list char::read_pipe $pipe]

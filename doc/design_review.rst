@@ -194,3 +194,12 @@ netlist while it was sized, and from the characteriser's first runs with it.
      - the slope takes the two loads in either order and refuses only loads
        under 1 fF apart.
      - tests slope_rising, slope_falling and slope_equal
+   * - C6
+     - The study and the skew bench disagreed by 276% on the falling skew at
+       ss: the characteriser ran ngspice in its default mode, while `signoff`
+       runs it in the HSPICE-compatible mode hsa, which moved CLK's falling
+       edge by 2.9 ps.
+     - high
+     - the characteriser runs every deck in hsa mode, from a .spiceinit in the
+       deck's folder; the second simulation of the tests does the same.
+     - the agreement bench at tt and ss

@@ -256,6 +256,9 @@ case kit_second_simulation {a hand-written deck agrees with the characteriser on
     close $handle
     file copy -force [file join $root build extracted sky130_fd_sc_hd__inv_2.spice] [file join $folder cell.spice]
     file copy -force [file join $cases kit_inv_2_tt.spice] $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ngbehavior=hsa"
+    close $handle
     cd $folder
     lassign [run ngspice -b kit_inv_2_tt.spice] status output
     cd $root

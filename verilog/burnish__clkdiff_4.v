@@ -1,4 +1,5 @@
-// burnish__clkdiff_4 functional model
+// burnish__clkdiff_4 model, written by char/characterise.tcl
+// Delays from burnish__tt_025C_1v80.lib at 0.05 ns input slew and 0.01 pF load
 
 `timescale 1ns / 1ps
 
@@ -14,5 +15,10 @@ module burnish__clkdiff_4 (
 
     assign CLK = A;
     assign CLK_N = ~A;
+
+    specify
+        (A => CLK) = (0.137, 0.150);
+        (A => CLK_N) = (0.150, 0.141);
+    endspecify
 
 endmodule

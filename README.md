@@ -28,9 +28,11 @@ stages, where alternate stages run on the inverted clock. CLK comes from A
 through two inversions: an input stage whose pull-down is two nfets in series,
 and a driver of four fingers. CLK_N comes through three: two pre-drivers and a
 driver of four fingers. The series pull-down slows CLK's rising edge by the
-delay of the extra inversion. Each driver's pfets and nfets carry more
-saturation current than the output stage of sky130_fd_sc_hd__clkbuf_4, and the
-side-by-side tables give each output's transition slope against the kit's.
+delay of the extra inversion. The drive bench (benches/drive.spice) holds each
+output at the far rail and compares its current with that of
+sky130_fd_sc_hd__clkbuf_4's output, and four spec rows hold each ratio at 1 or
+more at tt and ss. The side-by-side tables give each output's transition slope
+beside the kit's.
 
 Clock buffers must have rise and fall delays within 10% of each other at the
 typical corner, at 0.05 ns input slew with a load of four of their own input
@@ -95,7 +97,8 @@ which CI prints at the end of every run.
 `char/characterise.tcl` runs `signoff extract` for the library's cells and
 their nearest kit cells, writes one ngspice deck for each corner and runs one
 ngspice process a corner, with one thread, both corners at once. It prints
-each corner's progress as it runs. The skew study's circuit is a second file
+each corner's progress as it runs. ngspice runs in its HSPICE-compatible mode
+hsa, as it does under `signoff`. The skew study's circuit is a second file
 that the deck loads after the tables, so that the 0.1 ps steps do not carry
 the other cells.
 
