@@ -133,12 +133,7 @@ proc char::point_figures {results cell outputs pin point corner} {
 
 # Return a cell's area from the SIZE of its LEF macro
 proc char::lef_area {path cell} {
-    if {![file exists $path]} {
-        error "figures: no LEF $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "figures: no LEF"]
     set start [string first "MACRO $cell\n" $text]
     if {$start < 0} {
         error "figures: $path has no macro $cell"

@@ -1,13 +1,19 @@
 # ngspice results of one corner
 
-# Read the RESULT lines of a log and check them against the promised keys
-proc char::read_results {log expected} {
-    if {![file exists $log]} {
-        error "results: no ngspice log $log"
+# Return the text of a file, refusing a missing one
+proc char::read_text {path what} {
+    if {![file exists $path]} {
+        error "$what $path"
     }
-    set handle [open $log]
+    set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Read the RESULT lines of a log and check them against the promised keys
+proc char::read_results {log expected} {
+    set text [read_text $log "results: no ngspice log"]
 
     # Stop on any error that ngspice printed
     foreach line [split $text \n] {

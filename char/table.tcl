@@ -76,11 +76,5 @@ proc char::read_table {text name} {
 
 # Read one cell's group from a Liberty file
 proc char::liberty_cell {path cell} {
-    if {![file exists $path]} {
-        error "liberty: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    group_text $text "cell (\"$cell\")"
+    group_text [read_text $path "liberty: no file"] "cell (\"$cell\")"
 }

@@ -53,29 +53,6 @@ proc burnish::begin {name sites} {
     }
 }
 
-# Draw one gate column: nfet_01v8_lvt below, pfet_01v8 above
-proc burnish::finger {x nfet_width pfet_width {pfet_bottom 1.485}} {
-    variable width
-    variable nfet_bottom
-    variable gate_length
-    variable poly_endcap
-    variable lvtn_rects
-
-    # Check both devices before painting
-    lappend lvtn_rects [check_nfet $x $nfet_bottom $nfet_width $width]
-    lassign [check_pfet $x $pfet_bottom $pfet_width $width] - - x2 pfet_top
-    set nfet_top [snap [expr {$nfet_bottom + $nfet_width}]]
-
-    # Paint gates over the drawn diffusion
-    rect nfetlvt $x $nfet_bottom $x2 $nfet_top
-    rect scpfet $x $pfet_bottom $x2 $pfet_top
-
-    # Paint poly outside the diffusion
-    rect poly $x [snap [expr {$nfet_bottom - $poly_endcap}]] $x2 $nfet_bottom
-    rect poly $x $nfet_top $x2 $pfet_bottom
-    rect poly $x $pfet_top $x2 [snap [expr {$pfet_top + $poly_endcap}]]
-}
-
 # Draw a gate column with an nfet_01v8_lvt only, its poly ending at poly_top
 proc burnish::nfinger {x nfet_width poly_top} {
     variable width
@@ -89,6 +66,16 @@ proc burnish::nfinger {x nfet_width poly_top} {
     rect nfetlvt $x $nfet_bottom $x2 $nfet_top
     rect poly $x [snap [expr {$nfet_bottom - $poly_endcap}]] $x2 $nfet_bottom
     rect poly $x $nfet_top $x2 $poly_top
+}
+
+# Draw one gate column: nfet_01v8_lvt below, pfet_01v8 above
+proc burnish::finger {x nfet_width pfet_width {pfet_bottom 1.485}} {
+    variable width
+    variable poly_endcap
+    nfinger $x $nfet_width $pfet_bottom
+    lassign [check_pfet $x $pfet_bottom $pfet_width $width] - - x2 pfet_top
+    rect scpfet $x $pfet_bottom $x2 $pfet_top
+    rect poly $x $pfet_top $x2 [snap [expr {$pfet_top + $poly_endcap}]]
 }
 
 # Label a pin on li1 at a track-grid point
