@@ -162,10 +162,11 @@ signoff/pending.
 
 | stage | time (s) |
 |---|---|
-| schematic export and layout | 1 |
-| tests | 26 |
-| `signoff run` | 22 |
-| whole `.ci/run` | 50 |
+| schematic export and layout | 2 |
+| characterisation, both corners at once (tt 359, ss 362 for ngspice) | 370 |
+| tests | 36 |
+| `signoff run` | 124 |
+| whole `.ci/run` | 532 |
 
-Measured by `bash .ci/run` on a clean clone with an empty HOME on this
-machine, with 8 cores.
+Measured by `bash .ci/run` on a clean clone of commit 2818a45 with an empty
+HOME, held to 2 cores with `taskset -c 0,1` on this 8-core machine.
