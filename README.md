@@ -40,28 +40,6 @@ capacitances and with 0.02 pF. The clockmatch bench (benches/clock_match.spice
 and its post script) measures both points for clkbuf_8 and for each output of
 clkdiff_4, and spec rows in signoff/burnish.toml hold the figures to 10%.
 
-## Skew of clkdiff_4
-
-benches/skew.spice is a plain ngspice testbench. It drives three copies of
-clkdiff_4 with a 0.05 ns edge from 20% to 80% and prints the signed skew
-t50(CLK_N) - t50(CLK) for A rising and for A falling, with a maximum time step
-of 0.1 ps.
-
-| loads on CLK and CLK_N (pF) | printed figures |
-|---|---|
-| 0.01 and 0.01 | skew_rise_ps, skew_fall_ps |
-| 0.02 and 0.005 | skew_rise_clk20_clkn5_ps, skew_fall_clk20_clkn5_ps |
-| 0.005 and 0.02 | skew_rise_clk5_clkn20_ps, skew_fall_clk5_clkn20_ps |
-
-The locked spec rows hold the equal-load pair within 5 ps at tt and ss. The
-characteriser runs the same circuit, edge, loads and time step in each
-corner's ngspice session with its own measurement, and writes
-build/char/CORNER/study.txt. The agreement bench runs the skew bench again and
-its post script, benches/agreement.tcl, prints skew_rise_pct and
-skew_fall_pct, the difference of the study from the bench in percent of the
-bench's figure. A skew too small for 5% of it to reach 0.02 ps is printed as
-below resolution, with no figure, so that its row fails and must be listed.
-
 ## Quick start
 
 On a fresh machine, from the project's root:
@@ -125,6 +103,41 @@ with its nearest kit cell, both simulated in the same ngspice session, at
 with 0.02 pF. The kit's Liberty value at the same point stands beside them for
 context.
 
+## Skew of clkdiff_4
+
+benches/skew.spice is a plain ngspice testbench. It drives three copies of
+clkdiff_4 with a 0.05 ns edge from 20% to 80% and prints the signed skew
+t50(CLK_N) - t50(CLK) for A rising and for A falling, with a maximum time step
+of 0.1 ps.
+
+| loads on CLK and CLK_N (pF) | printed figures |
+|---|---|
+| 0.01 and 0.01 | skew_rise_ps, skew_fall_ps |
+| 0.02 and 0.005 | skew_rise_clk20_clkn5_ps, skew_fall_clk20_clkn5_ps |
+| 0.005 and 0.02 | skew_rise_clk5_clkn20_ps, skew_fall_clk5_clkn20_ps |
+
+The locked spec rows hold the equal-load pair within 5 ps at tt and ss. The
+characteriser runs the same circuit, edge, loads and time step in each
+corner's ngspice session with its own measurement, and writes
+build/char/CORNER/study.txt. The agreement bench runs the skew bench again and
+its post script, benches/agreement.tcl, prints skew_rise_pct and
+skew_fall_pct, the difference of the study from the bench in percent of the
+bench's figure. A skew too small for 5% of it to reach 0.02 ps is printed as
+below resolution, with no figure, so that its row fails and must be listed.
+
+## Checks of the kit
+
+`qa/corner_rows.py` builds rows in which kit cells and burnish cells meet
+corner to corner across VPWR, with the upper row shifted by -4 to 4 sites, and
+runs the kit's sky130A_mr.drc on them. `signoff` abutment does not build these
+rows. The check fails on any finding, on a missing layout or report, and on a
+cell without areaid.standardc. The tests run it on the built inv_2 and buf_4,
+and on broken copies of inv_2 that must fail.
+
+The faults pin_one_track (a committed LEF pin moved one track) and
+offgrid_vertex (one li1 vertex moved by 0.001 um) are planted by `signoff`
+faults and must fail lef and drc.
+
 ## Layout of the project
 
 | folder | content |
@@ -137,22 +150,11 @@ context.
 | char/ | the characteriser |
 | lib/ | the Liberty files, written by char/ and held equal to build/lib |
 | reports/ | the side-by-side tables, written by char/ |
+| benches/ | plain ngspice testbenches and their post scripts, which `signoff` runs at each corner |
 | qa/ | the kit's own checks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | run.tcl, its cases, and the planted faults |
 | doc/ | the template guide and the design review |
-
-## Checks of the kit
-
-`qa/corner_rows.py` builds rows in which kit cells and burnish cells meet
-corner to corner across VPWR, with the upper row shifted by -4 to 4 sites, and
-runs the kit's sky130A_mr.drc on them. `signoff` abutment does not build these
-rows. The check fails on any finding, on a missing layout or report, and on a
-cell without areaid.standardc.
-
-The faults pin_one_track (a committed LEF pin moved one track) and
-offgrid_vertex (one li1 vertex moved by 0.001 um) are planted by `signoff`
-faults and must fail lef and drc.
 
 ## CI
 
