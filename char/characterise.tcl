@@ -77,10 +77,8 @@ foreach corner $selected {
         puts "char: wrote build/lib/$name.lib"
         char::write_side_by_side [file join $build reports side_by_side_$corner.md] $corner $results $areas
         puts "char: wrote build/reports/side_by_side_$corner.md"
-        set handle [open [file join $build char $corner study.txt] w]
-        puts $handle "* skew study at $corner, written by char/characterise.tcl"
-        puts $handle [join [char::study_lines $results] \n]
-        close $handle
+        char::write_lines [file join $build char $corner study.txt] \
+            [list "* skew study at $corner, written by char/characterise.tcl" {*}[char::study_lines $results]]
         puts "char: wrote build/char/$corner/study.txt"
     } message]} {
         puts stderr "char: FAIL at $corner: $message"

@@ -240,9 +240,7 @@ proc char::write_deck {path corner extracted} {
                 "c_clk_$case clk_$case 0 ${clk_load}p" "c_clkn_$case clkn_$case 0 ${clkn_load}p"
         }
         lappend study ".end"
-        set handle [open $study_path w]
-        puts $handle [join $study \n]
-        close $handle
+        write_lines $study_path $study
         lappend deck "source $study_path"
         lappend deck "tran 0.1p 5.5n 0 ${study_max_step_ps}p"
         foreach {case case_loads} $study_loads {
@@ -256,8 +254,6 @@ proc char::write_deck {path corner extracted} {
     }
 
     lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
-    set handle [open $path w]
-    puts $handle [join $deck \n]
-    close $handle
+    write_lines $path $deck
     return [dict keys $expected]
 }

@@ -134,8 +134,5 @@ proc char::write_liberty {path corner figures_by_cell} {
         lappend lines {*}[cell_lines $cell [dict get $figures_by_cell $cell]]
     }
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    write_lines $path $lines
 }

@@ -11,6 +11,14 @@ proc char::read_text {path what} {
     return $text
 }
 
+# Write lines to a file, making its folder
+proc char::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 # Read the RESULT lines of a log and check them against the promised keys
 proc char::read_results {log expected} {
     set text [read_text $log "results: no ngspice log"]

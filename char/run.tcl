@@ -10,9 +10,7 @@ proc char::run_decks {decks} {
     set here [pwd]
     foreach {corner deck} $decks {
         set folder [file dirname [file normalize $deck]]
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set ngbehavior=hsa"
-        close $handle
+        write_lines [file join $folder .spiceinit] {"set ngbehavior=hsa"}
         set log [open [file join $folder char.log] w]
         cd $folder
         set pipe [open "|env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b [file normalize $deck] 2>@1" r]

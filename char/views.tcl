@@ -26,10 +26,7 @@ proc char::write_verilog {path cell liberty} {
         lappend lines "        ($input => $pin) = ([format %.3f $rise], [format %.3f $fall]);"
     }
     lappend lines "    endspecify" "" "endmodule"
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    write_lines $path $lines
 }
 
 # Return a number with fixed decimals for the report
@@ -90,10 +87,7 @@ proc char::write_side_by_side {path corner results areas} {
             lappend lines "| leakage (nW) | [cell_text [dict get $ours leakage] 1 3] | [cell_text [dict get $theirs leakage] 1 3] | [cell_text [kit_value $kit_group cell_leakage_power] 1 3] |" ""
         }
     }
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    write_lines $path $lines
 }
 
 # Return the change of a transition between two comparison points, in ps/fF
