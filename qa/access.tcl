@@ -276,15 +276,25 @@ proc access::points {rects width height {origin {0 0}}} {
     return $points
 }
 
-# Count the access points of each signal pin of one macro
+# Tell whether a pin of this use is counted: every pin but supply and well pins
+proc access::counted {use where} {
+    switch -- $use {
+        SIGNAL - CLOCK - ANALOG { return 1 }
+        POWER - GROUND { return 0 }
+        default { access::fail "unknown USE $use in $where" }
+    }
+}
+
+# Count the access points of each counted pin of one macro, with its use
 proc access::counts {macro} {
     lassign [dict get $macro size] width height
     set counts [dict create]
     dict for {pin data} [dict get $macro pins] {
-        if {[dict get $data use] ne "SIGNAL"} {
+        if {![access::counted [dict get $data use] "pin $pin"]} {
             continue
         }
-        dict set counts $pin [llength [access::points [dict get $data rects] $width $height [dict get $macro origin]]]
+        set points [access::points [dict get $data rects] $width $height [dict get $macro origin]]
+        dict set counts $pin [list [dict get $data use] [llength $points]]
     }
     return $counts
 }
@@ -300,12 +310,12 @@ proc access::least {counts} {
     return $least
 }
 
-# Tally the pins of other uses, which are not counted
+# Tally the supply and well pins, which are not counted
 proc access::other_uses {macros} {
     set uses [dict create]
     dict for {name macro} $macros {
         dict for {pin data} [dict get $macro pins] {
-            if {[dict get $data use] ne "SIGNAL"} {
+            if {![access::counted [dict get $data use] "pin $pin of $name"]} {
                 dict incr uses [dict get $data use]
             }
         }
@@ -313,13 +323,13 @@ proc access::other_uses {macros} {
     return [lmap {use count} [lsort -stride 2 $uses] {string cat "USE $use $count"}]
 }
 
-# Write the counts file, one line a signal pin
+# Write the counts file, one line a pin
 proc access::write_counts {path results} {
     set pins 0
     set handle [open $path w]
     dict for {macro counts} $results {
-        dict for {pin count} $counts {
-            puts $handle "ONTRACK $macro $pin $count"
+        dict for {pin used} $counts {
+            puts $handle "ONTRACK $macro $pin [join $used { }]"
             incr pins
         }
     }
@@ -363,7 +373,7 @@ proc access::main {arguments} {
         set selected [list $macros $names]
     }
 
-    # Count the points of every signal pin
+    # Count the points of every pin but supply and well pins
     set results [dict create]
     set missing {}
     foreach {macros names} $selected {
@@ -371,16 +381,17 @@ proc access::main {arguments} {
             set macro [dict get $macros $name]
             set counts [access::counts $macro]
             dict set results $name $counts
-            dict for {pin count} $counts {
+            dict for {pin used} $counts {
+                lassign $used use count
                 if {$command eq "check"} {
-                    puts "access: $name $pin $count"
+                    puts "access: $name $pin $use $count"
                 }
                 if {$count == 0} {
                     lappend missing "$name $pin"
                 }
             }
             if {$command eq "check" && [dict size $counts]} {
-                lassign [access::least $counts] pin count
+                lassign [access::least [dict map {pin used} $counts {lindex $used 1}]] pin count
                 puts "access: $name least $count at $pin"
             }
         }
@@ -390,11 +401,11 @@ proc access::main {arguments} {
         }
     }
     set pins [access::write_counts $out $results]
-    puts "access: wrote $out, [dict size $results] macros, $pins signal pins"
+    puts "access: wrote $out, [dict size $results] macros, $pins pins"
 
     # Judge this library, report the kit
     if {$command eq "kit"} {
-        puts "access: [llength $missing] of $pins kit signal pins have no on-track point, reported without a pass mark"
+        puts "access: [llength $missing] of $pins kit pins have no on-track point, reported without a pass mark"
         foreach pin [lrange $missing 0 4] {
             puts "access: no point $pin"
         }
@@ -409,7 +420,7 @@ proc access::main {arguments} {
         }
         return 1
     }
-    puts "access: PASS every one of $pins signal pins in [dict size $results] macros has an on-track access point"
+    puts "access: PASS every one of $pins pins in [dict size $results] macros has an on-track access point"
     return 0
 }
 

@@ -1,12 +1,14 @@
 # Pin access reports
 
-namespace eval access_report {}
+namespace eval access_report {
+    variable target 2
+}
 
 proc access_report::fail {message} {
     return -code error "access_report: $message"
 }
 
-# Read the on-track counts: macro, pin, points
+# Read the on-track counts: macro, pin, use, points
 proc access_report::read_ontrack {path} {
     set counts [dict create]
     set ended 0
@@ -14,8 +16,8 @@ proc access_report::read_ontrack {path} {
         if {$ended} {
             access_report::fail "line '$line' after END in $path"
         }
-        if {[regexp {^ONTRACK (\S+) (\S+) ([0-9]+)$} $line -> macro pin count]} {
-            dict set counts $macro $pin $count
+        if {[regexp {^ONTRACK (\S+) (\S+) (SIGNAL|CLOCK|ANALOG) ([0-9]+)$} $line -> macro pin use count]} {
+            dict set counts $macro $pin [list $use $count]
         } elseif {[regexp {^END macros [0-9]+ pins ([0-9]+)$} $line -> pins]} {
             set ended 1
         } else {
@@ -83,7 +85,8 @@ proc access_report::pairs {ontrack pinaccess macros} {
         if {![dict exists $ontrack $macro]} {
             access_report::fail "no on-track counts for $macro"
         }
-        dict for {pin points} [dict get $ontrack $macro] {
+        dict for {pin used} [dict get $ontrack $macro] {
+            lassign $used use points
             if {![dict exists $pinaccess $macro $pin]} {
                 access_report::fail "no router counts for $macro $pin"
             }
@@ -95,14 +98,15 @@ proc access_report::pairs {ontrack pinaccess macros} {
             } elseif {$points > 0 && $least == 0} {
                 set verdict "grid only"
             }
-            lappend pairs [list $macro $pin $points $orientations $least $verdict]
+            lappend pairs [list $macro $pin $points $orientations $least $verdict $use]
         }
     }
     return $pairs
 }
 
-# Write this library's table
+# Write this library's table, and list the pins below the design target
 proc access_report::library_lines {pairs} {
+    variable target
     set orientations {}
     foreach pair $pairs {
         foreach orientation [dict keys [lindex $pair 3]] {
@@ -113,16 +117,28 @@ proc access_report::library_lines {pairs} {
     }
     set lines [list "# Pin access of the burnish cells" "" \
         "Written by qa/access_report.tcl from the counts of qa/access.tcl (on-track points of the LEF) and" \
-        "qa/pinaccess.tcl (OpenROAD's pin_access in a placed block, least over the instances of each orientation)." "" \
-        "| cell | pin | on-track points | [join [lmap o $orientations {set o "router $o"}] { | }] |" \
-        "|---|---|---|[string repeat ---| [llength $orientations]]"]
+        "qa/pinaccess.tcl (OpenROAD's pin_access in a placed block, least over the instances of each orientation)." \
+        "Every pin but the supply and well pins is counted." "" \
+        "| cell | pin | use | on-track points | [join [lmap o $orientations {set o "router $o"}] { | }] |" \
+        "|---|---|---|---|[string repeat ---| [llength $orientations]]"]
+    set below {}
     foreach pair $pairs {
-        lassign $pair macro pin points counts
-        set row "| $macro | $pin | $points |"
+        lassign $pair macro pin points counts least verdict use
+        set row "| $macro | $pin | $use | $points |"
         foreach orientation $orientations {
             append row " [expr {[dict exists $counts $orientation] ? [dict get $counts $orientation] : "-"}] |"
         }
         lappend lines $row
+        if {$points < $target || $least < $target} {
+            lappend below "| $macro | $pin | $points | $least |"
+        }
+    }
+    lappend lines "" "## Pins below the design target" "" \
+        "The target is $target or more on-track points and $target or more router points in every orientation." ""
+    if {[llength $below]} {
+        lappend lines "| cell | pin | on-track points | least router points |" "|---|---|---|---|" {*}$below
+    } else {
+        lappend lines "None."
     }
     return $lines
 }
@@ -132,8 +148,20 @@ proc access_report::kit_lines {pairs how {grid_only_macros {}}} {
     set grid_none {}
     set router_none {}
     set disagree {}
+    set clock_pins 0
+    set clock_grid_none {}
+    set clock_router_none 0
     foreach pair $pairs {
-        lassign $pair macro pin points counts least verdict
+        lassign $pair macro pin points counts least verdict use
+        if {$use eq "CLOCK"} {
+            incr clock_pins
+            if {$points == 0} {
+                lappend clock_grid_none "$macro $pin"
+            }
+            if {$least == 0} {
+                incr clock_router_none
+            }
+        }
         if {$points == 0} {
             lappend grid_none "$macro $pin"
         }
@@ -148,9 +176,11 @@ proc access_report::kit_lines {pairs how {grid_only_macros {}}} {
     set lines [list "# Pin access of sky130_fd_sc_hd" "" \
         "Written by qa/access_report.tcl ($how) from qa/access.tcl and qa/pinaccess.tcl on $macros kit" \
         "macros. Kit results carry no pass mark." "" \
-        "| check | signal pins checked | pins without access |" "|---|---|---|" \
-        "| on-track points of the LEF | [llength $pairs] | [llength $grid_none] |" \
-        "| OpenROAD pin_access, every orientation | [llength $pairs] | [llength $router_none] |" "" \
+        "Every pin but the supply and well pins is counted, clock pins among them." "" \
+        "| check | pins checked | pins without access | clock pins checked | clock pins without access |" \
+        "|---|---|---|---|---|" \
+        "| on-track points of the LEF | [llength $pairs] | [llength $grid_none] | $clock_pins | [llength $clock_grid_none] |" \
+        "| OpenROAD pin_access, every orientation | [llength $pairs] | [llength $router_none] | $clock_pins | $clock_router_none |" "" \
         "## Pins where the checks disagree" "" \
         "A pin is router only when it has no on-track point yet OpenROAD finds access in every orientation," \
         "and grid only when it has an on-track point yet OpenROAD finds none in some orientation." "" \
@@ -160,13 +190,14 @@ proc access_report::kit_lines {pairs how {grid_only_macros {}}} {
         lappend lines "| none | | | | |"
     }
     lappend lines "" "## Macros that only the on-track check reads" "" \
-        "These macros have signal pins but are not 2.72 um high, so the placed block holds none of them." ""
+        "These macros have counted pins but are not 2.72 um high, so the placed block holds none of them." ""
     if {[llength $grid_only_macros]} {
         lappend lines [join $grid_only_macros ", "]
     } else {
         lappend lines "None."
     }
-    foreach {title pins} [list "Pins with no on-track point" $grid_none "Pins with no OpenROAD access point" $router_none] {
+    foreach {title pins} [list "Clock pins with no on-track point" $clock_grid_none \
+            "Pins with no on-track point" $grid_none "Pins with no OpenROAD access point" $router_none] {
         lappend lines "" "## $title" ""
         if {[llength $pins]} {
             lappend lines [join $pins ", "]

@@ -49,12 +49,14 @@ proc pinaccess::read_lef {path} {
     return $result
 }
 
-# List the pins of a macro that the check counts
-proc pinaccess::signal_pins {macros macro} {
+# List the pins of a macro that the check counts: every pin but supply and well pins
+proc pinaccess::counted_pins {macros macro} {
     set pins {}
     dict for {pin use} [dict get $macros $macro pins] {
-        if {$use eq "SIGNAL"} {
-            lappend pins $pin
+        switch -- $use {
+            SIGNAL - CLOCK - ANALOG { lappend pins $pin }
+            POWER - GROUND {}
+            default { pinaccess::fail "unknown USE $use of pin $pin in $macro" }
         }
     }
     return $pins
@@ -245,13 +247,13 @@ proc pinaccess::weakest {table macro} {
     return $least
 }
 
-# List the signal pins of the cells under check that have no access point
+# List the counted pins of the cells under check that have no access point
 proc pinaccess::judge {table macros cells} {
     variable orientations
     set missing {}
     set failures {}
     foreach cell $cells {
-        foreach pin [pinaccess::signal_pins $macros $cell] {
+        foreach pin [pinaccess::counted_pins $macros $cell] {
             foreach orientation $orientations {
                 if {![dict exists $table $cell $pin $orientation]} {
                     lappend missing "$cell $orientation pin $pin"
@@ -272,7 +274,7 @@ proc pinaccess::count_lines {table macros names} {
     variable orientations
     set lines [list [format "%-36s %-8s %5s %5s %5s %5s" cell pin {*}$orientations]]
     foreach macro $names {
-        foreach pin [pinaccess::signal_pins $macros $macro] {
+        foreach pin [pinaccess::counted_pins $macros $macro] {
             set row {}
             foreach orientation $orientations {
                 if {[dict exists $table $macro $pin $orientation]} {
@@ -499,28 +501,28 @@ proc pinaccess::main {arguments} {
         }
         foreach failure $failures {
             lassign $failure cell orientation pin
-            puts "pinaccess: FAIL $cell in $orientation: signal pin $pin has no access point"
+            puts "pinaccess: FAIL $cell in $orientation: pin $pin has no access point"
         }
         if {[llength $failures]} {
             return 1
         }
         set pins 0
         foreach cell $cells {
-            incr pins [llength [pinaccess::signal_pins $macros $cell]]
+            incr pins [llength [pinaccess::counted_pins $macros $cell]]
         }
-        puts "pinaccess: PASS $pins signal pins of [llength $cells] cells have access points in N, FN, FS and S ($seconds s)"
+        puts "pinaccess: PASS $pins pins of [llength $cells] cells have access points in N, FN, FS and S ($seconds s)"
         return 0
     }
 
     # Report the kit without a pass mark
     set pins 0
     foreach cell $cells {
-        incr pins [llength [pinaccess::signal_pins $macros $cell]]
+        incr pins [llength [pinaccess::counted_pins $macros $cell]]
     }
     set unreached [lsort -unique [lmap failure $failures {lrange $failure 0 0}]]
     set unreached_pins [lsort -unique [lmap failure $failures {join [lreplace $failure 1 1] /}]]
-    puts "pinaccess: [llength $cells] kit cells with $pins signal pins, counts in $counts ($seconds s)"
-    puts "pinaccess: [llength $unreached_pins] signal pins of [llength $unreached] kit cells have no access point in some orientation"
+    puts "pinaccess: [llength $cells] kit cells with $pins pins, counts in $counts ($seconds s)"
+    puts "pinaccess: [llength $unreached_pins] pins of [llength $unreached] kit cells have no access point in some orientation"
     foreach failure $failures {
         lassign $failure cell orientation pin
         puts "pinaccess: no access point: $cell $orientation pin $pin"

@@ -37,7 +37,7 @@ foreach point [$block getAccessPoints] {
     dict incr counts "[[$terminal getMaster] getName] [$terminal getName]"
 }
 
-# Write one line for each signal pin of each instance
+# Write one line for each pin of each instance but supply and well pins
 set orientation_names {R0 N MY FN MX FS R180 S}
 set handle [open $counts_file w]
 set lines 0
@@ -48,7 +48,7 @@ foreach instance $instances {
     set orientation [dict get $orientation_names [$instance getOrient]]
     foreach terminal [$instance getITerms] {
         set pin [$terminal getMTerm]
-        if {[$pin getSigType] ne "SIGNAL"} {
+        if {[$pin getSigType] in {POWER GROUND}} {
             continue
         }
         set key "$master [$pin getName]"

@@ -4,10 +4,10 @@ source [file join $root qa access.tcl]
 set access_script [file join $root qa access.tcl]
 set access_kit_lef [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
 
-# Count the signal pins of one test LEF
+# Count the pins of one test LEF, without their uses
 proc access_counts {name} {
     set macros [access::read_lef [file join $::cases $name.lef]]
-    lmap {macro data} $macros {list $macro [access::counts $data]}
+    lmap {macro data} $macros {list $macro [dict map {pin used} [access::counts $data] {lindex $used 1}]}
 }
 
 # Run the command and return its status, output and counts file
@@ -40,17 +40,31 @@ case access_narrow {li1 from 1.990 to 2.155 holds no square} {
 } {{access_narrow {A 0}}}
 case access_exact_check {check passes on the exact fit and writes its counts} {
     lassign [access_run exact check [file join $cases access_exact.lef]] status output lines
-    list $status [regexp {access: PASS every one of 1 signal pins in 1 macros} $output] $lines
-} {0 1 {{ONTRACK access_exact A 1} {END macros 1 pins 1}}}
+    list $status [regexp {access: PASS every one of 1 pins in 1 macros} $output] $lines
+} {0 1 {{ONTRACK access_exact A SIGNAL 1} {END macros 1 pins 1}}}
 case access_narrow_check {check fails on the narrow pin and names it} {
     lassign [access_run narrow check [file join $cases access_narrow.lef]] status output lines
     list $status [regexp {access: FAIL access_narrow A has no on-track access point} $output] \
         [regexp {PASS} $output] $lines
-} {1 1 0 {{ONTRACK access_narrow A 0} {END macros 1 pins 1}}}
+} {1 1 0 {{ONTRACK access_narrow A SIGNAL 0} {END macros 1 pins 1}}}
 case access_origin {an ORIGIN of 0.1 moves the grid with the shapes} {
     access_counts access_origin
 } {{access_origin {A 1}}}
 
+# Clock pins are counted like signal pins
+puts "tests: access on clock pins"
+case access_clock_none {check fails on a USE CLOCK pin without an on-track point} {
+    lassign [access_run clock_none check [file join $cases access_clock_none.lef]] status output lines
+    list $status [regexp {access: FAIL access_clock_none A has no on-track access point} $output] $lines
+} {1 1 {{ONTRACK access_clock_none A CLOCK 0} {END macros 1 pins 1}}}
+case access_clock_two {check passes on a USE CLOCK pin with two on-track points} {
+    lassign [access_run clock_two check [file join $cases access_clock_two.lef]] status output lines
+    list $status [regexp {access: PASS every one of 1 pins} $output] $lines
+} {0 1 {{ONTRACK access_clock_two A CLOCK 2} {END macros 1 pins 1}}}
+case access_unknown_use {check fails on a pin whose USE is not a LEF pin use} {
+    lassign [access_run unknown_use check [file join $cases access_unknown_use.lef]] status output lines
+    list $status [regexp {access: FAIL unknown USE SCAN in pin A} $output] $lines
+} {1 1 {}}
 # Squares over two rectangles
 puts "tests: access over two rectangles"
 case access_touching {a square over rectangles that touch in x or overlap in y counts} {
@@ -129,7 +143,7 @@ puts "tests: access second count from the LEF coordinates"
 case access_kit_inv_2 {qa/access gives the kit's inv_2 1 point on A and 6 on Y} {
     lassign [access_run kit_inv_2 kit $access_kit_lef sky130_fd_sc_hd__inv_2] status output lines
     list $status $lines
-} {0 {{ONTRACK sky130_fd_sc_hd__inv_2 A 1} {ONTRACK sky130_fd_sc_hd__inv_2 Y 6} {END macros 1 pins 2}}}
+} {0 {{ONTRACK sky130_fd_sc_hd__inv_2 A SIGNAL 1} {ONTRACK sky130_fd_sc_hd__inv_2 Y SIGNAL 6} {END macros 1 pins 2}}}
 case access_kit_inv_2_points {the six points of Y lie at x = 0.69} {
     set macros [access::read_lef $access_kit_lef]
     set macro [dict get $macros sky130_fd_sc_hd__inv_2]
@@ -138,20 +152,21 @@ case access_kit_inv_2_points {the six points of Y lie at x = 0.69} {
 
 # The whole kit, without a pass mark
 puts "tests: access on the kit"
-case access_kit {kit counts all 1,696 signal pins of the 437 macros and passes no judgement} {
+case access_kit {kit counts all 1,765 signal and clock pins of the 437 macros and passes no judgement} {
     lassign [access_run kit kit $access_kit_lef] status output lines
-    list $status [lindex $lines end] [regexp {PASS|FAIL} $output]
-} {0 {END macros 437 pins 1696} 0}
+    list $status [lindex $lines end] [llength [lsearch -all $lines {ONTRACK * CLOCK *}]] [regexp {PASS|FAIL} $output]
+} {0 {END macros 437 pins 1765} 69 0}
 
 # This library's cells
 puts "tests: access on the built cells"
-case access_built {check passes on the four cells and every signal pin has a point} {
+case access_built {check passes on the committed cells and every pin has a point} {
     set lefs [lsort [glob -directory [file join $root lef] burnish__*.lef]]
     lassign [access_run built check {*}$lefs] status output lines
     puts [join [lsearch -all -inline [split $output \n] {access: burnish__* [0-9]*}] \n]
-    set least [lindex [lsort -integer [lmap line [lrange $lines 0 end-1] {lindex $line 3}]] 0]
-    list $status [regexp {access: PASS} $output] [lindex $lines end] [expr {$least >= 1}]
-} {0 1 {END macros 4 pins 9} 1}
+    set least [lindex [lsort -integer [lmap line [lrange $lines 0 end-1] {lindex $line 4}]] 0]
+    list $status [regexp {access: PASS} $output] [regexp "^END macros [llength $lefs] pins" [lindex $lines end]] \
+        [expr {$least >= 1}]
+} {0 1 1 1}
 
 # Report of both checks: picks, verdicts and refusals
 puts "tests: access report"
@@ -177,7 +192,23 @@ case access_report_kit_table {the kit report counts the pins without access for 
         [access_report::read_pinaccess [file join $cases access_report_pinaccess.txt]] {cell_a cell_b}]
     set lines [access_report::kit_lines $pairs test]
     list [lsearch -inline $lines {| on-track*}] [lsearch -inline $lines {| OpenROAD*}]
-} {{| on-track points of the LEF | 3 | 1 |} {| OpenROAD pin_access, every orientation | 3 | 1 |}}
+} {{| on-track points of the LEF | 3 | 1 | 1 | 1 |} {| OpenROAD pin_access, every orientation | 3 | 1 | 1 | 0 |}}
+case access_report_clock_list {the kit report names the clock pins without an on-track point} {
+    set pairs [access_report::pairs [access_report::read_ontrack [file join $cases access_report_ontrack.txt]] \
+        [access_report::read_pinaccess [file join $cases access_report_pinaccess.txt]] {cell_a cell_b}]
+    set lines [access_report::kit_lines $pairs test]
+    lindex $lines [expr {[lsearch $lines "## Clock pins with no on-track point"] + 2}]
+} {cell_a A}
+case access_report_target {the library report lists a pin just below two points and not one at two} {
+    set lines [access_report::library_lines {
+        {cell_x A 2 {N 2 FN 2} 2 agree SIGNAL}
+        {cell_x Y 2 {N 2 FN 1} 1 agree SIGNAL}
+        {cell_y A 1 {N 3 FN 3} 3 agree CLOCK}}]
+    lrange $lines [expr {[lsearch $lines "| cell | pin | on-track points | least router points |"] + 2}] end
+} {{| cell_x | Y | 2 | 1 |} {| cell_y | A | 1 | 3 |}}
+case access_report_target_none {the library report says None when every pin meets the target} {
+    lindex [access_report::library_lines {{cell_x A 2 {N 2 FN 3} 2 agree SIGNAL}}] end
+} None.
 foreach {name message} {
     no_end {access_report: * has no END line; the check stopped early}
     garbled {access_report: garbled line 'PINACCESS cell_a FN cell_1_FN Y five' in *}
@@ -186,6 +217,9 @@ foreach {name message} {
         refused {access_report::read_pinaccess [file join $cases access_report_$name.txt]}
     } -result $message -match glob
 }
+case access_report_supply_use {an on-track line of a supply pin is refused} -body {
+    refused {access_report::read_ontrack [file join $cases access_report_ontrack_power.txt]}
+} -result {access_report: garbled line 'ONTRACK cell_a VPWR POWER 3' in *} -match glob
 case access_report_missing {a missing counts file is refused} -body {
     refused {access_report::read_ontrack [file join $cases no_such.txt]}
 } -result {access_report: no counts file *no_such.txt} -match glob

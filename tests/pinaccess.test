@@ -20,7 +20,7 @@ proc pinaccess_table {folder} {
 # This library's cells in the block
 puts "tests: pin access of the built cells"
 set built_folder [file join $work pinaccess_built]
-case pinaccess_built {the four built cells pass, every signal pin reached in N and FN} {
+case pinaccess_built {the built cells pass, every counted pin reached in N, FN, FS and S} {
     lassign [pinaccess_run check --out $built_folder {*}$built_lefs] status output
     set table [pinaccess_table $built_folder]
     set macros [dict create]
@@ -30,8 +30,8 @@ case pinaccess_built {the four built cells pass, every signal pin reached in N a
     set reached {}
     set unreached {}
     foreach cell $built_cells {
-        foreach pin [pinaccess::signal_pins $macros $cell] {
-            foreach orientation {N FN} {
+        foreach pin [pinaccess::counted_pins $macros $cell] {
+            foreach orientation {N FN FS S} {
                 set count [expr {[dict exists $table $cell $pin $orientation] ? [dict get $table $cell $pin $orientation] : 0}]
                 if {$count > 0} {
                     lappend reached "$cell $pin $orientation"
@@ -41,8 +41,9 @@ case pinaccess_built {the four built cells pass, every signal pin reached in N a
             }
         }
     }
-    list $status [regexp {pinaccess: PASS 9 signal pins of 4 cells} $output] [llength $reached] $unreached
-} {0 1 18 {}}
+    set pins [expr {[llength $reached] / 4}]
+    list $status [regexp "pinaccess: PASS $pins pins of [llength $built_cells] cells" $output] $unreached
+} {0 1 {}}
 
 case pinaccess_def {the block holds each cell in N and FN, and FS and S, between a tap and an inv_2} {
     set widths [dict create]
@@ -76,8 +77,14 @@ case pinaccess_def {the block holds each cell in N and FN, and FS and S, between
             }
         }
     }
-    lsort -stride 2 -index 0 $found
-} {burnish__buf_4 {N@0 FN@0 FS@2720 S@2720} burnish__clkbuf_8 {N@0 FN@0 FS@2720 S@2720} burnish__clkdiff_4 {N@0 FN@0 FS@2720 S@2720} burnish__inv_2 {N@0 FN@0 FS@2720 S@2720}}
+    set wrong {}
+    foreach cell $built_cells {
+        if {![dict exists $found $cell] || [dict get $found $cell] ne {N@0 FN@0 FS@2720 S@2720}} {
+            lappend wrong $cell
+        }
+    }
+    list [dict size $found] $wrong
+} [list [llength $built_cells] {}]
 
 # Counts files and the summaries drawn from them
 puts "tests: counts files"
@@ -106,6 +113,15 @@ case pinaccess_weakest_last {the weakest pin and orientation is found when it co
 case pinaccess_weakest_first_pin {the weakest pin is found when it is the first pin} {
     pinaccess::weakest [pinaccess::table {{buf N c1 A 1} {buf FN c2 A 8} {buf N c1 X 7} {buf FN c2 X 9}}] buf
 } {1 A N}
+
+# Pins that the check counts
+puts "tests: counted pins"
+case pinaccess_counted_uses {signal, clock and analog pins are counted, supply and well pins are not} {
+    pinaccess::counted_pins {cell {pins {A SIGNAL CLK CLOCK BIAS ANALOG VPWR POWER VGND GROUND VPB POWER VNB GROUND}}} cell
+} {A CLK BIAS}
+case pinaccess_unknown_use {a pin use that LEF does not define fails} -body {
+    refused {pinaccess::counted_pins {cell {pins {A SCAN}}} cell}
+} -result {pinaccess: unknown USE SCAN of pin A in cell}
 
 # OpenROAD logs
 puts "tests: OpenROAD logs"
@@ -136,7 +152,7 @@ case pinaccess_no_shape {a signal pin with no li1 or metal shape gets no access 
     set folder [file join $work pinaccess_no_shape]
     lassign [pinaccess_run check --out $folder [file join $cases pinaccess_no_shape.lef]] status output
     set table [pinaccess_table $folder]
-    list $status [regexp {pinaccess: FAIL pinaccess__no_shape in N: signal pin A has no access point} $output] \
-        [regexp {pinaccess: FAIL pinaccess__no_shape in FN: signal pin A has no access point} $output] \
+    list $status [regexp {pinaccess: FAIL pinaccess__no_shape in N: pin A has no access point} $output] \
+        [regexp {pinaccess: FAIL pinaccess__no_shape in FN: pin A has no access point} $output] \
         [dict get $table pinaccess__no_shape A] [expr {[dict get $table pinaccess__no_shape Y N] > 0}]
 } {1 1 1 {N 0 FN 0 FS 0 S 0} 1}
