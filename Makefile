@@ -16,6 +16,8 @@ BENCH_SPICE := $(BUILD)/bench_spice/dynamic_mux_2.spice
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 LAYOUT_SOURCES := layout/template.tcl layout/rules.tcl layout/build.tcl
+CHAR_GROUPS := central
+CHAR_RUNS := $(CHAR_GROUPS:%=$(BUILD)/char/%.done)
 CHAR_DONE := $(BUILD)/char/done
 TT_LIB := $(BUILD)/lib/burnish__tt_025C_1v80.lib
 
@@ -63,11 +65,18 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
 	    || { cat magic.log; exit 1; }
 	@grep '^layout:' $(BUILD)/work/layout/$*/magic.log
 
-# Characterise both corners after extraction
+# Characterise each group at both corners after extraction
 char: $(CHAR_DONE)
 
-$(CHAR_DONE): $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) benches/dynamic_mux_2.spice
-	tclsh char/characterise.tcl
+CHAR_INPUTS := $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) benches/dynamic_mux_2.spice
+
+$(BUILD)/char/central.done: $(CHAR_INPUTS)
+	tclsh char/characterise.tcl --group central
+	touch $@
+
+# Write Liberty, side-by-side tables, studies and Verilog from every group
+$(CHAR_DONE): $(CHAR_RUNS)
+	tclsh char/characterise.tcl --views
 	touch $@
 
 # Place and route the carry-select adder in its own work folder.
@@ -108,7 +117,7 @@ $(BUILD)/reports/seam.md: $(GDS) qa/seam.tcl qa/seam_rows.py
 	tclsh qa/seam.tcl --out $(SEAM) --library $(GDS) --summary $@ \
 	    --kit $(KIT_NEAREST) --kit-summary $(SEAM)/kit_nearest.md --how "make seam"
 
-# Count on-track access points of every signal pin
+# Count on-track access points of every pin but supply and well pins
 access: $(ACCESS)/ontrack.txt
 
 $(ACCESS)/ontrack.txt: $(LEF) qa/access.tcl

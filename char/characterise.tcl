@@ -5,53 +5,86 @@ foreach part {library deck run results table figures liberty views} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 set build [file join $root build]
-set from_logs [expr {[lsearch -exact $argv --from-logs] >= 0}]
-set arguments [lsearch -all -inline -not -exact $argv --from-logs]
-set selected [expr {[llength $arguments] ? $arguments : [dict keys $char::corners]}]
+set usage "usage: tclsh char/characterise.tcl --group GROUP ?CORNER ...?\n       tclsh char/characterise.tcl --views ?CORNER ...?"
 cd $root
 
-# Extract the library's cells and their kit cells
-set library [dict keys $char::cells]
-set kit [lmap bench [char::benches] { expr {[lindex $bench 3] eq "kit" ? [lindex $bench 0] : [continue]} }]
-if {!$from_logs} {
-puts "char: extracting [join [concat $library $kit] {, }]"
-if {[catch {exec signoff extract signoff/burnish.toml {*}$library {*}$kit 2>@1} output]} {
-    puts stderr $output
-    puts stderr "char: FAIL signoff extract"
-    exit 1
-}
-foreach cell [concat $library $kit] {
-    if {![file exists [file join $build extracted $cell.spice]]} {
-        puts stderr "char: FAIL signoff extract wrote no netlist for $cell"
+# Read the command line
+set mode [lindex $argv 0]
+if {$mode eq "--group"} {
+    set group [lindex $argv 1]
+    set arguments [lrange $argv 2 end]
+    if {$group ni $char::groups} {
+        puts stderr "char: FAIL unknown group '$group'; the groups are [join $char::groups {, }]"
         exit 1
     }
+} elseif {$mode eq "--views"} {
+    set arguments [lrange $argv 1 end]
+} else {
+    puts stderr "char: FAIL $usage"
+    exit 1
 }
-}
-
-# Write one deck a corner and run one ngspice process a corner
-set decks {}
+set selected [expr {[llength $arguments] ? $arguments : [dict keys $char::corners]}]
 foreach corner $selected {
     if {![dict exists $char::corners $corner]} {
         puts stderr "char: FAIL unknown corner $corner"
         exit 1
     }
-    set folder [file join $build char $corner]
-    if {!$from_logs} {
-        file delete -force $folder
-    }
-    file mkdir $folder
-    set deck [file join $folder char.spice]
-    set expected($corner) [char::write_deck $deck $corner [file join $build extracted]]
-    puts "char: $corner deck holds [llength $expected($corner)] measurements"
-    dict set decks $corner $deck
-}
-if {$from_logs} {
-    foreach corner $selected { set finished($corner) {0 {} 0} }
-} else {
-    array set finished [char::run_decks $decks]
 }
 
-# Turn each corner's results into Liberty and the side-by-side table
+# Return the kit cells of a group's testbenches
+proc kit_cells {group} {
+    lmap bench [char::benches $group] { expr {[lindex $bench 3] eq "kit" ? [lindex $bench 0] : [continue]} }
+}
+
+# Simulate one group: extract its cells, then one deck and one ngspice process a corner
+if {$mode eq "--group"} {
+    set library [char::group_cells $group]
+    set kit [kit_cells $group]
+    if {![llength $library]} {
+        puts stderr "char: FAIL the $group group holds no cell"
+        exit 1
+    }
+    puts "char: extracting [join [concat $library $kit] {, }]"
+    if {[catch {exec signoff extract signoff/burnish.toml {*}$library {*}$kit 2>@1} output]} {
+        puts stderr $output
+        puts stderr "char: FAIL signoff extract"
+        exit 1
+    }
+    foreach cell [concat $library $kit] {
+        if {![file exists [file join $build extracted $cell.spice]]} {
+            puts stderr "char: FAIL signoff extract wrote no netlist for $cell"
+            exit 1
+        }
+    }
+
+    set decks {}
+    foreach corner $selected {
+        set folder [file join $build char $corner $group]
+        file delete -force $folder
+        file mkdir $folder
+        set deck [file join $folder char.spice]
+        set expected [char::write_deck $deck $corner [file join $build extracted] $group]
+        puts "char: $group group at $corner, [llength $expected] measurements"
+        dict set decks $corner $deck
+    }
+    set started [clock milliseconds]
+    array set finished [char::run_decks $decks]
+    set failed 0
+    foreach corner $selected {
+        lassign $finished($corner) status message seconds
+        if {$status} {
+            puts stderr "char: FAIL ngspice on the $group group at $corner: $message"
+            set failed 1
+        }
+    }
+    if {$failed} { exit 1 }
+    puts "char: $group group finished in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    exit 0
+}
+
+# Read every group's results of each corner into one set
+set library [dict keys $char::cells]
+set kit [concat {*}[lmap group $char::groups {kit_cells $group}]]
 set areas {}
 foreach cell [concat $library $kit] {
     set lef [expr {$cell in $library ? [file join $build lef $cell.lef]
@@ -60,14 +93,18 @@ foreach cell [concat $library $kit] {
 }
 set failed 0
 foreach corner $selected {
-    lassign $finished($corner) status message seconds
-    if {$status} {
-        puts stderr "char: FAIL ngspice at $corner: $message"
-        set failed 1
-        continue
-    }
     if {[catch {
-        set results [char::read_results [file join $build char $corner char.log] $expected($corner)]
+        set results {}
+        foreach group $char::groups {
+            if {![llength [char::group_cells $group]]} {
+                continue
+            }
+            set folder [file join $build char $corner $group]
+            set expected [char::write_deck [file join $folder promised.spice] $corner [file join $build extracted] $group]
+            set results [dict merge $results [char::read_results [file join $folder char.log] $expected]]
+        }
+
+        # Turn the results into Liberty, the side-by-side table and the studies
         set figures {}
         foreach cell $library {
             dict set figures $cell [char::cell_figures $results $cell $corner [dict get $areas $cell]]

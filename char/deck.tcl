@@ -81,7 +81,7 @@ proc char::study_header {title corner pdk setting netlists} {
 }
 
 # Write the deck of one corner and return the results it promises
-proc char::write_deck {path corner extracted} {
+proc char::write_deck {path corner extracted group} {
     variable cells
     variable corners
     variable slews
@@ -102,7 +102,7 @@ proc char::write_deck {path corner extracted} {
     set setting [dict get $corners $corner]
     set vdd [dict get $setting vdd]
     set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set benches [benches]
+    set benches [benches $group]
     set count [llength $benches]
     set library {}
     set kit {}
@@ -111,7 +111,7 @@ proc char::write_deck {path corner extracted} {
     }
     set expected {}
 
-    set deck [list "* burnish characterisation at $corner, written by char/characterise.tcl" \
+    set deck [list "* burnish characterisation of the $group group at $corner, written by char/characterise.tcl" \
         ".lib $pdk [dict get $setting process]" \
         ".temp [dict get $setting temp]" \
         ".option numdgt=10"]
@@ -207,7 +207,7 @@ proc char::write_deck {path corner extracted} {
                 foreach key $keys { dict set expected $key 1 }
             }
             incr done
-            lappend deck "echo \"PROGRESS $corner tables of [join $arcs {, }]: $done of $total points done\""
+            lappend deck "echo \"PROGRESS $corner $group tables of [join $arcs {, }]: $done of $total points done\""
         }
     }
 
@@ -264,29 +264,31 @@ proc char::write_deck {path corner extracted} {
     }
 
     # The fan-out study in a circuit of its own, at the fan-out bench's edges and counts
-    set half [expr {$vdd / 2.0}]
-    set fanout_path [file join [file dirname [file normalize $path]] fanout_study.spice]
-    set fanout [study_header "fan-out study" $corner $pdk $setting [list [file join $extracted $fanout_driver.spice] \
-        [file join $extracted $fanout_complement.spice] [file normalize $fanout_mux]]]
-    lappend fanout "vclock clock 0 PWL(0 0 1n 0 1.08333n $vdd)" "vin in 0 PWL(0 0 2n 0 2.08333n $vdd)"
-    foreach count $fanout_counts {
-        lappend fanout "x_driver_$count in 0 0 sup sup select_$count $fanout_driver" \
-            "x_complement_$count in 0 0 sup sup select_n_$count $fanout_complement"
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend fanout "x_mux_${count}_$index clock 0 sup select_$count select_n_$count 0 0 sup sup out_${count}_$index [file rootname [file tail $fanout_mux]]"
+    if {[lsearch -index 0 $benches $fanout_driver] >= 0} {
+        set half [expr {$vdd / 2.0}]
+        set fanout_path [file join [file dirname [file normalize $path]] fanout_study.spice]
+        set fanout [study_header "fan-out study" $corner $pdk $setting [list [file join $extracted $fanout_driver.spice] \
+            [file join $extracted $fanout_complement.spice] [file normalize $fanout_mux]]]
+        lappend fanout "vclock clock 0 PWL(0 0 1n 0 1.08333n $vdd)" "vin in 0 PWL(0 0 2n 0 2.08333n $vdd)"
+        foreach count $fanout_counts {
+            lappend fanout "x_driver_$count in 0 0 sup sup select_$count $fanout_driver" \
+                "x_complement_$count in 0 0 sup sup select_n_$count $fanout_complement"
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend fanout "x_mux_${count}_$index clock 0 sup select_$count select_n_$count 0 0 sup sup out_${count}_$index [file rootname [file tail $fanout_mux]]"
+            }
         }
-    }
-    lappend fanout ".end"
-    write_lines $fanout_path $fanout
-    lappend deck "source $fanout_path" "tran 0.1p 3n 0 ${study_max_step_ps}p"
-    foreach count $fanout_counts {
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend deck "meas tran fanout_${count}_$index trig v(in) val=$half rise=1 targ v(out_${count}_$index) val=$half rise=1" \
-                "echo \"RESULT study fanout_${count}_$index 0 0 \$&fanout_${count}_$index\""
-            dict set expected [list study fanout_${count}_$index 0 0] 1
+        lappend fanout ".end"
+        write_lines $fanout_path $fanout
+        lappend deck "source $fanout_path" "tran 0.1p 3n 0 ${study_max_step_ps}p"
+        foreach count $fanout_counts {
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend deck "meas tran fanout_${count}_$index trig v(in) val=$half rise=1 targ v(out_${count}_$index) val=$half rise=1" \
+                    "echo \"RESULT study fanout_${count}_$index 0 0 \$&fanout_${count}_$index\""
+                dict set expected [list study fanout_${count}_$index 0 0] 1
+            }
         }
+        lappend deck "echo \"PROGRESS $corner fan-out study done\""
     }
-    lappend deck "echo \"PROGRESS $corner fan-out study done\""
 
     lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
     write_lines $path $deck

@@ -1,17 +1,20 @@
 # Library cells and corners for characterisation
 
 namespace eval char {
+    # Groups in the order they are characterised
+    variable groups {central other}
+
     # Largest load of each output: the load at which its rise transition at
     # 0.01 ns input slew reaches 1.5 ns at tt, rounded down to 0.01 pF, as the
     # kit sizes its own. Each output names its nearest kit cell and pin.
     variable cells {
-        burnish__inv_2 {input A outputs {
+        burnish__inv_2 {group central input A outputs {
             Y {function "(!A)" sense negative_unate max_load 0.31 kit {sky130_fd_sc_hd__inv_2 Y}}}}
-        burnish__buf_4 {input A outputs {
+        burnish__buf_4 {group central input A outputs {
             X {function "(A)" sense positive_unate max_load 0.46 kit {sky130_fd_sc_hd__buf_4 X}}}}
-        burnish__clkbuf_8 {input A clock 1 outputs {
+        burnish__clkbuf_8 {group central input A clock 1 outputs {
             X {function "(A)" sense positive_unate max_load 0.90 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
-        burnish__clkdiff_4 {input A clock 1 outputs {
+        burnish__clkdiff_4 {group central input A clock 1 outputs {
             CLK {function "(A)" sense positive_unate max_load 0.46 kit {sky130_fd_sc_hd__clkbuf_4 X}}
             CLK_N {function "(!A)" sense negative_unate max_load 0.46 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
     }
@@ -59,20 +62,50 @@ proc char::loads {max_load} {
     return $loads
 }
 
-# Return every testbench: the library's cells, then each kit cell once
-proc char::benches {} {
+# Return the testbenches of one group: its library cells, then each kit cell
+# that no earlier group holds, so that no cell is simulated twice
+proc char::benches {group} {
     variable cells
+    variable groups
+    if {$group ni $groups} {
+        error "char: unknown group '$group'"
+    }
     set benches {}
     set kits {}
-    dict for {cell spec} $cells {
-        set outputs [dict map {pin output} [dict get $spec outputs] { dict get $output sense }]
-        lappend benches [list $cell [dict get $spec input] $outputs library]
-        dict for {pin output} [dict get $spec outputs] {
-            lassign [dict get $output kit] kit kit_pin
-            if {![dict exists $kits $kit]} {
-                dict set kits $kit [list $kit A [dict create $kit_pin [dict get $output sense]] kit]
+    set earlier {}
+    foreach current $groups {
+        dict for {cell spec} $cells {
+            if {[dict get $spec group] ni $groups} {
+                error "char: $cell is in unknown group '[dict get $spec group]'"
             }
+            if {[dict get $spec group] ne $current} {
+                continue
+            }
+            set outputs [dict map {pin output} [dict get $spec outputs] { dict get $output sense }]
+            if {$current eq $group} {
+                lappend benches [list $cell [dict get $spec input] $outputs library]
+            }
+            dict for {pin output} [dict get $spec outputs] {
+                lassign [dict get $output kit] kit kit_pin
+                if {$kit in $earlier || [dict exists $kits $kit]} {
+                    continue
+                }
+                if {$current eq $group} {
+                    dict set kits $kit [list $kit A [dict create $kit_pin [dict get $output sense]] kit]
+                } else {
+                    lappend earlier $kit
+                }
+            }
+        }
+        if {$current eq $group} {
+            break
         }
     }
     concat $benches [dict values $kits]
+}
+
+# Return the library cells of one group
+proc char::group_cells {group} {
+    variable cells
+    dict keys [dict filter $cells script {cell spec} {expr {[dict get $spec group] eq $group}}]
 }

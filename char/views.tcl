@@ -43,7 +43,7 @@ proc char::write_side_by_side {path corner results areas} {
     set kit_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $setting kit_liberty].lib]
     set lines [list "# Side by side at $corner" "" \
         "Written by char/characterise.tcl. Every simulated figure comes from the ngspice run of build/char/$corner/char.spice, on the netlists of \`signoff extract\`. The kit Liberty column is [dict get $setting kit_liberty], interpolated at the same point, for context." "" \
-        "Input slew $compare_slew ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. The transition slope is the change of the output transition from the smaller load to 0.02 pF, in ps/fF, which measures drive." ""]
+        "Input slew $compare_slew ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output." ""]
     dict for {cell spec} $cells {
         set outputs [dict map {pin output} [dict get $spec outputs] { dict get $output sense }]
         dict for {pin output} [dict get $spec outputs] {
@@ -73,12 +73,12 @@ proc char::write_side_by_side {path corner results areas} {
                     lappend lines "| $kind energy, $label (fJ) | [cell_text [dict get $ours $kind] 1000 2] | [cell_text [dict get $theirs $kind] 1000 2] | [cell_text $context 1000 2] |"
                 }
             }
-            foreach kind {rise_transition fall_transition} {
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                 set slopes {}
                 foreach side {0 1} {
                     set small [lindex [dict get $points fanout4] $side]
                     set large [lindex [dict get $points 0.02pf] $side]
-                    lappend slopes [transition_slope $small $large $kind]
+                    lappend slopes [load_slope $small $large $kind]
                 }
                 lappend lines "| $kind slope (ps/fF) | [format %.3f [lindex $slopes 0]] | [format %.3f [lindex $slopes 1]] | |"
             }
@@ -90,8 +90,8 @@ proc char::write_side_by_side {path corner results areas} {
     write_lines $path $lines
 }
 
-# Return the change of a transition between two comparison points, in ps/fF
-proc char::transition_slope {first second kind} {
+# Return the change of a delay or transition between two comparison points, in ps/fF
+proc char::load_slope {first second kind} {
     set load_change [expr {[dict get $second load] - [dict get $first load]}]
     if {abs($load_change) < 0.001} {
         error "slope: the loads [dict get $first load] and [dict get $second load] pF are less than 1 fF apart"

@@ -101,13 +101,21 @@ case study_slowest {each fan-out delay is that of the slowest output} {
     lrange [char::study_lines $results] end-4 end
 } {{delay_n3_ps = 106.0000} {delay_n4_ps = 108.0000} {delay_n5_ps = 110.0000} {delay_n6_ps = 112.0000} {slope_ps = 2.0000}}
 case slope_rising {a transition slope from the smaller load to the larger} {
-    format %.3f [char::transition_slope {load 0.010 rise_transition 0.040} {load 0.020 rise_transition 0.060} rise_transition]
+    format %.3f [char::load_slope {load 0.010 rise_transition 0.040} {load 0.020 rise_transition 0.060} rise_transition]
 } 2.000
 case slope_falling {the same slope when the first load is the larger} {
-    format %.3f [char::transition_slope {load 0.020 rise_transition 0.060} {load 0.010 rise_transition 0.040} rise_transition]
+    format %.3f [char::load_slope {load 0.020 rise_transition 0.060} {load 0.010 rise_transition 0.040} rise_transition]
 } 2.000
+case slope_delay_edge {a delay slope takes the named edge, not the other} {
+    set small {load 0.010 cell_rise 0.090 cell_fall 0.080}
+    set large {load 0.020 cell_rise 0.102 cell_fall 0.086}
+    list [format %.3f [char::load_slope $small $large cell_rise]] [format %.3f [char::load_slope $small $large cell_fall]]
+} {1.200 0.600}
+case slope_just_apart {loads just over 1 fF apart give a slope} {
+    format %.3f [char::load_slope {load 0.0200 cell_rise 0.1} {load 0.0211 cell_rise 0.1011} cell_rise]
+} 1.000
 case slope_equal {loads under 1 fF apart are refused} {
-    refused {char::transition_slope {load 0.0200 rise_transition 0.06} {load 0.0205 rise_transition 0.07} rise_transition}
+    refused {char::load_slope {load 0.0200 rise_transition 0.06} {load 0.0205 rise_transition 0.07} rise_transition}
 } {slope: the loads 0.0200 and 0.0205 pF are less than 1 fF apart}
 case energy_split {a cell with two outputs gives each half of each window} {
     char::output_energy {CLK positive_unate CLK_N negative_unate} {0.04 0.02}
@@ -119,6 +127,37 @@ case loads_index {a load index runs from 0.0005 pF to the largest load} {
     set loads [char::loads 0.31]
     list [llength $loads] [lindex $loads 0] [lindex $loads end]
 } {7 0.0005000 0.3100000}
+
+# Groups: each cell simulated once, the central group first
+proc group_benches {cells group} {
+    set saved $char::cells
+    set char::cells $cells
+    set failed [catch {char::benches $group} result]
+    set char::cells $saved
+    if {$failed} { return "refused: $result" }
+    lmap bench $result {list [lindex $bench 0] [lindex $bench 3]}
+}
+set group_cells {
+    first {group central input A outputs {Y {function "(!A)" sense negative_unate max_load 0.1 kit {kit_one Y}}}}
+    second {group other input A outputs {
+        X {function "(A)" sense positive_unate max_load 0.1 kit {kit_one Y}}
+        Z {function "(A)" sense positive_unate max_load 0.1 kit {kit_two X}}}}
+}
+case groups_central {the central group holds its cell and its kit cell} {
+    group_benches $group_cells central
+} {{first library} {kit_one kit}}
+case groups_other {the other group leaves out a kit cell that the central group holds} {
+    group_benches $group_cells other
+} {{second library} {kit_two kit}}
+case groups_other_listed_first {the same when the other group's cell is listed first} {
+    group_benches [dict merge [dict filter $group_cells key second] [dict filter $group_cells key first]] other
+} {{second library} {kit_two kit}}
+case groups_unknown {a cell in an unknown group is refused} {
+    group_benches [dict merge $group_cells {third {group spare input A outputs {}}}] other
+} {refused: char: third is in unknown group 'spare'}
+case groups_unknown_request {an unknown group is refused} {
+    group_benches $group_cells spare
+} {refused: char: unknown group 'spare'}
 
 # Second simulation of the kit cell against the characteriser's figures
 case kit_second_simulation {a hand-written deck agrees with the characteriser on kit inv_2 at tt} {
@@ -139,8 +178,8 @@ case kit_second_simulation {a hand-written deck agrees with the characteriser on
                   input_charge_rising input_charge_falling} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> hand($name)]} { error "no $name in the hand deck's output" }
     }
-    set expected [char::write_deck [file join $folder promised.spice] tt [file join $root build extracted]]
-    set results [char::read_results [file join $root build char tt char.log] $expected]
+    set expected [char::write_deck [file join $folder promised.spice] tt [file join $root build extracted] central]
+    set results [char::read_results [file join $root build char tt central char.log] $expected]
     set ours [char::point_figures $results sky130_fd_sc_hd__inv_2 {Y negative_unate} Y 0.02pf tt]
     set checks {}
     foreach {kind name} {cell_fall fall_delay cell_rise rise_delay fall_transition fall_slew rise_transition rise_slew} {

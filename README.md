@@ -88,13 +88,22 @@ which CI prints at the end of every run.
 
 ## Characterisation
 
-`char/characterise.tcl` runs `signoff extract` for the library's cells and
-their nearest kit cells, writes one ngspice deck for each corner and runs one
-ngspice process a corner, with one thread, both corners at once. It prints
-each corner's progress as it runs. ngspice runs in its HSPICE-compatible mode
-hsa, as it does under `signoff`. The skew study's circuit is a second file
-that the deck loads after the tables, so that the 0.1 ps steps do not carry
-the other cells.
+The cells are characterised in groups, each group at both corners at once
+and the central group first. Each group's run of `char/characterise.tcl
+--group NAME` runs `signoff extract` for its cells and for the nearest kit
+cells that no earlier group holds, writes one ngspice deck for each corner into
+build/char/CORNER/NAME/ and runs one ngspice process a corner, with one thread.
+So no cell is simulated twice. It prints each corner's progress as it runs.
+ngspice runs in its HSPICE-compatible mode hsa, as it does under `signoff`.
+The central group's deck also holds the skew and fan-out studies, as circuits
+of their own that the deck loads after the tables, so that their 0.1 ps steps
+do not carry the other cells. `char/characterise.tcl --views` then reads every
+group's results of a corner and writes one Liberty file a corner, the
+side-by-side tables, the studies and the Verilog models.
+
+| group | cells |
+|---|---|
+| central | inv_2, buf_4, clkbuf_8, clkdiff_4 |
 
 | corner | process | supply (V) | temperature (C) | Liberty |
 |---|---|---|---|---|
@@ -205,16 +214,14 @@ The delays and bench slopes come from `signoff sim signoff/burnish.toml
 fanout`, the study slopes from `make char`, both run on the commit that added
 this section.
 
-A hand estimate of the slope at tt takes clkbuf_8's rise transition slope,
-1.509 ps/fF in reports/side_by_side_tt.md, times the gate capacitance that one
-S input adds. The select nfet has W x L = 0.84 x 0.15 um, and with the kit's
+A hand estimate of the slope at tt takes clkbuf_8's cell_rise slope, the
+change of its 50% delay between the side-by-side table's two loads, 1.209
+ps/fF in reports/side_by_side_tt.md, times the gate capacitance that one S
+input adds. The select nfet has W x L = 0.84 x 0.15 um, and with the kit's
 nfet_01v8_lvt oxide of 4.148 nm its channel holds 8.32 fF/um2 x 0.126 um2 =
-1.05 fF, and its two overlaps 2 x 0.239 fF/um x 0.84 um = 0.40 fF, so
-1.45 fF in all. The estimate, 1.509 x 1.45 = 2.19 ps, is 1.41 times the
-bench's 1.557 ps. It is the larger because the 20% to 80% transition of a
-driver limited by its resistance grows about twice as fast with load as its
-50% delay. The multiplexer's own delay, which grows as S's edge slows, makes
-up part of that difference.
+1.05 fF, and its two overlaps 2 x 0.239 fF/um x 0.84 um = 0.40 fF, so 1.45 fF
+in all. The estimate, 1.209 x 1.45 = 1.75 ps, is 1.13 times the bench's 1.557
+ps. The slope comes from `make char` on the commit that added it.
 
 The document's dynamic multiplexers, in 250 nm CMOS, took 138, 145, 150 and
 153 ps from 6:3 to 12:6, about 5 ps for each added S input. Those figures are
@@ -369,14 +376,14 @@ commit f0a3d1e, while other runs used the other cores.
 
 ## Pin access
 
-Two checks find a signal pin that the router cannot reach before any block
-is routed. They count USE SIGNAL pins only, so supply, well and USE CLOCK
-pins are not counted.
+Two checks find a pin that the router cannot reach before any block is
+routed. They count every pin but the supply and well pins: USE SIGNAL, CLOCK
+and ANALOG, and a pin with no USE. A pin of any other USE fails the check.
 
 | check | what it counts |
 |---|---|
 | qa/access.tcl | on-track access points in the LEF: points of the li1 track grid (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j) where a 0.17 um mcon square lies inside the union of the pin's li1 rectangles, compared in whole nm |
-| qa/pinaccess.tcl | OpenROAD's access points after `pin_access`, in a block that the script places itself: every cell in N and FN between the kit's tap and inv_2, in two rows, the second flipped to FS and S, with every signal pin on a net of its own |
+| qa/pinaccess.tcl | OpenROAD's access points after `pin_access`, in a block that the script places itself: every cell in N and FN between the kit's tap and inv_2, in two rows, the second flipped to FS and S, with every counted pin on a net of its own |
 
 Each check fails on a pin of this library with no access point, and on a
 missing LEF, a garbled line, a missing openroad or an OpenROAD error.
@@ -386,17 +393,24 @@ a pin with no access point at all, it leaves that pin off its net, runs again
 and reports the pin with a count of 0. qa/access_report.tcl then sets the two
 counts side by side.
 
+The design target of this library is two or more on-track points on every
+pin and two or more router points in every orientation, so that no pin hangs
+on a single point. reports/access.md lists every pin below it with its
+counts. A pin below the target does not fail the check.
+
 | command | cells | result |
 |---|---|---|
 | `make access`, `make pinaccess` | this library, and the nearest kit cells | build/reports/access.md, copied to reports/access.md by `make update`; build/qa/access/kit_nearest.md for the kit cells |
 | `make kit-report` | every macro of sky130_fd_sc_hd for qa/access.tcl, every macro 2.72 high for qa/pinaccess.tcl | reports/access_kit.md, with the pins that either check leaves without access and the pins where the two disagree |
 
-In reports/access_kit.md OpenROAD reaches every kit signal pin, while 203
-of them have no on-track point, most of them li1 pins off the grid and some
-that have met1 only. The access part of `make kit-report` took 21 min 11 s,
-nearly all of it in OpenROAD's pin access on 5,162 instances, on two threads
-held to 2 cores with `taskset -c 2,3` at commit f12d804, while other runs
-used the other cores.
+In reports/access_kit.md OpenROAD reaches every one of the 1,751 kit pins
+that both checks read, while 207 of them have no on-track point, most of them
+li1 pins off the grid and some that have met1 only. Of the 69 clock pins, 4
+have no on-track point, the CLK pins of dlclkp_1, dlclkp_2, dlclkp_4 and
+sdlclkp_4. The access part of `make kit-report` took 13 min 15 s, nearly all
+of it in OpenROAD's pin access on 5,162 instances, on two threads held to 2
+cores with `taskset -c 6,7`, with the access checks of commit 818b64e, while
+other runs used the other cores.
 
 ## Planted faults
 

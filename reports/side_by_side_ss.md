@@ -2,7 +2,7 @@
 
 Written by char/characterise.tcl. Every simulated figure comes from the ngspice run of build/char/ss/char.spice, on the netlists of `signoff extract`. The kit Liberty column is sky130_fd_sc_hd__ss_100C_1v60, interpolated at the same point, for context.
 
-Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. The transition slope is the change of the output transition from the smaller load to 0.02 pF, in ps/fF, which measures drive.
+Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output.
 
 ## burnish__inv_2 Y and sky130_fd_sc_hd__inv_2 Y
 
@@ -24,6 +24,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 79.2 | 72.0 | 89.4 |
 | rise_power energy, 0.02 pF (fJ) | 8.56 | 10.01 | 36.32 |
 | fall_power energy, 0.02 pF (fJ) | -1.74 | -1.46 | -28.22 |
+| cell_rise slope (ps/fF) | 4.108 | 5.163 | |
+| cell_fall slope (ps/fF) | 2.759 | 2.463 | |
 | rise_transition slope (ps/fF) | 6.021 | 7.161 | |
 | fall_transition slope (ps/fF) | 3.661 | 3.268 | |
 | leakage (nW) | 4.621 | 0.016 | 4.574 |
@@ -48,6 +50,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 76.0 | 67.1 | 78.5 |
 | rise_power energy, 0.02 pF (fJ) | 13.52 | 19.04 | 44.65 |
 | fall_power energy, 0.02 pF (fJ) | 17.30 | 25.08 | -1.87 |
+| cell_rise slope (ps/fF) | 3.056 | 2.824 | |
+| cell_fall slope (ps/fF) | 2.652 | 2.099 | |
 | rise_transition slope (ps/fF) | 3.703 | 3.399 | |
 | fall_transition slope (ps/fF) | 2.368 | 1.616 | |
 | leakage (nW) | 6.946 | 0.037 | 6.940 |
@@ -72,6 +76,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 42.7 | 61.3 | 69.6 |
 | rise_power energy, 0.02 pF (fJ) | 24.29 | 33.37 | 58.91 |
 | fall_power energy, 0.02 pF (fJ) | 34.14 | 41.28 | 13.35 |
+| cell_rise slope (ps/fF) | 1.704 | 1.673 | |
+| cell_fall slope (ps/fF) | 1.217 | 1.587 | |
 | rise_transition slope (ps/fF) | 1.966 | 1.653 | |
 | fall_transition slope (ps/fF) | 1.042 | 1.360 | |
 | leakage (nW) | 11.879 | 0.040 | 10.755 |
@@ -96,6 +102,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 75.9 | 88.7 | 98.3 |
 | rise_power energy, 0.02 pF (fJ) | 17.03 | 17.53 | 43.16 |
 | fall_power energy, 0.02 pF (fJ) | 22.55 | 21.92 | -4.55 |
+| cell_rise slope (ps/fF) | 2.988 | 3.085 | |
+| cell_fall slope (ps/fF) | 2.173 | 2.888 | |
 | rise_transition slope (ps/fF) | 3.328 | 3.321 | |
 | fall_transition slope (ps/fF) | 1.838 | 2.656 | |
 | leakage (nW) | 10.854 | 0.021 | 6.464 |
@@ -120,6 +128,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 67.3 | 71.4 | 81.0 |
 | rise_power energy, 0.02 pF (fJ) | 22.55 | 25.33 | 52.74 |
 | fall_power energy, 0.02 pF (fJ) | 17.03 | -5.13 | -33.44 |
+| cell_rise slope (ps/fF) | 2.455 | 1.720 | |
+| cell_fall slope (ps/fF) | 1.976 | 2.187 | |
 | rise_transition slope (ps/fF) | 3.053 | 2.387 | |
 | fall_transition slope (ps/fF) | 1.769 | 2.844 | |
 | leakage (nW) | 10.854 | 0.025 | 6.125 |

@@ -2,7 +2,7 @@
 
 Written by char/characterise.tcl. Every simulated figure comes from the ngspice run of build/char/tt/char.spice, on the netlists of `signoff extract`. The kit Liberty column is sky130_fd_sc_hd__tt_025C_1v80, interpolated at the same point, for context.
 
-Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. The transition slope is the change of the output transition from the smaller load to 0.02 pF, in ps/fF, which measures drive.
+Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output.
 
 ## burnish__inv_2 Y and sky130_fd_sc_hd__inv_2 Y
 
@@ -24,6 +24,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 50.6 | 47.1 | 47.9 |
 | rise_power energy, 0.02 pF (fJ) | 10.51 | 12.28 | 44.88 |
 | fall_power energy, 0.02 pF (fJ) | -2.51 | -2.21 | -35.92 |
+| cell_rise slope (ps/fF) | 3.164 | 3.737 | |
+| cell_fall slope (ps/fF) | 1.764 | 1.614 | |
 | rise_transition slope (ps/fF) | 4.656 | 5.249 | |
 | fall_transition slope (ps/fF) | 2.116 | 1.965 | |
 | leakage (nW) | 0.808 | 0.012 | 0.004 |
@@ -48,6 +50,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 50.9 | 46.4 | 45.2 |
 | rise_power energy, 0.02 pF (fJ) | 16.51 | 23.32 | 54.60 |
 | fall_power energy, 0.02 pF (fJ) | 21.70 | 31.54 | -3.71 |
+| cell_rise slope (ps/fF) | 2.242 | 1.991 | |
+| cell_fall slope (ps/fF) | 1.817 | 1.449 | |
 | rise_transition slope (ps/fF) | 2.903 | 2.480 | |
 | fall_transition slope (ps/fF) | 1.527 | 1.050 | |
 | leakage (nW) | 1.217 | 0.027 | 0.005 |
@@ -72,6 +76,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 29.3 | 39.8 | 41.3 |
 | rise_power energy, 0.02 pF (fJ) | 29.53 | 41.12 | 72.32 |
 | fall_power energy, 0.02 pF (fJ) | 43.17 | 51.88 | 16.11 |
+| cell_rise slope (ps/fF) | 1.209 | 1.132 | |
+| cell_fall slope (ps/fF) | 0.850 | 1.018 | |
 | rise_transition slope (ps/fF) | 1.509 | 1.206 | |
 | fall_transition slope (ps/fF) | 0.643 | 0.818 | |
 | leakage (nW) | 1.806 | 0.054 | 0.007 |
@@ -96,6 +102,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 51.9 | 56.0 | 56.5 |
 | rise_power energy, 0.02 pF (fJ) | 21.26 | 21.60 | 53.16 |
 | fall_power energy, 0.02 pF (fJ) | 28.25 | 27.47 | -6.49 |
+| cell_rise slope (ps/fF) | 2.103 | 2.115 | |
+| cell_fall slope (ps/fF) | 1.490 | 1.847 | |
 | rise_transition slope (ps/fF) | 2.557 | 2.423 | |
 | fall_transition slope (ps/fF) | 1.173 | 1.577 | |
 | leakage (nW) | 1.739 | 0.027 | 0.005 |
@@ -120,6 +128,8 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | fall_transition, 0.02 pF (ps) | 45.8 | 42.6 | 45.5 |
 | rise_power energy, 0.02 pF (fJ) | 28.25 | 31.33 | 64.65 |
 | fall_power energy, 0.02 pF (fJ) | 21.26 | -7.87 | -42.78 |
+| cell_rise slope (ps/fF) | 1.797 | 1.248 | |
+| cell_fall slope (ps/fF) | 1.355 | 1.318 | |
 | rise_transition slope (ps/fF) | 2.372 | 1.738 | |
 | fall_transition slope (ps/fF) | 1.124 | 1.669 | |
 | leakage (nW) | 1.739 | 0.036 | 0.004 |
