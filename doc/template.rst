@@ -138,6 +138,16 @@ Cells as built
      - 2 in series for the input stage, 4 for CLK, 4 for CLK_N, 2 pre-drivers
      - 0.42 and 0.515 in series; 4 x 0.515; 4 x 0.515; 0.42, 0.515
      - 0.55; 4 x 0.72; 4 x 0.79; 0.685, 0.685
+   * - burnish__inv_4
+     - 6
+     - 4
+     - 4 x 0.515
+     - 4 x 0.865
+   * - burnish__inv_8
+     - 9
+     - 8
+     - 8 x 0.48
+     - 8 x 0.71
 
 inv_2 needs 4 sites, because two contacted nfet fingers need 1.46 um under
 the lvtn rules and 3 sites are 1.38 um. buf_4's input finger lies 0.44 from
@@ -152,6 +162,17 @@ The pre-drivers sit on a diffusion of their own, 0.65 apart, so that each
 gate's poly contact can sit beside it. The input runs on met1 from the stack to
 the first pre-driver, and the stack's output and the first pre-driver's output
 also run on met1.
+
+inv_4 needs 6 sites, because four contacted fingers with their outer gates
+0.44 from the sides need 2.32 um and 5 sites are 2.30 um. Its gates start
+0.74 from the left side and end 0.58 from the right, so every finger takes its
+full width, and the input pad left of the first drain covers two tracks.
+
+inv_8's outer gates lie 0.49 from the sides, where lvtn.9 allows an nfet of
+0.48 and the hvtp foot a pfet of 0.71. Fingers 0.28 apart have equal widths,
+so all eight take those widths. The output runs across the middle band from
+the first drain to the last, so the input has a pad at each end, and the gate
+poly joins the two.
 
 clkbuf_8's input fingers lie 0.56 from the side, where both devices may take
 their full widths, and its output pfets are 0.70 wide. Narrower output pfets

@@ -58,6 +58,30 @@ case pfet_foot_inside {an outer pfet clears the hvtp foot at 2.17} {
 case pfet_foot_past {an outer pfet reaching 2.175 is refused} {
     refused {burnish::check_pfet 0.44 1.485 0.69 2.76}
 } {rule pfet_to_hvtp: pfet gate is 0.176 from our hvtp at (0, 2.34), under 0.18}
+case outer_nfet_0.480 {an outer nfet 0.49 from the side may be 0.48 wide} {
+    refused {burnish::check_nfet 0.49 0.37 0.48 4.14}
+} accepted
+case outer_nfet_0.485 {an outer nfet 0.49 from the side is refused at 0.485} {
+    refused {burnish::check_nfet 0.49 0.37 0.485 4.14}
+} {rule lvtn_to_hvtp: lvtn is 0.3773 from the hvtp of a left neighbour, under 0.38}
+case outer_nfet_0.480_right {an outer nfet 0.49 from the right side may be 0.48 wide} {
+    refused {burnish::check_nfet 3.50 0.37 0.48 4.14}
+} accepted
+case outer_nfet_0.485_right {an outer nfet 0.49 from the right side is refused at 0.485} {
+    refused {burnish::check_nfet 3.50 0.37 0.485 4.14}
+} {rule lvtn_to_hvtp: lvtn is 0.3773 from the hvtp of a right neighbour, under 0.38}
+case outer_pfet_0.710 {an outer pfet 0.49 from the side may be 0.71 wide} {
+    refused {burnish::check_pfet 0.49 1.485 0.71 4.14}
+} accepted
+case outer_pfet_0.715 {an outer pfet 0.49 from the side is refused at 0.715} {
+    refused {burnish::check_pfet 0.49 1.485 0.715 4.14}
+} {rule pfet_to_hvtp: pfet gate is 0.178 from our hvtp at (0, 2.34), under 0.18}
+case outer_pfet_0.710_right {an outer pfet 0.49 from the right side may be 0.71 wide} {
+    refused {burnish::check_pfet 3.50 1.485 0.71 4.14}
+} accepted
+case outer_pfet_0.715_right {an outer pfet 0.49 from the right side is refused at 0.715} {
+    refused {burnish::check_pfet 3.50 1.485 0.715 4.14}
+} {rule pfet_to_hvtp: pfet gate is 0.178 from our hvtp at (3.760, 2.34), under 0.18}
 case pfet_nwell_1.480 {a pfet starting at 1.48 is refused} {
     refused {burnish::check_pfet 0.63 1.48 0.42 1.84}
 } {rule pdiff_in_nwell: pfet gate bottom 1.48 is below 1.485, less than 0.18 inside the nwell}
@@ -80,7 +104,8 @@ case track_off {a pin one half track off is refused} {
 # Generator refusals in Magic
 puts "tests: layout generator"
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-foreach {case rule} {layout_bad_finger min_finger layout_lvtn_edge lvtn_to_edge} {
+foreach {case rule} {layout_bad_finger min_finger layout_lvtn_edge lvtn_to_edge
+        layout_eight_nfet lvtn_to_hvtp layout_eight_pfet pfet_to_hvtp} {
     case generator_$case "the generator refuses $case naming $rule" {
         set folder [file join $work $case]
         file mkdir $folder

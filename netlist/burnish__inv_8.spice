@@ -1,0 +1,19 @@
+.subckt burnish__inv_8 A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMP4 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMP5 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMP6 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMP7 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMP8 Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.71 nf=1 m=1
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+XMN4 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+XMN5 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+XMN6 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+XMN7 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+XMN8 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.48 nf=1 m=1
+.ends
