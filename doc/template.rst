@@ -146,6 +146,35 @@ the side, where lvtn.9 allows an nfet of 0.42 and the hvtp foot a pfet of
 wider fingers on the same diffusion. buf_4's inner node runs on met1 from
 the input stage's drains to the output gates, under no pin's access square.
 
+Every pin of inv_2 and buf_4 holds two or more on-track access squares. All
+but buf_4's output hold theirs on the track row at y = 1.19, in the gap that
+the source columns leave between the diffusions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - track x (um)
+   * - burnish__inv_2
+     - A
+     - 0.23, 0.69
+   * - burnish__inv_2
+     - Y
+     - 1.15, 1.61
+   * - burnish__buf_4
+     - A
+     - 0.23, 0.69
+   * - burnish__buf_4
+     - X
+     - 2.07, at six rows from y = 0.51 to 2.21
+
+inv_2's fingers lie 0.70 and 1.13 from the left side, so that its output
+crosses the gap right of the 0.69 track. The right pfet is then 0.18 from the
+hvtp foot, its limit. buf_4's inner node runs on met1 from each drain of
+the input stage across to the output gates' contact, one strap below the gap
+and one above it, so that no met1 covers the input's square at x = 0.23.
+
 clkdiff_4's input stage has two nfets in series and one pfet, whose column
 alone reaches the p diffusion; the outer nfet's poly ends in the middle band.
 The pre-drivers sit on a diffusion of their own, 0.65 apart, so that each

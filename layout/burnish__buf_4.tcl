@@ -50,20 +50,24 @@ burnish::rect li 1.12 0.35 1.29 2.37
 burnish::rect li 1.985 0.35 2.155 2.37
 burnish::rect li 1.12 1.415 2.155 1.585
 
-# Route the input
+# Route the input over two tracks
 burnish::rect li 0.43 0.995 0.60 1.325
-burnish::rect li 0.43 1.105 0.775 1.275
+burnish::rect li 0.145 1.105 0.775 1.275
 
-# Join the inner node on met1
+# Join the inner node on met1, below and above the input's access points.
+# Each drain's mcon gets a pad 0.06 past it above and below, as Magic's
+# met1.5 and the kit deck's m1.5 ask where the strap leaves it sideways.
 burnish::rect li 0.215 0.33 0.385 0.83
 burnish::rect li 0.215 1.495 0.385 2.19
 burnish::rect li 1.47 1.075 1.80 1.245
 burnish::rect mcon 0.215 0.50 0.385 0.67
 burnish::rect mcon 0.215 1.80 0.385 1.97
 burnish::rect mcon 1.55 1.075 1.72 1.245
-burnish::rect metal1 0.185 0.44 0.415 2.03
+burnish::rect metal1 0.185 0.44 0.415 0.73
+burnish::rect metal1 0.185 0.52 1.75 0.66
+burnish::rect metal1 1.52 0.52 1.75 2.03
+burnish::rect metal1 0.185 1.74 0.415 2.03
 burnish::rect metal1 0.185 1.80 1.75 2.03
-burnish::rect metal1 1.52 1.015 1.75 2.03
 
 burnish::pin A 0.69 1.19 input
 burnish::pin X 2.07 1.19 output

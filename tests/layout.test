@@ -58,6 +58,12 @@ case pfet_foot_inside {an outer pfet clears the hvtp foot at 2.17} {
 case pfet_foot_past {an outer pfet reaching 2.175 is refused} {
     refused {burnish::check_pfet 0.44 1.485 0.69 2.76}
 } {rule pfet_to_hvtp: pfet gate is 0.176 from our hvtp at (0, 2.34), under 0.18}
+case pfet_foot_side_0.180 {a full pfet 0.18 left of the right hvtp foot passes} {
+    refused {burnish::check_pfet 1.13 1.485 0.865 1.84}
+} accepted
+case pfet_foot_side_0.175 {a full pfet 0.175 left of the right hvtp foot is refused} {
+    refused {burnish::check_pfet 1.135 1.485 0.865 1.84}
+} {rule pfet_to_hvtp: pfet gate is 0.175 from our hvtp at (1.460, 2.34), under 0.18}
 case pfet_nwell_1.480 {a pfet starting at 1.48 is refused} {
     refused {burnish::check_pfet 0.63 1.48 0.42 1.84}
 } {rule pdiff_in_nwell: pfet gate bottom 1.48 is below 1.485, less than 0.18 inside the nwell}

@@ -5,7 +5,7 @@ sky130A.lydrc (front-end rules on) and sky130A_mr.drc on every arrangement.
 
 | cell | arrangements | own findings | deck findings | smallest lvtn to kit hvtp (um) | limit (um) |
 |---|---|---|---|---|---|
-| burnish__inv_2 | 33 | 0 | 0 | 0.486 | 0.38 |
+| burnish__inv_2 | 33 | 0 | 0 | 0.423 | 0.38 |
 | burnish__buf_4 | 33 | 0 | 0 | 0.382 | 0.38 |
 | burnish__clkbuf_8 | 33 | 0 | 0 | 0.472 | 0.38 |
 | burnish__clkdiff_4 | 33 | 0 | 0 | 0.382 | 0.38 |
