@@ -1,6 +1,6 @@
 # burnish library build
 
-CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4
+CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4 burnish__buf_2 burnish__buf_8
 PDK ?= sky130A
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; point it at the folder that holds sky130A)

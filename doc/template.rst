@@ -138,6 +138,16 @@ Cells as built
      - 2 in series for the input stage, 4 for CLK, 4 for CLK_N, 2 pre-drivers
      - 0.42 and 0.515 in series; 4 x 0.515; 4 x 0.515; 0.42, 0.515
      - 0.55; 4 x 0.72; 4 x 0.79; 0.685, 0.685
+   * - burnish__buf_2
+     - 5
+     - 1 input, 2 output
+     - 0.42; 2 x 0.515
+     - 0.685; 2 x 0.865
+   * - burnish__buf_8
+     - 12
+     - 3 input, 8 output
+     - 0.42, 0.515, 0.515; 8 x 0.515
+     - 0.685, 0.865, 0.865; 8 x 0.865
 
 inv_2 needs 4 sites, because two contacted nfet fingers need 1.46 um under
 the lvtn rules and 3 sites are 1.38 um. buf_4's input finger lies 0.44 from
@@ -152,6 +162,18 @@ The pre-drivers sit on a diffusion of their own, 0.65 apart, so that each
 gate's poly contact can sit beside it. The input runs on met1 from the stack to
 the first pre-driver, and the stack's output and the first pre-driver's output
 also run on met1.
+
+buf_2 needs 5 sites, because three gates 0.44 from the sides at a contacted
+pitch of 0.43 need 0.60 + 0.43 x 3 = 1.89 um and 4 sites are 1.84 um. buf_2
+and buf_8 are drawn as buf_4 is, with the first input finger 0.44 from the
+side. Their inner node runs on met1 below and above the middle band, from the
+input stage's drains to the output gates' contact, where the two runs join.
+The input's li1 therefore crosses the inner node's columns in the band and
+holds two track points in buf_2 and three in buf_8, with no met1 over them.
+In buf_8 the input gates' poly ends at the third input finger, too close to
+the next source for a contact there, so the output gates are contacted at the
+source between the second and third output fingers. Its last output finger
+lies 0.585 from the right side, where a pfet of 0.865 clears the hvtp foot.
 
 clkbuf_8's input fingers lie 0.56 from the side, where both devices may take
 their full widths, and its output pfets are 0.70 wide. Narrower output pfets

@@ -145,13 +145,13 @@ case access_kit {kit counts all 1,696 signal pins of the 437 macros and passes n
 
 # This library's cells
 puts "tests: access on the built cells"
-case access_built {check passes on the four cells and every signal pin has a point} {
+case access_built {check passes on the six cells and every signal pin has a point} {
     set lefs [lsort [glob -directory [file join $root lef] burnish__*.lef]]
     lassign [access_run built check {*}$lefs] status output lines
     puts [join [lsearch -all -inline [split $output \n] {access: burnish__* [0-9]*}] \n]
     set least [lindex [lsort -integer [lmap line [lrange $lines 0 end-1] {lindex $line 3}]] 0]
     list $status [regexp {access: PASS} $output] [lindex $lines end] [expr {$least >= 1}]
-} {0 1 {END macros 4 pins 9} 1}
+} {0 1 {END macros 6 pins 13} 1}
 
 # Report of both checks: picks, verdicts and refusals
 puts "tests: access report"

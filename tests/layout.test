@@ -58,6 +58,12 @@ case pfet_foot_inside {an outer pfet clears the hvtp foot at 2.17} {
 case pfet_foot_past {an outer pfet reaching 2.175 is refused} {
     refused {burnish::check_pfet 0.44 1.485 0.69 2.76}
 } {rule pfet_to_hvtp: pfet gate is 0.176 from our hvtp at (0, 2.34), under 0.18}
+case pfet_full_right_0.560 {a full pfet 0.56 from the right side clears the hvtp foot} {
+    refused {burnish::check_pfet 4.81 1.485 0.865 5.52}
+} accepted
+case pfet_full_right_0.555 {a full pfet 0.555 from the right side is refused} {
+    refused {burnish::check_pfet 4.815 1.485 0.865 5.52}
+} {rule pfet_to_hvtp: pfet gate is 0.175 from our hvtp at (5.140, 2.34), under 0.18}
 case pfet_nwell_1.480 {a pfet starting at 1.48 is refused} {
     refused {burnish::check_pfet 0.63 1.48 0.42 1.84}
 } {rule pdiff_in_nwell: pfet gate bottom 1.48 is below 1.485, less than 0.18 inside the nwell}
@@ -80,7 +86,7 @@ case track_off {a pin one half track off is refused} {
 # Generator refusals in Magic
 puts "tests: layout generator"
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-foreach {case rule} {layout_bad_finger min_finger layout_lvtn_edge lvtn_to_edge} {
+foreach {case rule} {layout_bad_finger min_finger layout_lvtn_edge lvtn_to_edge layout_foot_right pfet_to_hvtp} {
     case generator_$case "the generator refuses $case naming $rule" {
         set folder [file join $work $case]
         file mkdir $folder
@@ -93,4 +99,47 @@ foreach {case rule} {layout_bad_finger min_finger layout_lvtn_edge lvtn_to_edge}
         cd $root
         list $status [regexp "refused: rule $rule:" $output] [file exists [file join $folder gds $case.gds]]
     } {1 1 0}
+}
+
+# Return the gate widths of one device layer of a saved Magic view, left to right
+proc gate_widths {path layer} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set gates {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+                error "gate_widths: unparsed line '$line' under $layer in $path"
+            }
+            lappend gates [list $x1 [format %.3f [expr {($y2 - $y1) * 0.005}]]]
+        }
+    }
+    if {![llength $gates]} {
+        error "gate_widths: no $layer in $path"
+    }
+    lmap gate [lsort -integer -index 0 $gates] {lindex $gate 1}
+}
+
+# Finger counts that only these recipes have, from the generator's own views
+puts "tests: finger counts of the recipes"
+foreach {cell nfets pfets} {
+    burnish__buf_2 {0.420 0.515 0.515} {0.685 0.865 0.865}
+    burnish__buf_8 {0.420 0.515 0.515 0.515 0.515 0.515 0.515 0.515 0.515 0.515 0.515}
+                   {0.685 0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865}
+} {
+    case generator_fingers_$cell "the generator draws $cell as [llength $nfets] fingers of these widths, left to right" {
+        set folder [file join $work fingers_$cell]
+        file mkdir $folder
+        cd $folder
+        set env(CELL) $cell
+        set env(BUILD) $folder
+        lassign [run magic -dnull -noconsole -rcfile $magicrc [file join $root layout build.tcl]] status output
+        cd $root
+        set view [file join $folder mag $cell.mag]
+        list $status [gate_widths $view nmoslvt] [gate_widths $view scpmos]
+    } [list 0 $nfets $pfets]
 }

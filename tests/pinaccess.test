@@ -20,7 +20,7 @@ proc pinaccess_table {folder} {
 # This library's cells in the block
 puts "tests: pin access of the built cells"
 set built_folder [file join $work pinaccess_built]
-case pinaccess_built {the four built cells pass, every signal pin reached in N and FN} {
+case pinaccess_built {the six built cells pass, every signal pin reached in N and FN} {
     lassign [pinaccess_run check --out $built_folder {*}$built_lefs] status output
     set table [pinaccess_table $built_folder]
     set macros [dict create]
@@ -41,8 +41,8 @@ case pinaccess_built {the four built cells pass, every signal pin reached in N a
             }
         }
     }
-    list $status [regexp {pinaccess: PASS 9 signal pins of 4 cells} $output] [llength $reached] $unreached
-} {0 1 18 {}}
+    list $status [regexp {pinaccess: PASS 13 signal pins of 6 cells} $output] [llength $reached] $unreached
+} {0 1 26 {}}
 
 case pinaccess_def {the block holds each cell in N and FN, and FS and S, between a tap and an inv_2} {
     set widths [dict create]
@@ -77,7 +77,7 @@ case pinaccess_def {the block holds each cell in N and FN, and FS and S, between
         }
     }
     lsort -stride 2 -index 0 $found
-} {burnish__buf_4 {N@0 FN@0 FS@2720 S@2720} burnish__clkbuf_8 {N@0 FN@0 FS@2720 S@2720} burnish__clkdiff_4 {N@0 FN@0 FS@2720 S@2720} burnish__inv_2 {N@0 FN@0 FS@2720 S@2720}}
+} {burnish__buf_2 {N@0 FN@0 FS@2720 S@2720} burnish__buf_4 {N@0 FN@0 FS@2720 S@2720} burnish__buf_8 {N@0 FN@0 FS@2720 S@2720} burnish__clkbuf_8 {N@0 FN@0 FS@2720 S@2720} burnish__clkdiff_4 {N@0 FN@0 FS@2720 S@2720} burnish__inv_2 {N@0 FN@0 FS@2720 S@2720}}
 
 # Counts files and the summaries drawn from them
 puts "tests: counts files"
