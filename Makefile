@@ -17,7 +17,7 @@ BENCH_SPICE := $(BUILD)/bench_spice/dynamic_mux_2.spice
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 LAYOUT_SOURCES := layout/template.tcl layout/rules.tcl layout/build.tcl
-CHAR_GROUPS := central
+CHAR_GROUPS := central other
 CHAR_RUNS := $(CHAR_GROUPS:%=$(BUILD)/char/%.done)
 CHAR_DONE := $(BUILD)/char/done
 TT_LIB := $(BUILD)/lib/burnish__tt_025C_1v80.lib
@@ -36,7 +36,7 @@ KIT_NEAREST := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__cl
 
 export PDK_ROOT PDK
 
-.PHONY: all views char block block-picture seam access pinaccess kit-report kit-seam kit-access signoff test unit update clean
+.PHONY: all views char-central char block block-picture seam access pinaccess kit-report kit-seam kit-access signoff test unit update clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -66,13 +66,19 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
 	    || { cat magic.log; exit 1; }
 	@grep '^layout:' $(BUILD)/work/layout/$*/magic.log
 
-# Characterise each group at both corners after extraction
+# Characterise each group at both corners after extraction, the central group first
+char-central: $(BUILD)/char/central.done
+
 char: $(CHAR_DONE)
 
 CHAR_INPUTS := $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) benches/dynamic_mux_2.spice
 
 $(BUILD)/char/central.done: $(CHAR_INPUTS)
 	tclsh char/characterise.tcl --group central
+	touch $@
+
+$(BUILD)/char/other.done: $(CHAR_INPUTS) $(BUILD)/char/central.done
+	tclsh char/characterise.tcl --group other
 	touch $@
 
 # Write Liberty, side-by-side tables, studies and Verilog from every group
@@ -168,7 +174,8 @@ unit:
 test:
 	@t0=$$(date +%s); \
 	$(MAKE) --no-print-directory views && t1=$$(date +%s) && echo "stage: views $$((t1 - t0)) s" && \
-	$(MAKE) --no-print-directory char && t2=$$(date +%s) && echo "stage: char $$((t2 - t1)) s" && \
+	$(MAKE) --no-print-directory char-central && tc=$$(date +%s) && echo "stage: char central $$((tc - t1)) s" && \
+	$(MAKE) --no-print-directory char && t2=$$(date +%s) && echo "stage: char other $$((t2 - tc)) s" && \
 	tclsh tests/all.tcl -notfile block.test && t3=$$(date +%s) && echo "stage: cell tests $$((t3 - t2)) s" && \
 	$(MAKE) --no-print-directory block && t4=$$(date +%s) && echo "stage: block $$((t4 - t3)) s" && \
 	tclsh tests/all.tcl -file block.test && t5=$$(date +%s) && echo "stage: block tests $$((t5 - t4)) s" && \

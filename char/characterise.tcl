@@ -109,6 +109,16 @@ foreach corner $selected {
         foreach cell $library {
             dict set figures $cell [char::cell_figures $results $cell $corner [dict get $areas $cell]]
         }
+
+        # Refuse tables whose slowest edge has not settled before the next edge
+        set slowest {}
+        dict for {cell cell_figures} $figures {
+            set candidate [char::slowest_settling $cell $cell_figures]
+            if {![llength $slowest] || [lindex $candidate 0] > [lindex $slowest 0]} {
+                set slowest $candidate
+            }
+        }
+        puts "char: slowest edge at $corner, [char::settling_line $slowest]"
         set name [dict get $char::corners $corner liberty]
         char::write_liberty [file join $build lib $name.lib] $corner $figures
         puts "char: wrote build/lib/$name.lib"

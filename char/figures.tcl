@@ -202,3 +202,44 @@ proc char::least_squares_slope {points} {
     }
     expr {$covariance / $variance}
 }
+
+# Return the output edge that needs the longest time to settle, as
+# {needed_ns cell pin edge slew load}. A single-pole edge reaches 99% of its
+# swing 2.82 of its 20% to 80% transitions after its 50% point, so three
+# transitions are allowed, and the time runs from the input's 50% point.
+proc char::slowest_settling {cell figures} {
+    variable slews
+    set slowest {}
+    dict for {pin tables} [dict get $figures outputs] {
+        set loads [loads [dict get [dict get $char::cells $cell] outputs $pin max_load]]
+        foreach {edge delay_kind transition_kind} {rise cell_rise rise_transition fall cell_fall fall_transition} {
+            foreach slew $slews delay_row [dict get $tables $delay_kind] transition_row [dict get $tables $transition_kind] {
+                if {$delay_row eq "" || $transition_row eq ""} {
+                    error "settling: $cell $pin $edge has fewer table rows than slews"
+                }
+                set ramp [lindex [timing $slew] 0]
+                foreach delay $delay_row transition $transition_row load $loads {
+                    if {![string is double -strict $delay] || ![string is double -strict $transition]} {
+                        error "settling: $cell $pin $edge has a missing or garbled value at slew $slew"
+                    }
+                    set needed [expr {$delay + 3.0 * $transition - $ramp / 2.0}]
+                    if {![llength $slowest] || $needed > [lindex $slowest 0]} {
+                        set slowest [list $needed $cell $pin $edge $slew $load]
+                    }
+                }
+            }
+        }
+    }
+    return $slowest
+}
+
+# Describe the slowest edge, and refuse it when it needs more than the settling time
+proc char::settling_line {slowest} {
+    variable settle_ns
+    lassign $slowest needed cell pin edge slew load
+    set line "$cell $pin $edge at slew $slew ns and load [format %.4f $load] pF needs [format %.2f $needed] ns of $settle_ns ns to settle"
+    if {$needed > $settle_ns} {
+        error "settling: $line"
+    }
+    return $line
+}

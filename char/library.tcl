@@ -11,12 +11,20 @@ namespace eval char {
         burnish__inv_2 {group central input A outputs {
             Y {function "(!A)" sense negative_unate max_load 0.31 kit {sky130_fd_sc_hd__inv_2 Y}}}}
         burnish__buf_4 {group central input A outputs {
-            X {function "(A)" sense positive_unate max_load 0.46 kit {sky130_fd_sc_hd__buf_4 X}}}}
+            X {function "(A)" sense positive_unate max_load 0.47 kit {sky130_fd_sc_hd__buf_4 X}}}}
         burnish__clkbuf_8 {group central input A clock 1 outputs {
             X {function "(A)" sense positive_unate max_load 0.90 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
         burnish__clkdiff_4 {group central input A clock 1 outputs {
             CLK {function "(A)" sense positive_unate max_load 0.46 kit {sky130_fd_sc_hd__clkbuf_4 X}}
             CLK_N {function "(!A)" sense negative_unate max_load 0.46 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
+        burnish__inv_4 {group other input A outputs {
+            Y {function "(!A)" sense negative_unate max_load 0.64 kit {sky130_fd_sc_hd__inv_4 Y}}}}
+        burnish__inv_8 {group other input A outputs {
+            Y {function "(!A)" sense negative_unate max_load 1.05 kit {sky130_fd_sc_hd__inv_8 Y}}}}
+        burnish__buf_2 {group other input A outputs {
+            X {function "(A)" sense positive_unate max_load 0.31 kit {sky130_fd_sc_hd__buf_2 X}}}}
+        burnish__buf_8 {group other input A outputs {
+            X {function "(A)" sense positive_unate max_load 1.27 kit {sky130_fd_sc_hd__buf_8 X}}}}
     }
 
     # The skew study: the skew bench's circuit, edge and loads in pF

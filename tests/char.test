@@ -128,6 +128,40 @@ case loads_index {a load index runs from 0.0005 pF to the largest load} {
     list [llength $loads] [lindex $loads 0] [lindex $loads end]
 } {7 0.0005000 0.3100000}
 
+# Settling of the slowest edge, with the slower point first and last
+proc settling_figures {first second} {
+    dict create outputs [dict create Y [dict create \
+        cell_rise [lrepeat 7 [list {*}[lrepeat 6 0.1] $first]] \
+        rise_transition [lrepeat 7 [lrepeat 7 0.1]] \
+        cell_fall [lrepeat 7 [list $second {*}[lrepeat 6 0.1]]] \
+        fall_transition [lrepeat 7 [lrepeat 7 0.1]]]]
+}
+case settling_slower_last {the slower edge is found when it comes last} {
+    lrange [char::slowest_settling burnish__inv_2 [settling_figures 2.0 1.0]] 1 end
+} {burnish__inv_2 Y rise 0.01 0.3100000}
+case settling_slower_first {the slower edge is found when it comes first} {
+    lrange [char::slowest_settling burnish__inv_2 [settling_figures 1.0 2.0]] 1 end
+} {burnish__inv_2 Y fall 0.01 0.0005000}
+case settling_needed {the time needed runs from the input's 50% point to three transitions past the output's} {
+    format %.4f [lindex [char::slowest_settling burnish__inv_2 [settling_figures 2.0 1.0]] 0]
+} [format %.4f [expr {2.0 + 0.3 - 0.01 / 0.6 / 2}]]
+case settling_garbled {a garbled table value is refused} {
+    set figures [settling_figures 2.0 1.0]
+    dict set figures outputs Y cell_rise [lreplace [dict get $figures outputs Y cell_rise] 3 3 {0.1 0.1 O.1 0.1 0.1 0.1 0.1}]
+    refused {char::slowest_settling burnish__inv_2 $figures}
+} {settling: burnish__inv_2 Y rise has a missing or garbled value at slew 0.122474}
+case settling_short_table {a table with a row missing is refused} {
+    set figures [settling_figures 2.0 1.0]
+    dict set figures outputs Y cell_fall [lrange [dict get $figures outputs Y cell_fall] 0 5]
+    refused {char::slowest_settling burnish__inv_2 $figures}
+} {settling: burnish__inv_2 Y fall has fewer table rows than slews}
+case settling_at_limit {an edge that needs exactly the settling time passes} {
+    string match {*needs 10.00 ns of 10 ns*} [char::settling_line {10.0 cell Y rise 1.5 0.31}]
+} 1
+case settling_past_limit {an edge that needs 0.01 ns more than the settling time is refused} {
+    refused {char::settling_line {10.01 cell Y rise 1.5 0.31}}
+} {settling: cell Y rise at slew 1.5 ns and load 0.3100 pF needs 10.01 ns of 10 ns to settle}
+
 # Groups: each cell simulated once, the central group first
 proc group_benches {cells group} {
     set saved $char::cells
