@@ -32,7 +32,8 @@ SEAM := $(BUILD)/qa/seam
 ACCESS := $(BUILD)/qa/access
 KIT_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_NEAREST := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_8 \
-    sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkinv_4
+    sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
+    sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
 
 export PDK_ROOT PDK
 
@@ -111,7 +112,7 @@ $(BLOCK)/figures.txt: $(BLOCK)/6_final.odb block/timing.tcl
 # Write the block's report, failing on negative slack
 $(BUILD)/reports/block.md: $(BLOCK)/figures.txt block/figures.tcl
 	@mkdir -p $(BUILD)/reports
-	tclsh block/figures.tcl $< $@
+	tclsh block/figures.tcl $< $@ $(CELLS)
 
 # Draw the routed block for the README
 block-picture: $(BLOCK)/6_final.gds

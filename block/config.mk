@@ -2,7 +2,8 @@
 
 BURNISH_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK_DIR := $(BURNISH_ROOT)/block
-BURNISH_CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4
+BURNISH_CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4 \
+    burnish__inv_4 burnish__inv_8 burnish__buf_2 burnish__buf_8
 
 export DESIGN_NAME = burnish_csa16
 export DESIGN_NICKNAME = burnish_csa16
@@ -24,11 +25,12 @@ KIT_INVERTERS_AND_BUFFERS = \
     sky130_fd_sc_hd__clkinvlp_* sky130_fd_sc_hd__clkdlybuf4s*
 export DONT_USE_CELLS = $(KIT_INVERTERS_AND_BUFFERS)
 
-# Point the platform's buffer settings at the library.
+# Point the platform's buffer settings at the library's smallest buffer, so that
+# repair and port buffering size up from it.
 # The platform sets these with plain assignments after this file, so override them.
-override export MIN_BUF_CELL_AND_PORTS = burnish__buf_4 A X
-override export ABC_DRIVER_CELL = burnish__buf_4
-export BUFFER_PORTS_ARGS = -buffer_cell burnish__buf_4
+override export MIN_BUF_CELL_AND_PORTS = burnish__buf_2 A X
+override export ABC_DRIVER_CELL = burnish__buf_2
+export BUFFER_PORTS_ARGS = -buffer_cell burnish__buf_2
 
 # Build clock trees from the library's clock buffer
 export CTS_BUF_LIST = burnish__clkbuf_8

@@ -202,8 +202,21 @@ proc figures::report_lines {figures} {
     return $lines
 }
 
+# Refuse a block that lacks a cell of the library
+proc figures::check_cells {figures cells} {
+    set missing {}
+    foreach cell $cells {
+        if {![dict exists [dict get $figures masters] $cell]} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing]} {
+        error "figures: the routed block holds no [join $missing {, }]"
+    }
+}
+
 # Read, check and write the report
-proc figures::main {input output} {
+proc figures::main {input output cells} {
     set figures [figures::read $input]
     set lines [figures::report_lines $figures]
     set handle [open $output w]
@@ -215,14 +228,16 @@ proc figures::main {input output} {
     puts "figures: setup and hold slack are not negative"
     figures::check_trees $figures burnish__clkbuf_8
     puts "figures: a burnish__clkbuf_8 of its tree drives every register's clock"
+    figures::check_cells $figures $cells
+    puts "figures: the routed block holds every one of the [llength $cells] library cells"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts "usage: tclsh block/figures.tcl FIGURES REPORT"
+    if {[llength $argv] < 3} {
+        puts "usage: tclsh block/figures.tcl FIGURES REPORT CELL ..."
         exit 2
     }
-    if {[catch {figures::main {*}$argv} message]} {
+    if {[catch {figures::main [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} message]} {
         regsub {^figures: } $message {} message
         puts "figures: FAIL $message"
         exit 1

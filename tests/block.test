@@ -41,7 +41,7 @@ case figures_slack_zero {a slack of 0 passes} {
 foreach kind {setup hold} {
     case figures_${kind}_negative "a $kind slack of -0.001 ns fails the block" -body {
         set output [file join $work block_$kind.md]
-        run tclsh [file join $root block figures.tcl] [file join $cases block_figures_$kind.txt] $output
+        run tclsh [file join $root block figures.tcl] [file join $cases block_figures_$kind.txt] $output burnish__buf_4
     } -result [list 1 "figures: wrote $work/block_$kind.md\nfigures: FAIL $kind slack -0.0010 ns is negative"]
 }
 foreach {name message} {
@@ -53,16 +53,22 @@ foreach {name message} {
         refused {figures::read [file join $cases block_figures_$name.txt]}
     } -result $message -match glob
 }
+case figures_cells_all {a block that holds every listed cell passes} {
+    refused {figures::check_cells [figures::read [file join $cases block_figures_good.txt]] {burnish__buf_4 burnish__clkdiff_4}}
+} accepted
+case figures_cells_missing {a block that lacks a listed cell fails, naming it} {
+    refused {figures::check_cells [figures::read [file join $cases block_figures_good.txt]] {burnish__buf_4 burnish__buf_8}}
+} {figures: the routed block holds no burnish__buf_8}
 case figures_trees {a file in which a clock buffer drives every register passes the tree check} {
     refused {figures::check_trees [figures::read [file join $cases block_figures_good.txt]] burnish__clkbuf_8}
 } accepted
 case figures_no_tree {a register of CLK_N driven straight from clkdiff_4 fails the block} -body {
-    run tclsh [file join $root block figures.tcl] [file join $cases block_figures_no_tree.txt] [file join $work block_no_tree.md]
+    run tclsh [file join $root block figures.tcl] [file join $cases block_figures_no_tree.txt] [file join $work block_no_tree.md] burnish__buf_4
 } -result {1 {figures: wrote *
 figures: setup and hold slack are not negative
 figures: FAIL group0_q\[1\]$_DFF_P_/CLK on clk_n is driven by burnish__clkdiff_4, not by a burnish__clkbuf_8 of its tree}} -match glob
 case figures_missing {a missing figures file fails the block} -body {
-    run tclsh [file join $root block figures.tcl] [file join $cases no_such.txt] [file join $work block_missing.md]
+    run tclsh [file join $root block figures.tcl] [file join $cases no_such.txt] [file join $work block_missing.md] burnish__buf_4
 } -result {1 {figures: FAIL no figures file *no_such.txt}} -match glob
 
 # Second computation of one clock arrival in each tree

@@ -14,12 +14,20 @@ rebuilt from source on each run, and `signoff` judges the result.
 | burnish__buf_4 | X = A | A, X | 6 | 7.5072 | sky130_fd_sc_hd__buf_4 (6 sites) |
 | burnish__clkbuf_8 | X = A | A, X | 11 | 13.7632 | sky130_fd_sc_hd__clkbuf_8 (11 sites) |
 | burnish__clkdiff_4 | CLK = A, CLK_N = !A | A, CLK, CLK_N | 15 | 18.768 | sky130_fd_sc_hd__clkbuf_4 with __clkinv_4 (6 + 7 sites) |
+| burnish__inv_4 | Y = !A | A, Y | 6 | 7.5072 | sky130_fd_sc_hd__inv_4 (5 sites) |
+| burnish__inv_8 | Y = !A | A, Y | 9 | 11.2608 | sky130_fd_sc_hd__inv_8 (9 sites) |
+| burnish__buf_2 | X = A | A, X | 5 | 6.256 | sky130_fd_sc_hd__buf_2 (4 sites) |
+| burnish__buf_8 | X = A | A, X | 12 | 15.0144 | sky130_fd_sc_hd__buf_8 (12 sites) |
 
 Every cell also has VPWR, VGND, VPB and VNB. The areas come from `signoff`
-lvs in the CI run below. inv_2 is one site wider than the kit's, because two
-contacted nfet_01v8_lvt fingers need 1.46 um under the lvtn rules. clkdiff_4
-is two sites wider than the kit's pair, for the stacked input stage that keeps
-CLK within 5 ps of CLK_N. Both misses stand in signoff/pending. The template,
+lvs in the CI run below. Each cell has at least as many pull-down fingers as
+its kit cell, and its end gates lie 0.44 um or more from the side boundaries
+under the lvtn rules, so n contacted gates need about 0.60 + 0.43 n um. inv_2
+is one site wider than the kit's, because two contacted nfet_01v8_lvt fingers
+need 1.46 um. inv_4 (four gates, 2.32 um) and buf_2 (three gates, 1.89 um)
+are one site wider than theirs, whose 5 and 4 sites are 2.30 and 1.84 um.
+clkdiff_4 is two sites wider than the kit's pair, for the stacked input stage
+that keeps CLK within 5 ps of CLK_N. These misses stand in signoff/pending. The template,
 the device rules and each cell's finger widths are in
 [doc/template.rst](doc/template.rst).
 
@@ -54,7 +62,8 @@ On a fresh machine, from the project's root:
 | stage | what it does |
 |---|---|
 | views | exports the schematics and generates the layouts, GDS and LEF |
-| char | extracts and characterises the cells at tt and ss |
+| char central | extracts and characterises the central group at tt and ss |
+| char other | extracts and characterises the other group, then writes Liberty, Verilog and the side-by-side tables |
 | cell tests | `tclsh tests/all.tcl -notfile block.test` |
 | block | places and routes the carry-select adder and writes its figures |
 | block tests | `tclsh tests/all.tcl -file block.test` |
@@ -104,6 +113,7 @@ side-by-side tables, the studies and the Verilog models.
 | group | cells |
 |---|---|
 | central | inv_2, buf_4, clkbuf_8, clkdiff_4 |
+| other | inv_4, inv_8, buf_2, buf_8 |
 
 | corner | process | supply (V) | temperature (C) | Liberty |
 |---|---|---|---|---|
@@ -354,7 +364,7 @@ build/qa/seam/findings.txt holds them all.
 
 | command | cells | result |
 |---|---|---|
-| `make seam` | this library, and the nearest kit cells (inv_2, buf_4, clkbuf_8, clkbuf_4, clkinv_4) | build/reports/seam.md, copied to reports/seam.md by `make update`; build/qa/seam/kit_nearest.md for the kit cells |
+| `make seam` | this library, and the nearest kit cells (inv_2, inv_4, inv_8, buf_2, buf_4, buf_8, clkbuf_8, clkbuf_4, clkinv_4) | build/reports/seam.md, copied to reports/seam.md by `make update`; build/qa/seam/kit_nearest.md for the kit cells |
 | `make kit-report` | every macro of sky130_fd_sc_hd that is 2.72 high, in batches of about 40 cells, two batches at a time | reports/seam_kit.md |
 
 `make seam` fails on any finding on this library's cells, on a missing layout,
