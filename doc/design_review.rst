@@ -477,3 +477,47 @@ this library and on the kit.
      - none; no pin of this library is USE CLOCK, and qa/access.tcl prints
        the pins that it leaves out by their USE.
      - test access_built
+
+Review of the other cells
+-------------------------
+
+These rows of the plan's third review cover the four cells that joined the
+central ones, their characterisation and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W6
+     - One characterisation deck a corner held every cell, so a second stage
+       for the other cells would simulate the four central cells again.
+     - medium
+     - one deck for each corner and group, the central group first, both
+       feeding one Liberty file a corner; a kit cell that an earlier group
+       holds is not simulated again.
+     - tests groups_central, groups_other, groups_other_listed_first,
+       groups_unknown and groups_unknown_request; the stages char central
+       and char other in the README's CI table
+   * - W7
+     - The budget for ten cells summed the rows of the faster of two runs
+       whose stage times differ by half.
+     - high
+     - every landing gives its stage times, and a 2-core run over 45 minutes
+       calls for a budget repair before more is added. No stage has a time
+       limit, which would fail CI on a slow machine rather than on a fault.
+     - the README's CI table, from the run named there
+   * - W8
+     - With end gates 0.44 from the sides and a contacted pitch of 0.43, n
+       gates need 0.60 + 0.43 n um, so inv_4 and buf_2 inside their kit
+       footprints would drive 0.74 and 0.49 of the kit's pull-down current.
+     - medium
+     - drive comes first. inv_4 (four fingers) and buf_2 (one and two) are
+       one site wider than their kit cells, and both area misses stand in
+       signoff/pending with the arithmetic.
+     - `signoff` goals, and the rows of inv_4 and buf_2 in
+       reports/side_by_side_tt.md and reports/side_by_side_ss.md

@@ -162,7 +162,11 @@ module burnish_csa16 (
     wire [2:0] group1_sum = group0_q[2] ? group1_one_q : group1_zero_q;
     wire [3:0] group2_sum = group1_sum[2] ? group2_one_q : group2_zero_q;
     wire [4:0] group3_sum = group2_sum[3] ? group3_one_q : group3_zero_q;
-    wire [5:0] group4_sum = group3_sum[4] ? group4_one_q : group4_zero_q;
+
+    // Drive the widest multiplexer's select through the library's largest buffer
+    wire group4_select;
+    burnish__buf_8 keep_select_driver (.A(group3_sum[4]), .X(group4_select));
+    wire [5:0] group4_sum = group4_select ? group4_one_q : group4_zero_q;
 
     // Register the sum and carry-out on CLK
     reg [15:0] sum_q;
@@ -172,12 +176,16 @@ module burnish_csa16 (
         carry_out_q <= group4_sum[5];
     end
 
-    // Drive the outputs through the library's buffer
+    // Drive the sum outputs through the library's buffer
     genvar i;
     generate
         for (i = 0; i < 16; i = i + 1) begin : sum_driver
             burnish__buf_4 keep_sum_buffer (.A(sum_q[i]), .X(sum[i]));
         end
     endgenerate
-    burnish__buf_4 keep_carry_buffer (.A(carry_out_q), .X(carry_out));
+
+    // Drive the carry-out through two tapered inverters
+    wire carry_out_n;
+    burnish__inv_4 keep_carry_predriver (.A(carry_out_q), .Y(carry_out_n));
+    burnish__inv_8 keep_carry_driver (.A(carry_out_n), .Y(carry_out));
 endmodule
