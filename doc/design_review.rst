@@ -416,9 +416,9 @@ its rows. They changed the check from the plan, which ran sky130A.lydrc alone.
        2.91. Every kit cell's hvtp stops at 2.72, so the rule reports 8
        arrangements of every kit cell.
      - low
-     - none; the rule stands as the plan gives it, and the kit's findings are
-       reported without a pass mark.
-     - reports/seam_kit.md
+     - the rules across a rail ask for continuity: the two rows' layer
+       together covers the rail line, 1 nm on each side of it.
+     - tests seam_hvtp_rail_exact and seam_hvtp_rail_short
 
 Review of the access checks as built
 ------------------------------------

@@ -7,6 +7,7 @@ namespace eval seam {
     variable feol_deck sky130A/libs.tech/klayout/drc/sky130A.lydrc
     variable mr_deck sky130A/libs.tech/klayout/drc/sky130A_mr.drc
     variable batch_size 40
+    variable kit_neighbours {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__inv_2}
 }
 
 source [file join $seam::here access.tcl]
@@ -36,7 +37,7 @@ proc seam::python {} {
     return python3
 }
 
-# Copy the kit's second deck with only its front-end switch turned on
+# Copy the kit's second deck with its front-end switch on and one thread
 proc seam::write_feol_deck {source target} {
     if {![file exists $source]} {
         seam::fail "no kit deck $source"
@@ -48,10 +49,28 @@ proc seam::write_feol_deck {source target} {
     if {$count != 1} {
         seam::fail "the front-end switch line 'FEOL = false' was not found once in $source"
     }
+    set count [regsub -all -line {^(\s*threads\(\s*)[0-9]+(\s*\))} $text {\11\2} text]
+    if {$count != 1} {
+        seam::fail "the thread line 'threads(N)' was not found once in $source"
+    }
     set handle [open $target w]
     puts -nonewline $handle $text
     close $handle
     return $target
+}
+
+# Make sure the kit's first deck takes its thread count from the variable thr
+proc seam::check_mr_deck {path} {
+    if {![file exists $path]} {
+        seam::fail "no kit deck $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\s*threads\(\$thr\)} $text]} {
+        seam::fail "[file tail $path] does not set its threads from \$thr, so -rd thr=1 would be ignored"
+    }
+    return $path
 }
 
 # List the kit's macros that are one row high, read with the on-track check's LEF reader
@@ -71,7 +90,7 @@ proc seam::row_macros {lef} {
     return [lsort $macros]
 }
 
-# Read the rows that seam_rows.py placed
+# Read the rows that seam_rows.py placed, and each cell placed in them
 proc seam::read_rows {path} {
     if {![file exists $path]} {
         seam::fail "no row list $path"
@@ -80,21 +99,31 @@ proc seam::read_rows {path} {
     set lines [split [read $handle] \n]
     close $handle
     set rows {}
+    set places {}
+    set number {-?[0-9]+(?:\.[0-9]+)?}
     foreach line $lines {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp {^ROW (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> name left right bottom top]
-                || ![string is double -strict $left] || ![string is double -strict $right]
-                || ![string is double -strict $bottom] || ![string is double -strict $top]} {
+        if {[regexp "^ROW (\\S+) ($number) ($number) ($number) ($number)\$" $line -> name left right bottom top]} {
+            lappend rows [list $name $left $right $bottom $top]
+        } elseif {[regexp "^PLACE (\\S+) (\\S+) (check|kit) (N|FN|FS|S) ($number) ($number) ($number) ($number) ($number) ($number)\$" \
+                      $line -> row cell role orientation dx dy left bottom right top]} {
+            lappend places [list $row $cell $role $orientation $dx $dy $left $bottom $right $top]
+        } else {
             seam::fail "garbled line '$line' in $path"
         }
-        lappend rows [list $name $left $right $bottom $top]
     }
     if {[llength $rows] == 0} {
         seam::fail "no rows in $path"
     }
-    return $rows
+    set names [lmap row $rows {lindex $row 0}]
+    foreach place $places {
+        if {[lindex $place 0] ni $names} {
+            seam::fail "[lindex $place 1] is placed in [lindex $place 0], which is no row of $path"
+        }
+    }
+    return [dict create rows $rows places $places]
 }
 
 # Read the continuity findings, the lvtn distances and the closing count
@@ -113,9 +142,9 @@ proc seam::read_findings {path} {
         if {[dict get $result end] ne ""} {
             seam::fail "garbled line '$line' after the END line in $path"
         }
-        if {[regexp {^FINDING (\S+) (\S+) (.+?) (\S+) (-?[0-9.]+) (-?[0-9.]+) (.+)$} $line \
-                -> row cell where layer low high message]} {
-            dict lappend result findings [list own $row $cell $where $layer $low $high $message]
+        if {[regexp {^FINDING (\S+) (\S+) (N|FN|FS|S) ((?:left|right) x=-?[0-9.]+|vpwr|vgnd) (\S+) (-?[0-9.]+) (-?[0-9.]+) (.+)$} \
+                $line -> row cell orientation seam layer low high message]} {
+            dict lappend result findings [list own $row $cell "$orientation $seam" $layer $low $high $message]
         } elseif {[regexp {^LVTN_HVTP (\S+) (\S+)$} $line -> cell distance]
                   && ($distance eq "none" || [string is double -strict $distance])} {
             dict set result distances $cell $distance
@@ -135,7 +164,7 @@ proc seam::read_findings {path} {
     return $result
 }
 
-# Read a KLayout report database into category, cell and first point
+# Read a KLayout report database into category, cell, first point and bounding box
 proc seam::read_report {path} {
     if {![file exists $path]} {
         seam::fail "the kit's deck wrote no report $path"
@@ -150,11 +179,22 @@ proc seam::read_report {path} {
     foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $text] {
         if {![regexp {<category>'?([^<']+)'?</category>} $body -> category]
                 || ![regexp {<cell>([^<]*)</cell>} $body -> cell]
-                || ![regexp {<value>[^<(]*\((-?[0-9.e+-]+),(-?[0-9.e+-]+)} $body -> x y]} {
+                || ![regexp {<value>([^<(]*\([^<]*)</value>} $body -> value]
+                || ![regexp {\((-?[0-9.e+-]+),(-?[0-9.e+-]+)} $value -> x y]} {
             seam::fail "garbled item in $path: [string range [string trim $body] 0 80]"
         }
+        set xs {}
+        set ys {}
+        foreach {- px py} [regexp -all -inline {(-?[0-9.e+-]+),(-?[0-9.e+-]+)} $value] {
+            if {![string is double -strict $px] || ![string is double -strict $py]} {
+                seam::fail "garbled point ($px,$py) in $path"
+            }
+            lappend xs $px
+            lappend ys $py
+        }
         regsub {\$.*$} $cell {} cell
-        lappend items [list $category $cell $x $y]
+        lappend items [list $category $cell $x $y \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
     }
     return $items
 }
@@ -170,24 +210,139 @@ proc seam::locate {rows x y} {
     return ""
 }
 
-# Turn deck items into findings on rows or cells
-proc seam::deck_findings {deck items rows top} {
+# Move a point of a placed cell into the top cell, or back
+proc seam::to_top {place x y} {
+    lassign $place - - - orientation dx dy
+    lassign [seam::mirror $orientation $x $y] x y
+    list [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc seam::to_cell {place x y} {
+    lassign $place - - - orientation dx dy
+    seam::mirror $orientation [expr {$x - $dx}] [expr {$y - $dy}]
+}
+
+proc seam::mirror {orientation x y} {
+    switch -- $orientation {
+        N { list $x $y }
+        FN { list [expr {-$x}] $y }
+        FS { list $x [expr {-$y}] }
+        S { list [expr {-$x}] [expr {-$y}] }
+    }
+}
+
+# Move a box with either mover, as left, bottom, right and top rounded to 1 nm
+proc seam::move_box {mover place left bottom right top} {
+    lassign [$mover $place $left $bottom] x1 y1
+    lassign [$mover $place $right $top] x2 y2
+    lmap value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        format %.3f $value
+    }
+}
+
+proc seam::inside {place x y} {
+    lassign $place - - - - - - left bottom right top
+    expr {$x >= $left && $x <= $right && $y >= $bottom && $y <= $top}
+}
+
+# Say which placed cell of a row holds a point
+proc seam::describe {places row x y} {
+    set checked {}
+    set kit {}
+    foreach place $places {
+        lassign $place name cell role orientation
+        if {$name ne $row || ![seam::inside $place $x $y]} {
+            continue
+        }
+        if {$role eq "check"} {
+            lappend checked $orientation
+        } else {
+            lappend kit "$cell $orientation"
+        }
+    }
+    if {[llength $checked]} {
+        return "[join $checked /] at ($x, $y)"
+    } elseif {[llength $kit]} {
+        return "at ($x, $y) in [join $kit " and "]"
+    }
+    return "at ($x, $y)"
+}
+
+# Turn deck items into findings on rows or cells, and keep the markers of kit cells
+# A marker inside a kit cell of a library batch is only kept here, and judged once the
+# kit cell's own rows are known. In a kit batch, the markers of each cell under check
+# are kept in that cell's own frame.
+proc seam::deck_findings {deck items rows places top kind checked} {
     set findings {}
+    set kit_markers {}
+    set own_marks {}
     foreach item $items {
-        lassign $item category cell x y
+        lassign $item category cell x y left bottom right top_y
         if {$cell eq $top} {
             set row [seam::locate $rows $x $y]
             if {$row eq ""} {
                 seam::fail "$deck marker $category at ($x, $y) lies in no row"
             }
             set owner [lindex [split $row :] 0]
+            lappend findings [list $deck $row $owner [seam::describe $places $row $x $y] $category \
+                $bottom $top_y "$category from $deck"]
+            if {$kind eq "kit"} {
+                set middle_x [expr {($left + $right) / 2.0}]
+                set middle_y [expr {($bottom + $top_y) / 2.0}]
+                foreach place $places {
+                    lassign $place name placed
+                    if {$name eq $row && $placed eq $owner && [seam::inside $place $middle_x $middle_y]} {
+                        lappend own_marks [list $deck $category $owner \
+                            {*}[seam::move_box seam::to_cell $place $left $bottom $right $top_y]]
+                    }
+                }
+            }
+        } elseif {$cell in $checked} {
+            lappend findings [list $deck inside $cell "N at ($x, $y)" $category $bottom $top_y "$category from $deck"]
+            if {$kind eq "kit"} {
+                lappend own_marks [list $deck $category $cell {*}[lmap value [list $left $bottom $right $top_y] {
+                    format %.3f $value
+                }]]
+            }
+        } elseif {$kind eq "library"} {
+            if {[lsearch -exact -index 1 $places $cell] < 0} {
+                seam::fail "$deck marker $category lies inside $cell, which no row places"
+            }
+            lappend kit_markers [list $deck $category $cell {*}[lmap value [list $left $bottom $right $top_y] {
+                format %.3f $value
+            }]]
         } else {
-            set row "inside"
-            set owner $cell
+            lappend findings [list $deck inside $cell "N at ($x, $y)" $category $bottom $top_y "$category from $deck"]
         }
-        lappend findings [list $deck $row $owner "at ($x, $y)" $category $y $y "$category from $deck"]
     }
-    return $findings
+    dict create findings $findings kit_markers $kit_markers own_marks $own_marks
+}
+
+# Judge the markers inside kit cells of a library batch against the kit cells' own rows
+proc seam::kit_marker_findings {markers places known} {
+    set findings {}
+    set matched 0
+    foreach marker [lsort -unique $markers] {
+        if {[dict exists $known $marker]} {
+            incr matched
+            continue
+        }
+        lassign $marker deck category cell left bottom right top
+        set rows {}
+        foreach place $places {
+            lassign $place row placed
+            if {$placed ne $cell || $row in $rows} {
+                continue
+            }
+            lappend rows $row
+            lassign [lmap value [seam::move_box seam::to_top $place $left $bottom $right $top] {format %g $value}] \
+                x low - high
+            lappend findings [list $deck $row [lindex [split $row :] 0] \
+                "at ($x, $low) inside $cell [lindex $place 3]" $category $low $high \
+                "$category from $deck inside $cell, not marked in its own rows"]
+        }
+    }
+    dict create findings $findings matched $matched
 }
 
 # Run a command with its output in a log, and fail with the log's last line
@@ -219,22 +374,30 @@ proc seam::run_batch {folder batch kind cells} {
     seam::run [file join $folder $batch.feol.log] klayout -b -r [file join $folder sky130A_feol.lydrc] \
         -rd input=$gds -rd report=$feol_report
     seam::read_report $feol_report
-    seam::run [file join $folder $batch.mr.log] klayout -b -r [seam::pdk_file $mr_deck] \
+    seam::run [file join $folder $batch.mr.log] klayout -b -r [seam::check_mr_deck [seam::pdk_file $mr_deck]] \
         -rd input=$gds -rd top_cell=$batch -rd report=$mr_report \
-        -rd feol=true -rd beol=true -rd offgrid=true
+        -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1
     seam::read_report $mr_report
 }
 
 # Collect one finished batch
-proc seam::collect {folder batch} {
-    set rows [seam::read_rows [file join $folder $batch.rows]]
+proc seam::collect {folder batch kind checked} {
+    set placed [seam::read_rows [file join $folder $batch.rows]]
+    set rows [dict get $placed rows]
+    set places [dict get $placed places]
     set own [seam::read_findings [file join $folder $batch.findings]]
     set findings [dict get $own findings]
+    set kit_markers {}
+    set own_marks {}
     foreach {deck file} {sky130A.lydrc feol sky130A_mr.drc mr} {
         set items [seam::read_report [file join $folder $batch.$file.xml]]
-        lappend findings {*}[seam::deck_findings $deck $items $rows $batch]
+        set deck_result [seam::deck_findings $deck $items $rows $places $batch $kind $checked]
+        lappend findings {*}[dict get $deck_result findings]
+        lappend kit_markers {*}[dict get $deck_result kit_markers]
+        lappend own_marks {*}[dict get $deck_result own_marks]
     }
-    dict create rows $rows seams [lindex [dict get $own end] 1] findings $findings distances [dict get $own distances]
+    dict create rows $rows places $places seams [lindex [dict get $own end] 1] findings $findings \
+        distances [dict get $own distances] kit_markers $kit_markers own_marks $own_marks
 }
 
 # Run batches, a few at a time, each in a child process
@@ -322,7 +485,7 @@ proc seam::tally {results cells} {
 }
 
 # Write this library's summary
-proc seam::library_summary {path results cells} {
+proc seam::library_summary {path results cells how} {
     set tally [seam::tally $results $cells]
     set distances [seam::smallest_distances $results]
     set seams 0
@@ -330,7 +493,7 @@ proc seam::library_summary {path results cells} {
         incr seams [dict get $result seams]
     }
     set lines [list "# Seam continuity of the burnish cells" "" \
-        "Written by qa/seam.tcl from the built GDS, with its own rules and the kit's" \
+        "Written by qa/seam.tcl ($how) from the built GDS, with its own rules and the kit's" \
         "sky130A.lydrc (front-end rules on) and sky130A_mr.drc on every arrangement." "" \
         "| cell | arrangements | own findings | deck findings | smallest lvtn to kit hvtp (um) | limit (um) |" \
         "|---|---|---|---|---|---|"]
@@ -472,13 +635,14 @@ proc seam::options {arguments} {
 proc seam::main {arguments} {
     variable feol_deck
     variable kit_lef
+    variable kit_neighbours
     set options [seam::options $arguments]
     set folder [file normalize [dict get $options out]]
     file mkdir $folder
 
     # Check every input before the first step
     seam::pdk_file $seam::kit_gds
-    seam::pdk_file $seam::mr_deck
+    seam::check_mr_deck [seam::pdk_file $seam::mr_deck]
     set library [lmap gds [dict get $options library] {
         if {![file exists $gds]} {
             seam::fail "no layout $gds"
@@ -489,6 +653,15 @@ proc seam::main {arguments} {
     set kit [dict get $options kit]
     if {[dict get $options kit_all]} {
         set kit [seam::row_macros [seam::pdk_file $kit_lef]]
+    }
+
+    # Run the kit cells that meet this library's cells in their own rows too
+    if {[llength $library]} {
+        foreach name $kit_neighbours {
+            if {$name ni $kit} {
+                lappend kit $name
+            }
+        }
     }
 
     # Build the batches and run them
@@ -504,18 +677,34 @@ proc seam::main {arguments} {
     set library_results [dict create]
     set kit_results [dict create]
     foreach batch $batches {
-        set name [lindex $batch 0]
-        if {$name eq "library"} {
-            dict set library_results $name [seam::collect $folder $name]
+        lassign $batch name kind cells
+        if {$kind eq "library"} {
+            dict set library_results $name [seam::collect $folder $name $kind $library_cells]
         } else {
-            dict set kit_results $name [seam::collect $folder $name]
+            dict set kit_results $name [seam::collect $folder $name $kind $cells]
+        }
+    }
+
+    # Judge markers inside kit cells of the library's rows against the kit cells' own rows
+    set known [dict create]
+    dict for {batch result} $kit_results {
+        foreach mark [dict get $result own_marks] {
+            dict set known $mark 1
+        }
+    }
+    dict for {batch result} $library_results {
+        set judged [seam::kit_marker_findings [dict get $result kit_markers] [dict get $result places] $known]
+        dict lappend result findings {*}[dict get $judged findings]
+        dict set library_results $batch $result
+        if {[dict get $judged matched]} {
+            puts "seam: [dict get $judged matched] markers inside kit cells of batch $batch are also marked in the kit cells' own rows"
         }
     }
     set status 0
     if {[llength $library]} {
         seam::write_findings [file join $folder findings.txt] $library_results
         if {[dict get $options summary] ne ""} {
-            seam::library_summary [dict get $options summary] $library_results $library_cells
+            seam::library_summary [dict get $options summary] $library_results $library_cells [dict get $options how]
         }
         set tally [seam::tally $library_results $library_cells]
         dict for {batch result} $library_results {

@@ -33,6 +33,7 @@ LAYERS = {
 NWELL_BAND = (1305, 2910)
 NSDM_BAND = (-190, 1015)
 PSDM_BAND = (1355, 2910)
+HVTP_BAND = (2340, 2720)
 RAIL_BANDS = {
     "met1": (("VGND", (-240, 240)), ("VPWR", (2480, 2960))),
     "li1": (("VGND", (-85, 85)), ("VPWR", (2635, 2805))),
@@ -41,12 +42,15 @@ IMPLANT_WINDOW = 500
 LVTN_TO_BOUNDARY = 190
 LVTN_TO_HVTP = 380
 LVTN_TO_LVTN = 380
-VPWR_OVERLAP_BAND = (2530, 2910)
-VGND_NSDM_BAND = (-190, 190)
+RAIL_LAYERS = {"vpwr": ("nwell", "psdm", "hvtp"), "vgnd": ("nsdm",)}
+RAIL_Y = {"vpwr": HEIGHT, "vgnd": 0}
 
 NORTH = db.Trans(0, False, 0, 0)
 FLIPPED_NORTH = db.Trans(2, True, 0, 0)
 FLIPPED_SOUTH = db.Trans(0, True, 0, 0)
+
+# Name each orientation by KLayout's rotation code
+ORIENTATIONS = {0: "N", 6: "FN", 4: "FS", 2: "S"}
 
 
 def fail(message):
@@ -106,6 +110,18 @@ class Placement:
     def moved(self, dx):
         return Placement(self.cell, db.Trans(dx, 0) * self.trans, self.role)
 
+    @property
+    def orientation(self):
+        if self.trans.rot not in ORIENTATIONS:
+            fail(f"{self.cell.name} is placed as {self.trans}, which is none of N, FN, FS and S")
+        return ORIENTATIONS[self.trans.rot]
+
+    def own_side(self, side):
+        """The side in the cell's own frame of a side in the arrangement's frame"""
+        if self.orientation in ("FN", "S"):
+            return "left" if side == "right" else "right"
+        return side
+
 
 def place(cell, orientation, left, bottom, role):
     box = cell.box.transformed(orientation)
@@ -143,6 +159,13 @@ class Arrangement:
         return Arrangement(self.name, rows, self.rails)
 
 
+def corner_shifts(width):
+    """Shifts in sites of the upper corner row for a cell width sites wide"""
+    # Two kit cells meet diagonally across VPWR at 0 and 3 - width with C|inv|C above,
+    # and at -width and width with inv|C|inv above. The range holds them only for narrow cells.
+    return sorted(set(SHIFTS) | {0, 3 - width, -width, width})
+
+
 def arrangements_for(cell, tap, inverter):
     """Every arrangement of one cell, each built at the origin"""
     check = (cell, False, "check")
@@ -169,12 +192,15 @@ def arrangements_for(cell, tap, inverter):
         "inv|C|inv": below,
         "C|inv|C": [check, (inverter, False, "kit"), check],
     }
-    for shift in SHIFTS:
+    if cell.box.width() % SITE:
+        fail(f"{cell.name} is {um(cell.box.width())} wide, not a whole number of {um(SITE)} sites")
+    for shift in corner_shifts(cell.box.width() // SITE):
         for label, members in uppers.items():
             lower_row = build_row(below, 0, 0, NORTH)
             upper_row = build_row(members, shift * SITE, HEIGHT, FLIPPED_SOUTH)
             step = f"{shift:+d}" if shift else "0"
-            result.append(Arrangement(f"{cell.name}:corner:shift{step}:{label}", [lower_row, upper_row], []))
+            rails = [("vpwr", 0, 1), ("vpwr", 1, 0)]
+            result.append(Arrangement(f"{cell.name}:corner:shift{step}:{label}", [lower_row, upper_row], rails))
     return result
 
 
@@ -228,8 +254,9 @@ class Checker:
         self.seams = 0
         self.lvtn_hvtp = {}
 
-    def report(self, arrangement, cell, seam, layer, low, high, message):
-        self.findings.append(f"FINDING {arrangement.name} {cell.name} {seam} {layer} {um(low)} {um(high)} {message}")
+    def report(self, arrangement, own, seam, layer, low, high, message):
+        self.findings.append(f"FINDING {arrangement.name} {own.cell.name} {own.orientation} {seam} {layer} "
+                             f"{um(low)} {um(high)} {message}")
 
     def check(self, arrangement):
         for row in arrangement.rows:
@@ -243,19 +270,20 @@ class Checker:
         for rail, main, partner in arrangement.rails:
             for placement in arrangement.rows[main]:
                 if placement.role == "check":
-                    self.rail_seam(arrangement, placement, arrangement.rows[partner], rail)
+                    self.rail_seam(arrangement, placement, arrangement.rows[main], arrangement.rows[partner], rail)
         self.record_lvtn_hvtp(arrangement)
 
     def side_seam(self, arrangement, own, neighbour, side):
         self.seams += 1
         edge = own.box.right if side == "right" else own.box.left
-        seam = f"{side} x={um(edge)}"
+        own_side = own.own_side(side)
+        seam = f"{own_side} x={um(edge)}"
         inside = (edge - 1, edge) if side == "right" else (edge, edge + 1)
         pair = [own, neighbour]
 
         def report(layer, missing, message):
             box = missing.bbox()
-            self.report(arrangement, own.cell, seam, layer, box.bottom, box.top, message)
+            self.report(arrangement, own, seam, layer, box.bottom, box.top, message)
 
         # Cover the seam line
         # A line counts as covered when the 1 nm on either side of it is, so that a rail
@@ -264,11 +292,11 @@ class Checker:
         missing = uncovered(union(pair, "nwell"), db.Box(edge - 1, low, edge + 1, high))
         if not missing.is_empty():
             report("nwell", missing, "nwell of the two cells does not cover the seam line")
-        for layer, band in (("nwell", NWELL_BAND), ("nsdm", NSDM_BAND), ("psdm", PSDM_BAND)):
+        for layer, band in (("nwell", NWELL_BAND), ("nsdm", NSDM_BAND), ("psdm", PSDM_BAND), ("hvtp", HVTP_BAND)):
             low, high = own.band(band)
             missing = uncovered(own.region(layer), db.Box(inside[0], low, inside[1], high))
             if not missing.is_empty():
-                report(layer, missing, f"{layer} does not reach the {side} boundary")
+                report(layer, missing, f"{layer} does not reach the {own_side} boundary")
         for layer, rails in RAIL_BANDS.items():
             for rail, band in rails:
                 low, high = own.band(band)
@@ -292,45 +320,56 @@ class Checker:
             box = polygon.bbox()
             gap = edge - box.right if side == "right" else box.left - edge
             if gap < LVTN_TO_BOUNDARY:
-                self.report(arrangement, own.cell, seam, "lvtn", box.bottom, box.top,
-                            f"lvtn is {um(max(gap, 0))} from the {side} boundary, less than {um(LVTN_TO_BOUNDARY)}")
+                self.report(arrangement, own, seam, "lvtn", box.bottom, box.top,
+                            f"lvtn is {um(max(gap, 0))} from the {own_side} boundary, less than {um(LVTN_TO_BOUNDARY)}")
         if neighbour.role == "kit":
             length, closest = distance(own.region("lvtn"), neighbour.region("hvtp"))
             if length < LVTN_TO_HVTP:
                 box = closest.bbox()
-                self.report(arrangement, own.cell, seam, "lvtn", box.bottom, box.top,
+                self.report(arrangement, own, seam, "lvtn", box.bottom, box.top,
                             f"lvtn is {um(length, 4)} from the hvtp of {neighbour.cell.name}, "
                             f"less than {um(LVTN_TO_HVTP)}")
 
-    def rail_seam(self, arrangement, own, partner, rail):
+    def rail_seam(self, arrangement, own, own_row, partner, rail):
         self.seams += 1
-        left, right = own.box.left, own.box.right
+        rail_y = own.band((RAIL_Y[rail], RAIL_Y[rail]))[0]
 
-        def overlap(layer, band, what):
-            low, high = own.band(band)
-            missing = uncovered(own.region(layer) & union(partner, layer), db.Box(left, low, right, high))
+        # Check only where the partner row has cells, since past its end no rail is crossed
+        def under_partner(low, high):
+            strips = db.Region()
+            for placement in partner:
+                strips += db.Region(db.Box(placement.box.left, low, placement.box.right, high))
+            return strips & db.Region(db.Box(own.box.left, low, own.box.right, high))
+
+        def report(layer, missing, message):
+            box = missing.bbox()
+            self.report(arrangement, own, rail, layer, box.bottom, box.top,
+                        f"{message} over x {um(box.left)} to {um(box.right)}")
+
+        # Cover the rail line with wells and implants
+        # The kit's hvtp stops exactly at the VPWR edge, so two kit rows only touch there,
+        # which is continuous. A line counts as covered when the 1 nm on either side of it is.
+        line = under_partner(rail_y - 1, rail_y + 1)
+        for layer in RAIL_LAYERS[rail]:
+            missing = line - (union(own_row, layer) + union(partner, layer))
             if not missing.is_empty():
-                box = missing.bbox()
-                self.report(arrangement, own.cell, rail, layer, box.bottom, box.top,
-                            f"{what} over x {um(box.left)} to {um(box.right)}")
+                report(layer, missing, f"{layer} of the two rows does not cover the {rail.upper()} line")
 
-        # Overlap wells, implants and rails
-        if rail == "vpwr":
-            for layer in ("nwell", "psdm", "hvtp"):
-                overlap(layer, VPWR_OVERLAP_BAND, f"{layer} of the two rows does not overlap")
-        else:
-            overlap("nsdm", VGND_NSDM_BAND, "nsdm of the two rows does not overlap")
+        # Merge the rails
         for layer, rails in RAIL_BANDS.items():
             for name, band in rails:
-                if name.lower() == rail:
-                    overlap(layer, band, f"{layer} {name} rails of the two rows do not merge")
+                if name.lower() != rail:
+                    continue
+                missing = under_partner(*own.band(band)) - (own.region(layer) & union(partner, layer))
+                if not missing.is_empty():
+                    report(layer, missing, f"{layer} {name} rails of the two rows do not merge")
 
         # Keep lvtn apart across VGND
         if rail == "vgnd":
             length, closest = distance(own.region("lvtn"), union(partner, "lvtn"))
             if length < LVTN_TO_LVTN:
                 box = closest.bbox()
-                self.report(arrangement, own.cell, rail, "lvtn", box.bottom, box.top,
+                self.report(arrangement, own, rail, "lvtn", box.bottom, box.top,
                             f"lvtn is {um(length, 4)} from the lvtn of the row below, less than {um(LVTN_TO_LVTN)}")
 
     def record_lvtn_hvtp(self, arrangement):
@@ -414,6 +453,7 @@ def main():
     # Build and check the arrangements
     checker = Checker()
     rows = []
+    places = []
     top = layout.create_cell(arguments.batch)
     cursor = 0
     for cell in tested:
@@ -421,11 +461,15 @@ def main():
         arrangements = arrangements_for(cell, tap, inverter)
         for arrangement in arrangements:
             arrangement = arrangement.moved(cursor - arrangement.bbox.left)
-            for placement in arrangement.placements:
-                top.insert(db.CellInstArray(placement.cell.index, placement.trans))
             checker.check(arrangement)
             box = arrangement.bbox
             rows.append(f"ROW {arrangement.name} {um(box.left)} {um(box.right)} {um(box.bottom)} {um(box.top)}")
+            for placement in arrangement.placements:
+                top.insert(db.CellInstArray(placement.cell.index, placement.trans))
+                boundary = placement.box
+                places.append(f"PLACE {arrangement.name} {placement.cell.name} {placement.role} "
+                              f"{placement.orientation} {um(placement.trans.disp.x)} {um(placement.trans.disp.y)} "
+                              f"{um(boundary.left)} {um(boundary.bottom)} {um(boundary.right)} {um(boundary.top)}")
             cursor = box.right + GAP
         print(f"seam_rows: {cell.name}: {len(arrangements)} arrangements, "
               f"{len(checker.findings) - before} findings")
@@ -435,7 +479,7 @@ def main():
         layout.prune_cell(index, -1)
     layout.write(stem + ".gds")
     with open(stem + ".rows", "w") as handle:
-        handle.write("\n".join(rows) + "\n")
+        handle.write("\n".join(rows + places) + "\n")
 
     # Write the findings and the lvtn to hvtp summary
     with open(stem + ".findings", "w") as handle:

@@ -26,8 +26,14 @@ def add(layer, box):
     cell.shapes(layer).insert(region.merged())
 
 
+def replace(layer, box):
+    cell.shapes(layer).clear()
+    cell.shapes(layer).insert(box.to_itype(layout.dbu))
+
+
 nwell = layout.layer(64, 20)
 nsdm = layout.layer(93, 44)
+psdm = layout.layer(94, 20)
 met1 = layout.layer(68, 20)
 lvtn = layout.layer(125, 44)
 
@@ -37,6 +43,16 @@ if variant == "hvtp_none":
 elif variant == "hvtp_band_only":
     layout.clear_layer(hvtp)
     cell.shapes(hvtp).insert(db.DBox(0, 2.53, width, 2.91))
+elif variant == "hvtp_rail_exact":
+    replace(hvtp, db.DBox(0, 2.34, width, 2.72))
+elif variant == "hvtp_rail_short":
+    replace(hvtp, db.DBox(0, 2.335, width, 2.715))
+elif variant == "hvtp_side_cut":
+    trim(hvtp, db.DBox(width - 0.01, 0, width + 1, 3))
+elif variant == "hvtp_no_foot":
+    trim(hvtp, db.DBox(width - 0.38, 0, width + 1, 2.53))
+elif variant == "psdm_vpwr_short":
+    trim(psdm, db.DBox(-1, 2.715, width + 1, 3))
 elif variant == "no_standardc":
     layout.clear_layer(standardc)
 elif variant == "nwell_short":

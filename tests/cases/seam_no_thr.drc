@@ -1,0 +1,3 @@
+# deck with a fixed thread count
+deep
+threads(4)

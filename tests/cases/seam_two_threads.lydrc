@@ -1,0 +1,5 @@
+# deck with two thread lines
+FEOL    = false # front-end-of-line checks
+deep
+threads(4)
+threads(2)

@@ -317,15 +317,21 @@ sky130A.lydrc with its front-end rules turned on, which holds lvtn.9 and
 lvtn.4b, and sky130A_mr.drc with its front-end, back-end and grid rules. Cell
 edges come from areaid.standardc (81/4).
 
-Each cell C gets 33 arrangements. tap is sky130_fd_sc_hd__tapvpwrvgnd_1 and
-inv is sky130_fd_sc_hd__inv_2.
+Each cell C gets 15 arrangements of rows and two corner arrangements for each
+shift. tap is sky130_fd_sc_hd__tapvpwrvgnd_1 and inv is sky130_fd_sc_hd__inv_2.
 
 | arrangement | count |
 |---|---|
 | C\|C, C\|FN(C), FN(C)\|C, tap\|C\|tap and inv\|C\|inv, each alone | 5 |
 | the same rows stacked on their FS copy across VGND | 5 |
 | the same rows stacked on their FS copy across VPWR | 5 |
-| inv\|C\|inv below, with inv\|C\|inv or C\|inv\|C above in FS across VPWR, shifted by -4 to 4 sites | 18 |
+| inv\|C\|inv below, with inv\|C\|inv or C\|inv\|C above in FS across VPWR, shifted by each corner shift | 2 for each shift |
+
+The corner shifts are -4 to 4 sites, and beside them the shifts at which two
+kit cells meet diagonally across VPWR for a cell w sites wide: 0 and 3 - w
+with C\|inv\|C above, -w and w with inv\|C\|inv above. A cell of 4 sites has
+9 shifts and 33 arrangements, and a cell of 8 sites or more has 12 shifts and
+39 arrangements. reports/seam.md gives the count of each cell.
 
 The rules read drawing datatypes only, so a pin shape never stands in for a
 drawn one.
@@ -334,16 +340,27 @@ drawn one.
 |---|---|
 | side seam | the two cells' nwell covers the seam line from y = 1.305 to 2.91, and the cell's own nwell reaches its boundary over that band |
 | side seam | the cell's own nsdm reaches its boundary from -0.19 to 1.015, and its psdm from 1.355 to 2.91 |
+| side seam | the cell's own hvtp reaches its boundary from 2.34 to 2.72, which both the kit's hvtp (1.25 to 2.72) and this library's band and feet (2.34 to 2.91) do |
 | side seam | no nsdm overlaps psdm within 0.5 um of the seam |
 | side seam | the cell's lvtn stays 0.19 from the boundary and 0.38 from a kit neighbour's hvtp |
 | side seam | the met1 rails cover the seam line from -0.24 to 0.24 and from 2.48 to 2.96, the li1 rails from -0.085 to 0.085 and from 2.635 to 2.805 |
-| across VPWR | nwell, psdm and hvtp of the two rows overlap from 2.53 to 2.91, and the VPWR rails merge |
-| across VGND | nsdm of the two rows overlaps from -0.19 to 0.19, the VGND rails merge, and the two rows' lvtn stays 0.38 apart |
+| across VPWR | nwell, psdm and hvtp of the two rows together cover the VPWR line, 1 nm on each side of it, and the VPWR rails merge |
+| across VGND | nsdm of the two rows together covers the VGND line, 1 nm on each side of it, the VGND rails merge, and the two rows' lvtn stays 0.38 apart |
+
+The rules across a rail ask for continuity over the whole width of the cell
+where the other row has cells, so the kit's hvtp, which stops exactly at the
+VPWR edge, is continuous with the hvtp of the row above. They run in every
+arrangement with two rows, the shifted corner arrangements included.
 
 A neighbour's own implants are never a finding on the cell under check, and
 the band from 1.015 to 1.355 without implant is no finding. Each finding gives
-the arrangement, the cell, the seam, the layer and the y range, and
-build/qa/seam/findings.txt holds them all.
+the arrangement, the cell, its orientation (N, FN, FS or S), the seam with the
+side named in the cell's own frame, the layer and the y range, and
+build/qa/seam/findings.txt holds them all. A deck marker that KLayout places
+inside a kit cell of this library's rows is a finding on each of those rows,
+unless the same rule marks the same place of the kit cell in its own rows.
+For that, every run with this library's cells also runs the tap cell and
+inv_2 as kit cells.
 
 | command | cells | result |
 |---|---|---|
@@ -355,13 +372,15 @@ deck or report, on a cell without areaid.standardc and on a failed step. The
 kit cells' findings never fail it and carry no pass mark. The kit deck is run
 with absolute paths, because it writes a relative report path beside its
 input and still exits 0 when it cannot write there, so a missing report fails
-the check. The copy of sky130A.lydrc changes only the line `FEOL = false`,
-and the check fails when that line is not found once.
+the check. Each deck runs with one thread. The copy of sky130A.lydrc changes
+only the line `FEOL = false` and its `threads(4)` line, and the check fails
+when either line is not found once. sky130A_mr.drc gets `-rd thr=1`, and the
+check fails when the deck does not read its thread count from `$thr`.
 
 reports/seam.md gives each cell's smallest distance from its lvtn to a kit
-neighbour's hvtp against 0.38 um. In reports/seam_kit.md every kit cell has
-findings, because the kit's hvtp stops at the VPWR edge, so the hvtp of two
-rows stacked across VPWR touch without overlapping from 2.53 to 2.91.
+neighbour's hvtp against 0.38 um. Among the kit cells, the tap cell's own
+nsdm and psdm stop short of its boundary, so it has findings in every
+arrangement.
 
 `make kit-report` took 15 min 1 s for 430 cells in 11 batches, held to 2
 cores with `taskset -c 2,3` on this 8-core machine, with the seam check of
