@@ -554,6 +554,16 @@ proc seam::kit_summary {path results cells how} {
     if {[dict size $by_rule] == 0} {
         lappend lines "| none | 0 |"
     }
+    set examples [seam::own_examples $results]
+    if {[dict size $examples]} {
+        lappend lines "" "## One example of each own rule" "" \
+            "Each example is the first kit cell by name with a finding of that rule." "" \
+            "| rule | example cell | finding | what it means in a placed row |" "|---|---|---|---|"
+        dict for {layer example} $examples {
+            lassign $example cell where low high message
+            lappend lines "| own $layer | $cell | $where, y $low to $high, $message | [seam::meaning $layer] |"
+        }
+    }
     lappend lines "" "| cell | arrangements | own findings | deck findings |" "|---|---|---|---|"
     set clean {}
     foreach cell [lsort [dict keys $tally]] {
@@ -566,6 +576,36 @@ proc seam::kit_summary {path results cells how} {
     }
     lappend lines "" "[llength $clean] cells have no finding:" "" [join $clean ", "]
     seam::write_lines $path $lines
+}
+
+# Pick the first cell by name with a finding of each own rule
+proc seam::own_examples {results} {
+    set examples [dict create]
+    dict for {batch result} $results {
+        foreach finding [dict get $result findings] {
+            lassign $finding source row cell where layer low high message
+            if {$source ne "own"} {
+                continue
+            }
+            if {![dict exists $examples $layer] || [string compare $cell [lindex [dict get $examples $layer] 0]] < 0} {
+                dict set examples $layer [list $cell $where $low $high $message]
+            }
+        }
+    }
+    return [dict create {*}[lsort -stride 2 -index 0 $examples]]
+}
+
+# Say what a finding of an own rule means where the cell is placed
+proc seam::meaning {layer} {
+    switch -- $layer {
+        nwell { return "the nwell is notched or broken at the seam, so the pfets beside it sit in a well that the neighbour does not continue" }
+        nsdm - psdm { return "the implant steps at every side seam beside a cell whose $layer reaches the boundary, leaving an unimplanted notch between the two cells' implants" }
+        hvtp { return "hvtp steps at the seam or across VPWR, leaving a notch or a gap in the threshold implant that the neighbour's hvtp does not fill" }
+        nsdm/psdm { return "the two implants overlap at the seam, where one diffusion would get both" }
+        lvtn { return "lvtn comes too near the boundary or a neighbour's hvtp, which the kit's rules lvtn.2 and lvtn.9 forbid" }
+        met1 - li1 { return "the supply rails do not meet, so the row's supply is broken at the seam" }
+        default { seam::fail "no meaning for own rule $layer" }
+    }
 }
 
 proc seam::write_lines {path lines} {

@@ -181,6 +181,25 @@ case seam_smallest_none {a cell without lvtn keeps no distance} {
     seam::smallest_distances [dict create a [dict create distances {cell_a none}] b [dict create distances {cell_a 0.450}]]
 } {cell_a 0.450}
 
+# Kit report examples: the first cell by name for each own rule, in both orders
+proc example_results {first second} {
+    dict create a [dict create findings [list $first]] b [dict create findings [list $second]]
+}
+set finding_b {own row1 kit_b {N left x=0} psdm 1.355 1.715 {psdm does not reach the left boundary}}
+set finding_a {own row2 kit_a {FN right x=2.76} psdm 1.355 1.715 {psdm does not reach the right boundary}}
+case seam_example_first {the first cell by name is the example when it comes first} {
+    lindex [dict get [seam::own_examples [example_results $finding_a $finding_b]] psdm] 0
+} kit_a
+case seam_example_last {the first cell by name is the example when it comes last} {
+    lindex [dict get [seam::own_examples [example_results $finding_b $finding_a]] psdm] 0
+} kit_a
+case seam_example_deck {a deck finding gives no own example} {
+    seam::own_examples [example_results {deck row1 kit_a {N} m5.2 0 1 marker} {deck row2 kit_b {N} m5.2 0 1 marker}]
+} {}
+case seam_meaning_unknown {an own rule without a meaning fails} -body {
+    refused {seam::meaning spare_layer}
+} -result {seam: no meaning for own rule spare_layer}
+
 # Corner shifts of a wide cell
 puts "tests: seam corner shifts"
 case seam_shifts_wide {the corner shifts of a 13-site cell hold -13, -10, 0 and 13 beside the range} {
