@@ -415,10 +415,12 @@ its rows. They changed the check from the plan, which ran sky130A.lydrc alone.
      - Across VPWR the plan asks the two rows' hvtp to overlap from 2.53 to
        2.91. Every kit cell's hvtp stops at 2.72, so the rule reports 8
        arrangements of every kit cell.
-     - low
+     - medium
      - the rules across a rail ask for continuity: the two rows' layer
-       together covers the rail line, 1 nm on each side of it.
-     - tests seam_hvtp_rail_exact and seam_hvtp_rail_short
+       together covers the rail line, 1 nm on each side of it. Row W1 of the
+       third review.
+     - tests seam_hvtp_rail_exact and seam_hvtp_rail_short; the renewed
+       reports/seam_kit.md
 
 Review of the access checks as built
 ------------------------------------
@@ -473,7 +475,71 @@ this library and on the kit.
      - Only USE SIGNAL pins are counted, so the kit's 69 USE CLOCK pins are
        left out, and a pin of this library marked USE CLOCK would escape both
        checks.
+     - medium
+     - both checks count every pin but the supply and well pins (USE SIGNAL,
+       CLOCK or ANALOG, or no USE) and fail on a pin of any other USE. Row W2
+       of the third review.
+     - tests access_clock_none, access_clock_two, access_unknown_use and
+       pinaccess_counted_uses; reports/access_kit.md, which counts the kit's
+       69 clock pins
+
+Third review of the plan
+------------------------
+
+These cases came from reading the seam and access checks as built, their kit
+reports and a set of planted faults, and from a review of the plan's sizing of
+the other six cells, its characterisation groups and its CI budget. W1 and W2
+are rows Q6 and A5 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W3
+     - No side-seam rule looked at hvtp. With one hvtp foot removed, only the
+       decks reported it, in 8 of 33 arrangements.
+     - medium
+     - the cell's own hvtp reaches its side boundary from y = 2.34 to 2.72,
+       which the kit's hvtp and this library's band and feet both meet.
+     - tests seam_hvtp_side_cut and seam_hvtp_no_foot
+   * - W4
+     - The 18 shifted corner arrangements carried no rail list, so no rail
+       rule ran where a cell of this library meets kit cells across VPWR.
      - low
-     - none; no pin of this library is USE CLOCK, and qa/access.tcl prints
-       the pins that it leaves out by their USE.
-     - test access_built
+     - the rail rules run in every arrangement with two rows. Across a rail
+       they check the width where the other row holds cells, since a shifted
+       row leaves part of the cell with nothing above it.
+     - test seam_psdm_corner
+   * - W5
+     - A deck marker inside a kit cell was a finding on that kit cell only,
+       so it could never fail the library's run, even in a row that holds a
+       cell of this library.
+     - low
+     - such a marker is a finding on each row of this library that holds it,
+       unless the same rule marks the same place of the kit cell in its own
+       rows. The tap cell and inv_2 run as kit cells in every run for that.
+     - tests seam_kit_marker_found, seam_kit_marker_own,
+       seam_kit_marker_own_flipped, seam_kit_marker_moved and
+       seam_kit_marker_unplaced, on committed deck reports
+   * - W9
+     - The copy of sky130A.lydrc set threads(4) and sky130A_mr.drc ran with
+       its default of 4, so two batches put 8 threads on a 2-core CI.
+     - low
+     - each deck runs with one thread. The copy changes its thread line and
+       fails when that line is not found once, and sky130A_mr.drc gets
+       ``-rd thr=1``.
+     - tests seam_no_threads, seam_two_threads, seam_no_thr, seam_mr_thr and
+       seam_switch_on
+   * - W10
+     - For a cell w sites wide, two kit cells meet diagonally across VPWR at
+       shifts 0 and 3 - w and at -w and w. The range -4 to 4 held the second
+       diagonal only for cells up to 7 sites.
+     - low
+     - those shifts are added for each cell beside the range.
+     - tests seam_shifts_wide and seam_shifts_narrow; the arrangement counts
+       in reports/seam.md (39 for clkbuf_8 and clkdiff_4)

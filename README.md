@@ -389,9 +389,14 @@ neighbour's hvtp against 0.38 um. Among the kit cells, the tap cell's own
 nsdm and psdm stop short of its boundary, so it has findings in every
 arrangement.
 
-`make kit-report` took 15 min 1 s for 430 cells in 11 batches, held to 2
-cores with `taskset -c 2,3` on this 8-core machine, with the seam check of
-commit f0a3d1e, while other runs used the other cores.
+In reports/seam_kit.md the own rules find 7,760 psdm and 610 nsdm seams and
+no hvtp seam on the kit. The psdm findings come from kit cells whose psdm
+starts above 1.355, such as sky130_fd_sc_hd__a2111oi_0, whose psdm starts at
+1.715, so its implant steps at every side seam. The report gives one example
+of each own rule. The seam part of `make kit-report` took 11 min 22 s for 430
+cells in 11 batches, held to 2 cores with `taskset -c 6,7` on this 8-core
+machine, with the seam check of commit eb57e64, while other runs used the
+other cores.
 
 ## Pin access
 
