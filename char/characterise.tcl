@@ -119,6 +119,16 @@ foreach corner $selected {
             }
         }
         puts "char: slowest edge at $corner, [char::settling_line $slowest]"
+
+        # Hold each output's largest load to the kit's rule at the typical corner
+        if {$corner eq "tt"} {
+            dict for {cell spec} $char::cells {
+                dict for {pin output} [dict get $spec outputs] {
+                    set transitions [lindex [dict get $figures $cell outputs $pin rise_transition] 0]
+                    puts "char: [char::check_largest_load $cell $pin [char::loads [dict get $output max_load]] $transitions]"
+                }
+            }
+        }
         set name [dict get $char::corners $corner liberty]
         char::write_liberty [file join $build lib $name.lib] $corner $figures
         puts "char: wrote build/lib/$name.lib"

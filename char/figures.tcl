@@ -243,3 +243,23 @@ proc char::settling_line {slowest} {
     }
     return $line
 }
+
+# Refuse a largest load that breaks the kit's rule: the rise transition at the
+# smallest input slew stays within the limit at the largest load and passes it
+# 0.01 pF further on, extrapolated along the last two load points
+proc char::check_largest_load {cell pin loads transitions {limit 1.5} {step 0.01}} {
+    if {[llength $loads] < 2 || [llength $loads] != [llength $transitions]} {
+        error "largest load: $cell $pin has [llength $loads] loads and [llength $transitions] transitions"
+    }
+    set load [lindex $loads end]
+    set last [lindex $transitions end]
+    set slope [expr {($last - [lindex $transitions end-1]) / ($load - [lindex $loads end-1])}]
+    set next [expr {$last + $slope * $step}]
+    if {$last > $limit} {
+        error "largest load: $cell $pin rises in [format %.4f $last] ns at [format %.2f $load] pF, over $limit ns"
+    }
+    if {$next <= $limit} {
+        error "largest load: $cell $pin would rise in [format %.4f $next] ns at [format %.2f [expr {$load + $step}]] pF, still within $limit ns"
+    }
+    format "%s %s rises in %.4f ns at %.2f pF and %.4f ns at %.2f pF" $cell $pin $last $load $next [expr {$load + $step}]
+}

@@ -9,14 +9,14 @@ namespace eval char {
     # kit sizes its own. Each output names its nearest kit cell and pin.
     variable cells {
         burnish__inv_2 {group central input A outputs {
-            Y {function "(!A)" sense negative_unate max_load 0.31 kit {sky130_fd_sc_hd__inv_2 Y}}}}
+            Y {function "(!A)" sense negative_unate max_load 0.32 kit {sky130_fd_sc_hd__inv_2 Y}}}}
         burnish__buf_4 {group central input A outputs {
             X {function "(A)" sense positive_unate max_load 0.47 kit {sky130_fd_sc_hd__buf_4 X}}}}
         burnish__clkbuf_8 {group central input A clock 1 outputs {
-            X {function "(A)" sense positive_unate max_load 0.90 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
+            X {function "(A)" sense positive_unate max_load 0.91 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
         burnish__clkdiff_4 {group central input A clock 1 outputs {
-            CLK {function "(A)" sense positive_unate max_load 0.46 kit {sky130_fd_sc_hd__clkbuf_4 X}}
-            CLK_N {function "(!A)" sense negative_unate max_load 0.46 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
+            CLK {function "(A)" sense positive_unate max_load 0.53 kit {sky130_fd_sc_hd__clkbuf_4 X}}
+            CLK_N {function "(!A)" sense negative_unate max_load 0.58 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
         burnish__inv_4 {group other input A outputs {
             Y {function "(!A)" sense negative_unate max_load 0.64 kit {sky130_fd_sc_hd__inv_4 Y}}}}
         burnish__inv_8 {group other input A outputs {

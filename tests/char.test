@@ -138,7 +138,7 @@ proc settling_figures {first second} {
 }
 case settling_slower_last {the slower edge is found when it comes last} {
     lrange [char::slowest_settling burnish__inv_2 [settling_figures 2.0 1.0]] 1 end
-} {burnish__inv_2 Y rise 0.01 0.3100000}
+} {burnish__inv_2 Y rise 0.01 0.3200000}
 case settling_slower_first {the slower edge is found when it comes first} {
     lrange [char::slowest_settling burnish__inv_2 [settling_figures 1.0 2.0]] 1 end
 } {burnish__inv_2 Y fall 0.01 0.0005000}
@@ -161,6 +161,20 @@ case settling_at_limit {an edge that needs exactly the settling time passes} {
 case settling_past_limit {an edge that needs 0.01 ns more than the settling time is refused} {
     refused {char::settling_line {10.01 cell Y rise 1.5 0.31}}
 } {settling: cell Y rise at slew 1.5 ns and load 0.3100 pF needs 10.01 ns of 10 ns to settle}
+
+# Largest load by the kit's rule, just inside and just past each limit
+case largest_load_good {a load whose transition passes 1.5 ns 0.01 pF further on is the largest} {
+    char::check_largest_load cell Y {0.1 0.3} {0.5 1.49}
+} {cell Y rises in 1.4900 ns at 0.30 pF and 1.5395 ns at 0.31 pF}
+case largest_load_over {a transition just over 1.5 ns at the largest load is refused} {
+    refused {char::check_largest_load cell Y {0.1 0.3} {0.5 1.5001}}
+} {largest load: cell Y rises in 1.5001 ns at 0.30 pF, over 1.5 ns}
+case largest_load_short {a transition still under 1.5 ns 0.01 pF further on is refused} {
+    refused {char::check_largest_load cell Y {0.1 0.3} {0.5 1.30}}
+} {largest load: cell Y would rise in 1.3400 ns at 0.31 pF, still within 1.5 ns}
+case largest_load_garbled {a row whose length differs from the loads is refused} {
+    refused {char::check_largest_load cell Y {0.1 0.3} {1.49}}
+} {largest load: cell Y has 2 loads and 1 transitions}
 
 # Groups: each cell simulated once, the central group first
 proc group_benches {cells group} {

@@ -15,7 +15,7 @@ module burnish__buf_4 (
     assign X = A;
 
     specify
-        (A => X) = (0.099, 0.120);
+        (A => X) = (0.100, 0.121);
     endspecify
 
 endmodule

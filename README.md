@@ -123,12 +123,30 @@ side-by-side tables, the studies and the Verilog models.
 | table | index or method |
 |---|---|
 | input slew | 7 points from 0.01 to 1.5 ns, 20% to 80%, a straight ramp |
-| output load | 7 points from 0.0005 pF, geometric, to the load at which the rise transition at 0.01 ns input slew reaches 1.5 ns at tt |
+| output load | 7 points from 0.0005 pF, geometric, to the load at which the rise transition at 0.01 ns input slew reaches 1.5 ns at tt, rounded down to 0.01 pF |
 | delay and transition | cell_rise, cell_fall at 50%; rise_transition, fall_transition from 20% to 80% |
 | pin capacitance | charge over swing, with a 0.05 ns ramp |
 | leakage | each input state; the cell's figure is the larger |
 | internal energy | each output edge, from the supplies, less leakage and the load's C V^2; a cell with two outputs gives each half |
 | time step | 5 ps at most |
+
+`char/characterise.tcl --views` refuses the tables when an output's largest
+load breaks that rule, judged along the last two load points, and when the
+slowest edge of any table point needs more than the 10 ns that the deck leaves
+between edges: three of its 20% to 80% transitions past its 50% point, from
+the input's 50% point. It prints the slowest edge of each corner.
+
+| output | largest load (pF) |
+|---|---|
+| inv_2 Y | 0.32 |
+| buf_4 X | 0.47 |
+| clkbuf_8 X | 0.91 |
+| clkdiff_4 CLK | 0.53 |
+| clkdiff_4 CLK_N | 0.58 |
+| inv_4 Y | 0.64 |
+| inv_8 Y | 1.05 |
+| buf_2 X | 0.31 |
+| buf_8 X | 1.27 |
 
 The units and thresholds are the kit's. The Verilog models take their specify
 delays from the typical Liberty at the slew and load that each model names.
@@ -137,6 +155,29 @@ with its nearest kit cell, both simulated in the same ngspice session, at
 0.05 ns input slew with a load of four of the cell's own input capacitances and
 with 0.02 pF. The kit's Liberty value at the same point stands beside them for
 context.
+
+The mean of rise and fall delay, in ps, this library's cell first and the
+kit cell second, at 0.05 ns input slew:
+
+| cell | kit cell | tt, 4 x own input capacitance | tt, 0.02 pF | ss, 4 x own input capacitance | ss, 0.02 pF |
+|---|---|---|---|---|---|
+| inv_2 | inv_2 | 65.8 / 81.4 | 75.2 / 84.8 | 86.0 / 108.4 | 100.2 / 114.7 |
+| buf_4 | buf_4 | 104.8 / 129.6 | 130.9 / 146.2 | 149.8 / 184.9 | 186.9 / 209.4 |
+| clkbuf_8 | clkbuf_8 | 94.2 / 131.9 | 99.2 / 135.2 | 133.1 / 196.6 | 140.5 / 202.1 |
+| clkdiff_4 CLK | clkbuf_4 | 169.1 / 138.3 | 164.2 / 159.7 | 250.1 / 207.1 | 244.2 / 239.8 |
+| clkdiff_4 CLK_N | clkinv_4 | 167.5 / 89.8 | 163.2 / 58.7 | 242.3 / 127.6 | 237.1 / 81.8 |
+| inv_4 | inv_4 | 64.9 / 82.9 | 50.3 / 58.2 | 84.8 / 110.7 | 65.5 / 77.0 |
+| inv_8 | inv_8 | 65.8 / 83.0 | 39.5 / 44.2 | 86.7 / 110.8 | 51.6 / 57.8 |
+| buf_2 | buf_2 | 97.3 / 128.7 | 132.1 / 166.1 | 137.8 / 190.2 | 186.7 / 244.4 |
+| buf_8 | buf_8 | 90.7 / 114.0 | 88.5 / 106.3 | 126.4 / 160.9 | 123.7 / 150.7 |
+
+Every cell but clkdiff_4 is faster than its kit cell at both loads and
+corners. clkdiff_4 keeps its two outputs in step rather than racing either
+kit cell. Its CLK goes through a stacked input stage and is 2% to 22% slower
+than sky130_fd_sc_hd__clkbuf_4, and its CLK_N goes through three inversions
+against the one of sky130_fd_sc_hd__clkinv_4. The tables also give energy for
+each output edge and leakage. The leakage of every cell is 33 to 517 times
+the kit cell's, because nfet_01v8_lvt leaks more than the kit's nfet_01v8.
 
 ## Skew of clkdiff_4
 
@@ -253,7 +294,7 @@ register stages alternate between them, as in the full-time scheme of section
 |---|---|---|---|
 | operands | CLK | 33 (a, b, carry_in) | ripple-carry adders and converters, in half a period |
 | group results | CLK_N | 39 | multiplexer chain, in half a period |
-| sum | CLK | 17 (sum, carry_out) | one burnish__buf_4 to each output |
+| sum | CLK | 17 (sum, carry_out) | one burnish__buf_4 to each sum output, burnish__inv_4 and burnish__inv_8 to carry_out |
 
 | port | direction | width |
 |---|---|---|
@@ -270,7 +311,8 @@ block/config.mk in build/block/work on 2 cores and copies 6_final.odb,
 6_final.gds, 6_final.v, 6_final.sdc and 6_final.spef to build/block/. Then
 block/timing.tcl reads them in OpenROAD, and block/figures.tcl writes
 build/reports/block.md, which `make update` copies to reports/block.md. The
-build fails when the worst setup or hold slack at tt is negative.
+build fails when the worst setup or hold slack at tt is negative, or when the
+routed block lacks a cell of the library.
 
 The period is 5.5 ns. At 4.0 ns the routed block missed setup by 0.45 ns, on
 the path from the 5-bit group's operands through its ripple carry into its
@@ -281,8 +323,8 @@ tree, and the difference between the two trees' mean arrivals.
 | setting in block/config.mk | value | reason |
 |---|---|---|
 | DONT_USE_CELLS | the kit's inv, buf, bufbuf, bufinv, clkbuf, clkinv, clkinvlp and clkdlybuf4s cells | every inverter and buffer that the tools add comes from this library |
-| MIN_BUF_CELL_AND_PORTS, ABC_DRIVER_CELL | burnish__buf_4 | the platform sets both with plain assignments after the design's file, so the file overrides them |
-| BUFFER_PORTS_ARGS | -buffer_cell burnish__buf_4 | without it the placer buffered every input with sky130_fd_sc_hd__clkdlybuf4s25_1 |
+| MIN_BUF_CELL_AND_PORTS, ABC_DRIVER_CELL | burnish__buf_2 | the smallest buffer, so that repair sizes up from it; the platform sets both with plain assignments after the design's file, so the file overrides them |
+| BUFFER_PORTS_ARGS | -buffer_cell burnish__buf_2 | without it the placer buffered every input with sky130_fd_sc_hd__clkdlybuf4s25_1 |
 | CTS_BUF_LIST | burnish__clkbuf_8 | both clock trees |
 | CORE_UTILIZATION, CORE_MARGIN | 40%, 4 um | room between the supply vias and the pins at the die edge |
 | PRE_FLOORPLAN_TCL | block/hooks/keep_instantiated.tcl | sets dont_touch on the cells that the RTL instantiates, whose names begin with keep_ |
@@ -299,12 +341,21 @@ The block of the CI run in the CI section used these cells.
 
 | cell | instances | placed by |
 |---|---|---|
-| burnish__buf_4 | 50 | the RTL (17 output drivers) and the placer's port buffering (33) |
+| burnish__buf_2 | 33 | the placer's port buffering |
+| burnish__buf_4 | 16 | the RTL, one output driver for each sum bit |
+| burnish__buf_8 | 1 | the RTL, driving the select of the 12:6 multiplexer |
 | burnish__clkbuf_8 | 12 | clock tree synthesis, 2 of them as dummy loads |
 | burnish__clkdiff_4 | 1 | the RTL |
 | burnish__inv_2 | 5 | synthesis (4) and clock tree synthesis, as a dummy load (1) |
+| burnish__inv_4 | 4 | the RTL, before the carry-out's driver (1), and clock tree synthesis, as dummy loads (3) |
+| burnish__inv_8 | 1 | the RTL, driving carry_out |
 | kit logic cells | 148 | synthesis, 89 of them dfxtp flip-flops |
-| kit tap and fill cells | 603 | the flow |
+| kit tap and fill cells | 650 | the flow |
+
+Synthesis and repair pick buf_2, buf_4, inv_2 and inv_4 on their own. buf_8
+and inv_8 are instantiated where a designer would place them: buf_8 drives the
+select of the widest multiplexer, whose six bits load the group 3 carry, and
+inv_4 followed by inv_8 drives the carry-out port.
 
 ![The routed block](doc/block.png)
 

@@ -9,25 +9,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__inv_2 | sky130_fd_sc_hd__inv_2 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 5.0048 | 3.7536 | |
-| input capacitance (fF) | 3.94 | 4.59 | 4.46 |
-| load, 4 x own input capacitance (fF) | 15.77 | 18.35 | |
-| cell_rise, 4 x own input capacitance (ps) | 98.0 | 139.3 | 137.0 |
-| cell_fall, 4 x own input capacitance (ps) | 72.8 | 77.4 | 94.0 |
-| rise_transition, 4 x own input capacitance (ps) | 105.0 | 146.8 | 143.0 |
-| fall_transition, 4 x own input capacitance (ps) | 63.8 | 66.6 | 82.7 |
-| rise_power energy, 4 x own input capacitance (fJ) | 8.49 | 9.98 | 34.21 |
-| fall_power energy, 4 x own input capacitance (fJ) | -1.81 | -1.48 | -26.13 |
+| input capacitance (fF) | 3.97 | 4.59 | 4.46 |
+| load, 4 x own input capacitance (fF) | 15.87 | 18.35 | |
+| cell_rise, 4 x own input capacitance (ps) | 98.7 | 139.3 | 137.0 |
+| cell_fall, 4 x own input capacitance (ps) | 73.2 | 77.4 | 94.0 |
+| rise_transition, 4 x own input capacitance (ps) | 106.0 | 146.8 | 143.0 |
+| fall_transition, 4 x own input capacitance (ps) | 64.3 | 66.6 | 82.7 |
+| rise_power energy, 4 x own input capacitance (fJ) | 8.62 | 9.98 | 34.21 |
+| fall_power energy, 4 x own input capacitance (fJ) | -1.75 | -1.48 | -26.13 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 115.4 | 147.8 | 145.2 |
-| cell_fall, 0.02 pF (ps) | 84.4 | 81.5 | 99.0 |
-| rise_transition, 0.02 pF (ps) | 130.4 | 158.6 | 154.6 |
-| fall_transition, 0.02 pF (ps) | 79.2 | 72.0 | 89.4 |
-| rise_power energy, 0.02 pF (fJ) | 8.56 | 10.01 | 36.32 |
-| fall_power energy, 0.02 pF (fJ) | -1.74 | -1.46 | -28.22 |
-| cell_rise slope (ps/fF) | 4.108 | 5.163 | |
+| cell_rise, 0.02 pF (ps) | 115.7 | 147.8 | 145.2 |
+| cell_fall, 0.02 pF (ps) | 84.6 | 81.5 | 99.0 |
+| rise_transition, 0.02 pF (ps) | 130.8 | 158.6 | 154.6 |
+| fall_transition, 0.02 pF (ps) | 79.5 | 72.0 | 89.4 |
+| rise_power energy, 0.02 pF (fJ) | 8.69 | 10.01 | 36.32 |
+| fall_power energy, 0.02 pF (fJ) | -1.68 | -1.46 | -28.22 |
+| cell_rise slope (ps/fF) | 4.109 | 5.163 | |
 | cell_fall slope (ps/fF) | 2.759 | 2.463 | |
-| rise_transition slope (ps/fF) | 6.021 | 7.161 | |
-| fall_transition slope (ps/fF) | 3.661 | 3.268 | |
+| rise_transition slope (ps/fF) | 6.013 | 7.161 | |
+| fall_transition slope (ps/fF) | 3.665 | 3.268 | |
 | leakage (nW) | 4.621 | 0.016 | 4.574 |
 
 ## burnish__buf_4 X and sky130_fd_sc_hd__buf_4 X
@@ -35,25 +35,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__buf_4 | sky130_fd_sc_hd__buf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 7.5072 | 7.5072 | |
-| input capacitance (fF) | 1.70 | 2.52 | 2.41 |
-| load, 4 x own input capacitance (fF) | 6.82 | 10.09 | |
-| cell_rise, 4 x own input capacitance (ps) | 134.1 | 156.8 | 192.5 |
-| cell_fall, 4 x own input capacitance (ps) | 160.2 | 213.1 | 242.6 |
-| rise_transition, 4 x own input capacitance (ps) | 51.0 | 60.6 | 72.0 |
-| fall_transition, 4 x own input capacitance (ps) | 44.7 | 51.1 | 57.6 |
-| rise_power energy, 4 x own input capacitance (fJ) | 13.03 | 18.52 | 31.58 |
-| fall_power energy, 4 x own input capacitance (fJ) | 16.72 | 24.47 | 9.58 |
+| input capacitance (fF) | 1.76 | 2.52 | 2.41 |
+| load, 4 x own input capacitance (fF) | 7.03 | 10.09 | |
+| cell_rise, 4 x own input capacitance (ps) | 136.6 | 156.8 | 192.5 |
+| cell_fall, 4 x own input capacitance (ps) | 163.1 | 213.1 | 242.6 |
+| rise_transition, 4 x own input capacitance (ps) | 52.0 | 60.6 | 72.0 |
+| fall_transition, 4 x own input capacitance (ps) | 45.7 | 51.1 | 57.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 13.10 | 18.52 | 31.58 |
+| fall_power energy, 4 x own input capacitance (fJ) | 17.14 | 24.47 | 9.58 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 174.4 | 184.8 | 226.5 |
-| cell_fall, 0.02 pF (ps) | 195.2 | 233.9 | 267.8 |
-| rise_transition, 0.02 pF (ps) | 99.8 | 94.3 | 111.0 |
-| fall_transition, 0.02 pF (ps) | 76.0 | 67.1 | 78.5 |
-| rise_power energy, 0.02 pF (fJ) | 13.52 | 19.04 | 44.65 |
-| fall_power energy, 0.02 pF (fJ) | 17.30 | 25.08 | -1.87 |
-| cell_rise slope (ps/fF) | 3.056 | 2.824 | |
-| cell_fall slope (ps/fF) | 2.652 | 2.099 | |
-| rise_transition slope (ps/fF) | 3.703 | 3.399 | |
-| fall_transition slope (ps/fF) | 2.368 | 1.616 | |
+| cell_rise, 0.02 pF (ps) | 176.3 | 184.8 | 226.5 |
+| cell_fall, 0.02 pF (ps) | 197.6 | 233.9 | 267.8 |
+| rise_transition, 0.02 pF (ps) | 100.1 | 94.3 | 111.0 |
+| fall_transition, 0.02 pF (ps) | 76.5 | 67.1 | 78.5 |
+| rise_power energy, 0.02 pF (fJ) | 13.58 | 19.04 | 44.65 |
+| fall_power energy, 0.02 pF (fJ) | 17.72 | 25.08 | -1.87 |
+| cell_rise slope (ps/fF) | 3.061 | 2.824 | |
+| cell_fall slope (ps/fF) | 2.662 | 2.099 | |
+| rise_transition slope (ps/fF) | 3.707 | 3.399 | |
+| fall_transition slope (ps/fF) | 2.376 | 1.616 | |
 | leakage (nW) | 6.946 | 0.037 | 6.940 |
 
 ## burnish__clkbuf_8 X and sky130_fd_sc_hd__clkbuf_8 X
@@ -133,4 +133,108 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | rise_transition slope (ps/fF) | 3.053 | 2.387 | |
 | fall_transition slope (ps/fF) | 1.769 | 2.844 | |
 | leakage (nW) | 10.854 | 0.025 | 6.125 |
+
+## burnish__inv_4 Y and sky130_fd_sc_hd__inv_4 Y
+
+| figure | burnish__inv_4 | sky130_fd_sc_hd__inv_4 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 7.5072 | 6.2560 | |
+| input capacitance (fF) | 7.80 | 9.38 | 8.97 |
+| load, 4 x own input capacitance (fF) | 31.19 | 37.52 | |
+| cell_rise, 4 x own input capacitance (ps) | 97.4 | 142.4 | 159.0 |
+| cell_fall, 4 x own input capacitance (ps) | 72.3 | 78.9 | 96.7 |
+| rise_transition, 4 x own input capacitance (ps) | 104.0 | 150.1 | 170.3 |
+| fall_transition, 4 x own input capacitance (ps) | 63.2 | 68.1 | 88.1 |
+| rise_power energy, 4 x own input capacitance (fJ) | 16.95 | 20.65 | 70.01 |
+| fall_power energy, 4 x own input capacitance (fJ) | -3.51 | -3.02 | -52.95 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 74.2 | 96.8 | 107.5 |
+| cell_fall, 0.02 pF (ps) | 56.8 | 57.2 | 69.4 |
+| rise_transition, 0.02 pF (ps) | 70.4 | 87.4 | 98.8 |
+| fall_transition, 0.02 pF (ps) | 43.2 | 39.9 | 51.6 |
+| rise_power energy, 0.02 pF (fJ) | 16.68 | 20.14 | 47.35 |
+| fall_power energy, 0.02 pF (fJ) | -3.80 | -3.40 | -30.92 |
+| cell_rise slope (ps/fF) | 2.066 | 2.600 | |
+| cell_fall slope (ps/fF) | 1.389 | 1.239 | |
+| rise_transition slope (ps/fF) | 3.006 | 3.580 | |
+| fall_transition slope (ps/fF) | 1.783 | 1.607 | |
+| leakage (nW) | 9.241 | 0.031 | 6.100 |
+
+## burnish__inv_8 Y and sky130_fd_sc_hd__inv_8 Y
+
+| figure | burnish__inv_8 | sky130_fd_sc_hd__inv_8 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 11.2608 | 11.2608 | |
+| input capacitance (fF) | 13.60 | 18.71 | 17.61 |
+| load, 4 x own input capacitance (fF) | 54.38 | 74.85 | |
+| cell_rise, 4 x own input capacitance (ps) | 103.5 | 142.6 | 172.1 |
+| cell_fall, 4 x own input capacitance (ps) | 69.9 | 79.0 | 97.3 |
+| rise_transition, 4 x own input capacitance (ps) | 112.0 | 150.1 | 185.7 |
+| fall_transition, 4 x own input capacitance (ps) | 60.4 | 68.1 | 88.4 |
+| rise_power energy, 4 x own input capacitance (fJ) | 29.42 | 41.60 | 139.47 |
+| fall_power energy, 4 x own input capacitance (fJ) | -5.56 | -5.67 | -105.19 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 59.5 | 70.8 | 83.4 |
+| cell_fall, 0.02 pF (ps) | 43.8 | 44.8 | 53.5 |
+| rise_transition, 0.02 pF (ps) | 48.8 | 51.9 | 63.6 |
+| fall_transition, 0.02 pF (ps) | 28.4 | 25.5 | 31.8 |
+| rise_power energy, 0.02 pF (fJ) | 28.32 | 39.45 | 68.08 |
+| fall_power energy, 0.02 pF (fJ) | -6.72 | -7.49 | -36.77 |
+| cell_rise slope (ps/fF) | 1.279 | 1.309 | |
+| cell_fall slope (ps/fF) | 0.762 | 0.625 | |
+| rise_transition slope (ps/fF) | 1.840 | 1.790 | |
+| fall_transition slope (ps/fF) | 0.930 | 0.777 | |
+| leakage (nW) | 13.895 | 0.062 | 9.547 |
+
+## burnish__buf_2 X and sky130_fd_sc_hd__buf_2 X
+
+| figure | burnish__buf_2 | sky130_fd_sc_hd__buf_2 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 6.2560 | 5.0048 | |
+| input capacitance (fF) | 1.77 | 1.87 | 1.69 |
+| load, 4 x own input capacitance (fF) | 7.09 | 7.50 | |
+| cell_rise, 4 x own input capacitance (ps) | 128.8 | 169.9 | 189.0 |
+| cell_fall, 4 x own input capacitance (ps) | 146.8 | 210.4 | 239.5 |
+| rise_transition, 4 x own input capacitance (ps) | 59.6 | 76.5 | 80.7 |
+| fall_transition, 4 x own input capacitance (ps) | 47.5 | 56.1 | 64.9 |
+| rise_power energy, 4 x own input capacitance (fJ) | 8.55 | 9.53 | 19.16 |
+| fall_power energy, 4 x own input capacitance (fJ) | 13.05 | 14.07 | 3.47 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 183.5 | 236.5 | 259.1 |
+| cell_fall, 0.02 pF (ps) | 189.8 | 252.4 | 290.2 |
+| rise_transition, 0.02 pF (ps) | 134.2 | 163.6 | 170.1 |
+| fall_transition, 0.02 pF (ps) | 91.7 | 94.3 | 113.8 |
+| rise_power energy, 0.02 pF (fJ) | 8.88 | 9.95 | 35.32 |
+| fall_power energy, 0.02 pF (fJ) | 13.42 | 14.52 | -11.71 |
+| cell_rise slope (ps/fF) | 4.241 | 5.323 | |
+| cell_fall slope (ps/fF) | 3.329 | 3.356 | |
+| rise_transition slope (ps/fF) | 5.778 | 6.965 | |
+| fall_transition slope (ps/fF) | 3.427 | 3.054 | |
+| leakage (nW) | 4.633 | 0.021 | 5.622 |
+
+## burnish__buf_8 X and sky130_fd_sc_hd__buf_8 X
+
+| figure | burnish__buf_8 | sky130_fd_sc_hd__buf_8 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 15.0144 | 15.0144 | |
+| input capacitance (fF) | 5.61 | 7.17 | 6.86 |
+| load, 4 x own input capacitance (fF) | 22.43 | 28.69 | |
+| cell_rise, 4 x own input capacitance (ps) | 117.1 | 144.4 | 185.6 |
+| cell_fall, 4 x own input capacitance (ps) | 135.7 | 177.3 | 223.1 |
+| rise_transition, 4 x own input capacitance (ps) | 50.6 | 71.7 | 94.6 |
+| fall_transition, 4 x own input capacitance (ps) | 41.4 | 49.2 | 62.9 |
+| rise_power energy, 4 x own input capacitance (fJ) | 31.53 | 37.59 | 74.00 |
+| fall_power energy, 4 x own input capacitance (fJ) | 44.64 | 55.15 | 15.89 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 114.2 | 132.4 | 169.5 |
+| cell_fall, 0.02 pF (ps) | 133.2 | 168.9 | 212.4 |
+| rise_transition, 0.02 pF (ps) | 47.3 | 56.8 | 74.6 |
+| fall_transition, 0.02 pF (ps) | 39.2 | 42.1 | 53.3 |
+| rise_power energy, 0.02 pF (fJ) | 31.39 | 37.02 | 62.49 |
+| fall_power energy, 0.02 pF (fJ) | 44.46 | 54.47 | 25.96 |
+| cell_rise slope (ps/fF) | 1.174 | 1.390 | |
+| cell_fall slope (ps/fF) | 1.034 | 0.969 | |
+| rise_transition slope (ps/fF) | 1.370 | 1.718 | |
+| fall_transition slope (ps/fF) | 0.896 | 0.809 | |
+| leakage (nW) | 18.528 | 0.077 | 12.215 |
 
