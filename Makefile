@@ -37,7 +37,7 @@ KIT_NEAREST := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__cl
 
 export PDK_ROOT PDK
 
-.PHONY: all views char-central char block block-picture seam access pinaccess kit-report kit-seam kit-access signoff test unit update clean
+.PHONY: all views char-central char block pictures seam access pinaccess kit-report kit-seam kit-access signoff test unit update clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -114,9 +114,14 @@ $(BUILD)/reports/block.md: $(BLOCK)/figures.txt block/figures.tcl
 	@mkdir -p $(BUILD)/reports
 	tclsh block/figures.tcl $< $@ $(CELLS)
 
-# Draw the routed block for the README
-block-picture: $(BLOCK)/6_final.gds
-	klayout -zz -rd gds=$(BLOCK)/6_final.gds -rd picture=doc/block.png -r block/picture.py
+# Draw the library and the routed block for the README
+pictures: doc/cells.png doc/block.png
+
+doc/cells.png: $(GDS) layout/picture.py
+	klayout -zz -rd gds_folder=$(BUILD)/gds -rd cells="$(CELLS)" -rd picture=$@ -r layout/picture.py
+
+doc/block.png: $(BLOCK)/6_final.gds block/picture.py
+	klayout -zz -rd gds=$< -rd picture=$@ -r block/picture.py
 
 # Check the seams of every cell, and of the nearest kit cells without a pass mark
 seam: $(BUILD)/reports/seam.md
