@@ -166,9 +166,10 @@ the side, where lvtn.9 allows an nfet of 0.42 and the hvtp foot a pfet of
 wider fingers on the same diffusion. buf_4's inner node runs on met1 from
 the input stage's drains to the output gates, under no pin's access square.
 
-Every pin of inv_2 and buf_4 holds two or more on-track access squares. All
-but buf_4's output hold theirs on the track row at y = 1.19, in the gap that
-the source columns leave between the diffusions.
+Every pin of inv_2, buf_4, clkbuf_8 and clkdiff_4 holds two or more on-track
+access squares. All but the outputs of buf_4, clkbuf_8 and clkdiff_4's CLK
+hold theirs on the track row at y = 1.19, in the gap that the source columns
+leave between the diffusions.
 
 .. list-table::
    :header-rows: 1
@@ -188,12 +189,37 @@ the source columns leave between the diffusions.
    * - burnish__buf_4
      - X
      - 2.07, at six rows from y = 0.51 to 2.21
+   * - burnish__clkbuf_8
+     - A
+     - 0.23, 0.69, 1.15
+   * - burnish__clkbuf_8
+     - X
+     - 3.45, at five rows from y = 0.51 to 1.87
+   * - burnish__clkdiff_4
+     - A
+     - 0.69, 1.15
+   * - burnish__clkdiff_4
+     - CLK
+     - 1.61, at y = 1.19 and 1.53
+   * - burnish__clkdiff_4
+     - CLK_N
+     - 3.45, 3.91
 
 inv_2's fingers lie 0.70 and 1.13 from the left side, so that its output
 crosses the gap right of the 0.69 track. The right pfet is then 0.18 from the
 hvtp foot, its limit. buf_4's inner node runs on met1 from each drain of
 the input stage across to the output gates' contact, one strap below the gap
 and one above it, so that no met1 covers the input's square at x = 0.23.
+
+clkbuf_8's inner node is joined the same way, its bottom drain by a strap
+below the gap to the met1 column at the output gates' contact. Its input
+then crosses the inner node's column in the gap up to the 1.15 track, and its
+output's drain at the 3.45 track is widened over its full height. In
+clkdiff_4 the input crosses the gap from the stack's poly contact to the 1.15
+track, 0.17 above the source column below it, and one CLK drain is widened
+over two rows only. Each widening adds to the load of CLK and so to its skew
+against CLK_N. In `signoff sim` of the skew bench a full-height widening
+moved the rise skew at ss 0.13 ps further than the two rows.
 
 clkdiff_4's input stage has two nfets in series and one pfet, whose column
 alone reaches the p diffusion; the outer nfet's poly ends in the middle band.

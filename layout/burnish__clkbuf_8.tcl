@@ -22,7 +22,9 @@ foreach x $outputs {
 # Join and contact the input gates on the left
 burnish::rect poly 0.145 1.025 1.14 1.295
 burnish::rect pc 0.225 1.075 0.395 1.245
-burnish::rect li 0.145 1.075 0.475 1.275
+
+# Route the input over three tracks, across the inner node's column
+burnish::rect li 0.145 1.075 1.235 1.275
 
 # Join the output gates
 burnish::rect poly 1.465 1.025 4.195 1.295
@@ -62,18 +64,25 @@ foreach x {0.335 1.195} {
     burnish::rect li $x 1.465 $right 2.72
 }
 
-# Join the output drains and widen one onto the track grid
+# Join the output drains and widen one over the 3.45 track, full height
 burnish::rect li 1.67 1.415 4.42 1.585
-burnish::rect li 3.365 1.105 3.56 1.585
+burnish::rect li 3.365 0.35 3.56 2.205
 
-# Join the inner node to the output gates on met1
-burnish::rect li 0.765 0.33 0.935 2.37
+# Join the inner node to the output gates on met1, below and above the
+# input's access points. The bottom drain's mcon gets a pad 0.06 past it
+# above and below, as Magic's met1.5 and the kit deck's m1.5 ask where the
+# strap leaves it sideways.
+burnish::rect li 0.765 0.33 0.935 0.83
+burnish::rect li 0.765 1.465 0.935 2.37
 burnish::rect pc 2.10 1.075 2.27 1.245
 burnish::rect li 2.02 1.075 2.35 1.245
+burnish::rect mcon 0.765 0.50 0.935 0.67
 burnish::rect mcon 0.765 1.80 0.935 1.97
 burnish::rect mcon 2.10 1.075 2.27 1.245
+burnish::rect metal1 0.735 0.44 0.965 0.73
+burnish::rect metal1 0.735 0.52 2.30 0.66
 burnish::rect metal1 0.705 1.77 2.30 2.03
-burnish::rect metal1 2.07 1.015 2.30 2.03
+burnish::rect metal1 2.07 0.52 2.30 2.03
 
 burnish::pin A 0.23 1.19 input
 burnish::pin X 3.45 1.19 output

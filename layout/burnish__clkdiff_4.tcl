@@ -81,9 +81,9 @@ burnish::rect pdc 6.44 1.545 6.61 [diff_top 1.425 $pre2_p]
 burnish::rect li 5.825 0 5.995 0.81
 burnish::rect li 5.825 1.495 5.995 2.72
 
-# Route the input to the stack and, on met1, to the first pre-driver
+# Route the input over two tracks to the stack and, on met1, to the first pre-driver
 burnish::rect pc 0.69 1.075 0.86 1.245
-burnish::rect li 0.605 1.075 0.94 1.275
+burnish::rect li 0.605 1.075 1.235 1.275
 burnish::rect pc 6.065 1.075 6.235 1.245
 burnish::rect li 6.065 0.995 6.235 1.325
 burnish::rect mcon 0.69 1.075 0.86 1.245
@@ -104,9 +104,9 @@ burnish::rect metal1 0.185 0.44 0.415 2.03
 burnish::rect metal1 0.185 1.77 2.225 2.03
 burnish::rect metal1 1.995 1.015 2.225 2.03
 
-# Join the CLK drains and widen one onto the track grid
+# Join the CLK drains and widen one over the 1.61 track at y = 1.19 and 1.53
 burnish::rect li 1.595 1.415 2.625 1.585
-burnish::rect li 1.525 1.105 1.765 1.585
+burnish::rect li 1.525 1.105 1.765 1.615
 
 # Join the CLK_N drains across the middle band
 burnish::rect li 3.36 1.075 4.39 1.275

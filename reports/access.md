@@ -2,15 +2,30 @@
 
 Written by qa/access_report.tcl from the counts of qa/access.tcl (on-track points of the LEF) and
 qa/pinaccess.tcl (OpenROAD's pin_access in a placed block, least over the instances of each orientation).
+Every pin but the supply and well pins is counted.
 
-| cell | pin | on-track points | router N | router FN | router FS | router S |
-|---|---|---|---|---|---|---|
-| burnish__buf_4 | A | 2 | 3 | 3 | 3 | 3 |
-| burnish__buf_4 | X | 6 | 8 | 8 | 8 | 8 |
-| burnish__clkbuf_8 | A | 1 | 11 | 11 | 11 | 11 |
-| burnish__clkbuf_8 | X | 1 | 11 | 11 | 11 | 11 |
-| burnish__clkdiff_4 | A | 1 | 17 | 17 | 17 | 17 |
-| burnish__clkdiff_4 | CLK | 1 | 4 | 4 | 4 | 4 |
-| burnish__clkdiff_4 | CLK_N | 2 | 8 | 8 | 8 | 8 |
-| burnish__inv_2 | A | 2 | 3 | 3 | 3 | 3 |
-| burnish__inv_2 | Y | 2 | 7 | 7 | 7 | 7 |
+| cell | pin | use | on-track points | router N | router FN | router FS | router S |
+|---|---|---|---|---|---|---|---|
+| burnish__buf_2 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
+| burnish__buf_2 | X | SIGNAL | 6 | 8 | 8 | 8 | 8 |
+| burnish__buf_4 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
+| burnish__buf_4 | X | SIGNAL | 6 | 8 | 8 | 8 | 8 |
+| burnish__buf_8 | A | SIGNAL | 3 | 3 | 3 | 3 | 3 |
+| burnish__buf_8 | X | SIGNAL | 15 | 11 | 11 | 11 | 11 |
+| burnish__clkbuf_8 | A | SIGNAL | 3 | 3 | 3 | 3 | 3 |
+| burnish__clkbuf_8 | X | SIGNAL | 5 | 10 | 10 | 10 | 10 |
+| burnish__clkdiff_4 | A | SIGNAL | 2 | 18 | 18 | 18 | 18 |
+| burnish__clkdiff_4 | CLK | SIGNAL | 2 | 4 | 4 | 4 | 4 |
+| burnish__clkdiff_4 | CLK_N | SIGNAL | 2 | 8 | 8 | 8 | 8 |
+| burnish__inv_2 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
+| burnish__inv_2 | Y | SIGNAL | 2 | 7 | 7 | 7 | 7 |
+| burnish__inv_4 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
+| burnish__inv_4 | Y | SIGNAL | 3 | 3 | 3 | 3 | 3 |
+| burnish__inv_8 | A | SIGNAL | 2 | 4 | 4 | 4 | 4 |
+| burnish__inv_8 | Y | SIGNAL | 5 | 15 | 15 | 15 | 15 |
+
+## Pins below the design target
+
+The target is 2 or more on-track points and 2 or more router points in every orientation.
+
+None.
