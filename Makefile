@@ -1,7 +1,7 @@
 # burnish library build
 
 CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4 \
-    burnish__inv_4 burnish__inv_8 burnish__buf_2 burnish__buf_8
+    burnish__inv_4 burnish__inv_8 burnish__buf_2 burnish__buf_8 burnish__clkbuf_4 burnish__clkbuf_16
 PDK ?= sky130A
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; point it at the folder that holds sky130A)
@@ -33,7 +33,7 @@ ACCESS := $(BUILD)/qa/access
 KIT_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_NEAREST := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_8 \
     sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
-    sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
+    sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_16
 
 export PDK_ROOT PDK
 

@@ -158,6 +158,16 @@ Cells as built
      - 3 input, 8 output
      - 0.42, 0.515, 0.515; 8 x 0.515
      - 0.685, 0.865, 0.865; 8 x 0.865
+   * - burnish__clkbuf_4
+     - 7
+     - 1 input, 4 output
+     - 0.42; 4 x 0.515
+     - 0.865; 4 x 0.70
+   * - burnish__clkbuf_16
+     - 20
+     - 4 input, two of them in series; 16 output
+     - 4 x 0.42; 16 x 0.42
+     - 3 x 0.865; 13 x 0.865
 
 inv_2 needs 4 sites, because two contacted nfet fingers need 1.46 um under
 the lvtn rules and 3 sites are 1.38 um. buf_4's input finger lies 0.44 from
@@ -229,6 +239,28 @@ clkbuf_8's input fingers lie 0.56 from the side, where both devices may take
 their full widths, and its output pfets are 0.70 wide. Narrower output pfets
 and a stronger input pfet bring its rise and fall delays together, which the
 clock buffers need. Its inner node also runs on met1.
+
+clkbuf_4 is drawn as clkbuf_8 is, with its one input finger 0.56 from the
+side, so that the input pfet takes its full 0.865, and its output fingers
+0.325 past it. That needs 0.56 + 0.15 + 0.325 + 0.43 x 3 + 0.15 + 0.44 =
+2.915 um, so the cell has 7 sites. Five gates at the contacted pitch would fit
+in 6 sites, but the end gates would hold every pfet to 0.685, too weak for the
+inner node to rise as fast as it falls. The inner node runs on met1 below and
+above the input's two track points, as in buf_4, to the output gates' contact
+at the middle source. The output drains join on the track row at y = 1.53,
+where the sources' pfet contacts start higher to clear it.
+
+clkbuf_16 fills its 20 sites with gates at the contacted pitch, 0.60 + 0.43 x
+20 = 9.20 um. Its end gates hold nfets only, so that the pfets of the second to
+the seventeenth gate clear the hvtp feet at their full 0.865. The
+input stage has three pfets and four nfets, the first two nfets in series with
+no contact between them, so that the inner node falls about as fast as it
+rises. Thirteen output pfets balance the output's edges at 0.1 pF against
+those at 0.02 pF. The inner node's nfet and pfet drains share the fourth
+contact's column. met1 joins the first nfet drain below the input's three
+track points and the first pfet drain above them, and runs along the bottom
+to four contacts of the output gates, each in a source's gap in the middle
+band. The output drains join on the track row at y = 1.53, as in clkbuf_4.
 
 Where the template differs from the plan
 ----------------------------------------

@@ -149,12 +149,40 @@ proc gate_widths {path layer} {
     lmap gate [lsort -integer -index 0 $gates] {lindex $gate 1}
 }
 
+# Return the left edges of the gates of one device layer, left to right
+proc gate_lefts {path layer} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set lefts {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside} {
+            if {![regexp {^rect (-?\d+) -?\d+ -?\d+ -?\d+$} $line -> x1]} {
+                error "gate_lefts: unparsed line '$line' under $layer in $path"
+            }
+            lappend lefts $x1
+        }
+    }
+    if {![llength $lefts]} {
+        error "gate_lefts: no $layer in $path"
+    }
+    lmap x [lsort -integer $lefts] {format %.3f [expr {$x * 0.005}]}
+}
+
 # Finger counts that only these recipes have, from the generator's own views
 puts "tests: finger counts of the recipes"
 foreach {cell nfets pfets} {
     burnish__buf_2 {0.420 0.515 0.515} {0.685 0.865 0.865}
     burnish__buf_8 {0.420 0.515 0.515 0.515 0.515 0.515 0.515 0.515 0.515 0.515 0.515}
                    {0.685 0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865}
+    burnish__clkbuf_4 {0.420 0.515 0.515 0.515 0.515} {0.865 0.700 0.700 0.700 0.700}
+    burnish__clkbuf_16 {0.420 0.420 0.420 0.420 0.420 0.420 0.420 0.420 0.420 0.420
+                        0.420 0.420 0.420 0.420 0.420 0.420 0.420 0.420 0.420 0.420}
+                       {0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865
+                        0.865 0.865 0.865 0.865 0.865 0.865 0.865 0.865}
 } {
     case generator_fingers_$cell "the generator draws $cell as [llength $nfets] fingers of these widths, left to right" {
         set folder [file join $work fingers_$cell]
@@ -166,5 +194,13 @@ foreach {cell nfets pfets} {
         cd $root
         set view [file join $folder mag $cell.mag]
         list $status [gate_widths $view nmoslvt] [gate_widths $view scpmos]
-    } [list 0 $nfets $pfets]
+    } [list 0 [join $nfets] [join $pfets]]
 }
+
+# clkbuf_16's end gates hold nfets only, read from the view that the finger test wrote
+case generator_end_gates_burnish__clkbuf_16 {clkbuf_16 draws pfets under its second to seventeenth gates only} {
+    set view [file join $work fingers_burnish__clkbuf_16 mag burnish__clkbuf_16.mag]
+    set nfets [gate_lefts $view nmoslvt]
+    set pfets [gate_lefts $view scpmos]
+    list [llength $nfets] [lindex $nfets 0] [lindex $nfets end] [expr {$pfets eq [lrange $nfets 1 16]}]
+} {20 0.440 8.610 1}

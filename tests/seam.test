@@ -26,7 +26,7 @@ case seam_built {the built cells give no finding in any arrangement} {
     set cells [lsort [glob -directory [file join $root build gds] burnish__*.gds]]
     lassign [run tclsh $seam_script --out [file join $work seam_built] --library {*}$cells] status output
     puts [join [lsearch -all -inline -regexp [split $output \n] {PASS|FAIL|FINDING}] \n]
-    list $status [regexp {seam: PASS [0-9]+ arrangements of 6 cells, no finding} $output]
+    list $status [regexp "seam: PASS \[0-9\]+ arrangements of [llength $cells] cells, no finding" $output]
 } {0 1}
 
 # Broken copies, each just past or just at a limit

@@ -18,14 +18,19 @@ rebuilt from source on each run, and `signoff` judges the result.
 | burnish__inv_8 | Y = !A | A, Y | 9 | 11.2608 | sky130_fd_sc_hd__inv_8 (9 sites) |
 | burnish__buf_2 | X = A | A, X | 5 | 6.256 | sky130_fd_sc_hd__buf_2 (4 sites) |
 | burnish__buf_8 | X = A | A, X | 12 | 15.0144 | sky130_fd_sc_hd__buf_8 (12 sites) |
+| burnish__clkbuf_4 | X = A | A, X | 7 | 8.7584 | sky130_fd_sc_hd__clkbuf_4 (6 sites) |
+| burnish__clkbuf_16 | X = A | A, X | 20 | 25.024 | sky130_fd_sc_hd__clkbuf_16 (20 sites) |
 
 Every cell also has VPWR, VGND, VPB and VNB. The areas come from `signoff`
-lvs in the CI run below. Each cell has at least as many pull-down fingers as
+lvs in the CI run below, those of clkbuf_4 and clkbuf_16 from `signoff run
+--only drc,abutment,lvs,pex,lef,original` on the commit that added them. Each cell has at least as many pull-down fingers as
 its kit cell, and its end gates lie 0.44 um or more from the side boundaries
 under the lvtn rules, so n contacted gates need about 0.60 + 0.43 n um. inv_2
 is one site wider than the kit's, because two contacted nfet_01v8_lvt fingers
 need 1.46 um. inv_4 (four gates, 2.32 um) and buf_2 (three gates, 1.89 um)
 are one site wider than theirs, whose 5 and 4 sites are 2.30 and 1.84 um.
+clkbuf_4 is one site wider than the kit's, because its rise and fall delays
+meet only with a full-width input pfet, whose gate lies 0.56 um from the side.
 clkdiff_4 is two sites wider than the kit's pair, for the stacked input stage
 that keeps CLK within 5 ps of CLK_N. These misses stand in signoff/pending. The template,
 the device rules and each cell's finger widths are in
@@ -364,7 +369,7 @@ build/qa/seam/findings.txt holds them all.
 
 | command | cells | result |
 |---|---|---|
-| `make seam` | this library, and the nearest kit cells (inv_2, inv_4, inv_8, buf_2, buf_4, buf_8, clkbuf_8, clkbuf_4, clkinv_4) | build/reports/seam.md, copied to reports/seam.md by `make update`; build/qa/seam/kit_nearest.md for the kit cells |
+| `make seam` | this library, and the nearest kit cells (inv_2, inv_4, inv_8, buf_2, buf_4, buf_8, clkbuf_4, clkbuf_8, clkbuf_16, clkinv_4) | build/reports/seam.md, copied to reports/seam.md by `make update`; build/qa/seam/kit_nearest.md for the kit cells |
 | `make kit-report` | every macro of sky130_fd_sc_hd that is 2.72 high, in batches of about 40 cells, two batches at a time | reports/seam_kit.md |
 
 `make seam` fails on any finding on this library's cells, on a missing layout,
