@@ -30,12 +30,33 @@ proc read_figures {path} {
     return $figures
 }
 
+# Return each target's cell and loads: CELL alone for fanout4 and fixed,
+# or CELL:LOAD,LOAD for the loads named
+proc targets {arguments} {
+    if {![llength $arguments]} {
+        error "clock_match: no cell to report"
+    }
+    set result {}
+    foreach argument $arguments {
+        if {![regexp {^(\w+)(?::(\w+(?:,\w+)*))?$} $argument -> cell points]} {
+            error "clock_match: garbled target '$argument', not CELL or CELL:LOAD,LOAD"
+        }
+        if {$points eq ""} {
+            set points {fanout4 fixed}
+        } else {
+            set points [split $points ,]
+        }
+        lappend result $cell $points
+    }
+    return $result
+}
+
 # Return the mismatch of each cell and load from the bench's log
-proc report {path cells} {
+proc report {path arguments} {
     set figures [read_figures $path]
     set lines {}
-    foreach cell $cells {
-        foreach point {fanout4 fixed} {
+    foreach {cell points} [targets $arguments] {
+        foreach point $points {
             set names [list ${cell}_${point}_rise_ps ${cell}_${point}_fall_ps]
             foreach name $names {
                 if {![dict exists $figures $name]} {

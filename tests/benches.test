@@ -28,6 +28,26 @@ case match_no_log {a missing log stops the bench} -body {
     refused {report [file join $cases no_such.log] clkbuf_8}
 } -result {clock_match: no run log *} -match glob
 
+# Named loads of a target, as clkbuf_16 has a third at 0.1 pF
+puts "tests: clock match loads"
+case match_targets {a cell alone gets fanout4 and fixed, a cell with loads gets those} {
+    targets {clkbuf_4 clkbuf_16:fanout4,fixed,heavy}
+} {clkbuf_4 {fanout4 fixed} clkbuf_16 {fanout4 fixed heavy}}
+case match_loads {three named loads give three figures, the last 10.1% apart} {
+    report [file join $cases clock_match_loads.log] clkbuf_16:fanout4,fixed,heavy
+} {{clkbuf_16_fanout4_match_pct = 9.900} {clkbuf_16_fixed_match_pct = 9.900} {clkbuf_16_heavy_match_pct = 10.100}}
+case match_no_load {a log without the named load stops the bench} -body {
+    refused {report [file join $cases clock_match_no_heavy.log] clkbuf_16:fanout4,fixed,heavy}
+} -result {clock_match: no figure clkbuf_16_heavy_rise_ps in *} -match glob
+foreach {name target} {empty_loads clkbuf_16: empty_load clkbuf_16:fanout4,,heavy spaced {clkbuf_16: heavy}} {
+    case match_garbled_$name "a target '$target' stops the bench" {
+        refused [list targets [list $target]]
+    } "clock_match: garbled target '$target', not CELL or CELL:LOAD,LOAD"
+}
+case match_no_target {a bench with no cell named stops} {
+    refused {report [file join $cases clock_match_good.log] {}}
+} {clock_match: no cell to report}
+
 # Agreement of the study runs with the skew bench
 puts "tests: agreement bench"
 namespace eval agreement_script {

@@ -49,9 +49,12 @@ beside the kit's.
 
 Clock buffers must have rise and fall delays within 10% of each other at the
 typical corner, at 0.05 ns input slew with a load of four of their own input
-capacitances and with 0.02 pF. The clockmatch bench (benches/clock_match.spice
-and its post script) measures both points for clkbuf_8 and for each output of
-clkdiff_4, and spec rows in signoff/burnish.toml hold the figures to 10%.
+capacitances and with 0.02 pF, and clkbuf_16 also with 0.1 pF. The clockmatch
+bench (benches/clock_match.spice and its post script) measures these points
+for clkbuf_8, clkbuf_4, clkbuf_16 and each output of clkdiff_4, and spec rows
+in signoff/burnish.toml hold the figures to 10%. The post script takes each
+cell's name, or NAME:LOAD,LOAD where a cell has loads other than fanout4 and
+fixed, as clkbuf_16:fanout4,fixed,heavy does.
 
 ## Quick start
 
