@@ -3,7 +3,7 @@
 BURNISH_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK_DIR := $(BURNISH_ROOT)/block
 BURNISH_CELLS := burnish__inv_2 burnish__buf_4 burnish__clkbuf_8 burnish__clkdiff_4 \
-    burnish__inv_4 burnish__inv_8 burnish__buf_2 burnish__buf_8
+    burnish__inv_4 burnish__inv_8 burnish__buf_2 burnish__buf_8 burnish__clkbuf_4 burnish__clkbuf_16
 
 export DESIGN_NAME = burnish_csa16
 export DESIGN_NICKNAME = burnish_csa16
@@ -32,8 +32,8 @@ override export MIN_BUF_CELL_AND_PORTS = burnish__buf_2 A X
 override export ABC_DRIVER_CELL = burnish__buf_2
 export BUFFER_PORTS_ARGS = -buffer_cell burnish__buf_2
 
-# Build clock trees from the library's clock buffer
-export CTS_BUF_LIST = burnish__clkbuf_8
+# Build clock trees from the library's clock buffers
+export CTS_BUF_LIST = burnish__clkbuf_4 burnish__clkbuf_8 burnish__clkbuf_16
 
 # Leave room between the supply vias and the pins at the die edge
 export CORE_UTILIZATION = 40

@@ -77,11 +77,11 @@ proc figures::read {path} {
 }
 
 # Refuse a register that no buffer of the clock's tree drives
-proc figures::check_trees {figures buffer} {
+proc figures::check_trees {figures buffers} {
     dict for {clock drivers} [dict get $figures drivers] {
         dict for {pin driver} $drivers {
-            if {$driver ne $buffer} {
-                error "figures: $pin on $clock is driven by $driver, not by a $buffer of its tree"
+            if {$driver ni $buffers} {
+                error "figures: $pin on $clock is driven by $driver, not by a clock buffer of its tree ([join $buffers {, }])"
             }
         }
     }
@@ -169,7 +169,7 @@ proc figures::report_lines {figures} {
     lappend lines "| utilisation | [format %.1f [expr {100.0 * [dict get $figures utilisation]}]]% |" ""
 
     lappend lines "Clock arrivals run from the rising edge of each clock at the clock port," \
-                  "through clkdiff_4 and the tree, to the clock pins of the flip-flops." ""
+                  "through the clock driver, clkdiff_4 and the tree, to the clock pins of the flip-flops." ""
     lappend lines "| tree | sinks | earliest (ns) | latest (ns) | mean (ns) | skew (ps) |" "|---|---|---|---|---|---|"
     foreach {name tree} [list CLK $clk CLK_N $clk_n] {
         lappend lines [format "| %s | %d | %.4f | %.4f | %.4f | %.1f |" $name \
@@ -226,8 +226,9 @@ proc figures::main {input output cells} {
     figures::check_slack setup [dict get $figures setup_slack]
     figures::check_slack hold [dict get $figures hold_slack]
     puts "figures: setup and hold slack are not negative"
-    figures::check_trees $figures burnish__clkbuf_8
-    puts "figures: a burnish__clkbuf_8 of its tree drives every register's clock"
+    set buffers {burnish__clkbuf_4 burnish__clkbuf_8 burnish__clkbuf_16}
+    figures::check_trees $figures $buffers
+    puts "figures: a clock buffer of the library drives every register's clock"
     figures::check_cells $figures $cells
     puts "figures: the routed block holds every one of the [llength $cells] library cells"
 }

@@ -25,6 +25,10 @@ namespace eval char {
             X {function "(A)" sense positive_unate max_load 0.31 kit {sky130_fd_sc_hd__buf_2 X}}}}
         burnish__buf_8 {group other input A outputs {
             X {function "(A)" sense positive_unate max_load 1.27 kit {sky130_fd_sc_hd__buf_8 X}}}}
+        burnish__clkbuf_4 {group other input A clock 1 outputs {
+            X {function "(A)" sense positive_unate max_load 0.52 kit {sky130_fd_sc_hd__clkbuf_4 X}}}}
+        burnish__clkbuf_16 {group other input A clock 1 outputs {
+            X {function "(A)" sense positive_unate max_load 2.07 kit {sky130_fd_sc_hd__clkbuf_16 X}}}}
     }
 
     # The skew study: the skew bench's circuit, edge and loads in pF

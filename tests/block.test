@@ -60,13 +60,13 @@ case figures_cells_missing {a block that lacks a listed cell fails, naming it} {
     refused {figures::check_cells [figures::read [file join $cases block_figures_good.txt]] {burnish__buf_4 burnish__buf_8}}
 } {figures: the routed block holds no burnish__buf_8}
 case figures_trees {a file in which a clock buffer drives every register passes the tree check} {
-    refused {figures::check_trees [figures::read [file join $cases block_figures_good.txt]] burnish__clkbuf_8}
+    refused {figures::check_trees [figures::read [file join $cases block_figures_good.txt]] {burnish__clkbuf_4 burnish__clkbuf_8}}
 } accepted
 case figures_no_tree {a register of CLK_N driven straight from clkdiff_4 fails the block} -body {
     run tclsh [file join $root block figures.tcl] [file join $cases block_figures_no_tree.txt] [file join $work block_no_tree.md] burnish__buf_4
 } -result {1 {figures: wrote *
 figures: setup and hold slack are not negative
-figures: FAIL group0_q\[1\]$_DFF_P_/CLK on clk_n is driven by burnish__clkdiff_4, not by a burnish__clkbuf_8 of its tree}} -match glob
+figures: FAIL group0_q\[1\]$_DFF_P_/CLK on clk_n is driven by burnish__clkdiff_4, not by a clock buffer of its tree (burnish__clkbuf_4, burnish__clkbuf_8, burnish__clkbuf_16)}} -match glob
 case figures_missing {a missing figures file fails the block} -body {
     run tclsh [file join $root block figures.tcl] [file join $cases no_such.txt] [file join $work block_missing.md] burnish__buf_4
 } -result {1 {figures: FAIL no figures file *no_such.txt}} -match glob

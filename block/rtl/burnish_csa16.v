@@ -92,12 +92,16 @@ module burnish_csa16 (
     output [15:0] sum,
     output        carry_out
 );
+    wire clock_buffered;
     wire clk;
     wire clk_n;
 
+    // Drive the clock into the one cell that both trees share
+    burnish__clkbuf_16 keep_clock_driver (.A(clock), .X(clock_buffered));
+
     // Derive both clock phases in one cell
     burnish__clkdiff_4 keep_clock (
-        .A(clock),
+        .A(clock_buffered),
         .CLK(clk),
         .CLK_N(clk_n)
     );

@@ -22,8 +22,7 @@ rebuilt from source on each run, and `signoff` judges the result.
 | burnish__clkbuf_16 | X = A | A, X | 20 | 25.024 | sky130_fd_sc_hd__clkbuf_16 (20 sites) |
 
 Every cell also has VPWR, VGND, VPB and VNB. The areas come from `signoff`
-lvs in the CI run below, those of clkbuf_4 and clkbuf_16 from `signoff run
---only drc,abutment,lvs,pex,lef,original` on the commit that added them. Each cell has at least as many pull-down fingers as
+lvs in the CI run below. Each cell has at least as many pull-down fingers as
 its kit cell, and its end gates lie 0.44 um or more from the side boundaries
 under the lvtn rules, so n contacted gates need about 0.60 + 0.43 n um. inv_2
 is one site wider than the kit's, because two contacted nfet_01v8_lvt fingers
@@ -32,9 +31,15 @@ are one site wider than theirs, whose 5 and 4 sites are 2.30 and 1.84 um.
 clkbuf_4 is one site wider than the kit's, because its rise and fall delays
 meet only with a full-width input pfet, whose gate lies 0.56 um from the side.
 clkdiff_4 is two sites wider than the kit's pair, for the stacked input stage
-that keeps CLK within 5 ps of CLK_N. These misses stand in signoff/pending. The template,
-the device rules and each cell's finger widths are in
+that keeps CLK within 5 ps of CLK_N. These misses stand in signoff/pending.
+The template, the device rules and each cell's finger widths are in
 [doc/template.rst](doc/template.rst).
+
+![The ten cells at one scale](doc/cells.png)
+
+`make pictures` draws doc/cells.png from the built GDS with KLayout in batch
+mode (layout/picture.py), with the kit's layer properties, every cell side by
+side at one scale above its name.
 
 clkdiff_4 drives CLK and CLK_N with matched edges for full-time dynamic
 stages, where alternate stages run on the inverted clock. CLK comes from A
@@ -121,7 +126,7 @@ side-by-side tables, the studies and the Verilog models.
 | group | cells |
 |---|---|
 | central | inv_2, buf_4, clkbuf_8, clkdiff_4 |
-| other | inv_4, inv_8, buf_2, buf_8 |
+| other | inv_4, inv_8, buf_2, buf_8, clkbuf_4, clkbuf_16 |
 
 | corner | process | supply (V) | temperature (C) | Liberty |
 |---|---|---|---|---|
@@ -155,6 +160,8 @@ the input's 50% point. It prints the slowest edge of each corner.
 | inv_8 Y | 1.05 |
 | buf_2 X | 0.31 |
 | buf_8 X | 1.27 |
+| clkbuf_4 X | 0.52 |
+| clkbuf_16 X | 2.07 |
 
 The units and thresholds are the kit's. The Verilog models take their specify
 delays from the typical Liberty at the slew and load that each model names.
@@ -367,9 +374,10 @@ inv_4 followed by inv_8 drives the carry-out port.
 
 ![The routed block](doc/block.png)
 
-`make block-picture` draws doc/block.png from build/block/6_final.gds with
-KLayout in batch mode (block/picture.py), with the platform's layer
-properties.
+`make pictures` also draws doc/block.png from build/block/6_final.gds
+(block/picture.py), with the platform's layer properties. Each cell of this
+library is outlined in bright green, and the routing above li1 is hidden so
+that the cells show.
 
 tests/block_tb.v is the block's testbench, which Icarus Verilog runs twice in
 the block tests. It applies one vector a clock, first six end cases of the
