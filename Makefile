@@ -34,10 +34,12 @@ KIT_LEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_NEAREST := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_8 \
     sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkinv_4 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
     sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8
+KIT_REPORT_NEAREST := $(KIT_NEAREST) sky130_fd_sc_hd__clkbuf_16
+KIT_CORES := 2
 
 export PDK_ROOT PDK
 
-.PHONY: all views char-central char block block-picture seam access pinaccess kit-report kit-seam kit-access signoff test unit update clean
+.PHONY: all views char-central char block block-picture seam access pinaccess kit-nearest kit-report kit-seam kit-access kit-signoff signoff test unit update clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -143,8 +145,14 @@ $(BUILD)/reports/access.md: $(ACCESS)/ontrack.txt $(LEF) qa/pinaccess.tcl qa/pin
 	tclsh qa/access_report.tcl --ontrack $(ACCESS)/kit_ontrack.txt --pinaccess $(ACCESS)/kit_pinaccess/counts.txt \
 	    --kit $(ACCESS)/kit_nearest.md --how "make pinaccess"
 
-# Run the kit's checks on every kit cell, without a pass mark
+# Run signoff's LEF, DRC and LVS on the nearest kit cells and report them with their seam and access checks
+kit-nearest: $(BUILD)/reports/seam.md $(BUILD)/reports/access.md
+	tclsh qa/kit_report.tcl --name nearest --cells $(KIT_REPORT_NEAREST) --cores $(KIT_CORES) \
+	    --seam $(SEAM)/kit_nearest.md --access $(ACCESS)/kit_nearest.md --out $(BUILD)/qa/kit_nearest.md --how "make kit-nearest"
+
+# Run the kit's checks on every kit cell, without a pass mark, the kit report last
 kit-report: kit-seam kit-access
+	$(MAKE) --no-print-directory kit-signoff
 
 kit-seam:
 	tclsh qa/seam.tcl --out $(BUILD)/qa/seam_kit --kit-all --jobs 2 \
@@ -155,6 +163,10 @@ kit-access:
 	tclsh qa/pinaccess.tcl kit --out $(BUILD)/qa/access_kit/pinaccess --threads 2
 	tclsh qa/access_report.tcl --ontrack $(BUILD)/qa/access_kit/ontrack.txt \
 	    --pinaccess $(BUILD)/qa/access_kit/pinaccess/counts.txt --kit reports/access_kit.md --how "make kit-report"
+
+kit-signoff:
+	tclsh qa/kit_report.tcl --name all --all --cores $(KIT_CORES) \
+	    --seam reports/seam_kit.md --access reports/access_kit.md --out reports/kit_report.md --how "make kit-report"
 
 signoff: views char block seam pinaccess
 	signoff run $(CONFIG)
@@ -182,7 +194,8 @@ test:
 	tclsh tests/all.tcl -file block.test && t5=$$(date +%s) && echo "stage: block tests $$((t5 - t4)) s" && \
 	$(MAKE) --no-print-directory seam && t6=$$(date +%s) && echo "stage: seam $$((t6 - t5)) s" && \
 	$(MAKE) --no-print-directory pinaccess && t7=$$(date +%s) && echo "stage: access $$((t7 - t6)) s" && \
-	signoff run $(CONFIG) && t8=$$(date +%s) && echo "stage: signoff $$((t8 - t7)) s"
+	$(MAKE) --no-print-directory kit-nearest && t8=$$(date +%s) && echo "stage: kit nearest $$((t8 - t7)) s" && \
+	signoff run $(CONFIG) && t9=$$(date +%s) && echo "stage: signoff $$((t9 - t8)) s"
 
 clean:
 	rm -rf $(BUILD)
