@@ -49,6 +49,7 @@ proc kit_report::read_text {path what} {
         kit_report::fail "no $what $path"
     }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -57,6 +58,7 @@ proc kit_report::read_text {path what} {
 proc kit_report::write_text {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
 }
@@ -314,7 +316,7 @@ proc kit_report::kind {check kind status text} {
 proc kit_report::tally {check items} {
     set cells [dict create]
     set kinds [dict create]
-    set errors {}
+    set listed {}
     foreach item $items {
         lassign $item cell kind status text
         if {![dict exists $cells $cell]} {
@@ -334,9 +336,7 @@ proc kit_report::tally {check items} {
                 dict lappend entry cells $cell
             }
         }
-        if {$status eq "error"} {
-            lappend errors [list $cell $kind $text]
-        }
+        lappend listed [list $cell $kind $status $text]
     }
     set found [dict filter $cells value {[1-9]*}]
     set findings 0
@@ -344,7 +344,7 @@ proc kit_report::tally {check items} {
         incr findings $count
     }
     dict create checked [dict size $cells] found [dict size $found] findings $findings kinds $kinds \
-        errors $errors most [kit_report::most $found]
+        listed [lsort -index 0 $listed] most [kit_report::most $found]
 }
 
 # Pick the cells with the most findings, most first, then by name
@@ -541,12 +541,16 @@ proc kit_report::report_lines {options tallies version seam access} {
     set seam_link "\[[kit_report::shown $seam_path]\]([kit_report::link $folder $seam_path])"
     set access_link "\[[kit_report::shown $access_path]\]([kit_report::link $folder $access_path])"
     set signoff_how "signoff $version, `signoff run signoff/kit.toml --only drc,lef,lvs` ($how)"
+    if {[dict get $options json] ne ""} {
+        set signoff_how "signoff $version, the given [kit_report::shown [dict get $options json]] ($how)"
+    }
 
     set lines [list "# Kit report of sky130_fd_sc_hd" "" \
         "Written by qa/kit_report.tcl ($how). The checks of this library run on kit cells here," \
         "without a pass mark. `original` is not run, because every kit cell equals itself." "" \
-        "A seam finding is one rule broken at one seam or rail crossing of one arrangement, an access" \
-        "finding is one pin without access, and a signoff finding is one failed item of its report.json." "" \
+        "A seam finding is one rule broken at one seam or rail crossing of one arrangement, and an access" \
+        "finding is one pin without access. A signoff finding is one item of its report.json that failed," \
+        "or that signoff could not judge as given (not judged), with signoff's text." "" \
         "| use case | check | cells checked | cells with findings | findings | full list | made by |" \
         "|---|---|---|---|---|---|---|" \
         "| [dict get $use_cases seam] | seam continuity | [dict get $seam checked] | [dict get $seam found] | [dict get $seam findings] | $seam_link | qa/seam.tcl ([dict get $seam how]) |"]
@@ -599,13 +603,11 @@ proc kit_report::report_lines {options tallies version seam access} {
         foreach pair [dict get $tally most] {
             lappend lines "| [lindex $pair 0] | [lindex $pair 1] |"
         }
-        if {[llength [dict get $tally errors]]} {
-            lappend lines "" "signoff could not judge these cells as given, and said why." "" \
-                "| cell | item | message |" "|---|---|---|"
-            foreach error [dict get $tally errors] {
-                lassign $error cell item text
-                lappend lines "| $cell | [expr {$item eq "" ? "-" : $item}] | [string map {| /} $text] |"
-            }
+        lappend lines "" "| cell | item | status | signoff's text |" "|---|---|---|---|"
+        foreach finding [dict get $tally listed] {
+            lassign $finding cell item status text
+            set status [expr {$status eq "error" ? "not judged" : $status}]
+            lappend lines "| $cell | [expr {$item eq "" ? "-" : $item}] | $status | [string map {| /} $text] |"
         }
     }
     lappend lines "" "## Cells" "" [join $cells ", "]

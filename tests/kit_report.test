@@ -54,10 +54,10 @@ case kit_report_kinds {each check's kinds of finding are counted by cells and it
         [kit_report_rows $text "LVS" "| kind | cells | findings |"] \
         [kit_report_rows $text "LEF against layout" "| kind | cells | findings |"]
 } {{{| li.3 (KLayout) | 1 | 1 |} {| m1.6 (KLayout) | 1 | 1 |} {| met1.6 (Magic) | 1 | 1 |}} {{| layout against schematic | 1 | 1 |} {| not judged | 1 | 1 |}} {{| pins | 1 | 1 |}}}
-case kit_report_not_judged {a cell that signoff could not judge is a finding with signoff's message} {
+case kit_report_not_judged {every finding is listed, a cell that signoff could not judge with its message} {
     lassign [kit_report_run not_judged [file join $cases kit_report_findings.json]] status output text
-    kit_report_rows $text "LVS" "| cell | item | message |"
-} {{| sky130_fd_sc_hd__inv_2 | - | Magic could not extract the layout |}}
+    kit_report_rows $text "LVS" "| cell | item | status | signoff's text |"
+} {{| sky130_fd_sc_hd__buf_4 | - | fail | 8 nets in the layout, 7 in the schematic |} {| sky130_fd_sc_hd__inv_2 | - | not judged | Magic could not extract the layout |}}
 case kit_report_seam_access {the seam and access parts come from their reports, with links} {
     lassign [kit_report_run seam_access [file join $cases kit_report_findings.json]] status output text
     list [regexp {\| 1 \| seam continuity \| 3 \| 2 \| 19 \| \[tests/cases/kit_report_seam.md\]\(\.\./\.\./tests/cases/kit_report_seam.md\) \| qa/seam.tcl \(make seam\) \|} $text] \
