@@ -477,3 +477,36 @@ this library and on the kit.
      - none; no pin of this library is USE CLOCK, and qa/access.tcl prints
        the pins that it leaves out by their USE.
      - test access_built
+
+Review of the kit report as built
+---------------------------------
+
+These cases came from the first runs of qa/kit_report.tcl and
+signoff/kit.toml on every macro of sky130_fd_sc_hd that is 2.72 um high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - Magic gives the two larger met5 resistors of the kit's probec_p_8 a
+       different width on each extraction of the same GDS, sometimes below
+       zero, so `signoff` lvs on that cell says that it cannot judge it in
+       one run and reports a mismatch in the next.
+     - low
+     - none in the project; the kit report lists the cell in either case,
+       as not judged with `signoff`'s text or as a failed item.
+     - the tool row kit-all:lvs:sky130_fd_sc_hd__probec_p_8 in
+       signoff/pending; test kit_report_not_judged
+   * - K2
+     - A value given with `-D` is one string, so a cell list set that way
+       becomes one cell name, which `signoff` refuses.
+     - low
+     - the driver writes each run's cell list into build/kit/RUN/cells.toml,
+       which signoff/kit.toml includes through its run variable.
+     - `make kit-nearest` in CI

@@ -69,6 +69,7 @@ On a fresh machine, from the project's root:
 | block tests | `tclsh tests/all.tcl -file block.test` |
 | seam | `make seam` |
 | access | `make access pinaccess` |
+| kit nearest | `make kit-nearest` |
 | signoff | `signoff run signoff/burnish.toml` |
 
 `make update` copies the built netlists, LEF, Liberty, Verilog and reports
@@ -93,7 +94,7 @@ which CI prints at the end of every run.
 | OpenSTA, OpenROAD, Yosys | 3.1.0, 26Q2, 0.69 | Liberty and block checks, run by `signoff`; the block's timing figures |
 | OpenROAD flow scripts | as installed at FLOW_HOME, platform sky130hd | the routed block |
 | Icarus Verilog | 13.0 (Debian's iverilog where it is missing) | the block's testbenches |
-| Tcl | 8.6.16 with tcltest | generator and tests |
+| Tcl | 8.6.16 with tcltest and tcllib's json | generator, tests and the kit report's reading of report.json |
 
 ## Characterisation
 
@@ -422,6 +423,63 @@ of it in OpenROAD's pin access on 5,162 instances, on two threads held to 2
 cores with `taskset -c 6,7`, with the access checks of commit 818b64e, while
 other runs used the other cores.
 
+## Kit report
+
+The checks of this library also run on the cells of sky130_fd_sc_hd, without
+a pass mark, and qa/kit_report.tcl gathers them in one report. Seam
+continuity and pin access come from the kit reports of qa/seam.tcl and
+qa/access_report.tcl. LEF against layout, DRC with the manufacturing grid and
+LVS come from `signoff`, run with a second configuration, signoff/kit.toml, on
+views of the kit cells that the driver cuts from the kit's own files.
+
+| view in build/kit/RUN/ | cut from |
+|---|---|
+| CELL.gds | the kit's GDS, the cell with its subcells, copied by qa/kit_cells.py with KLayout |
+| CELL.spice | the cell's .subckt in sky130_fd_sc_hd.spice, after those of the kit cells that it places |
+| CELL.lef | the cell's MACRO in sky130_fd_sc_hd.lef, with the LEF's header and END LIBRARY |
+| cells.toml | the cell list, which signoff/kit.toml includes |
+
+signoff/kit.toml is a `cells` configuration named kit-RUN. The driver sets
+RUN with `-D run=RUN`, runs `signoff run signoff/kit.toml --only
+drc,lef,lvs` and reads build/signoff/kit-RUN/report.json. `original` is not
+run, because every kit cell equals itself. Nothing of the kit is committed,
+and no kit cell becomes a cell of this library.
+
+| command | cells | result |
+|---|---|---|
+| `make kit-nearest` | the nearest kit cells of `make seam` and sky130_fd_sc_hd__clkbuf_16 | build/qa/kit_nearest.md, with the seam and access parts from build/qa/seam/kit_nearest.md and build/qa/access/kit_nearest.md |
+| `make kit-report` | every macro of sky130_fd_sc_hd that is 2.72 high | reports/kit_report.md, after renewing reports/seam_kit.md and reports/access_kit.md |
+| `make kit-signoff` | every macro of sky130_fd_sc_hd that is 2.72 high | reports/kit_report.md alone, from the committed reports/seam_kit.md and reports/access_kit.md |
+
+The report gives, for each check, the cells checked, the cells with findings
+and the kinds of finding. For the `signoff` checks it also names the cells
+with the most findings and lists every finding with `signoff`'s text. A
+failed item of report.json is a finding, and so is an item that `signoff`
+could not judge as given, which the report lists as not judged.
+
+Findings never set the exit status. The driver fails on a cell that the
+kit's LEF, SPICE or GDS does not hold or that is given twice, and on a
+`signoff` exit status other than 0 or 1. It also fails on a missing or
+garbled report.json, on one with the verdict ERROR or without the lef, drc or
+lvs check, on an item that names no cell of the run and on a cell that a
+check left without an item. A seam or access report that it cannot read, or
+whose counts do not add up, fails it too.
+
+In reports/kit_report.md the kit's LEF agrees with its layout in every cell.
+DRC finds the metal1 minimum area (m1.6) broken in tapvgnd_1 and tapvgnd2_1,
+by KLayout and by Magic. LVS finds met5 resistors (res_generic_m5) in the
+layouts of probe_p_8 and probec_p_8 that their SPICE lacks. Magic gives the
+two larger resistors of probec_p_8 a different width on each extraction,
+sometimes below zero, and `signoff` then reports that it cannot judge the
+cell. The tool row kit-all:lvs:sky130_fd_sc_hd__probec_p_8 in signoff/pending
+says what was seen.
+
+The part of `make kit-report` that runs the driver, `make kit-signoff`, took
+3 min 11 s for 430 cells in one `signoff` run, held to 2 cores with `taskset
+-c 0,1` on this 8-core machine, with the driver of commit c64c16e, while
+other runs used the other cores. The whole library fits in one run, so the
+driver does not split it into batches.
+
 ## Planted faults
 
 `signoff` faults plants each fault in a copy of the project and its build.
@@ -443,17 +501,17 @@ other runs used the other cores.
 | verilog/ | each cell's model with delays, written by char/ |
 | char/ | the characteriser |
 | lib/ | the Liberty files, written by char/ and held equal to build/lib |
-| reports/ | the side-by-side tables, written by char/, and the block's figures, written by block/figures.tcl |
+| reports/ | the side-by-side tables, written by char/, the block's figures, written by block/figures.tcl, and the reports of the checks in qa/ |
 | benches/ | plain ngspice testbenches, their shared circuit and measure files and post scripts, which `signoff` runs at each corner, and the dynamic multiplexer's schematic, symbol and exported SPICE |
-| qa/ | the kit's own checks: qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report |
+| qa/ | the kit's own checks: qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report, and the kit report qa/kit_report.tcl with qa/kit_cells.py |
 | block/ | the routed block: RTL, flow configuration, constraints, hooks, and the scripts for its figures and picture |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits, the kit report's configuration kit.toml and the pending list |
 | tests/ | all.tcl, one .test file a part, the block's testbench, the cases, and the planted faults |
 | doc/ | the template guide, the design review and the picture of the routed block |
 
 ## CI
 
-`.ci/run` installs what is missing (make, Tcl, patch and Debian's iverilog),
+`.ci/run` installs what is missing (make, Tcl, tcllib, patch and Debian's iverilog),
 fails with the name of a missing tool, or when FLOW_HOME holds no OpenROAD
 flow scripts with the sky130hd platform, makes an empty HOME usable for
 xschem, runs `make test` and prints signoff/pending.
@@ -472,3 +530,8 @@ xschem, runs `make test` and prints signoff/pending.
 
 Measured by `bash .ci/run` on a clean clone of commit ed5d5b3 with an empty
 HOME, held to 2 cores with `taskset -c 0,1` on this 8-core machine.
+
+The kit nearest stage came after that run. `make kit-nearest` took 14 s on
+its ten kit cells, held to one core with `taskset -c 1` on this 8-core
+machine, with the driver of commit c64c16e and the seam and access stages
+already built.
