@@ -572,7 +572,6 @@ are rows Q6 and A5 above.
      - tests seam_shifts_wide and seam_shifts_narrow; the arrangement counts
        in reports/seam.md (39 for clkbuf_8 and clkdiff_4)
 
-
 Review of the kit report as built
 ---------------------------------
 

@@ -9,7 +9,7 @@ or that signoff could not judge as given (not judged), with signoff's text.
 
 | use case | check | cells checked | cells with findings | findings | full list | made by |
 |---|---|---|---|---|---|---|
-| 1 | seam continuity | 430 | 430 | 11860 | [reports/seam_kit.md](seam_kit.md) | qa/seam.tcl (make kit-report) |
+| 1 | seam continuity | 430 | 88 | 9479 | [reports/seam_kit.md](seam_kit.md) | qa/seam.tcl (make kit-report) |
 | 3 | on-track access | 418 | 119 | 207 | [reports/access_kit.md](access_kit.md) | qa/access.tcl, qa/access_report.tcl (make kit-report) |
 | 3 | OpenROAD pin access | 411 | 0 | 0 | [reports/access_kit.md](access_kit.md) | qa/pinaccess.tcl, qa/access_report.tcl (make kit-report) |
 | 2 | LEF against layout | 430 | 0 | 0 | below | signoff 1.6c, `signoff run signoff/kit.toml --only drc,lef,lvs` (make kit-report) |
@@ -20,11 +20,10 @@ or that signoff could not judge as given (not judged), with signoff's text.
 
 | kind | rules | findings |
 |---|---|---|
-| own hvtp | 1 | 3440 |
 | own nsdm | 1 | 610 |
-| own psdm | 1 | 6832 |
-| sky130A.lydrc | 15 | 539 |
-| sky130A_mr.drc | 15 | 439 |
+| own psdm | 1 | 7760 |
+| sky130A.lydrc | 15 | 606 |
+| sky130A_mr.drc | 15 | 503 |
 
 ## Pin access
 
@@ -70,7 +69,8 @@ signoff's lvs check on 430 cells.
 
 | kind | cells | findings |
 |---|---|---|
-| layout against schematic | 2 | 2 |
+| layout against schematic | 1 | 1 |
+| not judged | 1 | 1 |
 
 | cell with the most findings | findings |
 |---|---|
@@ -80,7 +80,7 @@ signoff's lvs check on 430 cells.
 | cell | item | status | signoff's text |
 |---|---|---|---|
 | sky130_fd_sc_hd__probe_p_8 | - | fail | res_generic_m5: 1 in the layout, 0 in the schematic (parallel ones as one); 8 nets in the layout, 7 in the schematic; in the layout, port X lacks 1 nfet_01v8 source/drain, 1 pfet_01v8_hvt source/drain and also has 1 res_generic_m5 end; unmatched nets of the layout: net@(1.805,0.235) (1 nfet_01v8 source/drain, 1 pfet_01v8_hvt source/drain, 1 res_generic_m5 end) |
-| sky130_fd_sc_hd__probec_p_8 | - | fail | res_generic_m5: 3 in the layout, 0 in the schematic (parallel ones as one); 10 nets in the layout, 7 in the schematic; in the layout, port VGND also has 1 res_generic_m5 end; in the layout, port VPWR also has 1 res_generic_m5 end; in the layout, port X lacks 1 nfet_01v8 source/drain, 1 pfet_01v8_hvt source/drain and also has 1 res_generic_m5 end; unmatched nets of the layout: net@(1.805,0.235) (1 nfet_01v8 source/drain, 1 pfet_01v8_hvt source/drain, 1 res_generic_m5 end), net@(4.36,2.975)m5 (1 res_generic_m5 end), net@(4.36,-0.355)m5 (1 res_generic_m5 end) |
+| sky130_fd_sc_hd__probec_p_8 | - | not judged | R0 (res_generic_m5) needs 2 nodes and sizes above zero |
 
 ## Cells
 
