@@ -164,11 +164,12 @@ kit-access:
 signoff: views char block seam pinaccess
 	signoff run $(CONFIG)
 
-# Copy the built views that are committed
+# Copy the built views that are committed, keeping the build's times so that
+# copied netlists do not look newer than the characterisation
 update: views char block seam pinaccess
-	cp $(BUILD)/spice/*.spice netlist/
-	cp $(BENCH_SPICE) benches/
-	cp $(BUILD)/lef/*.lef lef/
+	cp -p $(BUILD)/spice/*.spice netlist/
+	cp -p $(BENCH_SPICE) benches/
+	cp -p $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/reports/*.md reports/

@@ -178,17 +178,19 @@ kit cell second, at 0.05 ns input slew:
 |---|---|---|---|---|---|
 | inv_2 | inv_2 | 65.8 / 81.4 | 75.2 / 84.8 | 86.0 / 108.4 | 100.2 / 114.7 |
 | buf_4 | buf_4 | 104.8 / 129.6 | 130.9 / 146.2 | 149.8 / 184.9 | 186.9 / 209.4 |
-| clkbuf_8 | clkbuf_8 | 94.2 / 131.9 | 99.2 / 135.2 | 133.1 / 196.6 | 140.5 / 202.1 |
-| clkdiff_4 CLK | clkbuf_4 | 169.1 / 138.3 | 164.2 / 159.7 | 250.1 / 207.1 | 244.2 / 239.8 |
-| clkdiff_4 CLK_N | clkinv_4 | 167.5 / 89.8 | 163.2 / 58.7 | 242.3 / 127.6 | 237.1 / 81.8 |
+| clkbuf_8 | clkbuf_8 | 95.1 / 131.9 | 99.9 / 135.2 | 134.3 / 196.6 | 141.6 / 202.1 |
+| clkdiff_4 CLK | clkbuf_4 | 169.4 / 138.3 | 164.4 / 159.7 | 250.7 / 207.1 | 244.2 / 239.8 |
+| clkdiff_4 CLK_N | clkinv_4 | 167.8 / 89.8 | 163.2 / 58.7 | 242.6 / 127.6 | 237.1 / 81.8 |
 | inv_4 | inv_4 | 64.9 / 82.9 | 50.3 / 58.2 | 84.8 / 110.7 | 65.5 / 77.0 |
 | inv_8 | inv_8 | 65.8 / 83.0 | 39.5 / 44.2 | 86.7 / 110.8 | 51.6 / 57.8 |
 | buf_2 | buf_2 | 97.3 / 128.7 | 132.1 / 166.1 | 137.8 / 190.2 | 186.7 / 244.4 |
 | buf_8 | buf_8 | 90.7 / 114.0 | 88.5 / 106.3 | 126.4 / 160.9 | 123.7 / 150.7 |
+| clkbuf_4 | clkbuf_4 | 104.0 / 138.3 | 125.4 / 159.7 | 148.3 / 207.1 | 179.2 / 239.8 |
+| clkbuf_16 | clkbuf_16 | 115.8 / 131.1 | 112.7 / 123.7 | 167.0 / 195.2 | 162.8 / 184.6 |
 
 Every cell but clkdiff_4 is faster than its kit cell at both loads and
 corners. clkdiff_4 keeps its two outputs in step rather than racing either
-kit cell. Its CLK goes through a stacked input stage and is 2% to 22% slower
+kit cell. Its CLK goes through a stacked input stage and is 2% to 23% slower
 than sky130_fd_sc_hd__clkbuf_4, and its CLK_N goes through three inversions
 against the one of sky130_fd_sc_hd__clkinv_4. The tables also give energy for
 each output edge and leakage. The leakage of every cell is 33 to 517 times
@@ -301,8 +303,9 @@ Mixed-Dynamic-Static CMOS* (section 2.1, Fig. 2.4), in static CMOS. Bits 1:0
 ripple with the carry-in. Bits 3:2, 6:4, 10:7 and 15:11 each ripple with a
 carry-in of 0, and a converter one bit wider adds 1 to that result. The
 multiplexer of each group picks one of the two by the carry out of the group
-below. One burnish__clkdiff_4 makes CLK and CLK_N from the clock port, and the
-register stages alternate between them, as in the full-time scheme of section
+below. One burnish__clkdiff_4, driven from the clock port by a
+burnish__clkbuf_16, makes CLK and CLK_N, and the register stages alternate
+between them, as in the full-time scheme of section
 2.3.1.
 
 | stage | clock | flip-flops | logic that follows |
@@ -340,7 +343,7 @@ tree, and the difference between the two trees' mean arrivals.
 | DONT_USE_CELLS | the kit's inv, buf, bufbuf, bufinv, clkbuf, clkinv, clkinvlp and clkdlybuf4s cells | every inverter and buffer that the tools add comes from this library |
 | MIN_BUF_CELL_AND_PORTS, ABC_DRIVER_CELL | burnish__buf_2 | the smallest buffer, so that repair sizes up from it; the platform sets both with plain assignments after the design's file, so the file overrides them |
 | BUFFER_PORTS_ARGS | -buffer_cell burnish__buf_2 | without it the placer buffered every input with sky130_fd_sc_hd__clkdlybuf4s25_1 |
-| CTS_BUF_LIST | burnish__clkbuf_8 | both clock trees |
+| CTS_BUF_LIST | burnish__clkbuf_4, burnish__clkbuf_8, burnish__clkbuf_16 | both clock trees |
 | CORE_UTILIZATION, CORE_MARGIN | 40%, 4 um | room between the supply vias and the pins at the die edge |
 | PRE_FLOORPLAN_TCL | block/hooks/keep_instantiated.tcl | sets dont_touch on the cells that the RTL instantiates, whose names begin with keep_ |
 | POST_PDN_TCL | block/hooks/connect_kept.tcl | lifts dont_touch, connects the supplies of those cells, checks each supply pin and sets dont_touch again |
@@ -359,20 +362,26 @@ The block of the CI run in the CI section used these cells.
 | burnish__buf_2 | 33 | the placer's port buffering |
 | burnish__buf_4 | 16 | the RTL, one output driver for each sum bit |
 | burnish__buf_8 | 1 | the RTL, driving the select of the 12:6 multiplexer |
-| burnish__clkbuf_8 | 12 | clock tree synthesis, 2 of them as dummy loads |
+| burnish__clkbuf_16 | 2 | the RTL, driving clkdiff_4's input from the clock port (1), and clock tree synthesis, as a dummy load (1) |
+| burnish__clkbuf_4 | 4 | clock tree synthesis, as dummy loads |
+| burnish__clkbuf_8 | 10 | clock tree synthesis, the root and four leaf buffers of each tree |
 | burnish__clkdiff_4 | 1 | the RTL |
-| burnish__inv_2 | 5 | synthesis (4) and clock tree synthesis, as a dummy load (1) |
-| burnish__inv_4 | 4 | the RTL, before the carry-out's driver (1), and clock tree synthesis, as dummy loads (3) |
+| burnish__inv_2 | 4 | synthesis |
+| burnish__inv_4 | 1 | the RTL, before the carry-out's driver |
 | burnish__inv_8 | 1 | the RTL, driving carry_out |
 | kit logic cells | 148 | synthesis, 89 of them dfxtp flip-flops |
-| kit tap and fill cells | 650 | the flow |
+| kit tap and fill cells | 645 | the flow |
 
-Synthesis and repair pick buf_2, buf_4, inv_2 and inv_4 on their own. buf_8
-and inv_8 are instantiated where a designer would place them: buf_8 drives the
-select of the widest multiplexer, whose six bits load the group 3 carry, and
-inv_4 followed by inv_8 drives the carry-out port.
+Synthesis and repair pick buf_2, buf_4 and inv_2 on their own. Clock tree
+synthesis may use all three clock buffers (CTS_BUF_LIST), builds both trees
+from clkbuf_8 and balances their loads with clkbuf_4 and clkbuf_16. buf_8,
+inv_4, inv_8 and one clkbuf_16 are instantiated where a designer would place
+them. buf_8 drives the select of the widest multiplexer, whose six bits load
+the group 3 carry. inv_4 followed by inv_8 drives the carry-out port. clkbuf_16
+drives clkdiff_4's input from the clock port, which both trees share, so it
+adds insertion delay to both and no skew between them.
 
-![The routed block](doc/block.png)
+![The routed block, with the library's cells outlined in green](doc/block.png)
 
 `make pictures` also draws doc/block.png from build/block/6_final.gds
 (block/picture.py), with the platform's layer properties. Each cell of this

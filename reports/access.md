@@ -12,6 +12,10 @@ Every pin but the supply and well pins is counted.
 | burnish__buf_4 | X | SIGNAL | 6 | 8 | 8 | 8 | 8 |
 | burnish__buf_8 | A | SIGNAL | 3 | 3 | 3 | 3 | 3 |
 | burnish__buf_8 | X | SIGNAL | 15 | 11 | 11 | 11 | 11 |
+| burnish__clkbuf_16 | A | SIGNAL | 3 | 3 | 3 | 3 | 3 |
+| burnish__clkbuf_16 | X | SIGNAL | 13 | 19 | 19 | 19 | 19 |
+| burnish__clkbuf_4 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
+| burnish__clkbuf_4 | X | SIGNAL | 3 | 9 | 9 | 9 | 9 |
 | burnish__clkbuf_8 | A | SIGNAL | 3 | 3 | 3 | 3 | 3 |
 | burnish__clkbuf_8 | X | SIGNAL | 5 | 10 | 10 | 10 | 10 |
 | burnish__clkdiff_4 | A | SIGNAL | 2 | 18 | 18 | 18 | 18 |

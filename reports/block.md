@@ -6,33 +6,35 @@ Written by block/figures.tcl from the routed block's 6_final.odb, 6_final.sdc an
 | figure | value |
 |---|---|
 | period | 5.50 ns |
-| worst setup slack | 0.115 ns |
-| worst hold slack | 0.949 ns |
-| core | 81.88 x 78.88 um |
-| cell area | 3218.1 um2 |
-| utilisation | 49.8% |
+| worst setup slack | 0.151 ns |
+| worst hold slack | 0.953 ns |
+| core | 82.34 x 78.88 um |
+| cell area | 3245.6 um2 |
+| utilisation | 50.0% |
 
 Clock arrivals run from the rising edge of each clock at the clock port,
-through clkdiff_4 and the tree, to the clock pins of the flip-flops.
+through the clock driver, clkdiff_4 and the tree, to the clock pins of the flip-flops.
 
 | tree | sinks | earliest (ns) | latest (ns) | mean (ns) | skew (ps) |
 |---|---|---|---|---|---|
-| CLK | 50 | 0.3295 | 0.3333 | 0.3313 | 3.8 |
-| CLK_N | 39 | 0.3329 | 0.3375 | 0.3361 | 4.6 |
+| CLK | 50 | 0.4208 | 0.4264 | 0.4230 | 5.5 |
+| CLK_N | 39 | 0.4235 | 0.4276 | 0.4261 | 4.1 |
 
-The mean arrival of CLK_N is 4.7 ps after that of CLK.
+The mean arrival of CLK_N is 3.1 ps after that of CLK.
 
 | cell | instances |
 |---|---|
 | burnish__buf_2 | 33 |
 | burnish__buf_4 | 16 |
 | burnish__buf_8 | 1 |
-| burnish__clkbuf_8 | 12 |
+| burnish__clkbuf_16 | 2 |
+| burnish__clkbuf_4 | 4 |
+| burnish__clkbuf_8 | 10 |
 | burnish__clkdiff_4 | 1 |
-| burnish__inv_2 | 5 |
-| burnish__inv_4 | 4 |
+| burnish__inv_2 | 4 |
+| burnish__inv_4 | 1 |
 | burnish__inv_8 | 1 |
 | kit logic cells | 148 |
-| kit tap and fill cells | 650 |
+| kit tap and fill cells | 645 |
 
-Each of the 141 signal pins of the library's cells has an access point in the detailed router.
+Each of the 142 signal pins of the library's cells has an access point in the detailed router.

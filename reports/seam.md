@@ -13,6 +13,8 @@ sky130A.lydrc (front-end rules on) and sky130A_mr.drc on every arrangement.
 | burnish__inv_8 | 39 | 0 | 0 | 0.380 | 0.38 |
 | burnish__buf_2 | 37 | 0 | 0 | 0.382 | 0.38 |
 | burnish__buf_8 | 39 | 0 | 0 | 0.382 | 0.38 |
+| burnish__clkbuf_4 | 37 | 0 | 0 | 0.472 | 0.38 |
+| burnish__clkbuf_16 | 39 | 0 | 0 | 0.382 | 0.38 |
 
-The arrangements hold 1698 side seams and rail crossings of these cells.
+The arrangements hold 2129 side seams and rail crossings of these cells.
 No rule and no deck found anything.

@@ -61,25 +61,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkbuf_8 | sky130_fd_sc_hd__clkbuf_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 13.7632 | 13.7632 | |
-| input capacitance (fF) | 3.72 | 4.16 | 3.94 |
-| load, 4 x own input capacitance (fF) | 14.86 | 16.62 | |
-| cell_rise, 4 x own input capacitance (ps) | 136.2 | 185.4 | 219.0 |
-| cell_fall, 4 x own input capacitance (ps) | 129.9 | 207.7 | 241.6 |
-| rise_transition, 4 x own input capacitance (ps) | 54.6 | 61.2 | 78.5 |
-| fall_transition, 4 x own input capacitance (ps) | 37.3 | 56.7 | 64.1 |
-| rise_power energy, 4 x own input capacitance (fJ) | 24.03 | 33.17 | 54.39 |
-| fall_power energy, 4 x own input capacitance (fJ) | 33.81 | 40.98 | 17.18 |
+| input capacitance (fF) | 3.77 | 4.16 | 3.94 |
+| load, 4 x own input capacitance (fF) | 15.09 | 16.62 | |
+| cell_rise, 4 x own input capacitance (ps) | 137.6 | 185.4 | 219.0 |
+| cell_fall, 4 x own input capacitance (ps) | 131.1 | 207.7 | 241.6 |
+| rise_transition, 4 x own input capacitance (ps) | 55.3 | 61.2 | 78.5 |
+| fall_transition, 4 x own input capacitance (ps) | 37.7 | 56.7 | 64.1 |
+| rise_power energy, 4 x own input capacitance (fJ) | 24.10 | 33.17 | 54.39 |
+| fall_power energy, 4 x own input capacitance (fJ) | 34.34 | 40.98 | 17.18 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 144.9 | 191.0 | 226.8 |
-| cell_fall, 0.02 pF (ps) | 136.1 | 213.1 | 248.0 |
-| rise_transition, 0.02 pF (ps) | 64.7 | 66.8 | 86.5 |
-| fall_transition, 0.02 pF (ps) | 42.7 | 61.3 | 69.6 |
-| rise_power energy, 0.02 pF (fJ) | 24.29 | 33.37 | 58.91 |
-| fall_power energy, 0.02 pF (fJ) | 34.14 | 41.28 | 13.35 |
-| cell_rise slope (ps/fF) | 1.704 | 1.673 | |
-| cell_fall slope (ps/fF) | 1.217 | 1.587 | |
-| rise_transition slope (ps/fF) | 1.966 | 1.653 | |
-| fall_transition slope (ps/fF) | 1.042 | 1.360 | |
+| cell_rise, 0.02 pF (ps) | 146.0 | 191.0 | 226.8 |
+| cell_fall, 0.02 pF (ps) | 137.1 | 213.1 | 248.0 |
+| rise_transition, 0.02 pF (ps) | 65.0 | 66.8 | 86.5 |
+| fall_transition, 0.02 pF (ps) | 42.9 | 61.3 | 69.6 |
+| rise_power energy, 0.02 pF (fJ) | 24.34 | 33.37 | 58.91 |
+| fall_power energy, 0.02 pF (fJ) | 34.65 | 41.28 | 13.35 |
+| cell_rise slope (ps/fF) | 1.707 | 1.673 | |
+| cell_fall slope (ps/fF) | 1.221 | 1.587 | |
+| rise_transition slope (ps/fF) | 1.970 | 1.653 | |
+| fall_transition slope (ps/fF) | 1.049 | 1.360 | |
 | leakage (nW) | 11.879 | 0.040 | 10.755 |
 
 ## burnish__clkdiff_4 CLK and sky130_fd_sc_hd__clkbuf_4 X
@@ -87,25 +87,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 7.5072 | |
-| input capacitance (fF) | 5.58 | 2.26 | 2.12 |
-| load, 4 x own input capacitance (fF) | 22.33 | 9.05 | |
-| cell_rise, 4 x own input capacitance (ps) | 252.9 | 195.7 | 228.6 |
-| cell_fall, 4 x own input capacitance (ps) | 247.3 | 218.6 | 241.4 |
-| rise_transition, 4 x own input capacitance (ps) | 116.4 | 64.2 | 77.7 |
-| fall_transition, 4 x own input capacitance (ps) | 80.2 | 59.6 | 64.6 |
-| rise_power energy, 4 x own input capacitance (fJ) | 17.10 | 17.04 | 28.69 |
-| fall_power energy, 4 x own input capacitance (fJ) | 22.61 | 21.22 | 8.42 |
+| input capacitance (fF) | 5.62 | 2.26 | 2.12 |
+| load, 4 x own input capacitance (fF) | 22.47 | 9.05 | |
+| cell_rise, 4 x own input capacitance (ps) | 253.5 | 195.7 | 228.6 |
+| cell_fall, 4 x own input capacitance (ps) | 247.8 | 218.6 | 241.4 |
+| rise_transition, 4 x own input capacitance (ps) | 116.9 | 64.2 | 77.7 |
+| fall_transition, 4 x own input capacitance (ps) | 80.5 | 59.6 | 64.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 17.09 | 17.04 | 28.69 |
+| fall_power energy, 4 x own input capacitance (fJ) | 22.65 | 21.22 | 8.42 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 246.0 | 229.5 | 271.1 |
-| cell_fall, 0.02 pF (ps) | 242.3 | 250.2 | 277.4 |
-| rise_transition, 0.02 pF (ps) | 108.6 | 100.5 | 123.0 |
+| cell_rise, 0.02 pF (ps) | 246.1 | 229.5 | 271.1 |
+| cell_fall, 0.02 pF (ps) | 242.4 | 250.2 | 277.4 |
+| rise_transition, 0.02 pF (ps) | 108.7 | 100.5 | 123.0 |
 | fall_transition, 0.02 pF (ps) | 75.9 | 88.7 | 98.3 |
-| rise_power energy, 0.02 pF (fJ) | 17.03 | 17.53 | 43.16 |
-| fall_power energy, 0.02 pF (fJ) | 22.55 | 21.92 | -4.55 |
-| cell_rise slope (ps/fF) | 2.988 | 3.085 | |
-| cell_fall slope (ps/fF) | 2.173 | 2.888 | |
-| rise_transition slope (ps/fF) | 3.328 | 3.321 | |
-| fall_transition slope (ps/fF) | 1.838 | 2.656 | |
+| rise_power energy, 0.02 pF (fJ) | 17.02 | 17.53 | 43.16 |
+| fall_power energy, 0.02 pF (fJ) | 22.58 | 21.92 | -4.55 |
+| cell_rise slope (ps/fF) | 2.986 | 3.085 | |
+| cell_fall slope (ps/fF) | 2.171 | 2.888 | |
+| rise_transition slope (ps/fF) | 3.334 | 3.321 | |
+| fall_transition slope (ps/fF) | 1.844 | 2.656 | |
 | leakage (nW) | 10.854 | 0.021 | 6.464 |
 
 ## burnish__clkdiff_4 CLK_N and sky130_fd_sc_hd__clkinv_4 Y
@@ -113,25 +113,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkinv_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 8.7584 | |
-| input capacitance (fF) | 5.58 | 10.86 | 10.29 |
-| load, 4 x own input capacitance (fF) | 22.33 | 43.44 | |
-| cell_rise, 4 x own input capacitance (ps) | 248.6 | 116.1 | 135.9 |
-| cell_fall, 4 x own input capacitance (ps) | 236.0 | 139.2 | 157.6 |
-| rise_transition, 4 x own input capacitance (ps) | 95.2 | 116.6 | 141.5 |
-| fall_transition, 4 x own input capacitance (ps) | 71.4 | 138.1 | 159.1 |
-| rise_power energy, 4 x own input capacitance (fJ) | 22.61 | 25.76 | 82.72 |
-| fall_power energy, 4 x own input capacitance (fJ) | 17.10 | -4.36 | -62.71 |
+| input capacitance (fF) | 5.62 | 10.86 | 10.29 |
+| load, 4 x own input capacitance (fF) | 22.47 | 43.44 | |
+| cell_rise, 4 x own input capacitance (ps) | 248.9 | 116.1 | 135.9 |
+| cell_fall, 4 x own input capacitance (ps) | 236.2 | 139.2 | 157.6 |
+| rise_transition, 4 x own input capacitance (ps) | 95.6 | 116.6 | 141.5 |
+| fall_transition, 4 x own input capacitance (ps) | 71.6 | 138.1 | 159.1 |
+| rise_power energy, 4 x own input capacitance (fJ) | 22.65 | 25.76 | 82.72 |
+| fall_power energy, 4 x own input capacitance (fJ) | 17.09 | -4.36 | -62.71 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
 | cell_rise, 0.02 pF (ps) | 242.8 | 75.8 | 87.1 |
 | cell_fall, 0.02 pF (ps) | 231.4 | 87.9 | 99.2 |
 | rise_transition, 0.02 pF (ps) | 88.1 | 60.7 | 73.4 |
 | fall_transition, 0.02 pF (ps) | 67.3 | 71.4 | 81.0 |
-| rise_power energy, 0.02 pF (fJ) | 22.55 | 25.33 | 52.74 |
-| fall_power energy, 0.02 pF (fJ) | 17.03 | -5.13 | -33.44 |
-| cell_rise slope (ps/fF) | 2.455 | 1.720 | |
-| cell_fall slope (ps/fF) | 1.976 | 2.187 | |
-| rise_transition slope (ps/fF) | 3.053 | 2.387 | |
-| fall_transition slope (ps/fF) | 1.769 | 2.844 | |
+| rise_power energy, 0.02 pF (fJ) | 22.58 | 25.33 | 52.74 |
+| fall_power energy, 0.02 pF (fJ) | 17.02 | -5.13 | -33.44 |
+| cell_rise slope (ps/fF) | 2.453 | 1.720 | |
+| cell_fall slope (ps/fF) | 1.973 | 2.187 | |
+| rise_transition slope (ps/fF) | 3.054 | 2.387 | |
+| fall_transition slope (ps/fF) | 1.773 | 2.844 | |
 | leakage (nW) | 10.854 | 0.025 | 6.125 |
 
 ## burnish__inv_4 Y and sky130_fd_sc_hd__inv_4 Y
@@ -237,4 +237,56 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | rise_transition slope (ps/fF) | 1.370 | 1.718 | |
 | fall_transition slope (ps/fF) | 0.896 | 0.809 | |
 | leakage (nW) | 18.528 | 0.077 | 12.215 |
+
+## burnish__clkbuf_4 X and sky130_fd_sc_hd__clkbuf_4 X
+
+| figure | burnish__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 8.7584 | 7.5072 | |
+| input capacitance (fF) | 1.97 | 2.26 | 2.12 |
+| load, 4 x own input capacitance (fF) | 7.87 | 9.05 | |
+| cell_rise, 4 x own input capacitance (ps) | 150.9 | 195.7 | 228.6 |
+| cell_fall, 4 x own input capacitance (ps) | 145.7 | 218.6 | 241.4 |
+| rise_transition, 4 x own input capacitance (ps) | 55.6 | 64.2 | 77.7 |
+| fall_transition, 4 x own input capacitance (ps) | 39.6 | 59.6 | 64.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 14.46 | 17.04 | 28.69 |
+| fall_power energy, 4 x own input capacitance (fJ) | 19.72 | 21.22 | 8.42 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 186.9 | 229.5 | 271.1 |
+| cell_fall, 0.02 pF (ps) | 171.4 | 250.2 | 277.4 |
+| rise_transition, 0.02 pF (ps) | 97.5 | 100.5 | 123.0 |
+| fall_transition, 0.02 pF (ps) | 61.8 | 88.7 | 98.3 |
+| rise_power energy, 0.02 pF (fJ) | 14.94 | 17.53 | 43.16 |
+| fall_power energy, 0.02 pF (fJ) | 20.31 | 21.92 | -4.55 |
+| cell_rise slope (ps/fF) | 2.968 | 3.085 | |
+| cell_fall slope (ps/fF) | 2.114 | 2.888 | |
+| rise_transition slope (ps/fF) | 3.450 | 3.321 | |
+| fall_transition slope (ps/fF) | 1.827 | 2.656 | |
+| leakage (nW) | 6.786 | 0.021 | 6.464 |
+
+## burnish__clkbuf_16 X and sky130_fd_sc_hd__clkbuf_16 X
+
+| figure | burnish__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 25.0240 | 25.0240 | |
+| input capacitance (fF) | 6.12 | 7.99 | 7.45 |
+| load, 4 x own input capacitance (fF) | 24.49 | 31.94 | |
+| cell_rise, 4 x own input capacitance (ps) | 170.9 | 184.0 | 229.7 |
+| cell_fall, 4 x own input capacitance (ps) | 163.1 | 206.4 | 262.2 |
+| rise_transition, 4 x own input capacitance (ps) | 56.1 | 60.3 | 86.0 |
+| fall_transition, 4 x own input capacitance (ps) | 43.5 | 56.0 | 70.5 |
+| rise_power energy, 4 x own input capacitance (fJ) | 52.73 | 66.60 | 107.76 |
+| fall_power energy, 4 x own input capacitance (fJ) | 66.83 | 81.72 | 36.11 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 166.3 | 173.2 | 212.7 |
+| cell_fall, 0.02 pF (ps) | 159.2 | 196.0 | 247.9 |
+| rise_transition, 0.02 pF (ps) | 52.3 | 50.2 | 69.4 |
+| fall_transition, 0.02 pF (ps) | 40.6 | 47.7 | 58.8 |
+| rise_power energy, 0.02 pF (fJ) | 52.57 | 65.72 | 91.40 |
+| fall_power energy, 0.02 pF (fJ) | 66.53 | 80.53 | 49.21 |
+| cell_rise slope (ps/fF) | 1.026 | 0.911 | |
+| cell_fall slope (ps/fF) | 0.853 | 0.871 | |
+| rise_transition slope (ps/fF) | 0.852 | 0.845 | |
+| fall_transition slope (ps/fF) | 0.656 | 0.698 | |
+| leakage (nW) | 30.066 | 0.080 | 19.015 |
 

@@ -61,25 +61,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkbuf_8 | sky130_fd_sc_hd__clkbuf_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 13.7632 | 13.7632 | |
-| input capacitance (fF) | 3.77 | 4.24 | 3.92 |
-| load, 4 x own input capacitance (fF) | 15.10 | 16.96 | |
-| cell_rise, 4 x own input capacitance (ps) | 93.0 | 119.6 | 129.3 |
-| cell_fall, 4 x own input capacitance (ps) | 95.4 | 144.3 | 144.4 |
-| rise_transition, 4 x own input capacitance (ps) | 38.7 | 41.5 | 48.2 |
-| fall_transition, 4 x own input capacitance (ps) | 26.1 | 37.3 | 38.3 |
-| rise_power energy, 4 x own input capacitance (fJ) | 29.26 | 40.90 | 67.10 |
-| fall_power energy, 4 x own input capacitance (fJ) | 42.82 | 51.59 | 20.37 |
+| input capacitance (fF) | 3.83 | 4.24 | 3.92 |
+| load, 4 x own input capacitance (fF) | 15.32 | 16.96 | |
+| cell_rise, 4 x own input capacitance (ps) | 93.9 | 119.6 | 129.3 |
+| cell_fall, 4 x own input capacitance (ps) | 96.2 | 144.3 | 144.4 |
+| rise_transition, 4 x own input capacitance (ps) | 39.3 | 41.5 | 48.2 |
+| fall_transition, 4 x own input capacitance (ps) | 26.4 | 37.3 | 38.3 |
+| rise_power energy, 4 x own input capacitance (fJ) | 29.35 | 40.90 | 67.10 |
+| fall_power energy, 4 x own input capacitance (fJ) | 43.49 | 51.59 | 20.37 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 99.0 | 123.0 | 133.9 |
-| cell_fall, 0.02 pF (ps) | 99.5 | 147.4 | 148.2 |
-| rise_transition, 0.02 pF (ps) | 46.1 | 45.2 | 52.9 |
-| fall_transition, 0.02 pF (ps) | 29.3 | 39.8 | 41.3 |
-| rise_power energy, 0.02 pF (fJ) | 29.53 | 41.12 | 72.32 |
-| fall_power energy, 0.02 pF (fJ) | 43.17 | 51.88 | 16.11 |
-| cell_rise slope (ps/fF) | 1.209 | 1.132 | |
-| cell_fall slope (ps/fF) | 0.850 | 1.018 | |
-| rise_transition slope (ps/fF) | 1.509 | 1.206 | |
-| fall_transition slope (ps/fF) | 0.643 | 0.818 | |
+| cell_rise, 0.02 pF (ps) | 99.6 | 123.0 | 133.9 |
+| cell_fall, 0.02 pF (ps) | 100.2 | 147.4 | 148.2 |
+| rise_transition, 0.02 pF (ps) | 46.3 | 45.2 | 52.9 |
+| fall_transition, 0.02 pF (ps) | 29.5 | 39.8 | 41.3 |
+| rise_power energy, 0.02 pF (fJ) | 29.60 | 41.12 | 72.32 |
+| fall_power energy, 0.02 pF (fJ) | 43.82 | 51.88 | 16.11 |
+| cell_rise slope (ps/fF) | 1.213 | 1.132 | |
+| cell_fall slope (ps/fF) | 0.852 | 1.018 | |
+| rise_transition slope (ps/fF) | 1.493 | 1.206 | |
+| fall_transition slope (ps/fF) | 0.659 | 0.818 | |
 | leakage (nW) | 1.806 | 0.054 | 0.007 |
 
 ## burnish__clkdiff_4 CLK and sky130_fd_sc_hd__clkbuf_4 X
@@ -87,25 +87,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 7.5072 | |
-| input capacitance (fF) | 5.68 | 2.30 | 2.11 |
-| load, 4 x own input capacitance (fF) | 22.70 | 9.22 | |
-| cell_rise, 4 x own input capacitance (ps) | 165.8 | 125.6 | 131.8 |
-| cell_fall, 4 x own input capacitance (ps) | 172.3 | 151.0 | 142.7 |
-| rise_transition, 4 x own input capacitance (ps) | 83.0 | 43.5 | 46.3 |
-| fall_transition, 4 x own input capacitance (ps) | 55.0 | 39.0 | 37.8 |
-| rise_power energy, 4 x own input capacitance (fJ) | 21.35 | 20.98 | 35.30 |
-| fall_power energy, 4 x own input capacitance (fJ) | 28.33 | 26.63 | 9.63 |
+| input capacitance (fF) | 5.71 | 2.30 | 2.11 |
+| load, 4 x own input capacitance (fF) | 22.84 | 9.22 | |
+| cell_rise, 4 x own input capacitance (ps) | 166.2 | 125.6 | 131.8 |
+| cell_fall, 4 x own input capacitance (ps) | 172.6 | 151.0 | 142.7 |
+| rise_transition, 4 x own input capacitance (ps) | 83.4 | 43.5 | 46.3 |
+| fall_transition, 4 x own input capacitance (ps) | 55.2 | 39.0 | 37.8 |
+| rise_power energy, 4 x own input capacitance (fJ) | 21.33 | 20.98 | 35.30 |
+| fall_power energy, 4 x own input capacitance (fJ) | 28.37 | 26.63 | 9.63 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 160.2 | 148.4 | 157.0 |
-| cell_fall, 0.02 pF (ps) | 168.3 | 170.9 | 163.2 |
+| cell_rise, 0.02 pF (ps) | 160.3 | 148.4 | 157.0 |
+| cell_fall, 0.02 pF (ps) | 168.4 | 170.9 | 163.2 |
 | rise_transition, 0.02 pF (ps) | 76.1 | 69.6 | 75.4 |
 | fall_transition, 0.02 pF (ps) | 51.9 | 56.0 | 56.5 |
-| rise_power energy, 0.02 pF (fJ) | 21.26 | 21.60 | 53.16 |
-| fall_power energy, 0.02 pF (fJ) | 28.25 | 27.47 | -6.49 |
-| cell_rise slope (ps/fF) | 2.103 | 2.115 | |
-| cell_fall slope (ps/fF) | 1.490 | 1.847 | |
-| rise_transition slope (ps/fF) | 2.557 | 2.423 | |
-| fall_transition slope (ps/fF) | 1.173 | 1.577 | |
+| rise_power energy, 0.02 pF (fJ) | 21.24 | 21.60 | 53.16 |
+| fall_power energy, 0.02 pF (fJ) | 28.29 | 27.47 | -6.49 |
+| cell_rise slope (ps/fF) | 2.102 | 2.115 | |
+| cell_fall slope (ps/fF) | 1.489 | 1.847 | |
+| rise_transition slope (ps/fF) | 2.556 | 2.423 | |
+| fall_transition slope (ps/fF) | 1.166 | 1.577 | |
 | leakage (nW) | 1.739 | 0.027 | 0.005 |
 
 ## burnish__clkdiff_4 CLK_N and sky130_fd_sc_hd__clkinv_4 Y
@@ -113,25 +113,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkinv_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 8.7584 | |
-| input capacitance (fF) | 5.68 | 11.05 | 10.22 |
-| load, 4 x own input capacitance (fF) | 22.70 | 44.22 | |
-| cell_rise, 4 x own input capacitance (ps) | 174.0 | 89.5 | 93.6 |
-| cell_fall, 4 x own input capacitance (ps) | 161.0 | 90.0 | 94.8 |
-| rise_transition, 4 x own input capacitance (ps) | 70.4 | 86.3 | 91.7 |
-| fall_transition, 4 x own input capacitance (ps) | 48.9 | 83.0 | 90.0 |
-| rise_power energy, 4 x own input capacitance (fJ) | 28.33 | 32.14 | 104.21 |
-| fall_power energy, 4 x own input capacitance (fJ) | 21.35 | -6.68 | -81.13 |
+| input capacitance (fF) | 5.71 | 11.05 | 10.22 |
+| load, 4 x own input capacitance (fF) | 22.84 | 44.22 | |
+| cell_rise, 4 x own input capacitance (ps) | 174.3 | 89.5 | 93.6 |
+| cell_fall, 4 x own input capacitance (ps) | 161.2 | 90.0 | 94.8 |
+| rise_transition, 4 x own input capacitance (ps) | 70.7 | 86.3 | 91.7 |
+| fall_transition, 4 x own input capacitance (ps) | 49.1 | 83.0 | 90.0 |
+| rise_power energy, 4 x own input capacitance (fJ) | 28.37 | 32.14 | 104.21 |
+| fall_power energy, 4 x own input capacitance (fJ) | 21.33 | -6.68 | -81.13 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
 | cell_rise, 0.02 pF (ps) | 169.2 | 59.3 | 61.9 |
 | cell_fall, 0.02 pF (ps) | 157.3 | 58.1 | 60.9 |
 | rise_transition, 0.02 pF (ps) | 64.0 | 44.2 | 46.4 |
 | fall_transition, 0.02 pF (ps) | 45.8 | 42.6 | 45.5 |
-| rise_power energy, 0.02 pF (fJ) | 28.25 | 31.33 | 64.65 |
-| fall_power energy, 0.02 pF (fJ) | 21.26 | -7.87 | -42.78 |
-| cell_rise slope (ps/fF) | 1.797 | 1.248 | |
-| cell_fall slope (ps/fF) | 1.355 | 1.318 | |
-| rise_transition slope (ps/fF) | 2.372 | 1.738 | |
-| fall_transition slope (ps/fF) | 1.124 | 1.669 | |
+| rise_power energy, 0.02 pF (fJ) | 28.29 | 31.33 | 64.65 |
+| fall_power energy, 0.02 pF (fJ) | 21.24 | -7.87 | -42.78 |
+| cell_rise slope (ps/fF) | 1.796 | 1.248 | |
+| cell_fall slope (ps/fF) | 1.353 | 1.318 | |
+| rise_transition slope (ps/fF) | 2.366 | 1.738 | |
+| fall_transition slope (ps/fF) | 1.132 | 1.669 | |
 | leakage (nW) | 1.739 | 0.036 | 0.004 |
 
 ## burnish__inv_4 Y and sky130_fd_sc_hd__inv_4 Y
@@ -231,10 +231,62 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | rise_transition, 0.02 pF (ps) | 34.3 | 39.8 | 46.4 |
 | fall_transition, 0.02 pF (ps) | 26.9 | 29.2 | 31.6 |
 | rise_power energy, 0.02 pF (fJ) | 38.17 | 44.97 | 75.37 |
-| fall_power energy, 0.02 pF (fJ) | 55.97 | 68.32 | 30.41 |
+| fall_power energy, 0.02 pF (fJ) | 55.98 | 68.32 | 30.41 |
 | cell_rise slope (ps/fF) | 0.855 | 0.987 | |
 | cell_fall slope (ps/fF) | 0.720 | 0.663 | |
 | rise_transition slope (ps/fF) | 1.112 | 1.274 | |
-| fall_transition slope (ps/fF) | 0.572 | 0.518 | |
+| fall_transition slope (ps/fF) | 0.571 | 0.518 | |
 | leakage (nW) | 3.248 | 0.058 | 0.007 |
+
+## burnish__clkbuf_4 X and sky130_fd_sc_hd__clkbuf_4 X
+
+| figure | burnish__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 8.7584 | 7.5072 | |
+| input capacitance (fF) | 2.00 | 2.30 | 2.11 |
+| load, 4 x own input capacitance (fF) | 7.99 | 9.22 | |
+| cell_rise, 4 x own input capacitance (ps) | 102.0 | 125.6 | 131.8 |
+| cell_fall, 4 x own input capacitance (ps) | 106.0 | 151.0 | 142.7 |
+| rise_transition, 4 x own input capacitance (ps) | 38.8 | 43.5 | 46.3 |
+| fall_transition, 4 x own input capacitance (ps) | 27.9 | 39.0 | 37.8 |
+| rise_power energy, 4 x own input capacitance (fJ) | 17.69 | 20.98 | 35.30 |
+| fall_power energy, 4 x own input capacitance (fJ) | 25.03 | 26.63 | 9.63 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 127.3 | 148.4 | 157.0 |
+| cell_fall, 0.02 pF (ps) | 123.6 | 170.9 | 163.2 |
+| rise_transition, 0.02 pF (ps) | 70.6 | 69.6 | 75.4 |
+| fall_transition, 0.02 pF (ps) | 42.1 | 56.0 | 56.5 |
+| rise_power energy, 0.02 pF (fJ) | 18.22 | 21.60 | 53.16 |
+| fall_power energy, 0.02 pF (fJ) | 25.63 | 27.47 | -6.49 |
+| cell_rise slope (ps/fF) | 2.109 | 2.115 | |
+| cell_fall slope (ps/fF) | 1.468 | 1.847 | |
+| rise_transition slope (ps/fF) | 2.648 | 2.423 | |
+| fall_transition slope (ps/fF) | 1.179 | 1.577 | |
+| leakage (nW) | 1.032 | 0.027 | 0.005 |
+
+## burnish__clkbuf_16 X and sky130_fd_sc_hd__clkbuf_16 X
+
+| figure | burnish__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | kit Liberty |
+|---|---|---|---|
+| area (um2) | 25.0240 | 25.0240 | |
+| input capacitance (fF) | 6.24 | 8.15 | 7.40 |
+| load, 4 x own input capacitance (fF) | 24.95 | 32.61 | |
+| cell_rise, 4 x own input capacitance (ps) | 114.2 | 118.7 | 138.4 |
+| cell_fall, 4 x own input capacitance (ps) | 117.5 | 143.4 | 158.4 |
+| rise_transition, 4 x own input capacitance (ps) | 38.4 | 40.7 | 55.1 |
+| fall_transition, 4 x own input capacitance (ps) | 30.3 | 36.8 | 43.7 |
+| rise_power energy, 4 x own input capacitance (fJ) | 65.29 | 82.12 | 132.55 |
+| fall_power energy, 4 x own input capacitance (fJ) | 85.41 | 102.92 | 42.91 |
+| load, 0.02 pF (fF) | 20.00 | 20.00 | |
+| cell_rise, 0.02 pF (ps) | 110.8 | 111.0 | 127.3 |
+| cell_fall, 0.02 pF (ps) | 114.6 | 136.3 | 149.4 |
+| rise_transition, 0.02 pF (ps) | 35.2 | 33.2 | 43.2 |
+| fall_transition, 0.02 pF (ps) | 28.1 | 31.6 | 36.2 |
+| rise_power energy, 0.02 pF (fJ) | 65.21 | 80.96 | 111.09 |
+| fall_power energy, 0.02 pF (fJ) | 85.20 | 101.47 | 61.04 |
+| cell_rise slope (ps/fF) | 0.693 | 0.608 | |
+| cell_fall slope (ps/fF) | 0.589 | 0.568 | |
+| rise_transition slope (ps/fF) | 0.649 | 0.596 | |
+| fall_transition slope (ps/fF) | 0.453 | 0.412 | |
+| leakage (nW) | 5.266 | 0.108 | 0.012 |
 
