@@ -547,7 +547,7 @@ and no kit cell becomes a cell of this library.
 
 | command | cells | result |
 |---|---|---|
-| `make kit-nearest` | the nearest kit cells of `make seam` and sky130_fd_sc_hd__clkbuf_16 | build/qa/kit_nearest.md, with the seam and access parts from build/qa/seam/kit_nearest.md and build/qa/access/kit_nearest.md |
+| `make kit-nearest` | the nearest kit cells of `make seam` | build/qa/kit_nearest.md, with the seam and access parts from build/qa/seam/kit_nearest.md and build/qa/access/kit_nearest.md |
 | `make kit-report` | every macro of sky130_fd_sc_hd that is 2.72 high | reports/kit_report.md, after renewing reports/seam_kit.md and reports/access_kit.md |
 | `make kit-signoff` | every macro of sky130_fd_sc_hd that is 2.72 high | reports/kit_report.md alone, from the committed reports/seam_kit.md and reports/access_kit.md |
 
@@ -574,11 +574,18 @@ sometimes below zero, and `signoff` then reports that it cannot judge the
 cell. The tool row kit-all:lvs:sky130_fd_sc_hd__probec_p_8 in signoff/pending
 says what was seen.
 
-The part of `make kit-report` that runs the driver, `make kit-signoff`, took
-3 min 11 s for 430 cells in one `signoff` run, held to 2 cores with `taskset
--c 0,1` on this 8-core machine, with the driver of commit c64c16e, while
-other runs used the other cores. The whole library fits in one run, so the
-driver does not split it into batches.
+`make kit-report` runs in three parts, each held to 2 cores with `taskset`
+on this 8-core machine while other runs used the other cores.
+
+| part | time | run |
+|---|---|---|
+| seam, 430 cells in 11 batches | 11 min 22 s | the seam check of commit eb57e64 |
+| access, 5,162 instances in OpenROAD | 13 min 15 s | the access checks of commit 818b64e |
+| `make kit-signoff`, 430 cells in one `signoff` run | 2 min 43 s | the driver of commit 0adeb2a |
+| whole | 27 min 20 s | the sum of the three |
+
+The whole library fits in one `signoff` run, so the driver does not split it
+into batches.
 
 ## Planted faults
 
