@@ -475,14 +475,18 @@ xschem, runs `make test` and prints signoff/pending.
 | stage | time (s) |
 |---|---|
 | views | 2 |
-| characterisation, both corners at once, with the skew and fan-out studies | 472 |
-| cell tests | 227 |
-| block, of which the flow 149 (global route 50, detailed route 70) | 189 |
+| characterisation, both corners at once, with the skew and fan-out studies | 360 |
+| cell tests | 522 |
+| block | 121 |
 | block tests | 1 |
-| seam, this library and the nearest kit cells | 59 |
-| access, this library and the nearest kit cells | 14 |
-| `signoff run` | 459 |
-| whole `.ci/run` | 1423 |
+| seam, this library and the nearest kit cells | 50 |
+| access, this library and the nearest kit cells | 13 |
+| `signoff run` | 296 |
+| whole `.ci/run` | 1365 |
 
-Measured by `bash .ci/run` on a clean clone of commit ed5d5b3 with an empty
-HOME, held to 2 cores with `taskset -c 0,1` on this 8-core machine.
+Measured by `bash .ci/run` on a clean clone of commit 552a137 with an empty
+HOME, held to 2 cores with `taskset -c 6,7` on this 8-core machine, while
+other runs used the other cores. The cell tests took 227 s at commit ed5d5b3.
+Most of the growth is in tests/seam.test, which alone took 7 min 45 s on one
+core when its new cases were written, because every broken copy of inv_2 now
+also runs the kit's tap and inv_2 rows.
