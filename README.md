@@ -533,21 +533,23 @@ fails with the name of a missing tool, or when FLOW_HOME holds no OpenROAD
 flow scripts with the sky130hd platform, makes an empty HOME usable for
 xschem, runs `make test` and prints signoff/pending.
 
-| stage | time (s) |
-|---|---|
-| views | 2 |
-| characterisation, both corners at once, with the skew and fan-out studies | 360 |
-| cell tests | 522 |
-| block | 121 |
-| block tests | 1 |
-| seam, this library and the nearest kit cells | 50 |
-| access, this library and the nearest kit cells | 13 |
-| `signoff run` | 296 |
-| whole `.ci/run` | 1365 |
+| stage | time (s), four cells | time (s), eight cells |
+|---|---|---|
+| views | 2 | 2 |
+| characterisation, central group, with the skew and fan-out studies | 360 | 318 |
+| characterisation, other group | | 197 |
+| cell tests | 522 | 463 |
+| block | 121 | 106 |
+| block tests | 1 | 0 |
+| seam, this library and the nearest kit cells | 50 | 57 |
+| access, this library and the nearest kit cells | 13 | 9 |
+| `signoff run` | 296 | 298 |
+| whole `.ci/run` | 1365 | 1451 |
 
-Measured by `bash .ci/run` on a clean clone of commit 552a137 with an empty
-HOME, held to 2 cores with `taskset -c 6,7` on this 8-core machine, while
-other runs used the other cores. The cell tests took 227 s at commit ed5d5b3.
-Most of the growth is in tests/seam.test, which alone took 7 min 45 s on one
-core when its new cases were written, because every broken copy of inv_2 now
-also runs the kit's tap and inv_2 rows.
+Each column was measured by `bash .ci/run` on a clean clone with an empty
+HOME, held to 2 cores with `taskset` on this 8-core machine while other runs
+used the other cores: four cells at commit 552a137 on cores 6 and 7, eight
+cells at commit 01b11d2 on cores 2 and 3. The cell tests took 227 s at commit
+ed5d5b3. Most of the growth is in tests/seam.test, which alone took 7 min 45 s
+on one core when its new cases were written, because every broken copy of
+inv_2 now also runs the kit's tap and inv_2 rows.
