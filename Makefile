@@ -127,7 +127,7 @@ doc/block.png: $(BLOCK)/6_final.gds block/picture.py
 # Check the seams of every cell, and of the nearest kit cells without a pass mark
 seam: $(BUILD)/reports/seam.md
 
-$(BUILD)/reports/seam.md: $(GDS) qa/seam.tcl qa/seam_rows.py
+$(BUILD)/reports/seam.md: $(GDS) qa/seam.tcl qa/seam_rows.py qa/kit_files.tcl
 	tclsh qa/seam.tcl --out $(SEAM) --library $(GDS) --summary $@ \
 	    --kit $(KIT_NEAREST) --kit-summary $(SEAM)/kit_nearest.md --how "make seam"
 

@@ -18,30 +18,11 @@ namespace eval kit_report {
 }
 
 source [file join $kit_report::here access.tcl]
+source [file join $kit_report::here kit_files.tcl]
 
 # Stop with a message naming what failed
 proc kit_report::fail {message} {
     return -code error "kit_report: $message"
-}
-
-proc kit_report::pdk_file {relative} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        kit_report::fail "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) $relative]
-    if {![file exists $path]} {
-        kit_report::fail "no [file tail $path] at $path"
-    }
-    return $path
-}
-
-proc kit_report::python {} {
-    global env
-    if {[info exists env(PYTHON_EXE)]} {
-        return $env(PYTHON_EXE)
-    }
-    return python3
 }
 
 proc kit_report::read_text {path what} {
@@ -191,7 +172,7 @@ proc kit_report::write_views {folder cells lef spice spice_path} {
     file delete -force $folder
     file mkdir $folder
     set log [file join $folder cells.log]
-    if {[catch {exec [kit_report::python] [file join $here kit_cells.py] [kit_report::pdk_file $kit_report::kit_gds] \
+    if {[catch {exec [kit_files::python] [file join $here kit_cells.py] [kit_files::pdk_file $kit_report::kit_gds] \
             $folder {*}$cells >& $log}]} {
         set last [lindex [split [string trim [kit_report::read_text $log log]] \n] end]
         kit_report::fail "kit_cells.py failed: $last (log $log)"
@@ -673,7 +654,7 @@ proc kit_report::main {arguments} {
     cd $root
 
     # Check every input before the first step
-    set lef_path [kit_report::pdk_file $kit_report::kit_lef]
+    set lef_path [kit_files::pdk_file $kit_report::kit_lef]
     set lef [kit_report::read_lef $lef_path]
     if {[dict get $options all]} {
         dict set options cells [kit_report::row_macros $lef]
@@ -689,7 +670,7 @@ proc kit_report::main {arguments} {
         if {[auto_execok signoff] eq ""} {
             kit_report::fail "no signoff command on PATH"
         }
-        set spice_path [kit_report::pdk_file $kit_report::kit_spice]
+        set spice_path [kit_files::pdk_file $kit_report::kit_spice]
         set spice [kit_report::read_spice $spice_path]
         foreach cell $cells {
             kit_report::cut_spice $spice $cell $spice_path

@@ -11,30 +11,11 @@ namespace eval seam {
 }
 
 source [file join $seam::here access.tcl]
+source [file join $seam::here kit_files.tcl]
 
 # Stop with a message naming what failed
 proc seam::fail {message} {
     return -code error "seam: $message"
-}
-
-proc seam::pdk_file {relative} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        seam::fail "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) $relative]
-    if {![file exists $path]} {
-        seam::fail "no [file tail $path] at $path"
-    }
-    return $path
-}
-
-proc seam::python {} {
-    global env
-    if {[info exists env(PYTHON_EXE)]} {
-        return $env(PYTHON_EXE)
-    }
-    return python3
 }
 
 # Copy the kit's second deck with its front-end switch on and one thread
@@ -365,7 +346,7 @@ proc seam::run_batch {folder batch kind cells} {
     variable mr_deck
     set options [expr {$kind eq "library" ? "--check" : "--check-kit"}]
     set arguments [list $folder --batch $batch $options {*}$cells]
-    seam::run [file join $folder $batch.rows.log] [seam::python] [file join $here seam_rows.py] {*}$arguments
+    seam::run [file join $folder $batch.rows.log] [kit_files::python] [file join $here seam_rows.py] {*}$arguments
 
     set gds [file join $folder $batch.gds]
     set feol_report [file join $folder $batch.feol.xml]
@@ -374,7 +355,7 @@ proc seam::run_batch {folder batch kind cells} {
     seam::run [file join $folder $batch.feol.log] klayout -b -r [file join $folder sky130A_feol.lydrc] \
         -rd input=$gds -rd report=$feol_report
     seam::read_report $feol_report
-    seam::run [file join $folder $batch.mr.log] klayout -b -r [seam::check_mr_deck [seam::pdk_file $mr_deck]] \
+    seam::run [file join $folder $batch.mr.log] klayout -b -r [seam::check_mr_deck [kit_files::pdk_file $mr_deck]] \
         -rd input=$gds -rd top_cell=$batch -rd report=$mr_report \
         -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1
     seam::read_report $mr_report
@@ -681,18 +662,18 @@ proc seam::main {arguments} {
     file mkdir $folder
 
     # Check every input before the first step
-    seam::pdk_file $seam::kit_gds
-    seam::check_mr_deck [seam::pdk_file $seam::mr_deck]
+    kit_files::pdk_file $seam::kit_gds
+    seam::check_mr_deck [kit_files::pdk_file $seam::mr_deck]
     set library [lmap gds [dict get $options library] {
         if {![file exists $gds]} {
             seam::fail "no layout $gds"
         }
         file normalize $gds
     }]
-    seam::write_feol_deck [seam::pdk_file $feol_deck] [file join $folder sky130A_feol.lydrc]
+    seam::write_feol_deck [kit_files::pdk_file $feol_deck] [file join $folder sky130A_feol.lydrc]
     set kit [dict get $options kit]
     if {[dict get $options kit_all]} {
-        set kit [seam::row_macros [seam::pdk_file $kit_lef]]
+        set kit [seam::row_macros [kit_files::pdk_file $kit_lef]]
     }
 
     # Run the kit cells that meet this library's cells in their own rows too

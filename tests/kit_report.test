@@ -146,7 +146,7 @@ case kit_report_spice_unended {a SPICE that ends inside a subcircuit fails} -bod
     refused {kit_report::read_spice [file join $cases kit_report_unended.spice]}
 } -result {kit_report: * ends inside .subckt unended_inv} -match glob
 case kit_report_cut_lef {the cut LEF holds the header, one macro and END LIBRARY} {
-    set lef [kit_report::read_lef [kit_report::pdk_file $kit_report::kit_lef]]
+    set lef [kit_report::read_lef [kit_files::pdk_file $kit_report::kit_lef]]
     set path [file join $work kit_report_inv_2.lef]
     kit_report::write_text $path [kit_report::cut_lef $lef sky130_fd_sc_hd__inv_2]
     set macros [access::read_lef $path]
@@ -157,7 +157,7 @@ case kit_report_cut_lef {the cut LEF holds the header, one macro and END LIBRARY
         [string equal [dict get $macros sky130_fd_sc_hd__inv_2 text] [dict get $lef macros sky130_fd_sc_hd__inv_2 text]]
 } {sky130_fd_sc_hd__inv_2 {VERSION 5.7 ;} {END LIBRARY} 1}
 case kit_report_row_macros {the row macros are the kit's macros 2.72 um high} {
-    set lef [kit_report::read_lef [kit_report::pdk_file $kit_report::kit_lef]]
+    set lef [kit_report::read_lef [kit_files::pdk_file $kit_report::kit_lef]]
     set cells [kit_report::row_macros $lef]
     list [expr {"sky130_fd_sc_hd__inv_2" in $cells}] \
         [expr {"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4" in $cells}]

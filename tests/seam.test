@@ -13,7 +13,7 @@ proc seam_variant {variant} {
     set folder [file join $::work seam_$variant]
     file mkdir [file join $folder cell]
     set copy [file join $folder cell burnish__inv_2.gds]
-    lassign [run [seam::python] $::variant_script $::built_inv_2 $copy $variant] status output
+    lassign [run [kit_files::python] $::variant_script $::built_inv_2 $copy $variant] status output
     if {$status != 0} { error "the variant $variant was not written: $output" }
     lassign [run tclsh $::seam_script --out [file join $folder run] --library $copy] status output
     set findings [lsearch -all -inline [split $output \n] {seam: FINDING *}]
@@ -138,11 +138,11 @@ case seam_no_thr {a first deck that does not read thr fails} -body {
     refused {seam::check_mr_deck [file join $cases seam_no_thr.drc]}
 } -result {seam: seam_no_thr.drc does not set its threads from $thr, so -rd thr=1 would be ignored}
 case seam_mr_thr {the kit's first deck reads thr} {
-    file tail [seam::check_mr_deck [seam::pdk_file $seam::mr_deck]]
+    file tail [seam::check_mr_deck [kit_files::pdk_file $seam::mr_deck]]
 } {sky130A_mr.drc}
 case seam_switch_on {the copy of the kit's deck turns on only the front-end switch} {
-    set copy [seam::write_feol_deck [seam::pdk_file $seam::feol_deck] [file join $work feol.lydrc]]
-    set handle [open [seam::pdk_file $seam::feol_deck]]
+    set copy [seam::write_feol_deck [kit_files::pdk_file $seam::feol_deck] [file join $work feol.lydrc]]
+    set handle [open [kit_files::pdk_file $seam::feol_deck]]
     set original [split [read $handle] \n]
     close $handle
     set handle [open $copy]
@@ -203,11 +203,11 @@ case seam_meaning_unknown {an own rule without a meaning fails} -body {
 # Corner shifts of a wide cell
 puts "tests: seam corner shifts"
 case seam_shifts_wide {the corner shifts of a 13-site cell hold -13, -10, 0 and 13 beside the range} {
-    lassign [run [seam::python] -c "import sys; sys.path.insert(0, '[file join $root qa]'); import seam_rows; print(*seam_rows.corner_shifts(13))"] status output
+    lassign [run [kit_files::python] -c "import sys; sys.path.insert(0, '[file join $root qa]'); import seam_rows; print(*seam_rows.corner_shifts(13))"] status output
     list $status $output
 } {0 {-13 -10 -4 -3 -2 -1 0 1 2 3 4 13}}
 case seam_shifts_narrow {the corner shifts of a 4-site cell hold no shift twice} {
-    lassign [run [seam::python] -c "import sys; sys.path.insert(0, '[file join $root qa]'); import seam_rows; print(*seam_rows.corner_shifts(4))"] status output
+    lassign [run [kit_files::python] -c "import sys; sys.path.insert(0, '[file join $root qa]'); import seam_rows; print(*seam_rows.corner_shifts(4))"] status output
     list $status $output
 } {0 {-4 -3 -2 -1 0 1 2 3 4}}
 

@@ -1,0 +1,25 @@
+# Kit files and the Python with KLayout
+
+namespace eval kit_files {}
+
+# Return a file of the PDK, failing when PDK_ROOT or the file is missing
+proc kit_files::pdk_file {relative} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) $relative]
+    if {![file exists $path]} {
+        error "no [file tail $path] at $path"
+    }
+    return $path
+}
+
+# Return the Python that has the klayout module
+proc kit_files::python {} {
+    global env
+    if {[info exists env(PYTHON_EXE)]} {
+        return $env(PYTHON_EXE)
+    }
+    return python3
+}
