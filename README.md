@@ -507,7 +507,8 @@ counts side by side.
 The design target of this library is two or more on-track points on every
 pin and two or more router points in every orientation, so that no pin hangs
 on a single point. reports/access.md lists every pin below it with its
-counts. A pin below the target does not fail the check.
+counts. A pin below the target does not fail the check. Every pin of the ten
+cells meets it, with 2 to 15 on-track points and 3 to 19 router points.
 
 | command | cells | result |
 |---|---|---|
