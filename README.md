@@ -558,23 +558,25 @@ fails with the name of a missing tool, or when FLOW_HOME holds no OpenROAD
 flow scripts with the sky130hd platform, makes an empty HOME usable for
 xschem, runs `make test` and prints signoff/pending.
 
-| stage | time (s), four cells | time (s), eight cells |
-|---|---|---|
-| views | 2 | 2 |
-| characterisation, central group, with the skew and fan-out studies | 360 | 318 |
-| characterisation, other group | | 197 |
-| cell tests | 522 | 463 |
-| block | 121 | 106 |
-| block tests | 1 | 0 |
-| seam, this library and the nearest kit cells | 50 | 57 |
-| access, this library and the nearest kit cells | 13 | 9 |
-| `signoff run` | 296 | 298 |
-| whole `.ci/run` | 1365 | 1451 |
+| stage | time (s), four cells | time (s), eight cells | time (s), ten cells |
+|---|---|---|---|
+| views | 2 | 2 | 2 |
+| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 268 |
+| characterisation, other group | | 197 | 262 |
+| cell tests | 522 | 463 | 486 |
+| block | 121 | 106 | 135 |
+| block tests | 1 | 0 | 1 |
+| seam, this library and the nearest kit cells | 50 | 57 | 73 |
+| access, this library and the nearest kit cells | 13 | 9 | 21 |
+| `signoff run` | 296 | 298 | 364 |
+| whole `.ci/run` | 1365 | 1451 | 1613 |
 
 Each column was measured by `bash .ci/run` on a clean clone with an empty
 HOME, held to 2 cores with `taskset` on this 8-core machine while other runs
 used the other cores: four cells at commit 552a137 on cores 6 and 7, eight
-cells at commit 01b11d2 on cores 2 and 3. The cell tests took 227 s at commit
-ed5d5b3. Most of the growth is in tests/seam.test, which alone took 7 min 45 s
-on one core when its new cases were written, because every broken copy of
-inv_2 now also runs the kit's tap and inv_2 rows.
+cells at commit 01b11d2 and ten cells at commit 35e497f on cores 2 and 3. With
+ten cells the whole run takes 27 minutes, under the 45 minutes at which the
+budget calls for a repair. The cell tests took 227 s at commit ed5d5b3. Most
+of the growth is in tests/seam.test, which alone took 7 min 45 s on one core
+when its new cases were written, because every broken copy of inv_2 now also
+runs the kit's tap and inv_2 rows.
