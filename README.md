@@ -575,18 +575,13 @@ sometimes below zero, and `signoff` then reports that it cannot judge the
 cell. The tool row kit-all:lvs:sky130_fd_sc_hd__probec_p_8 in signoff/pending
 says what was seen.
 
-`make kit-report` runs in three parts, each held to 2 cores with `taskset`
-on this 8-core machine while other runs used the other cores.
-
-| part | time | run |
-|---|---|---|
-| seam, 430 cells in 11 batches | 11 min 22 s | the seam check of commit eb57e64 |
-| access, 5,162 instances in OpenROAD | 13 min 15 s | the access checks of commit 818b64e |
-| `make kit-signoff`, 430 cells in one `signoff` run | 2 min 43 s | the driver of commit 0adeb2a |
-| whole | 27 min 20 s | the sum of the three |
-
-The whole library fits in one `signoff` run, so the driver does not split it
-into batches.
+`make kit-report` runs its three parts, seam, access and the driver, one
+after the other. One run of it at commit d3a1754, held to 2 cores with
+`taskset -c 4,5` on this 8-core machine while other runs used the other
+cores, took 24 min 51 s and wrote the three reports again, unchanged. Of that time, OpenROAD's
+pin access on 5,162 instances took 792 s and the driver 181 s, as the run
+printed them. The whole library fits in one `signoff` run, so the driver does
+not split it into batches.
 
 ## Planted faults
 
@@ -626,23 +621,25 @@ xschem, runs `make test` and prints signoff/pending.
 
 | stage | time (s), four cells | time (s), eight cells | time (s), ten cells |
 |---|---|---|---|
-| views | 2 | 2 | 2 |
-| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 268 |
-| characterisation, other group | | 197 | 262 |
-| cell tests | 522 | 463 | 486 |
-| block | 121 | 106 | 135 |
+| views | 2 | 2 | 3 |
+| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 |
+| characterisation, other group | | 197 | 283 |
+| cell tests | 522 | 463 | 524 |
+| block | 121 | 106 | 143 |
 | block tests | 1 | 0 | 1 |
-| seam, this library and the nearest kit cells | 50 | 57 | 73 |
+| seam, this library and the nearest kit cells | 50 | 57 | 72 |
 | access, this library and the nearest kit cells | 13 | 9 | 21 |
-| `signoff run` | 296 | 298 | 364 |
-| whole `.ci/run` | 1365 | 1451 | 1613 |
+| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 |
+| `signoff run` | 296 | 298 | 352 |
+| whole `.ci/run` | 1365 | 1451 | 1668 |
 
 Each column was measured by `bash .ci/run` on a clean clone with an empty
 HOME, held to 2 cores with `taskset` on this 8-core machine while other runs
-used the other cores: four cells at commit 552a137 on cores 6 and 7, eight
-cells at commit 01b11d2 and ten cells at commit 35e497f on cores 2 and 3. With
-ten cells the whole run takes 27 minutes, under the 45 minutes at which the
-budget calls for a repair. The cell tests took 227 s at commit ed5d5b3. Most
-of the growth is in tests/seam.test, which alone took 7 min 45 s on one core
-when its new cases were written, because every broken copy of inv_2 now also
-runs the kit's tap and inv_2 rows.
+used the other cores: four cells at commit 552a137 and ten cells at commit
+5c14d33 on cores 6 and 7, eight cells at commit 01b11d2 on cores 2 and 3. A
+ten-cell run before the kit nearest stage, at commit 35e497f, took 1613 s.
+With ten cells the whole run takes 28 minutes, under the 45 minutes at which
+the budget calls for a repair. The cell tests took 227 s at commit ed5d5b3.
+Most of the growth is in tests/seam.test, which alone took 7 min 45 s on one
+core when its new cases were written, because every broken copy of inv_2 now
+also runs the kit's tap and inv_2 rows.
