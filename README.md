@@ -599,18 +599,18 @@ not split it into batches.
 |---|---|
 | cells/ | xschem schematics and symbols |
 | netlist/ | the SPICE that xschem exports, committed and held equal to build/spice by `signoff` rebuilt |
-| layout/ | the Magic generator: rules.tcl, template.tcl, one short file a cell, and build.tcl |
+| layout/ | the Magic generator: rules.tcl, template.tcl, one short file a cell, and build.tcl, and picture.py, which draws the library |
 | lef/ | the LEF that Magic writes, committed and held equal to build/lef |
 | verilog/ | each cell's model with delays, written by char/ |
 | char/ | the characteriser |
 | lib/ | the Liberty files, written by char/ and held equal to build/lib |
 | reports/ | the side-by-side tables, written by char/, the block's figures, written by block/figures.tcl, and the reports of the checks in qa/ |
 | benches/ | plain ngspice testbenches, their shared circuit and measure files and post scripts, which `signoff` runs at each corner, and the dynamic multiplexer's schematic, symbol and exported SPICE |
-| qa/ | the kit's own checks: qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report, and the kit report qa/kit_report.tcl with qa/kit_cells.py |
+| qa/ | the kit's own checks: qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report, the kit report qa/kit_report.tcl with qa/kit_cells.py, and qa/kit_files.tcl, which finds the kit's files for them |
 | block/ | the routed block: RTL, flow configuration, constraints, hooks, and the scripts for its figures and picture |
 | signoff/ | the sign-off configuration, the locked limits, the kit report's configuration kit.toml and the pending list |
 | tests/ | all.tcl, one .test file a part, the block's testbench, the cases, and the planted faults |
-| doc/ | the template guide, the design review and the picture of the routed block |
+| doc/ | the template guide, the design review and the pictures of the library and the routed block |
 
 ## CI
 
