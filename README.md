@@ -193,7 +193,8 @@ Every cell but clkdiff_4 is faster than its kit cell at both loads and
 corners. clkdiff_4 keeps its two outputs in step rather than racing either
 kit cell. Its CLK goes through a stacked input stage and is 2% to 23% slower
 than sky130_fd_sc_hd__clkbuf_4, and its CLK_N goes through three inversions
-against the one of sky130_fd_sc_hd__clkinv_4. The tables also give energy for
+against the one of sky130_fd_sc_hd__clkinv_4. Both misses stand in
+signoff/pending. The tables also give energy for
 each output edge and leakage. The leakage of every cell is 33 to 517 times
 the kit cell's, because nfet_01v8_lvt leaks more than the kit's nfet_01v8.
 
