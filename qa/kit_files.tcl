@@ -23,3 +23,10 @@ proc kit_files::python {} {
     }
     return python3
 }
+
+# List the macros one row high, 2.72 um, of a LEF read by access::read_lef
+proc kit_files::row_macros {macros} {
+    lsort [dict keys [dict filter $macros script {name macro} {
+        expr {[lindex [dict get $macro size] 1] == 2720}
+    }]]
+}

@@ -12,7 +12,6 @@ namespace eval kit_report {
     variable checks {lef drc lvs}
     variable titles {lef "LEF against layout" drc "DRC with the manufacturing grid" lvs "LVS"}
     variable use_cases {seam 1 ontrack 3 pinaccess 3 lef 2 drc 3 lvs -}
-    variable row_height 2720
     variable most 5
     variable usage "usage: tclsh qa/kit_report.tcl --name NAME (--cells CELL ... | --all) --seam REPORT --access REPORT --out REPORT ?--cores N? ?--how TEXT? ?--json REPORT_JSON?"
 }
@@ -59,17 +58,11 @@ proc kit_report::read_lef {path} {
 
 # List the macros that are one row high
 proc kit_report::row_macros {lef} {
-    variable row_height
-    set cells {}
-    dict for {name macro} [dict get $lef macros] {
-        if {[lindex [dict get $macro size] 1] == $row_height} {
-            lappend cells $name
-        }
-    }
+    set cells [kit_files::row_macros [dict get $lef macros]]
     if {![llength $cells]} {
-        kit_report::fail "no macro $row_height nm high in the kit's LEF"
+        kit_report::fail "no macro 2720 nm high in the kit's LEF"
     }
-    lsort $cells
+    return $cells
 }
 
 # Refuse cells that the kit's LEF does not hold

@@ -59,16 +59,11 @@ proc seam::row_macros {lef} {
     if {[catch {access::read_lef $lef} read]} {
         seam::fail [regsub {^access: } $read {}]
     }
-    set macros {}
-    dict for {name macro} $read {
-        if {[lindex [dict get $macro size] 1] == 2720} {
-            lappend macros $name
-        }
-    }
+    set macros [kit_files::row_macros $read]
     if {[llength $macros] == 0} {
         seam::fail "no macro 2.72 high in $lef"
     }
-    return [lsort $macros]
+    return $macros
 }
 
 # Read the rows that seam_rows.py placed, and each cell placed in them
