@@ -111,14 +111,7 @@ foreach corner $selected {
         }
 
         # Refuse tables whose slowest edge has not settled before the next edge
-        set slowest {}
-        dict for {cell cell_figures} $figures {
-            set candidate [char::slowest_settling $cell $cell_figures]
-            if {![llength $slowest] || [lindex $candidate 0] > [lindex $slowest 0]} {
-                set slowest $candidate
-            }
-        }
-        puts "char: slowest edge at $corner, [char::settling_line $slowest]"
+        puts "char: slowest edge at $corner, [char::settling_line [char::slowest_settling $figures]]"
 
         # Hold each output's largest load to the kit's rule at the typical corner
         if {$corner eq "tt"} {

@@ -203,28 +203,31 @@ proc char::least_squares_slope {points} {
     expr {$covariance / $variance}
 }
 
-# Return the output edge that needs the longest time to settle, as
-# {needed_ns cell pin edge slew load}. A single-pole edge reaches 99% of its
-# swing 2.82 of its 20% to 80% transitions after its 50% point, so three
-# transitions are allowed, and the time runs from the input's 50% point.
-proc char::slowest_settling {cell figures} {
+# Return the output edge of any cell that needs the longest time to settle, as
+# {needed_ns cell pin edge slew load}, from figures of cell_figures by cell. A
+# single-pole edge reaches 99% of its swing 2.82 of its 20% to 80% transitions
+# after its 50% point, so three transitions are allowed, and the time runs from
+# the input's 50% point.
+proc char::slowest_settling {figures} {
     variable slews
     set slowest {}
-    dict for {pin tables} [dict get $figures outputs] {
-        set loads [loads [dict get [dict get $char::cells $cell] outputs $pin max_load]]
-        foreach {edge delay_kind transition_kind} {rise cell_rise rise_transition fall cell_fall fall_transition} {
-            foreach slew $slews delay_row [dict get $tables $delay_kind] transition_row [dict get $tables $transition_kind] {
-                if {$delay_row eq "" || $transition_row eq ""} {
-                    error "settling: $cell $pin $edge has fewer table rows than slews"
-                }
-                set ramp [lindex [timing $slew] 0]
-                foreach delay $delay_row transition $transition_row load $loads {
-                    if {![string is double -strict $delay] || ![string is double -strict $transition]} {
-                        error "settling: $cell $pin $edge has a missing or garbled value at slew $slew"
+    dict for {cell cell_figures} $figures {
+        dict for {pin tables} [dict get $cell_figures outputs] {
+            set loads [loads [dict get [dict get $char::cells $cell] outputs $pin max_load]]
+            foreach {edge delay_kind transition_kind} {rise cell_rise rise_transition fall cell_fall fall_transition} {
+                foreach slew $slews delay_row [dict get $tables $delay_kind] transition_row [dict get $tables $transition_kind] {
+                    if {$delay_row eq "" || $transition_row eq ""} {
+                        error "settling: $cell $pin $edge has fewer table rows than slews"
                     }
-                    set needed [expr {$delay + 3.0 * $transition - $ramp / 2.0}]
-                    if {![llength $slowest] || $needed > [lindex $slowest 0]} {
-                        set slowest [list $needed $cell $pin $edge $slew $load]
+                    set ramp [lindex [timing $slew] 0]
+                    foreach delay $delay_row transition $transition_row load $loads {
+                        if {![string is double -strict $delay] || ![string is double -strict $transition]} {
+                            error "settling: $cell $pin $edge has a missing or garbled value at slew $slew"
+                        }
+                        set needed [expr {$delay + 3.0 * $transition - $ramp / 2.0}]
+                        if {![llength $slowest] || $needed > [lindex $slowest 0]} {
+                            set slowest [list $needed $cell $pin $edge $slew $load]
+                        }
                     }
                 }
             }

@@ -137,23 +137,29 @@ proc settling_figures {first second} {
         fall_transition [lrepeat 7 [lrepeat 7 0.1]]]]
 }
 case settling_slower_last {the slower edge is found when it comes last} {
-    lrange [char::slowest_settling burnish__inv_2 [settling_figures 2.0 1.0]] 1 end
+    lrange [char::slowest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0]]] 1 end
 } {burnish__inv_2 Y rise 0.01 0.3200000}
 case settling_slower_first {the slower edge is found when it comes first} {
-    lrange [char::slowest_settling burnish__inv_2 [settling_figures 1.0 2.0]] 1 end
+    lrange [char::slowest_settling [dict create burnish__inv_2 [settling_figures 1.0 2.0]]] 1 end
 } {burnish__inv_2 Y fall 0.01 0.0005000}
+case settling_slower_cell_last {the slower cell is found when it comes last} {
+    lrange [char::slowest_settling [dict create burnish__inv_4 [settling_figures 1.0 1.5] burnish__inv_2 [settling_figures 2.0 1.0]]] 1 end
+} {burnish__inv_2 Y rise 0.01 0.3200000}
+case settling_slower_cell_first {the slower cell is found when it comes first} {
+    lrange [char::slowest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0] burnish__inv_4 [settling_figures 1.0 1.5]]] 1 end
+} {burnish__inv_2 Y rise 0.01 0.3200000}
 case settling_needed {the time needed runs from the input's 50% point to three transitions past the output's} {
-    format %.4f [lindex [char::slowest_settling burnish__inv_2 [settling_figures 2.0 1.0]] 0]
+    format %.4f [lindex [char::slowest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0]]] 0]
 } [format %.4f [expr {2.0 + 0.3 - 0.01 / 0.6 / 2}]]
 case settling_garbled {a garbled table value is refused} {
     set figures [settling_figures 2.0 1.0]
     dict set figures outputs Y cell_rise [lreplace [dict get $figures outputs Y cell_rise] 3 3 {0.1 0.1 O.1 0.1 0.1 0.1 0.1}]
-    refused {char::slowest_settling burnish__inv_2 $figures}
+    refused {char::slowest_settling [dict create burnish__inv_2 $figures]}
 } {settling: burnish__inv_2 Y rise has a missing or garbled value at slew 0.122474}
 case settling_short_table {a table with a row missing is refused} {
     set figures [settling_figures 2.0 1.0]
     dict set figures outputs Y cell_fall [lrange [dict get $figures outputs Y cell_fall] 0 5]
-    refused {char::slowest_settling burnish__inv_2 $figures}
+    refused {char::slowest_settling [dict create burnish__inv_2 $figures]}
 } {settling: burnish__inv_2 Y fall has fewer table rows than slews}
 case settling_at_limit {an edge that needs exactly the settling time passes} {
     string match {*needs 10.00 ns of 10 ns*} [char::settling_line {10.0 cell Y rise 1.5 0.31}]
