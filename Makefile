@@ -36,9 +36,13 @@ KIT_NEAREST := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__cl
     sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__clkbuf_16
 KIT_CORES := 2
 
+# Test files but the block's, the longest first, each run as a process of its own
+TEST_NAMES := $(basename $(notdir $(wildcard tests/*.test)))
+CELL_TESTS := $(filter seam,$(TEST_NAMES)) $(filter-out seam block,$(TEST_NAMES))
+
 export PDK_ROOT PDK
 
-.PHONY: all views char-central char block pictures seam access pinaccess kit-nearest kit-report kit-seam kit-access kit-signoff signoff test unit update clean
+.PHONY: all views char-central char block pictures seam access pinaccess kit-nearest kit-report kit-seam kit-access kit-signoff signoff test unit cell-tests $(CELL_TESTS:%=test-%) update clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -73,7 +77,8 @@ char-central: $(BUILD)/char/central.done
 
 char: $(CHAR_DONE)
 
-CHAR_INPUTS := $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) benches/dynamic_mux_2.spice
+CHAR_INPUTS := $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) benches/dynamic_mux_2.spice \
+    qa/kit_report.tcl qa/kit_files.tcl qa/kit_cells.py qa/access.tcl signoff/burnish.toml signoff/kit.toml
 
 $(BUILD)/char/central.done: $(CHAR_INPUTS)
 	tclsh char/characterise.tcl --group central
@@ -128,7 +133,7 @@ doc/block.png: $(BLOCK)/6_final.gds block/picture.py
 seam: $(BUILD)/reports/seam.md
 
 $(BUILD)/reports/seam.md: $(GDS) qa/seam.tcl qa/seam_rows.py qa/kit_files.tcl
-	tclsh qa/seam.tcl --out $(SEAM) --library $(GDS) --summary $@ \
+	tclsh qa/seam.tcl --out $(SEAM) --library $(GDS) --summary $@ --jobs $(KIT_CORES) \
 	    --kit $(KIT_NEAREST) --kit-summary $(SEAM)/kit_nearest.md --how "make seam"
 
 # Count on-track access points of every pin but supply and well pins
@@ -188,13 +193,19 @@ update: views char block seam pinaccess
 unit:
 	tclsh tests/all.tcl
 
+# Run the cell tests side by side, each line marked with its file
+cell-tests: $(CELL_TESTS:%=test-%)
+
+$(CELL_TESTS:%=test-%): test-%:
+	set -o pipefail; tclsh tests/all.tcl -file $*.test 2>&1 | sed -u 's/^/$*.test: /'
+
 # Build, test and sign off in stages, each stopping the run when it fails
 test:
 	@t0=$$(date +%s); \
 	$(MAKE) --no-print-directory views && t1=$$(date +%s) && echo "stage: views $$((t1 - t0)) s" && \
 	$(MAKE) --no-print-directory char-central && tc=$$(date +%s) && echo "stage: char central $$((tc - t1)) s" && \
 	$(MAKE) --no-print-directory char && t2=$$(date +%s) && echo "stage: char other $$((t2 - tc)) s" && \
-	tclsh tests/all.tcl -notfile block.test && t3=$$(date +%s) && echo "stage: cell tests $$((t3 - t2)) s" && \
+	$(MAKE) --no-print-directory cell-tests && t3=$$(date +%s) && echo "stage: cell tests $$((t3 - t2)) s" && \
 	$(MAKE) --no-print-directory block && t4=$$(date +%s) && echo "stage: block $$((t4 - t3)) s" && \
 	tclsh tests/all.tcl -file block.test && t5=$$(date +%s) && echo "stage: block tests $$((t5 - t4)) s" && \
 	$(MAKE) --no-print-directory seam && t6=$$(date +%s) && echo "stage: seam $$((t6 - t5)) s" && \

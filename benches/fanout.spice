@@ -3,6 +3,6 @@
 vsup sup 0 {vdd}
 .include $ROOT/benches/fanout_circuit.spice
 
-.tran 0.1p 3n 0 0.1p
+.tran 0.1p 0.7n 0 0.1p
 .include $ROOT/benches/fanout_measures.spice
 .end

@@ -2,8 +2,8 @@
 .include $ROOT/benches/dynamic_mux_2.spice
 
 * Precharge with CLK low, then evaluate with CLK high while S rises
-vclk clock 0 PWL(0 0 1n 0 {1n+ramp} {vdd})
-vfanout fanout_in 0 PWL(0 0 2n 0 {2n+ramp} {vdd})
+vclk clock 0 PWL(0 0 0.1n 0 {0.1n+ramp} {vdd})
+vfanout fanout_in 0 PWL(0 0 0.3n 0 {0.3n+ramp} {vdd})
 
 * 3 multiplexers: clkbuf_8 drives S, inv_2 drives S_N, D0 at 0 and D1 at 1
 xbuf_n3 fanout_in 0 0 sup sup s_n3 burnish__clkbuf_8

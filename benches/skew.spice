@@ -3,6 +3,6 @@
 vsup sup 0 {vdd}
 .include $ROOT/benches/skew_circuit.spice
 
-.tran 0.1p 7n 0 0.1p
+.tran 0.1p 1.4n 0 0.1p
 .include $ROOT/benches/skew_measures.spice
 .end

@@ -1,5 +1,5 @@
 * clkdiff_4 skew circuit: three copies at equal and unequal loads
-vskew skew_in 0 PWL(0 0 1n 0 {1n+ramp} {vdd} 4n {vdd} {4n+ramp} 0)
+vskew skew_in 0 PWL(0 0 0.1n 0 {0.1n+ramp} {vdd} 0.9n {vdd} {0.9n+ramp} 0)
 
 * Equal loads of 0.01 pF
 xequal skew_in 0 0 sup sup clk_equal clkn_equal burnish__clkdiff_4

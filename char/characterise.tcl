@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {library deck run results table figures liberty views} {
     source [file join [file dirname [info script]] $part.tcl]
 }
+source [file join [file dirname [info script]] .. qa kit_report.tcl]
 set build [file join $root build]
 set usage "usage: tclsh char/characterise.tcl --group GROUP ?CORNER ...?\n       tclsh char/characterise.tcl --views ?CORNER ...?"
 cd $root
@@ -36,7 +37,40 @@ proc kit_cells {group} {
     lmap bench [char::benches $group] { expr {[lindex $bench 3] eq "kit" ? [lindex $bench 0] : [continue]} }
 }
 
-# Simulate one group: extract its cells, then one deck and one ngspice process a corner
+# Extract some cells with resistance and capacitance through a configuration
+proc extract {config cells args} {
+    global build
+    if {![llength $cells]} {
+        return
+    }
+    if {[catch {exec signoff extract $config {*}$args {*}$cells 2>@1} output]} {
+        puts stderr $output
+        error "signoff extract $config failed"
+    }
+    foreach cell $cells {
+        if {![file exists [file join $build extracted $cell.spice]]} {
+            error "signoff extract wrote no netlist for $cell"
+        }
+    }
+}
+
+# Run one deck a corner and stop on a failed one
+proc run_corners {decks group} {
+    array set finished [char::run_decks $decks]
+    set failed 0
+    foreach {corner deck} $decks {
+        lassign $finished($corner) status message seconds
+        if {$status} {
+            puts stderr "char: FAIL ngspice on [file tail $deck] of the $group group at $corner: $message"
+            set failed 1
+        }
+    }
+    if {$failed} { exit 1 }
+}
+
+# Simulate one group: extract its cells, then two decks a corner, each corner
+# in its own ngspice process. The first deck's first table row gives the
+# settling time of each load in the second.
 if {$mode eq "--group"} {
     set library [char::group_cells $group]
     set kit [kit_cells $group]
@@ -44,40 +78,50 @@ if {$mode eq "--group"} {
         puts stderr "char: FAIL the $group group holds no cell"
         exit 1
     }
-    puts "char: extracting [join [concat $library $kit] {, }]"
-    if {[catch {exec signoff extract signoff/burnish.toml {*}$library {*}$kit 2>@1} output]} {
-        puts stderr $output
-        puts stderr "char: FAIL signoff extract"
+    puts "char: extracting [join [concat $library $kit] {, }] with resistance"
+    if {[catch {
+        extract signoff/burnish.toml $library
+        set lef [kit_report::read_lef [kit_files::pdk_file $kit_report::kit_lef]]
+        kit_report::check_cells $lef $kit [kit_files::pdk_file $kit_report::kit_lef]
+        kit_report::write_kit_views [file join $build kit char_$group] $kit $lef
+        extract signoff/kit.toml $kit -D run=char_$group
+    } message]} {
+        puts stderr "char: FAIL $message"
         exit 1
     }
-    foreach cell [concat $library $kit] {
-        if {![file exists [file join $build extracted $cell.spice]]} {
-            puts stderr "char: FAIL signoff extract wrote no netlist for $cell"
-            exit 1
-        }
-    }
 
+    set started [clock milliseconds]
     set decks {}
     foreach corner $selected {
         set folder [file join $build char $corner $group]
         file delete -force $folder
         file mkdir $folder
-        set deck [file join $folder char.spice]
-        set expected [char::write_deck $deck $corner [file join $build extracted] $group]
-        puts "char: $group group at $corner, [llength $expected] measurements"
+        set deck [file join $folder first.spice]
+        set expected [char::write_first_deck $deck $corner [file join $build extracted] $group]
+        char::write_keys [file join $folder first.keys] $expected
+        puts "char: $group group at $corner, first deck, [llength $expected] measurements"
         dict set decks $corner $deck
     }
-    set started [clock milliseconds]
-    array set finished [char::run_decks $decks]
-    set failed 0
+    run_corners $decks $group
+
+    set decks {}
     foreach corner $selected {
-        lassign $finished($corner) status message seconds
-        if {$status} {
-            puts stderr "char: FAIL ngspice on the $group group at $corner: $message"
-            set failed 1
+        set folder [file join $build char $corner $group]
+        if {[catch {
+            set results [char::read_deck_results $folder first]
+            set windows [char::settling_windows $results $library]
+        } message]} {
+            puts stderr "char: FAIL at $corner: $message"
+            exit 1
         }
+        puts "char: $group group at $corner, settling times of the later rows: [join $windows {, }] ns"
+        set deck [file join $folder char.spice]
+        set expected [char::write_deck $deck $corner [file join $build extracted] $group $windows]
+        char::write_keys [file join $folder char.keys] $expected
+        puts "char: $group group at $corner, second deck, [llength $expected] measurements"
+        dict set decks $corner $deck
     }
-    if {$failed} { exit 1 }
+    run_corners $decks $group
     puts "char: $group group finished in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     exit 0
 }
@@ -100,8 +144,9 @@ foreach corner $selected {
                 continue
             }
             set folder [file join $build char $corner $group]
-            set expected [char::write_deck [file join $folder promised.spice] $corner [file join $build extracted] $group]
-            set results [dict merge $results [char::read_results [file join $folder char.log] $expected]]
+            foreach deck {first char} {
+                set results [char::merge_results $results [char::read_deck_results $folder $deck]]
+            }
         }
 
         # Turn the results into Liberty, the side-by-side table and the studies
@@ -110,8 +155,8 @@ foreach corner $selected {
             dict set figures $cell [char::cell_figures $results $cell $corner [dict get $areas $cell]]
         }
 
-        # Refuse tables whose slowest edge has not settled before the next edge
-        puts "char: slowest edge at $corner, [char::settling_line [char::slowest_settling $figures]]"
+        # Refuse tables with an edge that has not settled before the next edge
+        puts "char: tightest edge at $corner, [char::settling_line [char::tightest_settling $figures]]"
 
         # Hold each output's largest load to the kit's rule at the typical corner
         if {$corner eq "tt"} {
@@ -125,7 +170,7 @@ foreach corner $selected {
         set name [dict get $char::corners $corner liberty]
         char::write_liberty [file join $build lib $name.lib] $corner $figures
         puts "char: wrote build/lib/$name.lib"
-        char::write_side_by_side [file join $build reports side_by_side_$corner.md] $corner $results $areas
+        char::write_side_by_side [file join $build reports side_by_side_$corner.md] $corner $results $areas [file join $build extracted]
         puts "char: wrote build/reports/side_by_side_$corner.md"
         char::write_lines [file join $build char $corner study.txt] \
             [list "* skew and fan-out studies at $corner, written by char/characterise.tcl" {*}[char::study_lines $results]]

@@ -1,4 +1,4 @@
-# ngspice deck for one corner
+# ngspice decks of one corner
 
 # Return the measurement lines of one output's two edges
 proc char::edge_measures {index output pin sense vdd} {
@@ -27,8 +27,9 @@ proc char::edge_measures {index output pin sense vdd} {
     return $lines
 }
 
-# Return the measurements and reports of one testbench, and the keys they promise
-proc char::bench_lines {index bench t2 tstop i j vdd} {
+# Return the measurements and reports of one testbench, and the keys they promise.
+# Each point also reports its settling time, so that its log tells the windows.
+proc char::bench_lines {index bench t2 tstop i j vdd settle} {
     lassign $bench cell input outputs
     set lines {}
     set keys {}
@@ -47,27 +48,23 @@ proc char::bench_lines {index bench t2 tstop i j vdd} {
         lappend lines "echo \"RESULT $cell $quantity $i $j \$&${quantity}_$index\""
         lappend keys [list $cell $quantity $i $j]
     }
+    lappend lines "echo \"RESULT $cell settle $i $j ${settle}e-9\""
+    lappend keys [list $cell settle $i $j]
     list $lines $keys
 }
 
-# Return the times of a transient for one input slew
-proc char::timing {slew} {
+# Return the times of a transient for one input slew: each edge has its ramp
+# and then the settling time, by default the full one
+proc char::timing {slew {settle ""}} {
     variable edge_start_ns
     variable settle_ns
-    set ramp [expr {$slew / 0.6}]
-    set t2 [expr {$edge_start_ns + $ramp + $settle_ns}]
-    set tstop [expr {$t2 + $ramp + $settle_ns}]
-    list [format %.6f $ramp] [format %.6f $t2] [format %.6f $tstop]
-}
-
-# Turn testbenches on or off by their supplies and inputs
-proc char::switch_benches {indexes on vdd} {
-    set lines {}
-    foreach k $indexes {
-        set level [expr {$on ? $vdd : 0}]
-        lappend lines "alterparam vdd_$k=$level" "alterparam hi_$k=$level"
+    if {$settle eq ""} {
+        set settle $settle_ns
     }
-    return $lines
+    set ramp [expr {$slew / 0.6}]
+    set t2 [expr {$edge_start_ns + $ramp + $settle}]
+    set tstop [expr {$t2 + $ramp + $settle}]
+    list [format %.6f $ramp] [format %.6f $t2] [format %.6f $tstop]
 }
 
 # Return the first lines of a study's circuit: models, temperature, netlists and supply
@@ -80,93 +77,105 @@ proc char::study_header {title corner pdk setting netlists} {
     lappend lines "vsup sup 0 [dict get $setting vdd]"
 }
 
-# Write the deck of one corner and return the results it promises
-proc char::write_deck {path corner extracted group} {
-    variable cells
+# Return the path of the kit's combined models
+proc char::models {} {
+    file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice
+}
+
+# Return the circuit of some testbenches: models, netlists and one testbench a
+# cell, each with its own supply, input and loads, numbered by its place in the group
+proc char::circuit {title corner extracted benches indexes} {
     variable corners
-    variable slews
-    variable points
     variable first_load
-    variable max_step_ps
     variable edge_start_ns
     variable capacitance_slew
-    variable compare_slew
-    variable compare_load
-    variable study_cell
-    variable study_loads
-    variable study_max_step_ps
-    variable fanout_driver
-    variable fanout_complement
-    variable fanout_mux
-    variable fanout_counts
     set setting [dict get $corners $corner]
     set vdd [dict get $setting vdd]
-    set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set benches [benches $group]
-    set count [llength $benches]
-    set library {}
-    set kit {}
-    for {set k 0} {$k < $count} {incr k} {
-        if {[lindex $benches $k 3] eq "library"} { lappend library $k } else { lappend kit $k }
-    }
-    set expected {}
-
-    set deck [list "* burnish characterisation of the $group group at $corner, written by char/characterise.tcl" \
-        ".lib $pdk [dict get $setting process]" \
+    set lines [list "* $title at $corner, written by char/characterise.tcl" \
+        ".lib [models] [dict get $setting process]" \
         ".temp [dict get $setting temp]" \
         ".option numdgt=10"]
-    foreach bench $benches {
-        lappend deck ".include [file join $extracted [lindex $bench 0].spice]"
+    foreach k $indexes {
+        lappend lines ".include [file join $extracted [lindex $benches $k 0].spice]"
     }
-
-    # Give each cell a testbench with its own supply, input and loads
     set ramp [lindex [timing $capacitance_slew] 0]
-    lappend deck ".param ramp=${ramp}n t1=${edge_start_ns}n t2=20n"
-    for {set k 0} {$k < $count} {incr k} {
+    lappend lines ".param ramp=${ramp}n t1=${edge_start_ns}n t2=20n"
+    foreach k $indexes {
         lassign [lindex $benches $k] cell input outputs
-        lappend deck ".param vdd_$k=$vdd lo_$k=0 hi_$k=$vdd" \
+        lappend lines ".param vdd_$k=$vdd lo_$k=0 hi_$k=$vdd" \
             "vsup_$k sup_$k 0 {vdd_$k}" \
             "vin_$k in_$k 0 PWL(0 {lo_$k} {t1} {lo_$k} {t1+ramp} {hi_$k} {t2} {hi_$k} {t2+ramp} {lo_$k})"
         set nodes {}
         set output 0
         dict for {pin sense} $outputs {
-            lappend deck ".param load_${k}_$output=${first_load}p" \
+            lappend lines ".param load_${k}_$output=${first_load}p" \
                 "cload_${k}_$output out_${k}_$output 0 {load_${k}_$output}"
             lappend nodes out_${k}_$output
             incr output
         }
-        lappend deck "x_$k in_$k 0 0 sup_$k sup_$k [join $nodes] $cell"
+        lappend lines "x_$k in_$k 0 0 sup_$k sup_$k [join $nodes] $cell"
     }
+    return $lines
+}
 
-    set study_index [lsearch -index 0 $benches $study_cell]
-
-    lappend deck ".control" "set noaskquit" "set num_threads=1"
-
-    # Leakage in each input state
-    foreach {state level} [list 0 0 1 $vdd] {
-        for {set k 0} {$k < $count} {incr k} {
-            lappend deck "alterparam lo_$k=$level" "alterparam hi_$k=$level"
+# Return the transistors of an extracted netlist as {instance model drain source} lists
+proc char::transistors {path} {
+    set text [read_text $path "deck: no netlist"]
+    set devices {}
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(sky130_fd_pr__[np]fet_\S+)\s} $line -> instance drain source model]} {
+            lappend devices [list $instance $model $drain $source]
         }
-        lappend deck "reset" "op"
-        for {set k 0} {$k < $count} {incr k} {
+    }
+    if {![llength $devices]} {
+        error "deck: no transistor in $path"
+    }
+    return $devices
+}
+
+# Return the leakage of each cell in each input state, with the drain current
+# and gate-source voltage of each of its transistors
+proc char::leakage_lines {benches indexes extracted vdd expected_name} {
+    upvar 1 $expected_name expected
+    set lines {}
+    foreach {state level} [list 0 0 1 $vdd] {
+        foreach k $indexes {
+            lappend lines "alterparam lo_$k=$level" "alterparam hi_$k=$level"
+        }
+        lappend lines "reset" "op"
+        foreach k $indexes {
             set cell [lindex $benches $k 0]
-            lappend deck "let leakage = -vsup_$k#branch*$vdd" \
+            lappend lines "let leakage = -vsup_$k#branch*$vdd" \
                 "echo \"RESULT $cell leakage_$state 0 0 \$&leakage\""
             dict set expected [list $cell leakage_$state 0 0] 1
+            foreach device [transistors [file join $extracted $cell.spice]] {
+                lassign $device instance model
+                set name "@m.x_$k.[string tolower $instance].m$model"
+                foreach quantity {id vgs} {
+                    lappend lines "let device = $name\[$quantity\]" \
+                        "echo \"RESULT $cell $quantity.$instance.$model $state 0 \$&device\""
+                    dict set expected [list $cell $quantity.$instance.$model $state 0] 1
+                }
+            }
         }
     }
-    for {set k 0} {$k < $count} {incr k} {
-        lappend deck "alterparam lo_$k=0" "alterparam hi_$k=$vdd"
+    foreach k $indexes {
+        lappend lines "alterparam lo_$k=0" "alterparam hi_$k=$vdd"
     }
-    lappend deck "echo \"PROGRESS $corner leakage done\""
+    return $lines
+}
 
-    # Pin capacitance: input charge over the swing
+# Return the input charge of each cell over a rising and a falling ramp
+proc char::capacitance_lines {corner benches indexes vdd expected_name} {
+    variable capacitance_slew
+    variable max_step_ps
+    upvar 1 $expected_name expected
     lassign [timing $capacitance_slew] ramp t2 tstop
-    lappend deck "alterparam ramp=${ramp}n" "alterparam t2=${t2}n" "reset" \
-        "tran 1p ${tstop}n 0 ${max_step_ps}p"
-    for {set k 0} {$k < $count} {incr k} {
+    set lines [list "alterparam ramp=${ramp}n" "alterparam t2=${t2}n" "reset" \
+        "tran 1p ${tstop}n 0 ${max_step_ps}p"]
+    foreach k $indexes {
         set cell [lindex $benches $k 0]
-        lappend deck "meas tran qin_rise_$k integ i(vin_$k) from=0 to=${t2}n" \
+        lappend lines "meas tran qin_rise_$k integ i(vin_$k) from=0 to=${t2}n" \
             "meas tran qin_fall_$k integ i(vin_$k) from=${t2}n to=${tstop}n" \
             "let cin = (qin_fall_$k - qin_rise_$k) / (2 * $vdd)" \
             "set cin_$k = \$&cin" \
@@ -175,75 +184,171 @@ proc char::write_deck {path corner extracted group} {
         dict set expected [list $cell charge_in_rise 0 0] 1
         dict set expected [list $cell charge_in_fall 0 0] 1
     }
-    lappend deck "echo \"PROGRESS $corner pin capacitance done\""
+    lappend lines "echo \"PROGRESS $corner pin capacitance done\""
+}
 
-    # Tables of the library's cells, with the kit cells idle
-    lappend deck {*}[switch_benches $kit 0 $vdd]
-    set total [expr {$points * $points}]
-    set done 0
+# Return the two comparison points of some cells, with the full settling time
+proc char::comparison_lines {corner benches indexes vdd expected_name} {
+    variable compare_slew
+    variable compare_load
+    variable max_step_ps
+    variable settle_ns
+    upvar 1 $expected_name expected
+    set lines {}
+    lassign [timing $compare_slew] ramp t2 tstop
+    foreach {point load_rule} {fanout4 own 0.02pf fixed} {
+        lappend lines "alterparam ramp=${ramp}n" "alterparam t2=${t2}n"
+        foreach k $indexes {
+            if {$load_rule eq "own"} {
+                lappend lines "let load_four = 4 * \$cin_$k" "set load_$k = \$&load_four"
+            } else {
+                lappend lines "set load_$k = ${compare_load}e-12"
+            }
+            set outputs [lindex $benches $k 2]
+            for {set output 0} {$output < [dict size $outputs]} {incr output} {
+                lappend lines "alterparam load_${k}_$output=\$load_$k"
+            }
+        }
+        lappend lines "reset" "tran 1p ${tstop}n 0 ${max_step_ps}p"
+        foreach k $indexes {
+            set cell [lindex $benches $k 0]
+            lassign [bench_lines $k [lindex $benches $k] $t2 $tstop $point 0 $vdd $settle_ns] bench keys
+            lappend lines {*}$bench "echo \"RESULT $cell load $point 0 \$load_$k\""
+            foreach key $keys { dict set expected $key 1 }
+            dict set expected [list $cell load $point 0] 1
+        }
+        lappend lines "echo \"PROGRESS $corner comparison at $point done\""
+    }
+    return $lines
+}
+
+# Return the table points of some slew rows, each with the settling time of its load
+proc char::point_lines {corner group benches indexes rows settles vdd expected_name} {
+    variable cells
+    variable slews
+    variable points
+    variable max_step_ps
+    upvar 1 $expected_name expected
     set arcs {}
-    foreach k $library {
+    foreach k $indexes {
         lassign [lindex $benches $k] cell input outputs
         foreach pin [dict keys $outputs] { lappend arcs "$cell $input to $pin" }
     }
-    foreach slew $slews {
-        set i [lsearch $slews $slew]
-        lassign [timing $slew] ramp t2 tstop
+    set total [expr {[llength $rows] * $points}]
+    set done 0
+    set lines {}
+    foreach i $rows {
         for {set j 0} {$j < $points} {incr j} {
-            lappend deck "alterparam ramp=${ramp}n" "alterparam t2=${t2}n"
-            foreach k $library {
+            set settle [lindex $settles $j]
+            lassign [timing [lindex $slews $i] $settle] ramp t2 tstop
+            lappend lines "alterparam ramp=${ramp}n" "alterparam t2=${t2}n"
+            foreach k $indexes {
                 lassign [lindex $benches $k] cell input outputs
                 set output 0
                 foreach pin [dict keys $outputs] {
                     set load [lindex [loads [dict get $cells $cell outputs $pin max_load]] $j]
-                    lappend deck "alterparam load_${k}_$output=${load}p"
+                    lappend lines "alterparam load_${k}_$output=${load}p"
                     incr output
                 }
             }
-            lappend deck "reset" "tran 1p ${tstop}n 0 ${max_step_ps}p"
-            foreach k $library {
-                lassign [bench_lines $k [lindex $benches $k] $t2 $tstop $i $j $vdd] lines keys
-                lappend deck {*}$lines
+            lappend lines "reset" "tran 1p ${tstop}n 0 ${max_step_ps}p"
+            foreach k $indexes {
+                lassign [bench_lines $k [lindex $benches $k] $t2 $tstop $i $j $vdd $settle] bench keys
+                lappend lines {*}$bench
                 foreach key $keys { dict set expected $key 1 }
             }
             incr done
-            lappend deck "echo \"PROGRESS $corner $group tables of [join $arcs {, }]: $done of $total points done\""
+            lappend lines "echo \"PROGRESS $corner $group tables of [join $arcs {, }]: $done of $total points done\""
         }
     }
+    return $lines
+}
 
-    # Comparison points for every cell, the kit's included
-    lappend deck {*}[switch_benches $kit 1 $vdd]
-    lassign [timing $compare_slew] ramp t2 tstop
-    foreach {point load_rule} {fanout4 own 0.02pf fixed} {
-        lappend deck "alterparam ramp=${ramp}n" "alterparam t2=${t2}n"
-        for {set k 0} {$k < $count} {incr k} {
-            if {$load_rule eq "own"} {
-                lappend deck "let load_four = 4 * \$cin_$k" "set load_$k = \$&load_four"
-            } else {
-                lappend deck "set load_$k = ${compare_load}e-12"
-            }
-            set outputs [lindex $benches $k 2]
-            for {set output 0} {$output < [dict size $outputs]} {incr output} {
-                lappend deck "alterparam load_${k}_$output=\$load_$k"
-            }
-        }
-        lappend deck "reset" "tran 1p ${tstop}n 0 ${max_step_ps}p"
-        for {set k 0} {$k < $count} {incr k} {
-            set cell [lindex $benches $k 0]
-            lassign [bench_lines $k [lindex $benches $k] $t2 $tstop $point 0 $vdd] lines keys
-            lappend deck {*}$lines "echo \"RESULT $cell load $point 0 \$load_$k\""
-            foreach key $keys { dict set expected $key 1 }
-            dict set expected [list $cell load $point 0] 1
-        }
-        lappend deck "echo \"PROGRESS $corner comparison at $point done\""
+# Return the library's and the kit's places in a group's testbenches
+proc char::bench_places {benches} {
+    set library {}
+    set kit {}
+    for {set k 0} {$k < [llength $benches]} {incr k} {
+        if {[lindex $benches $k 3] eq "library"} { lappend library $k } else { lappend kit $k }
+    }
+    list $library $kit
+}
+
+# Write the first deck of one corner: the library cells' leakage, pin
+# capacitance, comparison points and first table row, all with the full
+# settling time. Return the results it promises.
+proc char::write_first_deck {path corner extracted group} {
+    variable corners
+    variable points
+    variable settle_ns
+    set vdd [dict get $corners $corner vdd]
+    set benches [benches $group]
+    lassign [bench_places $benches] library kit
+    set expected {}
+    set deck [circuit "burnish characterisation of the $group group, first deck" $corner $extracted $benches $library]
+    lappend deck ".control" "set noaskquit" "set num_threads=1"
+    lappend deck {*}[leakage_lines $benches $library $extracted $vdd expected] \
+        "echo \"PROGRESS $corner leakage done\""
+    lappend deck {*}[capacitance_lines $corner $benches $library $vdd expected]
+    lappend deck {*}[comparison_lines $corner $benches $library $vdd expected]
+    lappend deck {*}[point_lines $corner $group $benches $library 0 [lrepeat $points $settle_ns] $vdd expected]
+    lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
+    write_lines $path $deck
+    return [dict keys $expected]
+}
+
+# Write the second deck of one corner: the other table rows with the settling
+# time of each load, then the kit cells in a circuit of their own, then the
+# studies. Return the results it promises.
+proc char::write_deck {path corner extracted group settles} {
+    variable corners
+    variable slews
+    variable study_cell
+    variable study_loads
+    variable study_max_step_ps
+    variable study_edges_ns
+    variable study_stop_ns
+    variable fanout_driver
+    variable fanout_complement
+    variable fanout_mux
+    variable fanout_counts
+    variable fanout_clock_ns
+    variable fanout_edge_ns
+    variable fanout_stop_ns
+    set setting [dict get $corners $corner]
+    set vdd [dict get $setting vdd]
+    set benches [benches $group]
+    lassign [bench_places $benches] library kit
+    set folder [file dirname [file normalize $path]]
+    set expected {}
+
+    set deck [circuit "burnish characterisation of the $group group" $corner $extracted $benches $library]
+    lappend deck ".control" "set noaskquit" "set num_threads=1"
+    set rows {}
+    for {set i 1} {$i < [llength $slews]} {incr i} { lappend rows $i }
+    lappend deck {*}[point_lines $corner $group $benches $library $rows $settles $vdd expected]
+
+    # Kit cells, which only the comparison points need, kept out of the tables
+    if {[llength $kit]} {
+        set kit_path [file join $folder kit.spice]
+        set circuit [circuit "nearest kit cells of the $group group" $corner $extracted $benches $kit]
+        write_lines $kit_path [list {*}$circuit ".end"]
+        lappend deck "source $kit_path"
+        lappend deck {*}[leakage_lines $benches $kit $extracted $vdd expected] \
+            "echo \"PROGRESS $corner kit leakage done\""
+        lappend deck {*}[capacitance_lines $corner $benches $kit $vdd expected]
+        lappend deck {*}[comparison_lines $corner $benches $kit $vdd expected]
     }
 
-    # The skew study in a circuit of its own, at the bench's edge, loads and time step
-    if {$study_index >= 0} {
+    # The skew study in a circuit of its own, at the bench's edges, loads and time step
+    if {[lsearch -index 0 $benches $study_cell] >= 0} {
         set half [expr {$vdd / 2.0}]
-        set study_path [file join [file dirname [file normalize $path]] study.spice]
-        set study [study_header "skew study" $corner $pdk $setting [list [file join $extracted $study_cell.spice]]]
-        lappend study "vin in 0 PWL(0 0 1n 0 1.08333n $vdd 4n $vdd 4.08333n 0)"
+        set ramp [lindex [timing 0.05] 0]
+        lassign $study_edges_ns rise fall
+        set study_path [file join $folder study.spice]
+        set study [study_header "skew study" $corner [models] $setting [list [file join $extracted $study_cell.spice]]]
+        lappend study [format "vin in 0 PWL(0 0 %gn 0 %gn %s %gn %s %gn 0)" $rise [expr {$rise + $ramp}] $vdd \
+            $fall $vdd [expr {$fall + $ramp}]]
         foreach {case case_loads} $study_loads {
             lassign $case_loads clk_load clkn_load
             lappend study "x_$case in 0 0 sup sup clk_$case clkn_$case $study_cell" \
@@ -252,7 +357,7 @@ proc char::write_deck {path corner extracted group} {
         lappend study ".end"
         write_lines $study_path $study
         lappend deck "source $study_path"
-        lappend deck "tran 0.1p 5.5n 0 ${study_max_step_ps}p"
+        lappend deck "tran 0.1p ${study_stop_ns}n 0 ${study_max_step_ps}p"
         foreach {case case_loads} $study_loads {
             foreach {edge clk_edge clkn_edge} {rise rise fall fall fall rise} {
                 lappend deck "meas tran skew_${edge}_$case trig v(clk_$case) val=$half $clk_edge=1 targ v(clkn_$case) val=$half $clkn_edge=1" \
@@ -266,10 +371,12 @@ proc char::write_deck {path corner extracted group} {
     # The fan-out study in a circuit of its own, at the fan-out bench's edges and counts
     if {[lsearch -index 0 $benches $fanout_driver] >= 0} {
         set half [expr {$vdd / 2.0}]
-        set fanout_path [file join [file dirname [file normalize $path]] fanout_study.spice]
-        set fanout [study_header "fan-out study" $corner $pdk $setting [list [file join $extracted $fanout_driver.spice] \
+        set ramp [lindex [timing 0.05] 0]
+        set fanout_path [file join $folder fanout_study.spice]
+        set fanout [study_header "fan-out study" $corner [models] $setting [list [file join $extracted $fanout_driver.spice] \
             [file join $extracted $fanout_complement.spice] [file normalize $fanout_mux]]]
-        lappend fanout "vclock clock 0 PWL(0 0 1n 0 1.08333n $vdd)" "vin in 0 PWL(0 0 2n 0 2.08333n $vdd)"
+        lappend fanout [format "vclock clock 0 PWL(0 0 %gn 0 %gn %s)" $fanout_clock_ns [expr {$fanout_clock_ns + $ramp}] $vdd] \
+            [format "vin in 0 PWL(0 0 %gn 0 %gn %s)" $fanout_edge_ns [expr {$fanout_edge_ns + $ramp}] $vdd]
         foreach count $fanout_counts {
             lappend fanout "x_driver_$count in 0 0 sup sup select_$count $fanout_driver" \
                 "x_complement_$count in 0 0 sup sup select_n_$count $fanout_complement"
@@ -279,7 +386,7 @@ proc char::write_deck {path corner extracted group} {
         }
         lappend fanout ".end"
         write_lines $fanout_path $fanout
-        lappend deck "source $fanout_path" "tran 0.1p 3n 0 ${study_max_step_ps}p"
+        lappend deck "source $fanout_path" "tran 0.1p ${fanout_stop_ns}n 0 ${study_max_step_ps}p"
         foreach count $fanout_counts {
             for {set index 1} {$index <= $count} {incr index} {
                 lappend deck "meas tran fanout_${count}_$index trig v(in) val=$half rise=1 targ v(out_${count}_$index) val=$half rise=1" \

@@ -3,7 +3,8 @@
 # Return the internal energy of each edge window in pJ: less leakage and the C V^2 of each rising load
 proc char::window_energy {results cell i j vdd slew leakage rising_loads} {
     variable edge_start_ns
-    lassign [timing $slew] ramp t2 tstop
+    set settle [expr {[dict get $results [list $cell settle $i $j]] * 1e9}]
+    lassign [timing $slew $settle] ramp t2 tstop
     set t1 $edge_start_ns
     lassign $leakage leak_high leak_low
     lassign $rising_loads first_loads second_loads
@@ -75,15 +76,18 @@ proc char::cell_figures {results cell corner area} {
     set figures [dict create area $area leakage [dict create 1 $high 0 $low] \
         capacitance [capacitance $results $cell $vdd $corner]]
 
-    # Tables in ns and pJ for each output
+    # Tables in ns and pJ for each output, and the settling time of each point
     dict for {pin sense} $outputs {
         foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             dict set figures outputs $pin $kind {}
         }
     }
+    dict set figures settle {}
     for {set i 0} {$i < $points} {incr i} {
         set rows {}
+        set settles {}
         for {set j 0} {$j < $points} {incr j} {
+            lappend settles [expr {[dict get $results [list $cell settle $i $j]] * 1e9}]
             set loads [lmap pin [dict keys $outputs] {
                 lindex [loads [dict get $spec outputs $pin max_load]] $j
             }]
@@ -105,6 +109,7 @@ proc char::cell_figures {results cell corner area} {
             lassign $key pin kind
             dict set figures outputs $pin $kind [concat [dict get $figures outputs $pin $kind] [list $row]]
         }
+        dict lappend figures settle $settles
     }
     return $figures
 }
@@ -203,45 +208,94 @@ proc char::least_squares_slope {points} {
     expr {$covariance / $variance}
 }
 
-# Return the output edge of any cell that needs the longest time to settle, as
-# {needed_ns cell pin edge slew load}, from figures of cell_figures by cell. A
-# single-pole edge reaches 99% of its swing 2.82 of its 20% to 80% transitions
-# after its 50% point, so three transitions are allowed, and the time runs from
-# the input's 50% point.
-proc char::slowest_settling {figures} {
+# Return the time that an edge needs to settle after its input ramp ends, in
+# ns. A single-pole edge reaches 99% of its swing 2.82 of its 20% to 80%
+# transitions after its 50% point, so three transitions are allowed, and the
+# time runs from the input's 50% point.
+proc char::settling_need {delay transition slew} {
+    expr {$delay + 3.0 * $transition - [lindex [timing $slew] 0] / 2.0}
+}
+
+# Return the settling time of each load for the table rows after the first,
+# in ns, from the first row of every output in a group's results: the slowest
+# need at that load, times the factor, plus the margin, rounded up to 0.01 ns
+proc char::settling_windows {results cells} {
     variable slews
-    set slowest {}
+    variable points
+    variable settle_ns
+    variable window_factor
+    variable window_margin_ns
+    set slew [lindex $slews 0]
+    set windows {}
+    for {set j 0} {$j < $points} {incr j} {
+        set slowest {}
+        foreach cell $cells {
+            foreach pin [dict keys [dict get $char::cells $cell outputs]] {
+                foreach {delay_kind transition_kind} {cell_rise rise_transition cell_fall fall_transition} {
+                    set values {}
+                    foreach kind [list $delay_kind $transition_kind] {
+                        set key [list $cell $pin.$kind 0 $j]
+                        if {![dict exists $results $key] || ![string is double -strict [dict get $results $key]]} {
+                            error "settling: no $pin.$kind of $cell at the first slew and load $j"
+                        }
+                        lappend values [expr {[dict get $results $key] * 1e9}]
+                    }
+                    set need [settling_need {*}$values $slew]
+                    if {$need > $settle_ns} {
+                        error "settling: $cell $pin.$delay_kind at the first slew and load $j needs [format %.2f $need] ns of $settle_ns ns to settle"
+                    }
+                    if {![llength $slowest] || $need > $slowest} {
+                        set slowest $need
+                    }
+                }
+            }
+        }
+        if {![llength $slowest]} {
+            error "settling: no output to take the settling times from"
+        }
+        set window [expr {$window_factor * max($slowest, 0.0) + $window_margin_ns}]
+        lappend windows [format %.2f [expr {ceil($window * 100.0 - 1e-6) / 100.0}]]
+    }
+    return $windows
+}
+
+# Return the output edge of any cell with the least margin between the time
+# that it needs to settle and the settling time of its point, as {needed_ns
+# window_ns cell pin edge slew load}, from figures of cell_figures by cell
+proc char::tightest_settling {figures} {
+    variable slews
+    set tightest {}
     dict for {cell cell_figures} $figures {
         dict for {pin tables} [dict get $cell_figures outputs] {
             set loads [loads [dict get [dict get $char::cells $cell] outputs $pin max_load]]
             foreach {edge delay_kind transition_kind} {rise cell_rise rise_transition fall cell_fall fall_transition} {
-                foreach slew $slews delay_row [dict get $tables $delay_kind] transition_row [dict get $tables $transition_kind] {
-                    if {$delay_row eq "" || $transition_row eq ""} {
+                foreach slew $slews delay_row [dict get $tables $delay_kind] transition_row [dict get $tables $transition_kind] \
+                        window_row [dict get $cell_figures settle] {
+                    if {$delay_row eq "" || $transition_row eq "" || $window_row eq ""} {
                         error "settling: $cell $pin $edge has fewer table rows than slews"
                     }
-                    set ramp [lindex [timing $slew] 0]
-                    foreach delay $delay_row transition $transition_row load $loads {
-                        if {![string is double -strict $delay] || ![string is double -strict $transition]} {
+                    foreach delay $delay_row transition $transition_row window $window_row load $loads {
+                        if {![string is double -strict $delay] || ![string is double -strict $transition]
+                                || ![string is double -strict $window]} {
                             error "settling: $cell $pin $edge has a missing or garbled value at slew $slew"
                         }
-                        set needed [expr {$delay + 3.0 * $transition - $ramp / 2.0}]
-                        if {![llength $slowest] || $needed > [lindex $slowest 0]} {
-                            set slowest [list $needed $cell $pin $edge $slew $load]
+                        set needed [settling_need $delay $transition $slew]
+                        if {![llength $tightest] || $window - $needed < [lindex $tightest 1] - [lindex $tightest 0]} {
+                            set tightest [list $needed $window $cell $pin $edge $slew $load]
                         }
                     }
                 }
             }
         }
     }
-    return $slowest
+    return $tightest
 }
 
-# Describe the slowest edge, and refuse it when it needs more than the settling time
-proc char::settling_line {slowest} {
-    variable settle_ns
-    lassign $slowest needed cell pin edge slew load
-    set line "$cell $pin $edge at slew $slew ns and load [format %.4f $load] pF needs [format %.2f $needed] ns of $settle_ns ns to settle"
-    if {$needed > $settle_ns} {
+# Describe the tightest edge, and refuse it when it needs more than its settling time
+proc char::settling_line {tightest} {
+    lassign $tightest needed window cell pin edge slew load
+    set line "$cell $pin $edge at slew $slew ns and load [format %.4f $load] pF needs [format %.2f $needed] ns of its [format %.2f $window] ns to settle"
+    if {$needed > $window} {
         error "settling: $line"
     }
     return $line
@@ -265,4 +319,54 @@ proc char::check_largest_load {cell pin loads transitions {limit 1.5} {step 0.01
         error "largest load: $cell $pin would rise in [format %.4f $next] ns at [format %.2f [expr {$load + $step}]] pF, still within $limit ns"
     }
     format "%s %s rises in %.4f ns at %.2f pF and %.4f ns at %.2f pF" $cell $pin $last $load $next [expr {$load + $step}]
+}
+
+# Return a cell's leakage in nW in each input state, with the part that flows
+# through its off transistors on each rail, by model. A transistor is off when
+# its gate-source voltage is under half the supply, and only one that touches
+# a rail counts, so that each path through a stack counts once. The rest is
+# junction and gate leakage.
+proc char::device_leakage {results cell netlist vdd} {
+    set devices [transistors $netlist]
+    set leakage {}
+    foreach state {0 1} {
+        set total [expr {[dict get $results [list $cell leakage_$state 0 0]] * 1e9}]
+        set rails [dict create VPWR {} VGND {}]
+        foreach device $devices {
+            lassign $device instance model drain source
+            foreach quantity {id vgs} {
+                set key [list $cell $quantity.$instance.$model $state 0]
+                if {![dict exists $results $key] || ![string is double -strict [dict get $results $key]]} {
+                    error "leakage: no $quantity of $instance in $cell with A at $state"
+                }
+                set $quantity [dict get $results $key]
+            }
+            if {abs($vgs) >= $vdd / 2.0} {
+                continue
+            }
+            foreach rail {VPWR VGND} {
+                if {[regexp "^${rail}(__|\$)" $source] || [regexp "^${rail}(__|\$)" $drain]} {
+                    set power [expr {abs($id) * $vdd * 1e9}]
+                    if {[dict exists $rails $rail $model]} {
+                        set power [expr {$power + [dict get $rails $rail $model]}]
+                    }
+                    dict set rails $rail $model $power
+                }
+            }
+        }
+        dict set leakage $state [dict create total $total rails $rails]
+    }
+    return $leakage
+}
+
+# Return the report text of a rail's off transistors, the largest first
+proc char::rail_text {models} {
+    if {![dict size $models]} {
+        return "none"
+    }
+    set parts {}
+    foreach {model power} [lsort -stride 2 -index 1 -real -decreasing $models] {
+        lappend parts "[format %.3f $power] ([string map {sky130_fd_pr__ {}} $model])"
+    }
+    join $parts ", "
 }

@@ -31,6 +31,7 @@ proc char::cell_lines {cell figures} {
             "            when : \"$when\";" "        \}"
     }
     lappend lines "        area : [format %.4f [dict get $figures area]];" \
+        "        cell_footprint : \"[dict get $spec footprint]\";" \
         "        cell_leakage_power : [format %.7f [largest [dict values $leakage]]];"
 
     # Supply pins as the kit names them

@@ -6,28 +6,29 @@ namespace eval char {
 
     # Largest load of each output: the load at which its rise transition at
     # 0.01 ns input slew reaches 1.5 ns at tt, rounded down to 0.01 pF, as the
-    # kit sizes its own. Each output names its nearest kit cell and pin.
+    # kit sizes its own. Each output names its nearest kit cell and pin. Each
+    # family has one footprint, as in the kit, for OpenROAD's footprint match.
     variable cells {
-        burnish__inv_2 {group central input A outputs {
+        burnish__inv_2 {group central footprint burnish__inv input A outputs {
             Y {function "(!A)" sense negative_unate max_load 0.32 kit {sky130_fd_sc_hd__inv_2 Y}}}}
-        burnish__buf_4 {group central input A outputs {
+        burnish__buf_4 {group central footprint burnish__buf input A outputs {
             X {function "(A)" sense positive_unate max_load 0.47 kit {sky130_fd_sc_hd__buf_4 X}}}}
-        burnish__clkbuf_8 {group central input A clock 1 outputs {
+        burnish__clkbuf_8 {group central footprint burnish__clkbuf input A clock 1 outputs {
             X {function "(A)" sense positive_unate max_load 0.91 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
-        burnish__clkdiff_4 {group central input A clock 1 outputs {
+        burnish__clkdiff_4 {group central footprint burnish__clkdiff input A clock 1 outputs {
             CLK {function "(A)" sense positive_unate max_load 0.53 kit {sky130_fd_sc_hd__clkbuf_4 X}}
             CLK_N {function "(!A)" sense negative_unate max_load 0.58 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
-        burnish__inv_4 {group other input A outputs {
+        burnish__inv_4 {group other footprint burnish__inv input A outputs {
             Y {function "(!A)" sense negative_unate max_load 0.64 kit {sky130_fd_sc_hd__inv_4 Y}}}}
-        burnish__inv_8 {group other input A outputs {
+        burnish__inv_8 {group other footprint burnish__inv input A outputs {
             Y {function "(!A)" sense negative_unate max_load 1.05 kit {sky130_fd_sc_hd__inv_8 Y}}}}
-        burnish__buf_2 {group other input A outputs {
+        burnish__buf_2 {group other footprint burnish__buf input A outputs {
             X {function "(A)" sense positive_unate max_load 0.31 kit {sky130_fd_sc_hd__buf_2 X}}}}
-        burnish__buf_8 {group other input A outputs {
+        burnish__buf_8 {group other footprint burnish__buf input A outputs {
             X {function "(A)" sense positive_unate max_load 1.27 kit {sky130_fd_sc_hd__buf_8 X}}}}
-        burnish__clkbuf_4 {group other input A clock 1 outputs {
+        burnish__clkbuf_4 {group other footprint burnish__clkbuf input A clock 1 outputs {
             X {function "(A)" sense positive_unate max_load 0.52 kit {sky130_fd_sc_hd__clkbuf_4 X}}}}
-        burnish__clkbuf_16 {group other input A clock 1 outputs {
+        burnish__clkbuf_16 {group other footprint burnish__clkbuf input A clock 1 outputs {
             X {function "(A)" sense positive_unate max_load 2.07 kit {sky130_fd_sc_hd__clkbuf_16 X}}}}
     }
 
@@ -59,6 +60,19 @@ namespace eval char {
     variable compare_load 0.02
     variable verilog_slew 0.05
     variable verilog_load 0.01
+
+    # Settling time of each load in the table rows after the first: the
+    # slowest need of the first row at that load, with a margin. Every
+    # slower input slew needed less in the ten-cell tables.
+    variable window_factor 1.2
+    variable window_margin_ns 0.2
+
+    # Edges and stop times of the skew and fan-out studies, as in the benches
+    variable study_edges_ns {0.1 0.9}
+    variable study_stop_ns 1.4
+    variable fanout_clock_ns 0.1
+    variable fanout_edge_ns 0.3
+    variable fanout_stop_ns 0.7
 }
 
 # Return the load index of an output: geometric from the first load to its largest

@@ -82,3 +82,39 @@ proc char::largest {values} {
     }
     return $best
 }
+
+# Write the keys that a deck promises, one a line
+proc char::write_keys {path keys} {
+    write_lines $path $keys
+}
+
+# Read the keys that a deck promised, refusing a missing file or a garbled line
+proc char::read_keys {path} {
+    set keys {}
+    foreach line [split [string trim [read_text $path "results: no keys file"]] \n] {
+        if {[catch {llength $line} count] || $count != 4} {
+            error "results: garbled key '$line' in $path"
+        }
+        lappend keys $line
+    }
+    if {![llength $keys]} {
+        error "results: no keys in $path"
+    }
+    return $keys
+}
+
+# Read the results of one deck of a folder against the keys that it promised
+proc char::read_deck_results {folder deck} {
+    read_results [file join $folder $deck.log] [read_keys [file join $folder $deck.keys]]
+}
+
+# Merge two sets of results, refusing a key that both hold
+proc char::merge_results {first second} {
+    dict for {key value} $second {
+        if {[dict exists $first $key]} {
+            error "results: [join $key] comes from two decks"
+        }
+        dict set first $key $value
+    }
+    return $first
+}

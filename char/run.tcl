@@ -11,7 +11,7 @@ proc char::run_decks {decks} {
     foreach {corner deck} $decks {
         set folder [file dirname [file normalize $deck]]
         write_lines [file join $folder .spiceinit] {"set ngbehavior=hsa"}
-        set log [open [file join $folder char.log] w]
+        set log [open [file rootname [file normalize $deck]].log w]
         cd $folder
         set pipe [open "|env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b [file normalize $deck] 2>@1" r]
         cd $here

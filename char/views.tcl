@@ -35,7 +35,7 @@ proc char::cell_text {value scale decimals} {
 }
 
 # Write the side-by-side table of one corner
-proc char::write_side_by_side {path corner results areas} {
+proc char::write_side_by_side {path corner results areas extracted} {
     variable cells
     variable corners
     variable compare_slew
@@ -87,7 +87,36 @@ proc char::write_side_by_side {path corner results areas} {
             lappend lines "| leakage (nW) | [cell_text [dict get $ours leakage] 1 3] | [cell_text [dict get $theirs leakage] 1 3] | [cell_text [kit_value $kit_group cell_leakage_power] 1 3] |" ""
         }
     }
+    lappend lines {*}[leakage_section $corner $results $extracted]
     write_lines $path $lines
+}
+
+# Return the section that splits each cell's leakage between its off transistors
+proc char::leakage_section {corner results extracted} {
+    variable cells
+    variable corners
+    set vdd [dict get $corners $corner vdd]
+    set lines [list "## Leakage by transistor" "" \
+        "Leakage in nW for each input state, from the same operating points. Each rail's column is the current of the transistors that are off (gate-source voltage under half the supply) and touch that rail, times the supply, by model. The rest is junction and gate leakage." "" \
+        "| cell | A | leakage (nW) | off at VPWR (nW) | off at VGND (nW) | rest (nW) |" "|---|---|---|---|---|---|"]
+    set listed {}
+    dict for {cell spec} $cells {
+        set kits [lmap {pin output} [dict get $spec outputs] { lindex [dict get $output kit] 0 }]
+        foreach name [list $cell {*}$kits] {
+            if {$name in $listed} {
+                continue
+            }
+            lappend listed $name
+            set leakage [device_leakage $results $name [file join $extracted $name.spice] $vdd]
+            foreach state {0 1} {
+                set total [dict get $leakage $state total]
+                set rails [dict get $leakage $state rails]
+                set rest [expr {$total - [tcl::mathop::+ 0.0 {*}[dict values [dict get $rails VPWR]] {*}[dict values [dict get $rails VGND]]]}]
+                lappend lines "| $name | $state | [format %.3f $total] | [rail_text [dict get $rails VPWR]] | [rail_text [dict get $rails VGND]] | [format %.3f $rest] |"
+            }
+        }
+    }
+    lappend lines ""
 }
 
 # Return the change of a delay or transition between two comparison points, in ps/fF

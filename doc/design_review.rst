@@ -604,3 +604,72 @@ signoff/kit.toml on every macro of sky130_fd_sc_hd that is 2.72 um high.
      - the driver writes each run's cell list into build/kit/RUN/cells.toml,
        which signoff/kit.toml includes through its run variable.
      - `make kit-nearest` in CI
+
+Fourth review of the plan
+-------------------------
+
+These cases come from a review of the plan's fast corner and dynamic stages,
+which broke them with small ngspice decks of stand-in stages at tt, ss and
+ff. X3 is covered now. The others wait for the parts named by their pending
+keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - With inputs held through precharge, the pull-downs of Fig. 3.7 join
+       VDD to ground through the precharge pfet whenever the top input of a
+       path is high. A stand-in 12-input comparator ended precharge with its
+       dynamic node at 54% of VDD at tt, so the pulse-width check would fail
+       at 2 ns for every stage with the pull-downs.
+     - high
+     - each stage states one input convention. Held stages have no
+       precharge-phase pull-down on a node that an input can join to the
+       dynamic node, and their pulse check holds the top input of the
+       longest path high through precharge. Domino stages see inputs low
+       through precharge and keep the pull-downs.
+     - brief:check:pulse_width and brief:stage:comparator_2 to
+       brief:stage:bec_6 in signoff/pending
+   * - X2
+     - slow_foot cut the foot to a third of its width. From a foot of 1.12 um
+       that is 0.37, below the 0.42 model bin, so ngspice stops. From 1.26 it
+       is 0.42 and the four-high path only 27% slower (250 ps at ss), inside
+       the 500 ps row.
+     - high
+     - slow_foot draws the foot 1.0 long with its width unchanged, and the
+       length is raised if the row does not fail. A test gives
+       stages/size.tcl a width of 0.41, which it must refuse.
+     - brief:fault:slow_foot in signoff/pending
+   * - X3
+     - The ten cells already took 44 minutes on 2 cores, at the 45-minute
+       tripwire, before resistance, the fast corner and the stages. A third
+       corner adds half again to the characterisation, and one ngspice
+       process for each pulse probe would add hundreds of model loads.
+     - high
+     - the budget is repaired before resistance is added, and each landing
+       gives its 2-core stage times. Each pulse search stays in one ngspice
+       process for each stage and corner, and the stage benches run only
+       under `signoff`.
+     - the stage table in the README's CI section
+   * - X4
+     - stages/size.tcl wrote the committed sizes in CI, so `signoff` rebuilt
+       compared the file with itself.
+     - medium
+     - size.tcl writes build/stages/NAME.sizes.spice, which `signoff` rebuilt
+       pairs with the committed copy.
+     - brief:stage:comparator_2 in signoff/pending
+   * - X5
+     - The charge-sharing row gates the output rise, but the second
+       simulation covered only the droop, and the evaluate delay had none, so
+       a check that halved the rise would pass every gate.
+     - medium
+     - plain decks of the worst sequence and of the slowest evaluation give
+       the output rise and the evaluate delay, each held within 5% by its own
+       spec row.
+     - brief:check:charge_sharing in signoff/pending

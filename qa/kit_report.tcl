@@ -182,6 +182,16 @@ proc kit_report::write_views {folder cells lef spice spice_path} {
         "# Cells of the run [file tail $folder], written by qa/kit_report.tcl\n\n\[library\]\ncells = \[$names\]\n"
 }
 
+# Write the views of some kit cells from the kit's LEF, read by read_lef, and its SPICE
+proc kit_report::write_kit_views {folder cells lef} {
+    set spice_path [kit_files::pdk_file $kit_report::kit_spice]
+    set spice [kit_report::read_spice $spice_path]
+    foreach cell $cells {
+        kit_report::cut_spice $spice $cell $spice_path
+    }
+    kit_report::write_views $folder $cells $lef $spice $spice_path
+}
+
 # Run signoff on the written views and return its report.json
 # A kit finding makes signoff exit 1, which is no failure of the run.
 proc kit_report::run_signoff {name cores} {
@@ -663,14 +673,9 @@ proc kit_report::main {arguments} {
         if {[auto_execok signoff] eq ""} {
             kit_report::fail "no signoff command on PATH"
         }
-        set spice_path [kit_files::pdk_file $kit_report::kit_spice]
-        set spice [kit_report::read_spice $spice_path]
-        foreach cell $cells {
-            kit_report::cut_spice $spice $cell $spice_path
-        }
         set name [dict get $options name]
         puts "kit_report: run kit-$name, [llength $cells] cells"
-        kit_report::write_views [file join $root build kit $name] $cells $lef $spice $spice_path
+        kit_report::write_kit_views [file join $root build kit $name] $cells $lef
         set path [kit_report::run_signoff $name [dict get $options cores]]
     }
 

@@ -46,6 +46,8 @@ if {![llength $selected]} {
     exit 1
 }
 
+# Name the work folder after a single file
+set test_run [expr {[llength $selected] == 1 ? [file rootname [lindex $selected 0]] : "all"}]
 source [file join $here common.tcl]
 
 # Run each file in this interpreter

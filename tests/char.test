@@ -128,45 +128,196 @@ case loads_index {a load index runs from 0.0005 pF to the largest load} {
     list [llength $loads] [lindex $loads 0] [lindex $loads end]
 } {7 0.0005000 0.3100000}
 
-# Settling of the slowest edge, with the slower point first and last
-proc settling_figures {first second} {
-    dict create outputs [dict create Y [dict create \
+# Settling of the tightest edge against its own point's settling time, with the tighter point first and last
+proc settling_figures {first second {windows {}}} {
+    if {![llength $windows]} { set windows [lrepeat 7 10.0] }
+    dict create settle [lrepeat 7 $windows] outputs [dict create Y [dict create \
         cell_rise [lrepeat 7 [list {*}[lrepeat 6 0.1] $first]] \
         rise_transition [lrepeat 7 [lrepeat 7 0.1]] \
         cell_fall [lrepeat 7 [list $second {*}[lrepeat 6 0.1]]] \
         fall_transition [lrepeat 7 [lrepeat 7 0.1]]]]
 }
-case settling_slower_last {the slower edge is found when it comes last} {
-    lrange [char::slowest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0]]] 1 end
+case settling_slower_last {the tighter edge is found when it comes last} {
+    lrange [char::tightest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0]]] 2 end
 } {burnish__inv_2 Y rise 0.01 0.3200000}
-case settling_slower_first {the slower edge is found when it comes first} {
-    lrange [char::slowest_settling [dict create burnish__inv_2 [settling_figures 1.0 2.0]]] 1 end
+case settling_slower_first {the tighter edge is found when it comes first} {
+    lrange [char::tightest_settling [dict create burnish__inv_2 [settling_figures 1.0 2.0]]] 2 end
 } {burnish__inv_2 Y fall 0.01 0.0005000}
-case settling_slower_cell_last {the slower cell is found when it comes last} {
-    lrange [char::slowest_settling [dict create burnish__inv_4 [settling_figures 1.0 1.5] burnish__inv_2 [settling_figures 2.0 1.0]]] 1 end
+case settling_slower_cell_last {the tighter cell is found when it comes last} {
+    lrange [char::tightest_settling [dict create burnish__inv_4 [settling_figures 1.0 1.5] burnish__inv_2 [settling_figures 2.0 1.0]]] 2 end
 } {burnish__inv_2 Y rise 0.01 0.3200000}
-case settling_slower_cell_first {the slower cell is found when it comes first} {
-    lrange [char::slowest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0] burnish__inv_4 [settling_figures 1.0 1.5]]] 1 end
+case settling_slower_cell_first {the tighter cell is found when it comes first} {
+    lrange [char::tightest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0] burnish__inv_4 [settling_figures 1.0 1.5]]] 2 end
 } {burnish__inv_2 Y rise 0.01 0.3200000}
+case settling_own_window {a faster edge with a shorter settling time is the tighter one} {
+    set windows {1.0 10 10 10 10 10 10}
+    set tightest [char::tightest_settling [dict create burnish__inv_2 [settling_figures 2.0 0.9 $windows]]]
+    list [format %.4f [lindex $tightest 0]] {*}[lrange $tightest 1 4]
+} [list [format %.4f [expr {0.9 + 0.3 - 0.01 / 0.6 / 2}]] 1.0 burnish__inv_2 Y fall]
 case settling_needed {the time needed runs from the input's 50% point to three transitions past the output's} {
-    format %.4f [lindex [char::slowest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0]]] 0]
+    format %.4f [lindex [char::tightest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0]]] 0]
 } [format %.4f [expr {2.0 + 0.3 - 0.01 / 0.6 / 2}]]
 case settling_garbled {a garbled table value is refused} {
     set figures [settling_figures 2.0 1.0]
     dict set figures outputs Y cell_rise [lreplace [dict get $figures outputs Y cell_rise] 3 3 {0.1 0.1 O.1 0.1 0.1 0.1 0.1}]
-    refused {char::slowest_settling [dict create burnish__inv_2 $figures]}
+    refused {char::tightest_settling [dict create burnish__inv_2 $figures]}
 } {settling: burnish__inv_2 Y rise has a missing or garbled value at slew 0.122474}
 case settling_short_table {a table with a row missing is refused} {
     set figures [settling_figures 2.0 1.0]
     dict set figures outputs Y cell_fall [lrange [dict get $figures outputs Y cell_fall] 0 5]
-    refused {char::slowest_settling [dict create burnish__inv_2 $figures]}
+    refused {char::tightest_settling [dict create burnish__inv_2 $figures]}
 } {settling: burnish__inv_2 Y fall has fewer table rows than slews}
-case settling_at_limit {an edge that needs exactly the settling time passes} {
-    string match {*needs 10.00 ns of 10 ns*} [char::settling_line {10.0 cell Y rise 1.5 0.31}]
+case settling_missing_windows {a cell without its settling times is refused} {
+    set figures [settling_figures 2.0 1.0]
+    dict set figures settle [lrange [dict get $figures settle] 0 5]
+    refused {char::tightest_settling [dict create burnish__inv_2 $figures]}
+} {settling: burnish__inv_2 Y rise has fewer table rows than slews}
+case settling_at_limit {an edge that needs exactly its settling time passes} {
+    string match {*needs 10.00 ns of its 10.00 ns*} [char::settling_line {10.0 10.0 cell Y rise 1.5 0.31}]
 } 1
-case settling_past_limit {an edge that needs 0.01 ns more than the settling time is refused} {
-    refused {char::settling_line {10.01 cell Y rise 1.5 0.31}}
-} {settling: cell Y rise at slew 1.5 ns and load 0.3100 pF needs 10.01 ns of 10 ns to settle}
+case settling_past_limit {an edge that needs 0.01 ns more than its settling time is refused} {
+    refused {char::settling_line {2.51 2.5 cell Y rise 1.5 0.31}}
+} {settling: cell Y rise at slew 1.5 ns and load 0.3100 pF needs 2.51 ns of its 2.50 ns to settle}
+
+# Settling times of the later rows from the first row's results
+proc first_row {cell pin delays transitions} {
+    set results {}
+    for {set j 0} {$j < 7} {incr j} {
+        foreach edge {rise fall} {
+            dict set results [list $cell $pin.cell_$edge 0 $j] [expr {[lindex $delays $j] * 1e-9}]
+            dict set results [list $cell $pin.${edge}_transition 0 $j] [expr {[lindex $transitions $j] * 1e-9}]
+        }
+    }
+    return $results
+}
+set ramp_half [expr {[lindex [char::timing 0.01] 0] / 2.0}]
+case windows_rule {each load's settling time is 1.2 times the slowest need plus 0.2 ns, rounded up} {
+    set results [first_row burnish__inv_2 Y {0.1 0.1 0.1 0.1 0.1 0.5 1.0} {0.1 0.1 0.1 0.1 0.1 0.5 1.5}]
+    char::settling_windows $results burnish__inv_2
+} {0.67 0.67 0.67 0.67 0.67 2.59 6.79}
+case windows_slower_cell_last {the slower cell sets a load's settling time when it comes last} {
+    set results [dict merge [first_row burnish__inv_2 Y [lrepeat 7 0.1] [lrepeat 7 0.1]] \
+        [first_row burnish__inv_4 Y [lrepeat 7 0.1] {0.1 0.1 0.1 0.1 0.1 0.1 1.0}]]
+    lindex [char::settling_windows $results {burnish__inv_2 burnish__inv_4}] end
+} 3.91
+case windows_slower_cell_first {the slower cell sets a load's settling time when it comes first} {
+    set results [dict merge [first_row burnish__inv_2 Y [lrepeat 7 0.1] [lrepeat 7 0.1]] \
+        [first_row burnish__inv_4 Y [lrepeat 7 0.1] {0.1 0.1 0.1 0.1 0.1 0.1 1.0}]]
+    lindex [char::settling_windows $results {burnish__inv_4 burnish__inv_2}] end
+} 3.91
+case windows_fast_floor {an edge that settles before its input ramp ends gets the margin alone} {
+    set results [first_row burnish__inv_2 Y [lrepeat 7 0.001] [lrepeat 7 0.001]]
+    lindex [char::settling_windows $results burnish__inv_2] 0
+} 0.20
+case windows_at_limit {a first-row edge that needs 9.99 ns, just inside 10 ns, gives its load a settling time} {
+    set delay [expr {9.99 - 3.0 + $ramp_half}]
+    set results [first_row burnish__inv_2 Y [list 0.1 0.1 0.1 0.1 0.1 0.1 $delay] [lrepeat 7 1.0]]
+    lindex [char::settling_windows $results burnish__inv_2] end
+} 12.19
+case windows_past_limit {a first-row edge that needs 0.01 ns more than 10 ns is refused} {
+    set delay [expr {10.01 - 3.0 + $ramp_half}]
+    set results [first_row burnish__inv_2 Y [list 0.1 0.1 0.1 0.1 0.1 0.1 $delay] [lrepeat 7 1.0]]
+    refused {char::settling_windows $results burnish__inv_2}
+} {settling: burnish__inv_2 Y.cell_rise at the first slew and load 6 needs 10.01 ns of 10 ns to settle}
+case windows_missing {a first row without a value is refused} {
+    set results [first_row burnish__inv_2 Y [lrepeat 7 0.1] [lrepeat 7 0.1]]
+    dict unset results {burnish__inv_2 Y.fall_transition 0 3}
+    refused {char::settling_windows $results burnish__inv_2}
+} {settling: no Y.fall_transition of burnish__inv_2 at the first slew and load 3}
+case windows_garbled {a garbled first-row value is refused} {
+    set results [first_row burnish__inv_2 Y [lrepeat 7 0.1] [lrepeat 7 0.1]]
+    dict set results {burnish__inv_2 Y.cell_rise 0 2} 1.0e-1O
+    refused {char::settling_windows $results burnish__inv_2}
+} {settling: no Y.cell_rise of burnish__inv_2 at the first slew and load 2}
+
+# Leakage split between the off transistors on each rail
+proc leakage_results {high_vgs_x3} {
+    set results {}
+    foreach state {0 1} total {20e-9 300e-9} {
+        dict set results [list cell_b leakage_$state 0 0] [expr {$total * 1.8}]
+    }
+    # A low: X1 and X2 off in a stack, X4 on, X3 off
+    foreach {instance model id vgs} {
+        X0 sky130_fd_pr__pfet_01v8 1e-12 -1.8
+        X1 sky130_fd_pr__nfet_01v8_lvt 2e-12 -0.1
+        X2 sky130_fd_pr__nfet_01v8_lvt 2e-12 0.0
+        X3 sky130_fd_pr__pfet_01v8 15e-12 0.0
+        X4 sky130_fd_pr__nfet_01v8_lvt 15e-12 1.8
+    } {
+        dict set results [list cell_b id.$instance.$model 0 0] $id
+        dict set results [list cell_b vgs.$instance.$model 0 0] $vgs
+    }
+    # A high: X0 off, X3 on at the given gate-source voltage, X4 off
+    foreach {instance model id vgs} [list \
+        X0 sky130_fd_pr__pfet_01v8 200e-12 0.0 \
+        X1 sky130_fd_pr__nfet_01v8_lvt 200e-12 1.8 \
+        X2 sky130_fd_pr__nfet_01v8_lvt 200e-12 1.8 \
+        X3 sky130_fd_pr__pfet_01v8 90e-12 $high_vgs_x3 \
+        X4 sky130_fd_pr__nfet_01v8_lvt 90e-12 0.0] {
+        dict set results [list cell_b id.$instance.$model 1 0] $id
+        dict set results [list cell_b vgs.$instance.$model 1 0] $vgs
+    }
+    return $results
+}
+proc leakage_rows {results} {
+    set leakage [char::device_leakage $results cell_b [file join $::cases char_leakage_cell.spice] 1.8]
+    lmap state {0 1} {
+        set rails [dict get $leakage $state rails]
+        list [format %.3f [dict get $leakage $state total]] [char::rail_text [dict get $rails VPWR]] [char::rail_text [dict get $rails VGND]]
+    }
+}
+case leakage_split {each state's leakage goes to its off transistors at each rail, a stack counted once} {
+    leakage_rows [leakage_results -1.8]
+} {{36.000 {0.027 (pfet_01v8)} {0.004 (nfet_01v8_lvt)}} {540.000 {0.360 (pfet_01v8)} {0.162 (nfet_01v8_lvt)}}}
+case leakage_half_supply {a transistor at exactly half the supply counts as on} {
+    lindex [leakage_rows [leakage_results -0.9]] 1 1
+} {0.360 (pfet_01v8)}
+case leakage_under_half {a transistor just under half the supply counts as off} {
+    lindex [leakage_rows [leakage_results -0.899]] 1 1
+} {0.522 (pfet_01v8)}
+case leakage_order_larger_last {the larger model is written first when it comes last} {
+    char::rail_text {sky130_fd_pr__nfet_01v8 0.5 sky130_fd_pr__nfet_01v8_lvt 2.0}
+} {2.000 (nfet_01v8_lvt), 0.500 (nfet_01v8)}
+case leakage_order_larger_first {the larger model is written first when it comes first} {
+    char::rail_text {sky130_fd_pr__nfet_01v8_lvt 2.0 sky130_fd_pr__nfet_01v8 0.5}
+} {2.000 (nfet_01v8_lvt), 0.500 (nfet_01v8)}
+case leakage_missing {a transistor without its current is refused} {
+    set results [leakage_results -1.8]
+    dict unset results {cell_b id.X3.sky130_fd_pr__pfet_01v8 1 0}
+    refused {leakage_rows $results}
+} {leakage: no id of X3 in cell_b with A at 1}
+case leakage_garbled {a garbled gate-source voltage is refused} {
+    set results [leakage_results -1.8]
+    dict set results {cell_b vgs.X4.sky130_fd_pr__nfet_01v8_lvt 0 0} 1.8V
+    refused {leakage_rows $results}
+} {leakage: no vgs of X4 in cell_b with A at 0}
+case leakage_no_transistor {a netlist without a transistor is refused} -body {
+    refused {char::transistors [file join $::cases char_failing.spice]}
+} -result {deck: no transistor in *} -match glob
+
+# Keys that each deck promises, written by the group run and read by the views
+case keys_round_trip {written keys read back} {
+    set path [file join $work keys_good.keys]
+    char::write_keys $path {{cell_a leakage_0 0 0} {cell_a Y.cell_rise 0 6}}
+    char::read_keys $path
+} {{cell_a leakage_0 0 0} {cell_a Y.cell_rise 0 6}}
+case keys_missing {a missing keys file is refused} -body {
+    refused {char::read_keys [file join $work no_such.keys]}
+} -result {results: no keys file *} -match glob
+case keys_garbled {a key of three words is refused} -body {
+    refused {char::read_keys [file join $cases char_garbled.keys]}
+} -result {results: garbled key 'cell_a leakage_1 0' in *} -match glob
+case keys_empty {an empty keys file is refused} -body {
+    set path [file join $work keys_empty.keys]
+    char::write_lines $path {}
+    refused {char::read_keys $path}
+} -result {results: no keys in *} -match glob
+case merge_disjoint {results of two decks merge} {
+    char::merge_results {{a q 0 0} 1} {{a q 0 1} 2}
+} {{a q 0 0} 1 {a q 0 1} 2}
+case merge_twice {a key that both decks give is refused} {
+    refused {char::merge_results {{a q 0 0} 1} {{a q 0 0} 2}}
+} {results: a q 0 0 comes from two decks}
 
 # Largest load by the kit's rule, just inside and just past each limit
 case largest_load_good {a load whose transition passes 1.5 ns 0.01 pF further on is the largest} {
@@ -213,27 +364,38 @@ case groups_unknown_request {an unknown group is refused} {
     group_benches $group_cells spare
 } {refused: char: unknown group 'spare'}
 
-# Second simulation of the kit cell against the characteriser's figures
-case kit_second_simulation {a hand-written deck agrees with the characteriser on kit inv_2 at tt} {
-    set folder [file join $work kit_inv_2_tt]
+# Run a hand-written deck at tt on a cell's netlist in a folder of its own
+proc hand_deck {name deck netlist} {
+    set folder [file join $::work $name]
     file mkdir $folder
     set handle [open [file join $folder models.spice] w]
-    puts $handle ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt"
+    puts $handle ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt"
     close $handle
-    file copy -force [file join $root build extracted sky130_fd_sc_hd__inv_2.spice] [file join $folder cell.spice]
-    file copy -force [file join $cases kit_inv_2_tt.spice] $folder
+    file copy -force $netlist [file join $folder cell.spice]
+    file copy -force [file join $::cases $deck] $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set ngbehavior=hsa"
     close $handle
     cd $folder
-    lassign [run ngspice -b kit_inv_2_tt.spice] status output
-    cd $root
+    lassign [run ngspice -b $deck] status output
+    cd $::root
+    return $output
+}
+
+# Return a figure that a hand-written deck printed
+proc hand_figure {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} { error "no $name in the hand deck's output" }
+    return $value
+}
+
+# Second simulation of the kit cell against the characteriser's figures
+case kit_second_simulation {a hand-written deck agrees with the characteriser on kit inv_2 at tt} {
+    set output [hand_deck kit_inv_2_tt kit_inv_2_tt.spice [file join $root build extracted sky130_fd_sc_hd__inv_2.spice]]
     foreach name {fall_delay rise_delay fall_slew rise_slew supply_charge_falling supply_charge_rising
                   input_charge_rising input_charge_falling} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> hand($name)]} { error "no $name in the hand deck's output" }
     }
-    set expected [char::write_deck [file join $folder promised.spice] tt [file join $root build extracted] central]
-    set results [char::read_results [file join $root build char tt central char.log] $expected]
+    set results [char::read_deck_results [file join $root build char tt central] char]
     set ours [char::point_figures $results sky130_fd_sc_hd__inv_2 {Y negative_unate} Y 0.02pf tt]
     set checks {}
     foreach {kind name} {cell_fall fall_delay cell_rise rise_delay fall_transition fall_slew rise_transition rise_slew} {
@@ -254,3 +416,39 @@ case kit_second_simulation {a hand-written deck agrees with the characteriser on
     puts "    capacitance: characteriser [format %.6f [dict get $ours capacitance]] pF, hand deck [format %.6f $capacitance] pF"
     set checks
 } {cell_fall 1 cell_rise 1 fall_transition 1 rise_transition 1 rise_power 1 fall_power 1 capacitance 1}
+
+# Second simulation of a library cell with resistance, and of the same
+# netlist with every resistor shorted, which must differ by more than 5%
+case rc_second_simulation {a hand-written deck agrees within 1% on burnish__inv_8 at tt with resistance, and not without it} {
+    set netlist [file join $root build extracted burnish__inv_8.spice]
+    set resistors [llength [regexp -all -inline -line {^R\S+ } [char::read_text $netlist "no netlist"]]]
+    puts "    $resistors resistors in the extracted netlist"
+    set output [hand_deck rc_inv_8_tt rc_inv_8_tt.spice $netlist]
+    set hand [expr {([hand_figure $output rise_delay] + [hand_figure $output fall_delay]) / 2 * 1e9}]
+    set shorted [regsub -all -line {^(R\S+\s+\S+\s+\S+\s+)\S+} [char::read_text $netlist "no netlist"] {\1 1m}]
+    set shorted_path [file join $work rc_inv_8_shorted.spice]
+    char::write_lines $shorted_path [list $shorted]
+    set output [hand_deck rc_inv_8_shorted rc_inv_8_tt.spice $shorted_path]
+    set without [expr {([hand_figure $output rise_delay] + [hand_figure $output fall_delay]) / 2 * 1e9}]
+    set results [char::read_deck_results [file join $root build char tt other] first]
+    set ours [char::point_figures $results burnish__inv_8 {Y negative_unate} Y 0.02pf tt]
+    set mine [expr {([dict get $ours cell_rise] + [dict get $ours cell_fall]) / 2}]
+    puts "    mean delay: characteriser [format %.4f $mine] ns, hand deck [format %.4f $hand] ns, resistors shorted [format %.4f $without] ns"
+    list [expr {$resistors > 0}] [expr {abs($mine - $hand) <= 0.01 * $hand}] [expr {abs($without - $hand) > 0.05 * $hand}]
+} {1 1 1}
+
+# Second simulation of the leakage split: the supply current with A high
+# passes the off pull-up, so the off transistors at VPWR carry nearly all of it
+case leakage_second_simulation {a hand-written deck gives burnish__inv_2's leakage at tt and its off pull-up's share} {
+    set output [hand_deck leakage_inv_2_tt leakage_inv_2_tt.spice [file join $root build extracted burnish__inv_2.spice]]
+    set high [expr {[hand_figure $output leakage_high] * 1e9}]
+    set low [expr {[hand_figure $output leakage_low] * 1e9}]
+    set results [char::read_deck_results [file join $root build char tt central] first]
+    set leakage [char::device_leakage $results burnish__inv_2 [file join $root build extracted burnish__inv_2.spice] 1.8]
+    set pull_up [tcl::mathop::+ 0.0 {*}[dict values [dict get $leakage 1 rails VPWR]]]
+    puts "    A high: characteriser [format %.4f [dict get $leakage 1 total]] nW, off at VPWR [format %.4f $pull_up] nW, hand deck [format %.4f $high] nW"
+    puts "    A low: characteriser [format %.4f [dict get $leakage 0 total]] nW, hand deck [format %.4f $low] nW"
+    list [expr {abs([dict get $leakage 1 total] - $high) <= 0.01 * $high}] \
+        [expr {abs([dict get $leakage 0 total] - $low) <= 0.01 * $low}] \
+        [expr {abs($pull_up - $high) <= 0.05 * $high}]
+} {1 1 1}

@@ -4,7 +4,9 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set work [file join $root build tests]
+# Give each run its own work folder, so that test files can run side by side
+if {![info exists test_run]} { set test_run all }
+set work [file join $root build tests $test_run]
 set cases [file join $root tests cases]
 file delete -force $work
 file mkdir $work

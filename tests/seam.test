@@ -15,7 +15,7 @@ proc seam_variant {variant} {
     set copy [file join $folder cell burnish__inv_2.gds]
     lassign [run [kit_files::python] $::variant_script $::built_inv_2 $copy $variant] status output
     if {$status != 0} { error "the variant $variant was not written: $output" }
-    lassign [run tclsh $::seam_script --out [file join $folder run] --library $copy] status output
+    lassign [run tclsh $::seam_script --out [file join $folder run] --library $copy --jobs 2] status output
     set findings [lsearch -all -inline [split $output \n] {seam: FINDING *}]
     puts [join [lrange $findings 0 2] \n]
     if {[llength $findings] > 3} { puts "    and [expr {[llength $findings] - 3}] more findings" }
@@ -56,7 +56,7 @@ proc seam_rows_found {output pattern} {
 puts "tests: seam on the built cells"
 case seam_built {the built cells give no finding in any arrangement} {
     set cells [lsort [glob -directory [file join $root build gds] burnish__*.gds]]
-    lassign [run tclsh $seam_script --out [file join $work seam_built] --library {*}$cells] status output
+    lassign [run tclsh $seam_script --out [file join $work seam_built] --library {*}$cells --jobs 2] status output
     puts [join [lsearch -all -inline -regexp [split $output \n] {PASS|FAIL|FINDING}] \n]
     list $status [regexp "seam: PASS \[0-9\]+ arrangements of [llength $cells] cells, no finding" $output]
 } {0 1}
