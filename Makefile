@@ -20,6 +20,7 @@ LAYOUT_SOURCES := layout/template.tcl layout/rules.tcl layout/build.tcl
 CHAR_GROUPS := central other
 CHAR_RUNS := $(CHAR_GROUPS:%=$(BUILD)/char/%.done)
 CHAR_DONE := $(BUILD)/char/done
+CHAR_JOBS := 2
 TT_LIB := $(BUILD)/lib/burnish__tt_025C_1v80.lib
 
 BLOCK := $(BUILD)/block
@@ -81,11 +82,11 @@ CHAR_INPUTS := $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) 
     qa/kit_report.tcl qa/kit_files.tcl qa/kit_cells.py qa/access.tcl signoff/burnish.toml signoff/kit.toml
 
 $(BUILD)/char/central.done: $(CHAR_INPUTS)
-	tclsh char/characterise.tcl --group central
+	tclsh char/characterise.tcl --group central --jobs $(CHAR_JOBS)
 	touch $@
 
 $(BUILD)/char/other.done: $(CHAR_INPUTS) $(BUILD)/char/central.done
-	tclsh char/characterise.tcl --group other
+	tclsh char/characterise.tcl --group other --jobs $(CHAR_JOBS)
 	touch $@
 
 # Write Liberty, side-by-side tables, studies and Verilog from every group

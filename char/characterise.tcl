@@ -6,14 +6,23 @@ foreach part {library deck run results table figures liberty views} {
 }
 source [file join [file dirname [info script]] .. qa kit_report.tcl]
 set build [file join $root build]
-set usage "usage: tclsh char/characterise.tcl --group GROUP ?CORNER ...?\n       tclsh char/characterise.tcl --views ?CORNER ...?"
+set usage "usage: tclsh char/characterise.tcl --group GROUP ?--jobs N? ?CORNER ...?\n       tclsh char/characterise.tcl --views ?CORNER ...?"
 cd $root
 
 # Read the command line
 set mode [lindex $argv 0]
+set jobs 2
 if {$mode eq "--group"} {
     set group [lindex $argv 1]
     set arguments [lrange $argv 2 end]
+    if {[lindex $arguments 0] eq "--jobs"} {
+        set jobs [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            puts stderr "char: FAIL the job count must be a whole number of 1 or more, not '$jobs'"
+            exit 1
+        }
+    }
     if {$group ni $char::groups} {
         puts stderr "char: FAIL unknown group '$group'; the groups are [join $char::groups {, }]"
         exit 1
@@ -54,23 +63,24 @@ proc extract {config cells args} {
     }
 }
 
-# Run one deck a corner and stop on a failed one
-proc run_corners {decks group} {
-    array set finished [char::run_decks $decks]
+# Run decks, a few at a time, and stop on a failed one
+proc run_decks {decks group} {
+    global jobs
+    array set finished [char::run_decks $decks $jobs]
     set failed 0
-    foreach {corner deck} $decks {
-        lassign $finished($corner) status message seconds
+    foreach {name deck} $decks {
+        lassign $finished($name) status message seconds
         if {$status} {
-            puts stderr "char: FAIL ngspice on [file tail $deck] of the $group group at $corner: $message"
+            puts stderr "char: FAIL ngspice on $name of the $group group: $message"
             set failed 1
         }
     }
     if {$failed} { exit 1 }
 }
 
-# Simulate one group: extract its cells, then two decks a corner, each corner
-# in its own ngspice process. The first deck's first table row gives the
-# settling time of each load in the second.
+# Simulate one group: extract its cells, then run each corner's decks. The
+# first deck's first table row gives the settling time of each load in the
+# tables deck, which runs once the others are done.
 if {$mode eq "--group"} {
     set library [char::group_cells $group]
     set kit [kit_cells $group]
@@ -96,13 +106,18 @@ if {$mode eq "--group"} {
         set folder [file join $build char $corner $group]
         file delete -force $folder
         file mkdir $folder
-        set deck [file join $folder first.spice]
-        set expected [char::write_first_deck $deck $corner [file join $build extracted] $group]
-        char::write_keys [file join $folder first.keys] $expected
-        puts "char: $group group at $corner, first deck, [llength $expected] measurements"
-        dict set decks $corner $deck
     }
-    run_corners $decks $group
+    foreach name [char::first_decks $group] {
+        foreach corner $selected {
+            set folder [file join $build char $corner $group]
+            set deck [file join $folder $name.spice]
+            set expected [char::write_group_deck $name $deck $corner [file join $build extracted] $group]
+            char::write_keys [file join $folder $name.keys] $expected
+            puts "char: $group group at $corner, $name deck, [llength $expected] measurements"
+            lappend decks "$corner $name" $deck
+        }
+    }
+    run_decks $decks $group
 
     set decks {}
     foreach corner $selected {
@@ -115,13 +130,13 @@ if {$mode eq "--group"} {
             exit 1
         }
         puts "char: $group group at $corner, settling times of the later rows: [join $windows {, }] ns"
-        set deck [file join $folder char.spice]
-        set expected [char::write_deck $deck $corner [file join $build extracted] $group $windows]
-        char::write_keys [file join $folder char.keys] $expected
-        puts "char: $group group at $corner, second deck, [llength $expected] measurements"
-        dict set decks $corner $deck
+        set deck [file join $folder tables.spice]
+        set expected [char::write_tables_deck $deck $corner [file join $build extracted] $group $windows]
+        char::write_keys [file join $folder tables.keys] $expected
+        puts "char: $group group at $corner, tables deck, [llength $expected] measurements"
+        lappend decks "$corner tables" $deck
     }
-    run_corners $decks $group
+    run_decks $decks $group
     puts "char: $group group finished in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     exit 0
 }
@@ -144,7 +159,7 @@ foreach corner $selected {
                 continue
             }
             set folder [file join $build char $corner $group]
-            foreach deck {first char} {
+            foreach deck [list {*}[char::first_decks $group] tables] {
                 set results [char::merge_results $results [char::read_deck_results $folder $deck]]
             }
         }

@@ -70,7 +70,7 @@ proc char::timing {slew {settle ""}} {
 # Return the first lines of a study's circuit: models, temperature, netlists and supply
 proc char::study_header {title corner pdk setting netlists} {
     set lines [list "* $title at $corner, written by char/characterise.tcl" \
-        ".lib $pdk [dict get $setting process]" ".temp [dict get $setting temp]"]
+        ".lib $pdk [dict get $setting process]" ".temp [dict get $setting temp]" ".option numdgt=10"]
     foreach netlist $netlists {
         lappend lines ".include $netlist"
     }
@@ -297,17 +297,89 @@ proc char::write_first_deck {path corner extracted group} {
     return [dict keys $expected]
 }
 
-# Write the second deck of one corner: the other table rows with the settling
-# time of each load, then the kit cells in a circuit of their own, then the
-# studies. Return the results it promises.
-proc char::write_deck {path corner extracted group settles} {
+# Write the tables deck of one corner: the table rows after the first, each
+# load with its settling time. Return the results it promises.
+proc char::write_tables_deck {path corner extracted group settles} {
     variable corners
     variable slews
+    set vdd [dict get $corners $corner vdd]
+    set benches [benches $group]
+    lassign [bench_places $benches] library kit
+    set expected {}
+    set deck [circuit "burnish characterisation of the $group group, later table rows" $corner $extracted $benches $library]
+    lappend deck ".control" "set noaskquit" "set num_threads=1"
+    set rows {}
+    for {set i 1} {$i < [llength $slews]} {incr i} { lappend rows $i }
+    lappend deck {*}[point_lines $corner $group $benches $library $rows $settles $vdd expected]
+    lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
+    write_lines $path $deck
+    return [dict keys $expected]
+}
+
+# Write the kit deck of one corner: the nearest kit cells that the group
+# holds, which only the comparison points need. Return the results it promises.
+proc char::write_kit_deck {path corner extracted group} {
+    variable corners
+    set vdd [dict get $corners $corner vdd]
+    set benches [benches $group]
+    lassign [bench_places $benches] library kit
+    if {![llength $kit]} {
+        error "deck: the $group group holds no kit cell"
+    }
+    set expected {}
+    set deck [circuit "nearest kit cells of the $group group" $corner $extracted $benches $kit]
+    lappend deck ".control" "set noaskquit" "set num_threads=1"
+    lappend deck {*}[leakage_lines $benches $kit $extracted $vdd expected] \
+        "echo \"PROGRESS $corner kit leakage done\""
+    lappend deck {*}[capacitance_lines $corner $benches $kit $vdd expected]
+    lappend deck {*}[comparison_lines $corner $benches $kit $vdd expected]
+    lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
+    write_lines $path $deck
+    return [dict keys $expected]
+}
+
+# Write the skew study of one corner: the skew bench's circuit, edges, loads
+# and time step, with its own measurement. Return the results it promises.
+proc char::write_skew_deck {path corner extracted} {
+    variable corners
     variable study_cell
     variable study_loads
     variable study_max_step_ps
     variable study_edges_ns
     variable study_stop_ns
+    set setting [dict get $corners $corner]
+    set vdd [dict get $setting vdd]
+    set half [expr {$vdd / 2.0}]
+    set ramp [lindex [timing 0.05] 0]
+    lassign $study_edges_ns rise fall
+    set expected {}
+    set deck [study_header "skew study" $corner [models] $setting [list [file join $extracted $study_cell.spice]]]
+    lappend deck [format "vin in 0 PWL(0 0 %gn 0 %gn %s %gn %s %gn 0)" $rise [expr {$rise + $ramp}] $vdd \
+        $fall $vdd [expr {$fall + $ramp}]]
+    foreach {case case_loads} $study_loads {
+        lassign $case_loads clk_load clkn_load
+        lappend deck "x_$case in 0 0 sup sup clk_$case clkn_$case $study_cell" \
+            "c_clk_$case clk_$case 0 ${clk_load}p" "c_clkn_$case clkn_$case 0 ${clkn_load}p"
+    }
+    lappend deck ".control" "set noaskquit" "set num_threads=1" \
+        "tran 0.1p ${study_stop_ns}n 0 ${study_max_step_ps}p"
+    foreach {case case_loads} $study_loads {
+        foreach {edge clk_edge clkn_edge} {rise rise fall fall fall rise} {
+            lappend deck "meas tran skew_${edge}_$case trig v(clk_$case) val=$half $clk_edge=1 targ v(clkn_$case) val=$half $clkn_edge=1" \
+                "echo \"RESULT study skew_${edge}_$case 0 0 \$&skew_${edge}_$case\""
+            dict set expected [list study skew_${edge}_$case 0 0] 1
+        }
+    }
+    lappend deck "echo \"PROGRESS $corner skew study done\"" "echo \"RESULT END\"" "quit" ".endc" ".end"
+    write_lines $path $deck
+    return [dict keys $expected]
+}
+
+# Write the fan-out study of one corner: the fan-out bench's circuit, edges,
+# counts and time step, with its own measurement. Return the results it promises.
+proc char::write_fanout_deck {path corner extracted} {
+    variable corners
+    variable study_max_step_ps
     variable fanout_driver
     variable fanout_complement
     variable fanout_mux
@@ -317,87 +389,54 @@ proc char::write_deck {path corner extracted group settles} {
     variable fanout_stop_ns
     set setting [dict get $corners $corner]
     set vdd [dict get $setting vdd]
-    set benches [benches $group]
-    lassign [bench_places $benches] library kit
-    set folder [file dirname [file normalize $path]]
+    set half [expr {$vdd / 2.0}]
+    set ramp [lindex [timing 0.05] 0]
     set expected {}
-
-    set deck [circuit "burnish characterisation of the $group group" $corner $extracted $benches $library]
-    lappend deck ".control" "set noaskquit" "set num_threads=1"
-    set rows {}
-    for {set i 1} {$i < [llength $slews]} {incr i} { lappend rows $i }
-    lappend deck {*}[point_lines $corner $group $benches $library $rows $settles $vdd expected]
-
-    # Kit cells, which only the comparison points need, kept out of the tables
-    if {[llength $kit]} {
-        set kit_path [file join $folder kit.spice]
-        set circuit [circuit "nearest kit cells of the $group group" $corner $extracted $benches $kit]
-        write_lines $kit_path [list {*}$circuit ".end"]
-        lappend deck "source $kit_path"
-        lappend deck {*}[leakage_lines $benches $kit $extracted $vdd expected] \
-            "echo \"PROGRESS $corner kit leakage done\""
-        lappend deck {*}[capacitance_lines $corner $benches $kit $vdd expected]
-        lappend deck {*}[comparison_lines $corner $benches $kit $vdd expected]
+    set deck [study_header "fan-out study" $corner [models] $setting [list [file join $extracted $fanout_driver.spice] \
+        [file join $extracted $fanout_complement.spice] [file normalize $fanout_mux]]]
+    lappend deck [format "vclock clock 0 PWL(0 0 %gn 0 %gn %s)" $fanout_clock_ns [expr {$fanout_clock_ns + $ramp}] $vdd] \
+        [format "vin in 0 PWL(0 0 %gn 0 %gn %s)" $fanout_edge_ns [expr {$fanout_edge_ns + $ramp}] $vdd]
+    foreach count $fanout_counts {
+        lappend deck "x_driver_$count in 0 0 sup sup select_$count $fanout_driver" \
+            "x_complement_$count in 0 0 sup sup select_n_$count $fanout_complement"
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend deck "x_mux_${count}_$index clock 0 sup select_$count select_n_$count 0 0 sup sup out_${count}_$index [file rootname [file tail $fanout_mux]]"
+        }
     }
-
-    # The skew study in a circuit of its own, at the bench's edges, loads and time step
-    if {[lsearch -index 0 $benches $study_cell] >= 0} {
-        set half [expr {$vdd / 2.0}]
-        set ramp [lindex [timing 0.05] 0]
-        lassign $study_edges_ns rise fall
-        set study_path [file join $folder study.spice]
-        set study [study_header "skew study" $corner [models] $setting [list [file join $extracted $study_cell.spice]]]
-        lappend study [format "vin in 0 PWL(0 0 %gn 0 %gn %s %gn %s %gn 0)" $rise [expr {$rise + $ramp}] $vdd \
-            $fall $vdd [expr {$fall + $ramp}]]
-        foreach {case case_loads} $study_loads {
-            lassign $case_loads clk_load clkn_load
-            lappend study "x_$case in 0 0 sup sup clk_$case clkn_$case $study_cell" \
-                "c_clk_$case clk_$case 0 ${clk_load}p" "c_clkn_$case clkn_$case 0 ${clkn_load}p"
+    lappend deck ".control" "set noaskquit" "set num_threads=1" \
+        "tran 0.1p ${fanout_stop_ns}n 0 ${study_max_step_ps}p"
+    foreach count $fanout_counts {
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend deck "meas tran fanout_${count}_$index trig v(in) val=$half rise=1 targ v(out_${count}_$index) val=$half rise=1" \
+                "echo \"RESULT study fanout_${count}_$index 0 0 \$&fanout_${count}_$index\""
+            dict set expected [list study fanout_${count}_$index 0 0] 1
         }
-        lappend study ".end"
-        write_lines $study_path $study
-        lappend deck "source $study_path"
-        lappend deck "tran 0.1p ${study_stop_ns}n 0 ${study_max_step_ps}p"
-        foreach {case case_loads} $study_loads {
-            foreach {edge clk_edge clkn_edge} {rise rise fall fall fall rise} {
-                lappend deck "meas tran skew_${edge}_$case trig v(clk_$case) val=$half $clk_edge=1 targ v(clkn_$case) val=$half $clkn_edge=1" \
-                    "echo \"RESULT study skew_${edge}_$case 0 0 \$&skew_${edge}_$case\""
-                dict set expected [list study skew_${edge}_$case 0 0] 1
-            }
-        }
-        lappend deck "echo \"PROGRESS $corner skew study done\""
     }
-
-    # The fan-out study in a circuit of its own, at the fan-out bench's edges and counts
-    if {[lsearch -index 0 $benches $fanout_driver] >= 0} {
-        set half [expr {$vdd / 2.0}]
-        set ramp [lindex [timing 0.05] 0]
-        set fanout_path [file join $folder fanout_study.spice]
-        set fanout [study_header "fan-out study" $corner [models] $setting [list [file join $extracted $fanout_driver.spice] \
-            [file join $extracted $fanout_complement.spice] [file normalize $fanout_mux]]]
-        lappend fanout [format "vclock clock 0 PWL(0 0 %gn 0 %gn %s)" $fanout_clock_ns [expr {$fanout_clock_ns + $ramp}] $vdd] \
-            [format "vin in 0 PWL(0 0 %gn 0 %gn %s)" $fanout_edge_ns [expr {$fanout_edge_ns + $ramp}] $vdd]
-        foreach count $fanout_counts {
-            lappend fanout "x_driver_$count in 0 0 sup sup select_$count $fanout_driver" \
-                "x_complement_$count in 0 0 sup sup select_n_$count $fanout_complement"
-            for {set index 1} {$index <= $count} {incr index} {
-                lappend fanout "x_mux_${count}_$index clock 0 sup select_$count select_n_$count 0 0 sup sup out_${count}_$index [file rootname [file tail $fanout_mux]]"
-            }
-        }
-        lappend fanout ".end"
-        write_lines $fanout_path $fanout
-        lappend deck "source $fanout_path" "tran 0.1p ${fanout_stop_ns}n 0 ${study_max_step_ps}p"
-        foreach count $fanout_counts {
-            for {set index 1} {$index <= $count} {incr index} {
-                lappend deck "meas tran fanout_${count}_$index trig v(in) val=$half rise=1 targ v(out_${count}_$index) val=$half rise=1" \
-                    "echo \"RESULT study fanout_${count}_$index 0 0 \$&fanout_${count}_$index\""
-                dict set expected [list study fanout_${count}_$index 0 0] 1
-            }
-        }
-        lappend deck "echo \"PROGRESS $corner fan-out study done\""
-    }
-
-    lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
+    lappend deck "echo \"PROGRESS $corner fan-out study done\"" "echo \"RESULT END\"" "quit" ".endc" ".end"
     write_lines $path $deck
     return [dict keys $expected]
+}
+
+# Return the decks of a group that need no other deck's results, the longest first
+proc char::first_decks {group} {
+    variable study_cell
+    variable fanout_driver
+    set benches [benches $group]
+    set decks {}
+    if {[lsearch -index 0 $benches $fanout_driver] >= 0} { lappend decks fanout }
+    if {[lsearch -index 0 $benches $study_cell] >= 0} { lappend decks skew }
+    lappend decks first
+    if {[llength [lindex [bench_places $benches] 1]]} { lappend decks kit }
+    return $decks
+}
+
+# Write one of a group's first decks and return the results it promises
+proc char::write_group_deck {name path corner extracted group} {
+    switch -- $name {
+        first { write_first_deck $path $corner $extracted $group }
+        kit { write_kit_deck $path $corner $extracted $group }
+        skew { write_skew_deck $path $corner $extracted }
+        fanout { write_fanout_deck $path $corner $extracted }
+        default { error "deck: unknown deck '$name'" }
+    }
 }

@@ -10,26 +10,26 @@ namespace eval char {
     # family has one footprint, as in the kit, for OpenROAD's footprint match.
     variable cells {
         burnish__inv_2 {group central footprint burnish__inv input A outputs {
-            Y {function "(!A)" sense negative_unate max_load 0.32 kit {sky130_fd_sc_hd__inv_2 Y}}}}
+            Y {function "(!A)" sense negative_unate max_load 0.27 kit {sky130_fd_sc_hd__inv_2 Y}}}}
         burnish__buf_4 {group central footprint burnish__buf input A outputs {
-            X {function "(A)" sense positive_unate max_load 0.47 kit {sky130_fd_sc_hd__buf_4 X}}}}
+            X {function "(A)" sense positive_unate max_load 0.37 kit {sky130_fd_sc_hd__buf_4 X}}}}
         burnish__clkbuf_8 {group central footprint burnish__clkbuf input A clock 1 outputs {
-            X {function "(A)" sense positive_unate max_load 0.91 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
+            X {function "(A)" sense positive_unate max_load 0.71 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
         burnish__clkdiff_4 {group central footprint burnish__clkdiff input A clock 1 outputs {
-            CLK {function "(A)" sense positive_unate max_load 0.53 kit {sky130_fd_sc_hd__clkbuf_4 X}}
-            CLK_N {function "(!A)" sense negative_unate max_load 0.58 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
+            CLK {function "(A)" sense positive_unate max_load 0.43 kit {sky130_fd_sc_hd__clkbuf_4 X}}
+            CLK_N {function "(!A)" sense negative_unate max_load 0.49 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
         burnish__inv_4 {group other footprint burnish__inv input A outputs {
-            Y {function "(!A)" sense negative_unate max_load 0.64 kit {sky130_fd_sc_hd__inv_4 Y}}}}
+            Y {function "(!A)" sense negative_unate max_load 0.53 kit {sky130_fd_sc_hd__inv_4 Y}}}}
         burnish__inv_8 {group other footprint burnish__inv input A outputs {
-            Y {function "(!A)" sense negative_unate max_load 1.05 kit {sky130_fd_sc_hd__inv_8 Y}}}}
+            Y {function "(!A)" sense negative_unate max_load 0.89 kit {sky130_fd_sc_hd__inv_8 Y}}}}
         burnish__buf_2 {group other footprint burnish__buf input A outputs {
-            X {function "(A)" sense positive_unate max_load 0.31 kit {sky130_fd_sc_hd__buf_2 X}}}}
+            X {function "(A)" sense positive_unate max_load 0.27 kit {sky130_fd_sc_hd__buf_2 X}}}}
         burnish__buf_8 {group other footprint burnish__buf input A outputs {
-            X {function "(A)" sense positive_unate max_load 1.27 kit {sky130_fd_sc_hd__buf_8 X}}}}
+            X {function "(A)" sense positive_unate max_load 1.02 kit {sky130_fd_sc_hd__buf_8 X}}}}
         burnish__clkbuf_4 {group other footprint burnish__clkbuf input A clock 1 outputs {
-            X {function "(A)" sense positive_unate max_load 0.52 kit {sky130_fd_sc_hd__clkbuf_4 X}}}}
+            X {function "(A)" sense positive_unate max_load 0.42 kit {sky130_fd_sc_hd__clkbuf_4 X}}}}
         burnish__clkbuf_16 {group other footprint burnish__clkbuf input A clock 1 outputs {
-            X {function "(A)" sense positive_unate max_load 2.07 kit {sky130_fd_sc_hd__clkbuf_16 X}}}}
+            X {function "(A)" sense positive_unate max_load 1.51 kit {sky130_fd_sc_hd__clkbuf_16 X}}}}
     }
 
     # The skew study: the skew bench's circuit, edge and loads in pF

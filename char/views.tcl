@@ -42,7 +42,7 @@ proc char::write_side_by_side {path corner results areas extracted} {
     set setting [dict get $corners $corner]
     set kit_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $setting kit_liberty].lib]
     set lines [list "# Side by side at $corner" "" \
-        "Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/$corner/GROUP/char.spice, one for each group of cells, on the netlists of \`signoff extract\`. The kit Liberty column is [dict get $setting kit_liberty], interpolated at the same point, for context." "" \
+        "Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/$corner/GROUP/first.spice for this library's cells and build/char/$corner/GROUP/kit.spice for the kit cells, one pair for each group of cells. Both columns come from netlists that \`signoff extract\` wrote with resistance and capacitance, this library's through signoff/burnish.toml and the kit cells' through signoff/kit.toml. The kit Liberty column is [dict get $setting kit_liberty], interpolated at the same point, for context." "" \
         "Input slew $compare_slew ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output." ""]
     dict for {cell spec} $cells {
         set outputs [dict map {pin output} [dict get $spec outputs] { dict get $output sense }]

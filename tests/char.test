@@ -34,6 +34,9 @@ case run_failing_deck {a deck that ngspice cannot run returns a failed status} {
     set outcome [char::run_decks [list bad [file join $folder char_failing.spice]]]
     lindex [dict get $outcome bad] 0
 } 1
+case run_no_jobs {a job count of 0 is refused} {
+    refused {char::run_decks [list bad [file join $work char_failing char_failing.spice]] 0}
+} {run: the job count must be a whole number of 1 or more, not '0'}
 
 set index_1 {0.01 0.1 1.0}
 set index_2 {0.001 0.01 0.1}
@@ -395,7 +398,7 @@ case kit_second_simulation {a hand-written deck agrees with the characteriser on
                   input_charge_rising input_charge_falling} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> hand($name)]} { error "no $name in the hand deck's output" }
     }
-    set results [char::read_deck_results [file join $root build char tt central] char]
+    set results [char::read_deck_results [file join $root build char tt central] kit]
     set ours [char::point_figures $results sky130_fd_sc_hd__inv_2 {Y negative_unate} Y 0.02pf tt]
     set checks {}
     foreach {kind name} {cell_fall fall_delay cell_rise rise_delay fall_transition fall_slew rise_transition rise_slew} {
@@ -414,8 +417,10 @@ case kit_second_simulation {a hand-written deck agrees with the characteriser on
     set capacitance [expr {($hand(input_charge_falling) - $hand(input_charge_rising)) / (2 * 1.8) * 1e12}]
     lappend checks capacitance [expr {abs([dict get $ours capacitance] - $capacitance) <= 0.02 * $capacitance}]
     puts "    capacitance: characteriser [format %.6f [dict get $ours capacitance]] pF, hand deck [format %.6f $capacitance] pF"
+    set netlist [char::read_text [file join $root build extracted sky130_fd_sc_hd__inv_2.spice] "no netlist"]
+    lappend checks resistance [expr {[regexp -line {^R\S+ } $netlist]}]
     set checks
-} {cell_fall 1 cell_rise 1 fall_transition 1 rise_transition 1 rise_power 1 fall_power 1 capacitance 1}
+} {cell_fall 1 cell_rise 1 fall_transition 1 rise_transition 1 rise_power 1 fall_power 1 capacitance 1 resistance 1}
 
 # Second simulation of a library cell with resistance, and of the same
 # netlist with every resistor shorted, which must differ by more than 5%
