@@ -245,9 +245,14 @@ full width, and the input pad left of the first drain covers two tracks.
 
 inv_8's outer gates lie 0.49 from the sides, where lvtn.9 allows an nfet of
 0.48 and the hvtp foot a pfet of 0.71. Fingers 0.28 apart have equal widths,
-so all eight take those widths. The output runs across the middle band from
-the first drain to the last, so the input has a pad at each end, and the gate
-poly joins the two.
+so all eight take those widths. The gate poly runs as one band across the
+middle. Poly contacts at both ends and at each inner source put a contact
+beside every gate, and a met1 strap on the track row at y = 1.19 joins their
+li1 pads, so the input does not reach the inner gates along the band. A holds
+five track points, at x = 0.23, 1.15, 2.07, 2.99 and 3.91. Each drain crosses the band between two
+pads and is widened above it over its track at x = 0.69, 1.61, 2.53 or 3.45. A
+second met1 strap at y = 2.21 joins the drains, and Y holds its track points
+at y = 1.53, 1.87 and 2.21 on each of those four tracks.
 
 buf_2 needs 5 sites, because three gates 0.44 from the sides at a contacted
 pitch of 0.43 need 0.60 + 0.43 x 3 = 1.89 um and 4 sites are 1.84 um. buf_2
