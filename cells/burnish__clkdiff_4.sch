@@ -14,7 +14,7 @@ C {devices/opin.sym} 2400 -240 0 0 {name=p6 lab=CLK}
 C {devices/opin.sym} 2400 -210 0 0 {name=p7 lab=CLK_N}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=MNSA
 L=0.15
-W=0.42
+W=0.515
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 460 -160 0 1 {name=l7 lab=VNB}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=l8 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -320 0 0 {name=MPS
 L=0.15
-W=0.55
+W=0.66
 nf=1
 mult=1
 model=pfet_01v8
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 740 -160 0 1 {name=l15 lab=VNB}
 C {devices/lab_pin.sym} 740 -130 0 1 {name=l16 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 860 -320 0 0 {name=MPC1
 L=0.15
-W=0.72
+W=0.865
 nf=1
 mult=1
 model=pfet_01v8
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1020 -160 0 1 {name=l23 lab=VNB}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l24 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -320 0 0 {name=MPC2
 L=0.15
-W=0.72
+W=0.865
 nf=1
 mult=1
 model=pfet_01v8
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1300 -160 0 1 {name=l31 lab=VNB}
 C {devices/lab_pin.sym} 1300 -130 0 1 {name=l32 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 -320 0 0 {name=MPC3
 L=0.15
-W=0.72
+W=0.865
 nf=1
 mult=1
 model=pfet_01v8
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1580 -160 0 1 {name=l39 lab=VNB}
 C {devices/lab_pin.sym} 1580 -130 0 1 {name=l40 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -320 0 0 {name=MPC4
 L=0.15
-W=0.72
+W=0.865
 nf=1
 mult=1
 model=pfet_01v8
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 1860 -160 0 1 {name=l47 lab=VNB}
 C {devices/lab_pin.sym} 1860 -130 0 1 {name=l48 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -320 0 0 {name=MPD1
 L=0.15
-W=0.79
+W=0.845
 nf=1
 mult=1
 model=pfet_01v8
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 2140 -160 0 1 {name=l55 lab=VNB}
 C {devices/lab_pin.sym} 2140 -130 0 1 {name=l56 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 -320 0 0 {name=MPD2
 L=0.15
-W=0.79
+W=0.845
 nf=1
 mult=1
 model=pfet_01v8
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 2420 -160 0 1 {name=l63 lab=VNB}
 C {devices/lab_pin.sym} 2420 -130 0 1 {name=l64 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 2540 -320 0 0 {name=MPD3
 L=0.15
-W=0.79
+W=0.845
 nf=1
 mult=1
 model=pfet_01v8
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 2700 -160 0 1 {name=l71 lab=VNB}
 C {devices/lab_pin.sym} 2700 -130 0 1 {name=l72 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 2820 -320 0 0 {name=MPD4
 L=0.15
-W=0.79
+W=0.845
 nf=1
 mult=1
 model=pfet_01v8
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 2840 -320 0 1 {name=l75 lab=VPB}
 C {devices/lab_pin.sym} 2840 -350 0 1 {name=l76 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2960 -160 0 0 {name=MNP2
 L=0.15
-W=0.42
+W=0.515
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 2980 -160 0 1 {name=l79 lab=VNB}
 C {devices/lab_pin.sym} 2980 -130 0 1 {name=l80 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -320 0 0 {name=MPP2
 L=0.15
-W=0.685
+W=0.865
 nf=1
 mult=1
 model=pfet_01v8
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 3260 -160 0 1 {name=l87 lab=VNB}
 C {devices/lab_pin.sym} 3260 -130 0 1 {name=l88 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 3380 -320 0 0 {name=MPP1
 L=0.15
-W=0.685
+W=0.735
 nf=1
 mult=1
 model=pfet_01v8

@@ -3,32 +3,35 @@
 burnish::begin burnish__clkdiff_4 15
 
 # Finger widths of the input stack, the two drivers and the two pre-drivers
-set stack_outer_n 0.42
-set stack_inner_n 0.515
-set stack_p 0.55
+set stack_n 0.515
+set stack_p 0.66
 set clk_n 0.515
-set clk_p 0.72
+set clk_p 0.865
 set clkn_n 0.515
-set clkn_p 0.79
-set pre2_n 0.42
-set pre2_p 0.685
+set clkn_p 0.845
+set pre2_n 0.515
+set pre2_p 0.865
 set pre1_n 0.515
-set pre1_p 0.685
+set pre1_p 0.735
 proc diff_top {bottom width} { burnish::snap [expr {$bottom + $width}] }
 
 # Draw diffusion, stepped where neighbouring fingers differ
-burnish::rect ndiff 0.155 0.37 0.665 [diff_top 0.37 $stack_outer_n]
-burnish::rect ndiff 0.665 0.37 4.88 [diff_top 0.37 $clk_n]
+burnish::rect ndiff 0.155 0.37 1.14 [diff_top 0.37 $stack_n]
+burnish::rect ndiff 1.14 0.37 4.88 [diff_top 0.37 $clk_n]
 burnish::rect ndiff 5.15 0.37 5.91 [diff_top 0.37 $pre2_n]
 burnish::rect ndiff 5.91 0.37 6.67 [diff_top 0.37 $pre1_n]
 burnish::rect pdiff 0.63 1.485 1.14 [diff_top 1.485 $stack_p]
-burnish::rect pdiff 1.14 1.485 2.905 [diff_top 1.485 $clk_p]
-burnish::rect pdiff 2.905 1.485 4.88 [diff_top 1.485 $clkn_p]
-burnish::rect pdiff 5.15 1.485 6.67 [diff_top 1.485 $pre2_p]
+# Put the step between the drivers 0.25 past the taller side's gate
+set driver_step [expr {$clk_p > $clkn_p ? 3.08 : 2.905}]
+burnish::rect pdiff 1.14 1.485 $driver_step [diff_top 1.485 $clk_p]
+burnish::rect pdiff $driver_step 1.485 4.88 [diff_top 1.485 $clkn_p]
+burnish::rect pdiff 5.15 1.485 5.91 [diff_top 1.485 $pre2_p]
+burnish::rect pdiff 5.91 1.485 6.67 [diff_top 1.485 $pre1_p]
 
 # Draw the input stack: two nfets in series under one pfet
-burnish::nfinger 0.44 $stack_outer_n 1.295
-burnish::finger 0.915 $stack_inner_n $stack_p
+# The series gates are 0.25 apart, too close for a step, so both take one width
+burnish::nfinger 0.515 $stack_n 1.295
+burnish::finger 0.915 $stack_n $stack_p
 
 # Draw the CLK and CLK_N drivers, four fingers each
 foreach x {1.39 1.82 2.25 2.68} { burnish::finger $x $clk_n $clk_p }
@@ -39,7 +42,7 @@ burnish::finger 5.435 $pre2_n $pre2_p
 burnish::finger 6.235 $pre1_n $pre1_p
 
 # Join the gates of each stage in the middle band
-burnish::rect poly 0.44 1.025 1.065 1.295
+burnish::rect poly 0.515 1.025 1.065 1.295
 burnish::rect poly 1.39 1.025 2.83 1.295
 burnish::rect poly 3.155 1.025 4.90 1.295
 burnish::rect poly 5.435 0.995 5.805 1.325
@@ -62,10 +65,11 @@ foreach x {3.36 4.22} {
     burnish::rect pdc $x 1.545 $right [diff_top 1.425 $clkn_p]
     burnish::rect li $x 0.35 $right [diff_top 1.505 $clkn_p]
 }
-foreach {x p_bottom p_top} [list 1.12 1.545 [diff_top 1.425 $stack_p] 2.025 1.835 [diff_top 1.425 $clk_p] \
-        2.885 1.545 [diff_top 1.425 $clk_p] 3.79 1.545 [diff_top 1.425 $clkn_p] 4.65 1.545 [diff_top 1.425 $clkn_p]] {
+foreach {x n_top p_bottom p_top} [list 1.12 [diff_top 0.31 $stack_n] 1.545 [diff_top 1.425 $stack_p] \
+        2.025 0.825 1.835 [diff_top 1.425 $clk_p] 2.885 0.825 1.545 [diff_top 1.425 $clk_p] \
+        3.79 0.825 1.545 [diff_top 1.425 $clkn_p] 4.65 0.825 1.545 [diff_top 1.425 $clkn_p]] {
     set right [burnish::snap [expr {$x + 0.17}]]
-    burnish::rect ndc $x 0.43 $right 0.825
+    burnish::rect ndc $x 0.43 $right $n_top
     burnish::rect pdc $x $p_bottom $right $p_top
     burnish::rect li $x 0 $right 0.905
     burnish::rect li $x [burnish::snap [expr {$p_bottom - 0.08}]] $right 2.72
@@ -76,8 +80,8 @@ burnish::rect ndc 5.21 0.41 5.38 0.73
 burnish::rect ndc 5.825 0.41 5.995 0.73
 burnish::rect ndc 6.44 0.43 6.61 0.825
 burnish::rect pdc 5.21 1.545 5.38 [diff_top 1.425 $pre2_p]
-burnish::rect pdc 5.825 1.575 5.995 [diff_top 1.425 $pre2_p]
-burnish::rect pdc 6.44 1.545 6.61 [diff_top 1.425 $pre2_p]
+burnish::rect pdc 5.825 1.575 5.995 [diff_top 1.425 [expr {min($pre2_p, $pre1_p)}]]
+burnish::rect pdc 6.44 1.545 6.61 [diff_top 1.425 $pre1_p]
 burnish::rect li 5.825 0 5.995 0.81
 burnish::rect li 5.825 1.495 5.995 2.72
 
