@@ -125,13 +125,16 @@ if {$mode eq "--group"} {
         if {[catch {
             set results [char::read_deck_results $folder first]
             set windows [char::settling_windows $results $library]
+            set comparison_loads [char::comparison_loads $results $library $corner]
+            set comparison_windows [char::comparison_windows $comparison_loads $windows]
         } message]} {
             puts stderr "char: FAIL at $corner: $message"
             exit 1
         }
         puts "char: $group group at $corner, settling times of the later rows: [join $windows {, }] ns"
         set deck [file join $folder tables.spice]
-        set expected [char::write_tables_deck $deck $corner [file join $build extracted] $group $windows]
+        set expected [char::write_tables_deck $deck $corner [file join $build extracted] $group $windows \
+            $comparison_loads $comparison_windows]
         char::write_keys [file join $folder tables.keys] $expected
         puts "char: $group group at $corner, tables deck, [llength $expected] measurements"
         lappend decks "$corner tables" $deck
@@ -172,6 +175,7 @@ foreach corner $selected {
 
         # Refuse tables with an edge that has not settled before the next edge
         puts "char: tightest edge at $corner, [char::settling_line [char::tightest_settling $figures]]"
+        puts "char: tightest comparison edge at $corner, [char::settling_line [char::comparison_settling $results $library]]"
 
         # Hold each output's largest load to the kit's rule at the typical corner
         if {$corner eq "tt"} {

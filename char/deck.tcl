@@ -134,7 +134,7 @@ proc char::transistors {path} {
 }
 
 # Return the leakage of each cell in each input state, with the drain current
-# and gate-source voltage of each of its transistors
+# and the gate-source and drain-source voltages of each of its transistors
 proc char::leakage_lines {benches indexes extracted vdd expected_name} {
     upvar 1 $expected_name expected
     set lines {}
@@ -151,7 +151,7 @@ proc char::leakage_lines {benches indexes extracted vdd expected_name} {
             foreach device [transistors [file join $extracted $cell.spice]] {
                 lassign $device instance model
                 set name "@m.x_$k.[string tolower $instance].m$model"
-                foreach quantity {id vgs} {
+                foreach quantity {id vgs vds} {
                     lappend lines "let device = $name\[$quantity\]" \
                         "echo \"RESULT $cell $quantity.$instance.$model $state 0 \$&device\""
                     dict set expected [list $cell $quantity.$instance.$model $state 0] 1
@@ -187,19 +187,27 @@ proc char::capacitance_lines {corner benches indexes vdd expected_name} {
     lappend lines "echo \"PROGRESS $corner pin capacitance done\""
 }
 
-# Return the two comparison points of some cells, with the full settling time
-proc char::comparison_lines {corner benches indexes vdd expected_name} {
+# Return the two comparison points of some cells. Without known loads, each
+# cell's fanout4 load comes from its input capacitance in the same run and
+# each point has the full settling time. Known loads give each cell's load in
+# pF and each point's settling time, as from comparison_loads and
+# comparison_windows.
+proc char::comparison_lines {corner benches indexes vdd expected_name {known_loads {}} {known_windows {}}} {
     variable compare_slew
     variable compare_load
     variable max_step_ps
     variable settle_ns
     upvar 1 $expected_name expected
     set lines {}
-    lassign [timing $compare_slew] ramp t2 tstop
     foreach {point load_rule} {fanout4 own 0.02pf fixed} {
+        set settle [expr {[dict size $known_windows] ? [dict get $known_windows $point] : $settle_ns}]
+        lassign [timing $compare_slew $settle] ramp t2 tstop
         lappend lines "alterparam ramp=${ramp}n" "alterparam t2=${t2}n"
         foreach k $indexes {
-            if {$load_rule eq "own"} {
+            set cell [lindex $benches $k 0]
+            if {[dict size $known_loads]} {
+                lappend lines "set load_$k = [format %.10g [expr {[dict get $known_loads $cell $point] * 1e-12}]]"
+            } elseif {$load_rule eq "own"} {
                 lappend lines "let load_four = 4 * \$cin_$k" "set load_$k = \$&load_four"
             } else {
                 lappend lines "set load_$k = ${compare_load}e-12"
@@ -212,7 +220,7 @@ proc char::comparison_lines {corner benches indexes vdd expected_name} {
         lappend lines "reset" "tran 1p ${tstop}n 0 ${max_step_ps}p"
         foreach k $indexes {
             set cell [lindex $benches $k 0]
-            lassign [bench_lines $k [lindex $benches $k] $t2 $tstop $point 0 $vdd $settle_ns] bench keys
+            lassign [bench_lines $k [lindex $benches $k] $t2 $tstop $point 0 $vdd $settle] bench keys
             lappend lines {*}$bench "echo \"RESULT $cell load $point 0 \$load_$k\""
             foreach key $keys { dict set expected $key 1 }
             dict set expected [list $cell load $point 0] 1
@@ -275,12 +283,10 @@ proc char::bench_places {benches} {
 }
 
 # Write the first deck of one corner: the library cells' leakage, pin
-# capacitance, comparison points and first table row, all with the full
-# settling time. Return the results it promises.
+# capacitance with the full settling time, and the first table row with the
+# settling times of first_windows. Return the results it promises.
 proc char::write_first_deck {path corner extracted group} {
     variable corners
-    variable points
-    variable settle_ns
     set vdd [dict get $corners $corner vdd]
     set benches [benches $group]
     lassign [bench_places $benches] library kit
@@ -290,16 +296,17 @@ proc char::write_first_deck {path corner extracted group} {
     lappend deck {*}[leakage_lines $benches $library $extracted $vdd expected] \
         "echo \"PROGRESS $corner leakage done\""
     lappend deck {*}[capacitance_lines $corner $benches $library $vdd expected]
-    lappend deck {*}[comparison_lines $corner $benches $library $vdd expected]
-    lappend deck {*}[point_lines $corner $group $benches $library 0 [lrepeat $points $settle_ns] $vdd expected]
+    set cells [lmap k $library { lindex $benches $k 0 }]
+    lappend deck {*}[point_lines $corner $group $benches $library 0 [first_windows $cells] $vdd expected]
     lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
     write_lines $path $deck
     return [dict keys $expected]
 }
 
 # Write the tables deck of one corner: the table rows after the first, each
-# load with its settling time. Return the results it promises.
-proc char::write_tables_deck {path corner extracted group settles} {
+# load with its settling time, and the comparison points at known loads and
+# settling times. Return the results it promises.
+proc char::write_tables_deck {path corner extracted group settles comparison_loads comparison_windows} {
     variable corners
     variable slews
     set vdd [dict get $corners $corner vdd]
@@ -311,6 +318,7 @@ proc char::write_tables_deck {path corner extracted group settles} {
     set rows {}
     for {set i 1} {$i < [llength $slews]} {incr i} { lappend rows $i }
     lappend deck {*}[point_lines $corner $group $benches $library $rows $settles $vdd expected]
+    lappend deck {*}[comparison_lines $corner $benches $library $vdd expected $comparison_loads $comparison_windows]
     lappend deck "echo \"RESULT END\"" "quit" ".endc" ".end"
     write_lines $path $deck
     return [dict keys $expected]

@@ -216,13 +216,39 @@ proc char::settling_need {delay transition slew} {
     expr {$delay + 3.0 * $transition - [lindex [timing $slew] 0] / 2.0}
 }
 
+# Round a time in ns up to 0.01 ns
+proc char::round_up {value} {
+    format %.2f [expr {ceil($value * 100.0 - 1e-6) / 100.0}]
+}
+
+# Return the settling time of each load for the first table row, in ns: the
+# full settling time times the load's largest share of an output's largest
+# load, plus the margin, and never more than the full settling time
+proc char::first_windows {cells} {
+    variable points
+    variable settle_ns
+    variable first_margin_ns
+    set windows {}
+    for {set j 0} {$j < $points} {incr j} {
+        set share 0.0
+        foreach cell $cells {
+            dict for {pin output} [dict get $char::cells $cell outputs] {
+                set loads [loads [dict get $output max_load]]
+                set share [expr {max($share, [lindex $loads $j] / [lindex $loads end])}]
+            }
+        }
+        lappend windows [round_up [expr {min($settle_ns, $settle_ns * $share + $first_margin_ns)}]]
+    }
+    return $windows
+}
+
 # Return the settling time of each load for the table rows after the first,
 # in ns, from the first row of every output in a group's results: the slowest
-# need at that load, times the factor, plus the margin, rounded up to 0.01 ns
+# need at that load, times the factor, plus the margin, rounded up to 0.01 ns.
+# A first-row edge that needs more than its own settling time is refused.
 proc char::settling_windows {results cells} {
     variable slews
     variable points
-    variable settle_ns
     variable window_factor
     variable window_margin_ns
     set slew [lindex $slews 0]
@@ -230,6 +256,11 @@ proc char::settling_windows {results cells} {
     for {set j 0} {$j < $points} {incr j} {
         set slowest {}
         foreach cell $cells {
+            set key [list $cell settle 0 $j]
+            if {![dict exists $results $key] || ![string is double -strict [dict get $results $key]]} {
+                error "settling: no settling time of $cell at the first slew and load $j"
+            }
+            set window [expr {[dict get $results $key] * 1e9}]
             foreach pin [dict keys [dict get $char::cells $cell outputs]] {
                 foreach {delay_kind transition_kind} {cell_rise rise_transition cell_fall fall_transition} {
                     set values {}
@@ -241,8 +272,8 @@ proc char::settling_windows {results cells} {
                         lappend values [expr {[dict get $results $key] * 1e9}]
                     }
                     set need [settling_need {*}$values $slew]
-                    if {$need > $settle_ns} {
-                        error "settling: $cell $pin.$delay_kind at the first slew and load $j needs [format %.2f $need] ns of $settle_ns ns to settle"
+                    if {$need > $window} {
+                        error "settling: $cell $pin.$delay_kind at the first slew and load $j needs [format %.2f $need] ns of its [format %.2f $window] ns to settle"
                     }
                     if {![llength $slowest] || $need > $slowest} {
                         set slowest $need
@@ -253,10 +284,82 @@ proc char::settling_windows {results cells} {
         if {![llength $slowest]} {
             error "settling: no output to take the settling times from"
         }
-        set window [expr {$window_factor * max($slowest, 0.0) + $window_margin_ns}]
-        lappend windows [format %.2f [expr {ceil($window * 100.0 - 1e-6) / 100.0}]]
+        lappend windows [round_up [expr {$window_factor * max($slowest, 0.0) + $window_margin_ns}]]
     }
     return $windows
+}
+
+# Return the loads in pF of each cell's comparison points: four of its own
+# input capacitance, from its charge over swing, and the fixed load
+proc char::comparison_loads {results cells corner} {
+    variable corners
+    variable compare_load
+    set vdd [dict get $corners $corner vdd]
+    set loads {}
+    foreach cell $cells {
+        lassign [capacitance $results $cell $vdd $corner] rise fall
+        dict set loads $cell fanout4 [expr {4.0 * ($rise + $fall) / 2.0}]
+        dict set loads $cell 0.02pf $compare_load
+    }
+    return $loads
+}
+
+# Return the settling time of each comparison point in ns: for every output,
+# that of the smallest table load at or above the point's load in the later rows
+proc char::comparison_windows {loads settles} {
+    set windows {}
+    dict for {cell points} $loads {
+        dict for {pin output} [dict get $char::cells $cell outputs] {
+            set index [loads [dict get $output max_load]]
+            dict for {point load} $points {
+                set found -1
+                for {set j 0} {$j < [llength $index]} {incr j} {
+                    if {[lindex $index $j] >= $load - 1e-9} {
+                        set found $j
+                        break
+                    }
+                }
+                if {$found < 0} {
+                    error "settling: the $point load of $cell $pin, [format %.4f $load] pF, is past its largest load"
+                }
+                set window [lindex $settles $found]
+                if {![dict exists $windows $point] || $window > [dict get $windows $point]} {
+                    dict set windows $point $window
+                }
+            }
+        }
+    }
+    return $windows
+}
+
+# Return the comparison edge of any cell with the least margin between the
+# time that it needs to settle and its point's settling time, as for
+# tightest_settling, from the results
+proc char::comparison_settling {results cells} {
+    variable compare_slew
+    set tightest {}
+    foreach cell $cells {
+        dict for {pin output} [dict get $char::cells $cell outputs] {
+            foreach point {fanout4 0.02pf} {
+                set values {}
+                foreach quantity [list settle load $pin.cell_rise $pin.rise_transition $pin.cell_fall $pin.fall_transition] {
+                    set key [list $cell $quantity $point 0]
+                    if {![dict exists $results $key] || ![string is double -strict [dict get $results $key]]} {
+                        error "settling: no $quantity of $cell at the $point point"
+                    }
+                    lappend values [expr {[dict get $results $key] * 1e9}]
+                }
+                lassign $values window load rise_delay rise_transition fall_delay fall_transition
+                foreach edge {rise fall} delay [list $rise_delay $fall_delay] transition [list $rise_transition $fall_transition] {
+                    set needed [settling_need $delay $transition $compare_slew]
+                    if {![llength $tightest] || $window - $needed < [lindex $tightest 1] - [lindex $tightest 0]} {
+                        set tightest [list $needed $window $cell $pin $edge $compare_slew [expr {$load * 1e3}]]
+                    }
+                }
+            }
+        }
+    }
+    return $tightest
 }
 
 # Return the output edge of any cell with the least margin between the time
@@ -323,9 +426,10 @@ proc char::check_largest_load {cell pin loads transitions {limit 1.5} {step 0.01
 
 # Return a cell's leakage in nW in each input state, with the part that flows
 # through its off transistors on each rail, by model. A transistor is off when
-# its gate-source voltage is under half the supply, and only one that touches
-# a rail counts, so that each path through a stack counts once. The rest is
-# junction and gate leakage.
+# its gate lies within half the supply of its source or its drain, because
+# Magic may name either terminal first, and only one that touches a rail
+# counts, so that each path through a stack counts once. The rest is junction
+# and gate leakage.
 proc char::device_leakage {results cell netlist vdd} {
     set devices [transistors $netlist]
     set leakage {}
@@ -334,14 +438,14 @@ proc char::device_leakage {results cell netlist vdd} {
         set rails [dict create VPWR {} VGND {}]
         foreach device $devices {
             lassign $device instance model drain source
-            foreach quantity {id vgs} {
+            foreach quantity {id vgs vds} {
                 set key [list $cell $quantity.$instance.$model $state 0]
                 if {![dict exists $results $key] || ![string is double -strict [dict get $results $key]]} {
                     error "leakage: no $quantity of $instance in $cell with A at $state"
                 }
                 set $quantity [dict get $results $key]
             }
-            if {abs($vgs) >= $vdd / 2.0} {
+            if {min(abs($vgs), abs($vgs - $vds)) >= $vdd / 2.0} {
                 continue
             }
             foreach rail {VPWR VGND} {

@@ -61,6 +61,11 @@ namespace eval char {
     variable verilog_slew 0.05
     variable verilog_load 0.01
 
+    # Settling time of each load in the first table row: the full settling
+    # time in proportion to the load's share of the largest load, plus a
+    # margin for the cell's own delay
+    variable first_margin_ns 1.0
+
     # Settling time of each load in the table rows after the first: the
     # slowest need of the first row at that load, with a margin. Every
     # slower input slew needed less in the ten-cell tables.

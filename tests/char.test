@@ -142,16 +142,16 @@ proc settling_figures {first second {windows {}}} {
 }
 case settling_slower_last {the tighter edge is found when it comes last} {
     lrange [char::tightest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0]]] 2 end
-} {burnish__inv_2 Y rise 0.01 0.3200000}
+} [list burnish__inv_2 Y rise 0.01 [lindex [char::loads [dict get $char::cells burnish__inv_2 outputs Y max_load]] end]]
 case settling_slower_first {the tighter edge is found when it comes first} {
     lrange [char::tightest_settling [dict create burnish__inv_2 [settling_figures 1.0 2.0]]] 2 end
 } {burnish__inv_2 Y fall 0.01 0.0005000}
 case settling_slower_cell_last {the tighter cell is found when it comes last} {
     lrange [char::tightest_settling [dict create burnish__inv_4 [settling_figures 1.0 1.5] burnish__inv_2 [settling_figures 2.0 1.0]]] 2 end
-} {burnish__inv_2 Y rise 0.01 0.3200000}
+} [list burnish__inv_2 Y rise 0.01 [lindex [char::loads [dict get $char::cells burnish__inv_2 outputs Y max_load]] end]]
 case settling_slower_cell_first {the tighter cell is found when it comes first} {
     lrange [char::tightest_settling [dict create burnish__inv_2 [settling_figures 2.0 1.0] burnish__inv_4 [settling_figures 1.0 1.5]]] 2 end
-} {burnish__inv_2 Y rise 0.01 0.3200000}
+} [list burnish__inv_2 Y rise 0.01 [lindex [char::loads [dict get $char::cells burnish__inv_2 outputs Y max_load]] end]]
 case settling_own_window {a faster edge with a shorter settling time is the tighter one} {
     set windows {1.0 10 10 10 10 10 10}
     set tightest [char::tightest_settling [dict create burnish__inv_2 [settling_figures 2.0 0.9 $windows]]]
@@ -183,9 +183,10 @@ case settling_past_limit {an edge that needs 0.01 ns more than its settling time
 } {settling: cell Y rise at slew 1.5 ns and load 0.3100 pF needs 2.51 ns of its 2.50 ns to settle}
 
 # Settling times of the later rows from the first row's results
-proc first_row {cell pin delays transitions} {
+proc first_row {cell pin delays transitions {window 10.0}} {
     set results {}
     for {set j 0} {$j < 7} {incr j} {
+        dict set results [list $cell settle 0 $j] [expr {$window * 1e-9}]
         foreach edge {rise fall} {
             dict set results [list $cell $pin.cell_$edge 0 $j] [expr {[lindex $delays $j] * 1e-9}]
             dict set results [list $cell $pin.${edge}_transition 0 $j] [expr {[lindex $transitions $j] * 1e-9}]
@@ -221,7 +222,94 @@ case windows_past_limit {a first-row edge that needs 0.01 ns more than 10 ns is 
     set delay [expr {10.01 - 3.0 + $ramp_half}]
     set results [first_row burnish__inv_2 Y [list 0.1 0.1 0.1 0.1 0.1 0.1 $delay] [lrepeat 7 1.0]]
     refused {char::settling_windows $results burnish__inv_2}
-} {settling: burnish__inv_2 Y.cell_rise at the first slew and load 6 needs 10.01 ns of 10 ns to settle}
+} {settling: burnish__inv_2 Y.cell_rise at the first slew and load 6 needs 10.01 ns of its 10.00 ns to settle}
+case windows_own_first_window {a first-row edge is held to its own settling time} {
+    set results [first_row burnish__inv_2 Y [list 0.1 0.1 0.1 0.1 0.1 0.1 2.0] [lrepeat 7 0.1] 2.0]
+    refused {char::settling_windows $results burnish__inv_2}
+} [format {settling: burnish__inv_2 Y.cell_rise at the first slew and load 6 needs %.2f ns of its 2.00 ns to settle} [expr {2.3 - $ramp_half}]]
+case windows_no_first_window {a first row without its settling time is refused} {
+    set results [first_row burnish__inv_2 Y [lrepeat 7 0.1] [lrepeat 7 0.1]]
+    dict unset results {burnish__inv_2 settle 0 4}
+    refused {char::settling_windows $results burnish__inv_2}
+} {settling: no settling time of burnish__inv_2 at the first slew and load 4}
+
+# Settling times of the first row, from each load's share of its output's largest load
+proc with_cells {cells script} {
+    set saved $char::cells
+    set char::cells $cells
+    set failed [catch {uplevel 1 $script} result]
+    set char::cells $saved
+    if {$failed} { return "refused: $result" }
+    return $result
+}
+set one_output {small {group central input A outputs {Y {function "(!A)" sense negative_unate max_load 0.0005 kit {k Y}}}}
+    large {group central input A outputs {Y {function "(!A)" sense negative_unate max_load 0.5 kit {k Y}}}}}
+case first_windows_share {each load gets 10 ns times its share of the largest load plus 1 ns, at most 10 ns} {
+    with_cells $one_output { char::first_windows large }
+} {1.01 1.04 1.10 1.32 2.00 4.17 10.00}
+case first_windows_larger_share_last {the output whose load is the larger share sets the time when it comes last} {
+    with_cells $one_output { char::first_windows {large small} }
+} [lrepeat 7 10.00]
+case first_windows_larger_share_first {the output whose load is the larger share sets the time when it comes first} {
+    with_cells $one_output { char::first_windows {small large} }
+} [lrepeat 7 10.00]
+
+# Comparison points: loads from the input capacitance, settling times from the later rows
+case comparison_loads_fanout4 {the fanout4 load is four of the mean of rise and fall input capacitance} {
+    set results {{cell_a charge_in_rise 0 0} -1.8e-15 {cell_a charge_in_fall 0 0} 2.16e-15}
+    dict map {point load} [dict get [char::comparison_loads $results cell_a tt] cell_a] { format %.4f $load }
+} {fanout4 0.0044 0.02pf 0.0200}
+set later {0.40 0.41 0.44 0.61 1.16 2.86 9.27}
+case comparison_windows_next_load {a point takes the time of the smallest table load at or above it} {
+    with_cells $one_output { char::comparison_windows {large {fanout4 0.0040 0.02pf 0.02}} $::later }
+} {fanout4 0.44 0.02pf 1.16}
+case comparison_windows_exact_load {a point at a table load takes that load's time} {
+    with_cells $one_output {
+        set index [char::loads 0.5]
+        char::comparison_windows [dict create large [dict create fanout4 [lindex $index 3]]] $::later
+    }
+} {fanout4 0.61}
+case comparison_windows_slower_last {the output with the longer time sets a point's time when it comes last} {
+    with_cells [dict merge $one_output {medium {group central input A outputs {Y {function "(!A)" sense negative_unate max_load 0.05 kit {k Y}}}}}] {
+        char::comparison_windows {large {0.02pf 0.02} medium {0.02pf 0.02}} $::later
+    }
+} {0.02pf 2.86}
+case comparison_windows_slower_first {the output with the longer time sets a point's time when it comes first} {
+    with_cells [dict merge $one_output {medium {group central input A outputs {Y {function "(!A)" sense negative_unate max_load 0.05 kit {k Y}}}}}] {
+        char::comparison_windows {medium {0.02pf 0.02} large {0.02pf 0.02}} $::later
+    }
+} {0.02pf 2.86}
+case comparison_windows_past_largest {a point past an output's largest load is refused} {
+    with_cells $one_output { char::comparison_windows {small {0.02pf 0.02}} $::later }
+} {refused: settling: the 0.02pf load of small Y, 0.0200 pF, is past its largest load}
+
+# Settling of the comparison points against their own settling times
+proc comparison_results {rise_delay fall_delay {window 1.0}} {
+    set results {}
+    foreach point {fanout4 0.02pf} {
+        dict set results [list large settle $point 0] [expr {$window * 1e-9}]
+        dict set results [list large load $point 0] 0.02e-12
+        dict set results [list large Y.cell_rise $point 0] [expr {$rise_delay * 1e-9}]
+        dict set results [list large Y.cell_fall $point 0] [expr {$fall_delay * 1e-9}]
+        dict set results [list large Y.rise_transition $point 0] 0.1e-9
+        dict set results [list large Y.fall_transition $point 0] 0.1e-9
+    }
+    return $results
+}
+case comparison_settling_fall_last {the tighter edge is found when it comes last} {
+    with_cells $one_output { lrange [char::comparison_settling [comparison_results 0.2 0.3] large] 2 4 }
+} {large Y fall}
+case comparison_settling_rise_first {the tighter edge is found when it comes first} {
+    with_cells $one_output { lrange [char::comparison_settling [comparison_results 0.3 0.2] large] 2 4 }
+} {large Y rise}
+case comparison_settling_past {a comparison edge that needs more than its settling time is refused} {
+    with_cells $one_output { char::settling_line [char::comparison_settling [comparison_results 0.2 0.75] large] }
+} [format {refused: settling: large Y fall at slew 0.05 ns and load 0.0200 pF needs %.2f ns of its 1.00 ns to settle} [expr {1.05 - [lindex [char::timing 0.05] 0] / 2.0}]]
+case comparison_settling_missing {a comparison point without its settling time is refused} {
+    set results [comparison_results 0.2 0.3]
+    dict unset results {large settle 0.02pf 0}
+    with_cells $one_output { char::comparison_settling $results large }
+} {refused: settling: no settle of large at the 0.02pf point}
 case windows_missing {a first row without a value is refused} {
     set results [first_row burnish__inv_2 Y [lrepeat 7 0.1] [lrepeat 7 0.1]]
     dict unset results {burnish__inv_2 Y.fall_transition 0 3}
@@ -233,32 +321,32 @@ case windows_garbled {a garbled first-row value is refused} {
     refused {char::settling_windows $results burnish__inv_2}
 } {settling: no Y.cell_rise of burnish__inv_2 at the first slew and load 2}
 
-# Leakage split between the off transistors on each rail
+# Leakage split between the off transistors on each rail. The voltages follow
+# ngspice, whose pfet figures carry the opposite sign, and X4 names its drain
+# first, as Magic may.
 proc leakage_results {high_vgs_x3} {
     set results {}
     foreach state {0 1} total {20e-9 300e-9} {
         dict set results [list cell_b leakage_$state 0 0] [expr {$total * 1.8}]
     }
-    # A low: X1 and X2 off in a stack, X4 on, X3 off
-    foreach {instance model id vgs} {
-        X0 sky130_fd_pr__pfet_01v8 1e-12 -1.8
-        X1 sky130_fd_pr__nfet_01v8_lvt 2e-12 -0.1
-        X2 sky130_fd_pr__nfet_01v8_lvt 2e-12 0.0
-        X3 sky130_fd_pr__pfet_01v8 15e-12 0.0
-        X4 sky130_fd_pr__nfet_01v8_lvt 15e-12 1.8
+    # A low: X1 and X2 off in a stack, X3 off, X0 and X4 on
+    foreach {instance model id vgs vds} {
+        X0 sky130_fd_pr__pfet_01v8 1e-12 1.8 0.0
+        X1 sky130_fd_pr__nfet_01v8_lvt 2e-12 -0.1 1.7
+        X2 sky130_fd_pr__nfet_01v8_lvt 2e-12 0.0 0.1
+        X3 sky130_fd_pr__pfet_01v8 15e-12 0.0 1.8
+        X4 sky130_fd_pr__nfet_01v8_lvt 15e-12 1.8 0.0
     } {
-        dict set results [list cell_b id.$instance.$model 0 0] $id
-        dict set results [list cell_b vgs.$instance.$model 0 0] $vgs
+        foreach quantity {id vgs vds} { dict set results [list cell_b $quantity.$instance.$model 0 0] [set $quantity] }
     }
-    # A high: X0 off, X3 on at the given gate-source voltage, X4 off
-    foreach {instance model id vgs} [list \
-        X0 sky130_fd_pr__pfet_01v8 200e-12 0.0 \
-        X1 sky130_fd_pr__nfet_01v8_lvt 200e-12 1.8 \
-        X2 sky130_fd_pr__nfet_01v8_lvt 200e-12 1.8 \
-        X3 sky130_fd_pr__pfet_01v8 90e-12 $high_vgs_x3 \
-        X4 sky130_fd_pr__nfet_01v8_lvt 90e-12 0.0] {
-        dict set results [list cell_b id.$instance.$model 1 0] $id
-        dict set results [list cell_b vgs.$instance.$model 1 0] $vgs
+    # A high: X0 and X4 off, X1, X2 and X3 on, X3 at the given gate-source voltage
+    foreach {instance model id vgs vds} [list \
+        X0 sky130_fd_pr__pfet_01v8 200e-12 0.0 1.8 \
+        X1 sky130_fd_pr__nfet_01v8_lvt 200e-12 1.8 0.0 \
+        X2 sky130_fd_pr__nfet_01v8_lvt 200e-12 1.8 0.0 \
+        X3 sky130_fd_pr__pfet_01v8 90e-12 $high_vgs_x3 0.0 \
+        X4 sky130_fd_pr__nfet_01v8_lvt 90e-12 -1.8 -1.8] {
+        foreach quantity {id vgs vds} { dict set results [list cell_b $quantity.$instance.$model 1 0] [set $quantity] }
     }
     return $results
 }
@@ -270,13 +358,13 @@ proc leakage_rows {results} {
     }
 }
 case leakage_split {each state's leakage goes to its off transistors at each rail, a stack counted once} {
-    leakage_rows [leakage_results -1.8]
+    leakage_rows [leakage_results 1.8]
 } {{36.000 {0.027 (pfet_01v8)} {0.004 (nfet_01v8_lvt)}} {540.000 {0.360 (pfet_01v8)} {0.162 (nfet_01v8_lvt)}}}
 case leakage_half_supply {a transistor at exactly half the supply counts as on} {
-    lindex [leakage_rows [leakage_results -0.9]] 1 1
+    lindex [leakage_rows [leakage_results 0.9]] 1 1
 } {0.360 (pfet_01v8)}
 case leakage_under_half {a transistor just under half the supply counts as off} {
-    lindex [leakage_rows [leakage_results -0.899]] 1 1
+    lindex [leakage_rows [leakage_results 0.899]] 1 1
 } {0.522 (pfet_01v8)}
 case leakage_order_larger_last {the larger model is written first when it comes last} {
     char::rail_text {sky130_fd_pr__nfet_01v8 0.5 sky130_fd_pr__nfet_01v8_lvt 2.0}
@@ -285,12 +373,12 @@ case leakage_order_larger_first {the larger model is written first when it comes
     char::rail_text {sky130_fd_pr__nfet_01v8_lvt 2.0 sky130_fd_pr__nfet_01v8 0.5}
 } {2.000 (nfet_01v8_lvt), 0.500 (nfet_01v8)}
 case leakage_missing {a transistor without its current is refused} {
-    set results [leakage_results -1.8]
+    set results [leakage_results 1.8]
     dict unset results {cell_b id.X3.sky130_fd_pr__pfet_01v8 1 0}
     refused {leakage_rows $results}
 } {leakage: no id of X3 in cell_b with A at 1}
 case leakage_garbled {a garbled gate-source voltage is refused} {
-    set results [leakage_results -1.8]
+    set results [leakage_results 1.8]
     dict set results {cell_b vgs.X4.sky130_fd_pr__nfet_01v8_lvt 0 0} 1.8V
     refused {leakage_rows $results}
 } {leakage: no vgs of X4 in cell_b with A at 0}
@@ -429,7 +517,7 @@ case rc_second_simulation {a hand-written deck agrees within 1% on burnish__inv_
     set resistors [llength [regexp -all -inline -line {^R\S+ } [char::read_text $netlist "no netlist"]]]
     puts "    $resistors resistors in the extracted netlist"
     set output [hand_deck rc_inv_8_tt rc_inv_8_tt.spice $netlist]
-    set hand [expr {([hand_figure $output rise_delay] + [hand_figure $output fall_delay]) / 2 * 1e9}]
+    set hand_delay [expr {([hand_figure $output rise_delay] + [hand_figure $output fall_delay]) / 2 * 1e9}]
     set shorted [regsub -all -line {^(R\S+\s+\S+\s+\S+\s+)\S+} [char::read_text $netlist "no netlist"] {\1 1m}]
     set shorted_path [file join $work rc_inv_8_shorted.spice]
     char::write_lines $shorted_path [list $shorted]
@@ -438,8 +526,8 @@ case rc_second_simulation {a hand-written deck agrees within 1% on burnish__inv_
     set results [char::read_deck_results [file join $root build char tt other] first]
     set ours [char::point_figures $results burnish__inv_8 {Y negative_unate} Y 0.02pf tt]
     set mine [expr {([dict get $ours cell_rise] + [dict get $ours cell_fall]) / 2}]
-    puts "    mean delay: characteriser [format %.4f $mine] ns, hand deck [format %.4f $hand] ns, resistors shorted [format %.4f $without] ns"
-    list [expr {$resistors > 0}] [expr {abs($mine - $hand) <= 0.01 * $hand}] [expr {abs($without - $hand) > 0.05 * $hand}]
+    puts "    mean delay: characteriser [format %.4f $mine] ns, hand deck [format %.4f $hand_delay] ns, resistors shorted [format %.4f $without] ns"
+    list [expr {$resistors > 0}] [expr {abs($mine - $hand_delay) <= 0.01 * $hand_delay}] [expr {abs($without - $hand_delay) > 0.05 * $hand_delay}]
 } {1 1 1}
 
 # Second simulation of the leakage split: the supply current with A high

@@ -77,7 +77,7 @@ On a fresh machine, from the project's root:
 | views | exports the schematics and generates the layouts, GDS and LEF |
 | char central | extracts and characterises the central group at tt and ss |
 | char other | extracts and characterises the other group, then writes Liberty, Verilog and the side-by-side tables |
-| cell tests | `tclsh tests/all.tcl -notfile block.test` |
+| cell tests | `make cell-tests`, each test file but the block's in a process of its own, side by side |
 | block | places and routes the carry-select adder and writes its figures |
 | block tests | `tclsh tests/all.tcl -file block.test` |
 | seam | `make seam` |
@@ -111,18 +111,35 @@ which CI prints at the end of every run.
 
 ## Characterisation
 
-The cells are characterised in groups, each group at both corners at once
-and the central group first. Each group's run of `char/characterise.tcl
---group NAME` runs `signoff extract` for its cells and for the nearest kit
-cells that no earlier group holds, writes one ngspice deck for each corner into
-build/char/CORNER/NAME/ and runs one ngspice process a corner, with one thread.
-So no cell is simulated twice. It prints each corner's progress as it runs.
-ngspice runs in its HSPICE-compatible mode hsa, as it does under `signoff`.
-The central group's deck also holds the skew and fan-out studies, as circuits
-of their own that the deck loads after the tables, so that their 0.1 ps steps
-do not carry the other cells. `char/characterise.tcl --views` then reads every
-group's results of a corner and writes one Liberty file a corner, the
-side-by-side tables, the studies and the Verilog models.
+Every cell is characterised from the netlist that `signoff extract` writes
+with resistance as well as capacitance (`parasitics = "rc"` in
+signoff/burnish.toml). The nearest kit cells are extracted the same way,
+through signoff/kit.toml, on views that qa/kit_report.tcl cuts from the kit's
+files into build/kit/char_GROUP/, because `signoff extract` gives resistance
+only to a configuration's own cells.
+
+The cells are characterised in groups, the central group first. Each group's
+run of `char/characterise.tcl --group NAME --jobs N` extracts its cells and
+the nearest kit cells that no earlier group holds, so no cell is simulated
+twice, and writes its ngspice decks into build/char/CORNER/NAME/. It runs them
+at most N at a time, each in its own ngspice process with one thread, in
+ngspice's HSPICE-compatible mode hsa, as `signoff` runs it, and prints each
+deck's progress. `make` passes `--jobs 2`.
+
+| deck | circuit | what it simulates |
+|---|---|---|
+| first | the group's cells | leakage, with each transistor's current and voltages, pin capacitance and the first table row, at 0.01 ns input slew |
+| kit | the nearest kit cells of the group | leakage, pin capacitance and the two comparison points |
+| skew | three copies of clkdiff_4, central group only | the skew study |
+| fanout | clkbuf_8 and the multiplexers, central group only | the fan-out study |
+| tables | the group's cells | the other six table rows and the two comparison points |
+
+The tables deck runs after the others, because the first table row gives
+each load its settling time there. Each deck writes the keys of the results
+that it promises into NAME.keys beside it. `char/characterise.tcl --views`
+then reads every group's results of a corner against those keys and writes
+one Liberty file a corner, the side-by-side tables, the studies and the
+Verilog models.
 
 | group | cells |
 |---|---|
@@ -144,11 +161,39 @@ side-by-side tables, the studies and the Verilog models.
 | internal energy | each output edge, from the supplies, less leakage and the load's C V^2; a cell with two outputs gives each half |
 | time step | 5 ps at most |
 
-`char/characterise.tcl --views` refuses the tables when an output's largest
-load breaks that rule, judged along the last two load points, and when the
-slowest edge of any table point needs more than the 10 ns that the deck leaves
-between edges: three of its 20% to 80% transitions past its 50% point, from
-the input's 50% point. It prints the slowest edge of each corner.
+Each table point and comparison point is one transient with a rising and a
+falling input edge. After each edge's ramp the transient waits the point's
+settling time, so most points take a small part of the 10 ns that the
+slowest need.
+
+| points | settling time after each ramp |
+|---|---|
+| pin capacitance | 10 ns |
+| first table row | 10 ns times the load's largest share of an output's largest load, plus 1 ns, and at most 10 ns |
+| later table rows | 1.2 times the slowest need of the first row at that load, plus 0.2 ns |
+| comparison points | that of the smallest table load at or above the point's load, for every output |
+| kit cells' comparison points | 10 ns |
+
+An edge's need is the time from the end of its input ramp to three of its 20%
+to 80% transitions past its 50% point, which a single-pole edge reaches at
+99% of its swing. A slower input slew needed less than the first row in every
+table of the ten cells. The tables deck gets its times only when no edge of
+the first row needs more than its own, and `char/characterise.tcl --views`
+refuses the tables when any edge of a table or comparison point needs more
+than its point's time. It prints the tightest edge of each corner. It also
+refuses an output whose largest load breaks the kit's rule, judged along the
+last two load points.
+
+Each cell's Liberty group carries the footprint of its family, as the kit's
+does, so that OpenROAD's resizer, which matches footprints on the sky130hd
+platform, swaps a cell only for another drive of the same family.
+
+| family | footprint |
+|---|---|
+| inv_2, inv_4, inv_8 | burnish__inv |
+| buf_2, buf_4, buf_8 | burnish__buf |
+| clkbuf_4, clkbuf_8, clkbuf_16 | burnish__clkbuf |
+| clkdiff_4 | burnish__clkdiff |
 
 | output | largest load (pF) |
 |---|---|
@@ -201,9 +246,9 @@ the kit cell's, because nfet_01v8_lvt leaks more than the kit's nfet_01v8.
 ## Skew of clkdiff_4
 
 benches/skew.spice is a plain ngspice testbench. It drives three copies of
-clkdiff_4 with a 0.05 ns edge from 20% to 80% and prints the signed skew
-t50(CLK_N) - t50(CLK) for A rising and for A falling, with a maximum time step
-of 0.1 ps.
+clkdiff_4 with a 0.05 ns edge from 20% to 80%, rising at 0.1 ns and falling at
+0.9 ns, and prints the signed skew t50(CLK_N) - t50(CLK) for A rising and for
+A falling, with a maximum time step of 0.1 ps, to 1.4 ns.
 
 | loads on CLK and CLK_N (pF) | printed figures |
 |---|---|
@@ -212,8 +257,8 @@ of 0.1 ps.
 | 0.005 and 0.02 | skew_rise_clk5_clkn20_ps, skew_fall_clk5_clkn20_ps |
 
 The locked spec rows hold the equal-load pair within 5 ps at tt and ss. The
-characteriser runs the same circuit, edge, loads and time step in each
-corner's ngspice session with its own measurement, and writes
+characteriser runs the same circuit, edges, loads and time step in the skew
+deck of each corner with its own measurement, and writes
 build/char/CORNER/study.txt. A skew too small for 5% of it to reach 0.02 ps
 is printed as below resolution by the agreement bench, with no figure, so
 that its row fails and must be listed.
@@ -226,8 +271,8 @@ because the select signal's fan-out grows with n. benches/fanout.spice
 measures the same effect on SKY130 after extraction. burnish__clkbuf_8
 drives the S inputs of 3, 4, 5 and 6 dynamic 2:1 multiplexers, in four copies
 of the circuit, from a 0.05 ns edge (20% to 80%). A burnish__inv_2 on the same
-edge drives S_N, so clkbuf_8 carries only S. The clock rises at 1 ns and stays
-high, D0 is held at 0 and D1 at 1, and the input rises at 2 ns, so every
+edge drives S_N, so clkbuf_8 carries only S. The clock rises at 0.1 ns and stays
+high, D0 is held at 0 and D1 at 1, and the input rises at 0.3 ns, so every
 output rises.
 
 The multiplexer is benches/dynamic_mux_2.sch, after Fig. 2.9(b) of the same
@@ -262,8 +307,8 @@ Every device has L = 0.15 um.
 
 The locked row mux_fanout_slope holds slope_ps at 0.5 ps or more at tt and
 ss. The characteriser runs the same circuits, edges and time step of 0.1 ps
-in each corner's session, from its own netlist text and with its own
-measurement and least-squares code, and adds the delays and slope to
+in the fan-out deck of each corner, from its own netlist text and with its
+own measurement and least-squares code, and adds the delays and slope to
 build/char/CORNER/study.txt.
 
 The agreement bench runs benches/agreement.spice, which holds the skew and
