@@ -463,14 +463,14 @@ proc char::device_leakage {results cell netlist vdd} {
     return $leakage
 }
 
-# Return the report text of a rail's off transistors, the largest first
+# Return the report text of a rail's off transistors in pW, the largest first
 proc char::rail_text {models} {
     if {![dict size $models]} {
         return "none"
     }
     set parts {}
     foreach {model power} [lsort -stride 2 -index 1 -real -decreasing $models] {
-        lappend parts "[format %.3f $power] ([string map {sky130_fd_pr__ {}} $model])"
+        lappend parts "[format %.1f [expr {$power * 1000.0}]] ([string map {sky130_fd_pr__ {}} $model])"
     }
     join $parts ", "
 }

@@ -97,8 +97,8 @@ proc char::leakage_section {corner results extracted} {
     variable corners
     set vdd [dict get $corners $corner vdd]
     set lines [list "## Leakage by transistor" "" \
-        "Leakage in nW for each input state, from the same operating points. Each rail's column is the current of the transistors that are off (gate-source voltage under half the supply) and touch that rail, times the supply, by model. The rest is junction and gate leakage." "" \
-        "| cell | A | leakage (nW) | off at VPWR (nW) | off at VGND (nW) | rest (nW) |" "|---|---|---|---|---|---|"]
+        "Leakage in pW for each input state, from the same operating points. Each rail's column is the current of the transistors that are off (the gate within half the supply of the source or the drain) and touch that rail, times the supply, by model. The rest is junction and gate leakage." "" \
+        "| cell | A | leakage (pW) | off at VPWR (pW) | off at VGND (pW) | rest (pW) |" "|---|---|---|---|---|---|"]
     set listed {}
     dict for {cell spec} $cells {
         set kits [lmap {pin output} [dict get $spec outputs] { lindex [dict get $output kit] 0 }]
@@ -112,7 +112,7 @@ proc char::leakage_section {corner results extracted} {
                 set total [dict get $leakage $state total]
                 set rails [dict get $leakage $state rails]
                 set rest [expr {$total - [tcl::mathop::+ 0.0 {*}[dict values [dict get $rails VPWR]] {*}[dict values [dict get $rails VGND]]]}]
-                lappend lines "| $name | $state | [format %.3f $total] | [rail_text [dict get $rails VPWR]] | [rail_text [dict get $rails VGND]] | [format %.3f $rest] |"
+                lappend lines "| $name | $state | [format %.1f [expr {$total * 1000.0}]] | [rail_text [dict get $rails VPWR]] | [rail_text [dict get $rails VGND]] | [format %.1f [expr {$rest * 1000.0}]] |"
             }
         }
     }

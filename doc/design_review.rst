@@ -673,3 +673,72 @@ keys.
        the output rise and the evaluate delay, each held within 5% by its own
        spec row.
      - brief:check:charge_sharing in signoff/pending
+
+Review of the characterisation with resistance as built
+-------------------------------------------------------
+
+These cases came from profiling the characterisation and the cell tests
+before resistance was added, and from the first runs on netlists with
+resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Every table point was one transient of about 20 ns at a maximum step
+       of 5 ps, although most points settle in a small part of that, and
+       with resistance the central group took 6.4 s a point, about 310 s
+       for its tables at each corner.
+     - high
+     - each point waits its own settling time after each ramp: the first
+       row by its load's share of the largest load, the later rows by the
+       first row's slowest need at that load, with margins. Every edge is
+       held to its own point's time, so a short time is refused, never
+       read.
+     - tests settling_*, windows_*, first_windows_*, comparison_windows_*
+       and comparison_settling_* in tests/char.test; the tightest edge that
+       each characterisation prints
+   * - C2
+     - The kit cells sat idle in every table transient of their group, about
+       half of the central group's transistors, and each circuit that the
+       long deck loaded after the tables took about 30 s to load against 10 s
+       in a fresh ngspice.
+     - medium
+     - the kit cells, the skew study and the fan-out study each have a deck
+       and process of their own, which run beside the first deck.
+     - the char stages of the CI table in the README
+   * - C3
+     - `signoff extract` through signoff/burnish.toml gives resistance only
+       to the library's cells, so the side-by-side tables would compare
+       netlists with resistance against kit netlists without it.
+     - high
+     - the kit cells are extracted through signoff/kit.toml, which sets
+       `parasitics = "rc"`, on views cut from the kit's files.
+     - test kit_second_simulation, which also asks for resistors in the kit
+       cell's netlist
+   * - C4
+     - A transistor is named drain first or source first as Magic extracts
+       it, so its gate-source voltage alone called half of inv_2's off
+       pull-ups on, and the leakage split gave the off pfets half of the
+       supply current with A high.
+     - medium
+     - a transistor is off when its gate lies within half the supply of
+       either terminal, and only a transistor that touches a rail counts,
+       so a stack of off transistors counts once.
+     - tests leakage_split, leakage_half_supply, leakage_under_half and
+       leakage_second_simulation
+   * - C5
+     - qa/seam ran the library batch and the kit batch of each broken copy
+       of inv_2 one after the other, and the test files ran one after the
+       other, so seam.test alone took 471 s of the cell tests on one core.
+     - medium
+     - qa/seam runs its batches two at a time in the tests and in `make
+       seam`, and `make cell-tests` runs each test file as a process of its
+       own with its own work folder.
+     - the cell tests stage of the CI table in the README

@@ -359,19 +359,19 @@ proc leakage_rows {results} {
 }
 case leakage_split {each state's leakage goes to its off transistors at each rail, a stack counted once} {
     leakage_rows [leakage_results 1.8]
-} {{36.000 {0.027 (pfet_01v8)} {0.004 (nfet_01v8_lvt)}} {540.000 {0.360 (pfet_01v8)} {0.162 (nfet_01v8_lvt)}}}
+} {{36.000 {27.0 (pfet_01v8)} {3.6 (nfet_01v8_lvt)}} {540.000 {360.0 (pfet_01v8)} {162.0 (nfet_01v8_lvt)}}}
 case leakage_half_supply {a transistor at exactly half the supply counts as on} {
     lindex [leakage_rows [leakage_results 0.9]] 1 1
-} {0.360 (pfet_01v8)}
+} {360.0 (pfet_01v8)}
 case leakage_under_half {a transistor just under half the supply counts as off} {
     lindex [leakage_rows [leakage_results 0.899]] 1 1
-} {0.522 (pfet_01v8)}
+} {522.0 (pfet_01v8)}
 case leakage_order_larger_last {the larger model is written first when it comes last} {
     char::rail_text {sky130_fd_pr__nfet_01v8 0.5 sky130_fd_pr__nfet_01v8_lvt 2.0}
-} {2.000 (nfet_01v8_lvt), 0.500 (nfet_01v8)}
+} {2000.0 (nfet_01v8_lvt), 500.0 (nfet_01v8)}
 case leakage_order_larger_first {the larger model is written first when it comes first} {
     char::rail_text {sky130_fd_pr__nfet_01v8_lvt 2.0 sky130_fd_pr__nfet_01v8 0.5}
-} {2.000 (nfet_01v8_lvt), 0.500 (nfet_01v8)}
+} {2000.0 (nfet_01v8_lvt), 500.0 (nfet_01v8)}
 case leakage_missing {a transistor without its current is refused} {
     set results [leakage_results 1.8]
     dict unset results {cell_b id.X3.sky130_fd_pr__pfet_01v8 1 0}
@@ -523,7 +523,8 @@ case rc_second_simulation {a hand-written deck agrees within 1% on burnish__inv_
     char::write_lines $shorted_path [list $shorted]
     set output [hand_deck rc_inv_8_shorted rc_inv_8_tt.spice $shorted_path]
     set without [expr {([hand_figure $output rise_delay] + [hand_figure $output fall_delay]) / 2 * 1e9}]
-    set results [char::read_deck_results [file join $root build char tt other] first]
+    set folder [file join $root build char tt other]
+    set results [char::merge_results [char::read_deck_results $folder first] [char::read_deck_results $folder tables]]
     set ours [char::point_figures $results burnish__inv_8 {Y negative_unate} Y 0.02pf tt]
     set mine [expr {([dict get $ours cell_rise] + [dict get $ours cell_fall]) / 2}]
     puts "    mean delay: characteriser [format %.4f $mine] ns, hand deck [format %.4f $hand_delay] ns, resistors shorted [format %.4f $without] ns"

@@ -60,7 +60,7 @@ case kit_report_not_judged {every finding is listed, a cell that signoff could n
 } {{| sky130_fd_sc_hd__buf_4 | - | fail | 8 nets in the layout, 7 in the schematic |} {| sky130_fd_sc_hd__inv_2 | - | not judged | Magic could not extract the layout |}}
 case kit_report_seam_access {the seam and access parts come from their reports, with links} {
     lassign [kit_report_run seam_access [file join $cases kit_report_findings.json]] status output text
-    list [regexp {\| 1 \| seam continuity \| 3 \| 2 \| 19 \| \[tests/cases/kit_report_seam.md\]\(\.\./\.\./tests/cases/kit_report_seam.md\) \| qa/seam.tcl \(make seam\) \|} $text] \
+    list [regexp {\| 1 \| seam continuity \| 3 \| 2 \| 19 \| \[tests/cases/kit_report_seam.md\]\(\.\./\.\./\.\./tests/cases/kit_report_seam.md\) \| qa/seam.tcl \(make seam\) \|} $text] \
         [regexp {\| 3 \| on-track access \| 4 \| 3 \| 3 \|} $text] \
         [regexp {\| 3 \| OpenROAD pin access \| 3 \| 1 \| 1 \|} $text] \
         [kit_report_rows $text "Seam continuity" "| kind | rules | findings |"]
