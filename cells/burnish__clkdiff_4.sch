@@ -14,7 +14,7 @@ C {devices/opin.sym} 2400 -240 0 0 {name=p6 lab=CLK}
 C {devices/opin.sym} 2400 -210 0 0 {name=p7 lab=CLK_N}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=MNSA
 L=0.15
-W=0.515
+W=0.505
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 320 -160 0 1 {name=l3 lab=VNB}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l4 lab=s1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -160 0 0 {name=MNSB
 L=0.15
-W=0.515
+W=0.505
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 3120 -320 0 1 {name=l83 lab=VPB}
 C {devices/lab_pin.sym} 3120 -350 0 1 {name=l84 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -160 0 0 {name=MNP1
 L=0.15
-W=0.515
+W=0.51
 nf=1
 mult=1
 model=nfet_01v8_lvt

@@ -136,8 +136,8 @@ Cells as built
    * - burnish__clkdiff_4
      - 15
      - 2 in series for the input stage, 4 for CLK, 4 for CLK_N, 2 pre-drivers
-     - 0.42 and 0.515 in series; 4 x 0.515; 4 x 0.515; 0.42, 0.515
-     - 0.55; 4 x 0.72; 4 x 0.79; 0.685, 0.685
+     - 2 x 0.505 in series; 4 x 0.515; 4 x 0.515; 0.515, 0.51
+     - 0.66; 4 x 0.865; 4 x 0.845; 0.865, 0.735
    * - burnish__inv_4
      - 6
      - 4
@@ -236,7 +236,9 @@ alone reaches the p diffusion; the outer nfet's poly ends in the middle band.
 The pre-drivers sit on a diffusion of their own, 0.65 apart, so that each
 gate's poly contact can sit beside it. The input runs on met1 from the stack to
 the first pre-driver, and the stack's output and the first pre-driver's output
-also run on met1.
+also run on met1. The two CLK drains join on met1 above the stack's output,
+so that the CLK source between them keeps its full pdc. An li1 join would
+cross that source column and leave it one contact cut.
 
 inv_4 needs 6 sites, because four contacted fingers with their outer gates
 0.44 from the sides need 2.32 um and 5 sites are 2.30 um. Its gates start

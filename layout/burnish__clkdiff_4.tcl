@@ -3,7 +3,7 @@
 burnish::begin burnish__clkdiff_4 15
 
 # Finger widths of the input stack, the two drivers and the two pre-drivers
-set stack_n 0.515
+set stack_n 0.505
 set stack_p 0.66
 set clk_n 0.515
 set clk_p 0.865
@@ -11,7 +11,7 @@ set clkn_n 0.515
 set clkn_p 0.845
 set pre2_n 0.515
 set pre2_p 0.865
-set pre1_n 0.515
+set pre1_n 0.51
 set pre1_p 0.735
 proc diff_top {bottom width} { burnish::snap [expr {$bottom + $width}] }
 
@@ -66,7 +66,7 @@ foreach x {3.36 4.22} {
     burnish::rect li $x 0.35 $right [diff_top 1.505 $clkn_p]
 }
 foreach {x n_top p_bottom p_top} [list 1.12 [diff_top 0.31 $stack_n] 1.545 [diff_top 1.425 $stack_p] \
-        2.025 0.825 1.835 [diff_top 1.425 $clk_p] 2.885 0.825 1.545 [diff_top 1.425 $clk_p] \
+        2.025 0.825 1.545 [diff_top 1.425 $clk_p] 2.885 0.825 1.545 [diff_top 1.425 $clk_p] \
         3.79 0.825 1.545 [diff_top 1.425 $clkn_p] 4.65 0.825 1.545 [diff_top 1.425 $clkn_p]] {
     set right [burnish::snap [expr {$x + 0.17}]]
     burnish::rect ndc $x 0.43 $right $n_top
@@ -102,14 +102,19 @@ burnish::rect li 0.69 1.465 0.86 [diff_top 1.505 $stack_p]
 burnish::rect pc 2.025 1.075 2.195 1.245
 burnish::rect li 1.945 1.075 2.275 1.245
 burnish::rect mcon 0.215 0.50 0.385 0.67
-burnish::rect mcon 0.69 1.80 0.86 1.97
+burnish::rect mcon 0.69 1.77 0.86 1.94
 burnish::rect mcon 2.025 1.075 2.195 1.245
-burnish::rect metal1 0.185 0.44 0.415 2.03
-burnish::rect metal1 0.185 1.77 2.225 2.03
-burnish::rect metal1 1.995 1.015 2.225 2.03
+burnish::rect metal1 0.185 0.44 0.415 1.97
+burnish::rect metal1 0.185 1.74 2.225 1.97
+burnish::rect metal1 1.995 1.015 2.225 1.97
 
-# Join the CLK drains and widen one over the 1.61 track at y = 1.19 and 1.53
-burnish::rect li 1.595 1.415 2.625 1.585
+# Join the CLK drains on met1 above the stack's route
+# An li1 join would have to cross the middle source column and cut its pdc short.
+burnish::rect mcon 1.595 2.14 1.765 2.31
+burnish::rect mcon 2.455 2.14 2.625 2.31
+burnish::rect metal1 1.535 2.11 2.685 2.34
+
+# Widen one CLK drain over the 1.61 track at y = 1.19 and 1.53
 burnish::rect li 1.525 1.105 1.765 1.615
 
 # Join the CLK_N drains across the middle band
