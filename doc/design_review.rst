@@ -742,3 +742,17 @@ resistance.
        seam`, and `make cell-tests` runs each test file as a process of its
        own with its own work folder.
      - the cell tests stage of the CI table in the README
+   * - C6
+     - The skew bench waited 3 ns between its edges and ran to 7 ns, and the
+       fan-out bench started at 1 ns and ran to 3 ns, all at a 0.1 ps step,
+       so each run of them took at least 70,000 and 30,000 steps, in the
+       characterisation and in `signoff`'s skew, fan-out and agreement
+       benches. With resistance a step of the three clkdiff_4 took about
+       1.5 ms at tt.
+     - both benches and both studies start their edges earlier and stop
+       sooner: the skew edges at 0.1 and 0.9 ns to 1.4 ns, the clock at
+       0.1 ns and the select edge at 0.3 ns to 0.7 ns. A trial at tt on the
+       extracted clkdiff_4, clkbuf_8 and inv_2 gave the same equal-load skews
+       (4.2573 and 0.2121 ps) and the same six-multiplexer delay (117.233 ps)
+       with the old and the new times.
+     - the skew, fan-out and agreement benches under `signoff`

@@ -15,7 +15,7 @@ module burnish__buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.098, 0.112);
+        (A => X) = (0.107, 0.120);
     endspecify
 
 endmodule

@@ -15,7 +15,7 @@ module burnish__buf_4 (
     assign X = A;
 
     specify
-        (A => X) = (0.100, 0.121);
+        (A => X) = (0.112, 0.132);
     endspecify
 
 endmodule

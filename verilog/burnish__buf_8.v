@@ -15,7 +15,7 @@ module burnish__buf_8 (
     assign X = A;
 
     specify
-        (A => X) = (0.071, 0.088);
+        (A => X) = (0.081, 0.101);
     endspecify
 
 endmodule

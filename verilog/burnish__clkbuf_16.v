@@ -15,7 +15,7 @@ module burnish__clkbuf_16 (
     assign X = A;
 
     specify
-        (A => X) = (0.103, 0.108);
+        (A => X) = (0.113, 0.124);
     endspecify
 
 endmodule

@@ -15,7 +15,7 @@ module burnish__clkbuf_4 (
     assign X = A;
 
     specify
-        (A => X) = (0.106, 0.109);
+        (A => X) = (0.117, 0.119);
     endspecify
 
 endmodule

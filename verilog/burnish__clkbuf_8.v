@@ -15,7 +15,7 @@ module burnish__clkbuf_8 (
     assign X = A;
 
     specify
-        (A => X) = (0.087, 0.091);
+        (A => X) = (0.098, 0.102);
     endspecify
 
 endmodule

@@ -17,8 +17,8 @@ module burnish__clkdiff_4 (
     assign CLK_N = ~A;
 
     specify
-        (A => CLK) = (0.137, 0.150);
-        (A => CLK_N) = (0.150, 0.141);
+        (A => CLK) = (0.141, 0.154);
+        (A => CLK_N) = (0.155, 0.145);
     endspecify
 
 endmodule

@@ -15,7 +15,7 @@ module burnish__inv_2 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.061, 0.040);
+        (A => Y) = (0.067, 0.043);
     endspecify
 
 endmodule

@@ -15,7 +15,7 @@ module burnish__inv_4 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.044, 0.028);
+        (A => Y) = (0.050, 0.033);
     endspecify
 
 endmodule

@@ -15,7 +15,7 @@ module burnish__inv_8 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.038, 0.022);
+        (A => Y) = (0.042, 0.025);
     endspecify
 
 endmodule

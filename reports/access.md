@@ -19,14 +19,14 @@ Every pin but the supply and well pins is counted.
 | burnish__clkbuf_8 | A | SIGNAL | 3 | 3 | 3 | 3 | 3 |
 | burnish__clkbuf_8 | X | SIGNAL | 5 | 10 | 10 | 10 | 10 |
 | burnish__clkdiff_4 | A | SIGNAL | 2 | 18 | 18 | 18 | 18 |
-| burnish__clkdiff_4 | CLK | SIGNAL | 2 | 4 | 4 | 4 | 4 |
+| burnish__clkdiff_4 | CLK | SIGNAL | 2 | 6 | 6 | 6 | 6 |
 | burnish__clkdiff_4 | CLK_N | SIGNAL | 2 | 8 | 8 | 8 | 8 |
 | burnish__inv_2 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
 | burnish__inv_2 | Y | SIGNAL | 2 | 7 | 7 | 7 | 7 |
 | burnish__inv_4 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
 | burnish__inv_4 | Y | SIGNAL | 3 | 3 | 3 | 3 | 3 |
-| burnish__inv_8 | A | SIGNAL | 2 | 4 | 4 | 4 | 4 |
-| burnish__inv_8 | Y | SIGNAL | 5 | 15 | 15 | 15 | 15 |
+| burnish__inv_8 | A | SIGNAL | 5 | 14 | 14 | 14 | 14 |
+| burnish__inv_8 | Y | SIGNAL | 12 | 13 | 13 | 13 | 13 |
 
 ## Pins below the design target
 

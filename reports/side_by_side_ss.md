@@ -1,6 +1,6 @@
 # Side by side at ss
 
-Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/ss/GROUP/char.spice, one for each group of cells, on the netlists of `signoff extract`. The kit Liberty column is sky130_fd_sc_hd__ss_100C_1v60, interpolated at the same point, for context.
+Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/ss/GROUP/first.spice for this library's cells and build/char/ss/GROUP/kit.spice for the kit cells, one pair for each group of cells. Both columns come from netlists that `signoff extract` wrote with resistance and capacitance, this library's through signoff/burnish.toml and the kit cells' through signoff/kit.toml. The kit Liberty column is sky130_fd_sc_hd__ss_100C_1v60, interpolated at the same point, for context.
 
 Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output.
 
@@ -10,24 +10,24 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 |---|---|---|---|
 | area (um2) | 5.0048 | 3.7536 | |
 | input capacitance (fF) | 3.97 | 4.59 | 4.46 |
-| load, 4 x own input capacitance (fF) | 15.87 | 18.35 | |
-| cell_rise, 4 x own input capacitance (ps) | 98.7 | 139.3 | 137.0 |
-| cell_fall, 4 x own input capacitance (ps) | 73.2 | 77.4 | 94.0 |
-| rise_transition, 4 x own input capacitance (ps) | 106.0 | 146.8 | 143.0 |
-| fall_transition, 4 x own input capacitance (ps) | 64.3 | 66.6 | 82.7 |
-| rise_power energy, 4 x own input capacitance (fJ) | 8.62 | 9.98 | 34.21 |
-| fall_power energy, 4 x own input capacitance (fJ) | -1.75 | -1.48 | -26.13 |
+| load, 4 x own input capacitance (fF) | 15.88 | 18.37 | |
+| cell_rise, 4 x own input capacitance (ps) | 107.6 | 147.5 | 137.1 |
+| cell_fall, 4 x own input capacitance (ps) | 78.2 | 81.6 | 94.1 |
+| rise_transition, 4 x own input capacitance (ps) | 119.0 | 157.3 | 143.2 |
+| fall_transition, 4 x own input capacitance (ps) | 71.0 | 71.6 | 82.8 |
+| rise_power energy, 4 x own input capacitance (fJ) | 8.65 | 10.02 | 34.24 |
+| fall_power energy, 4 x own input capacitance (fJ) | -1.75 | -1.49 | -26.16 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 115.7 | 147.8 | 145.2 |
-| cell_fall, 0.02 pF (ps) | 84.6 | 81.5 | 99.0 |
-| rise_transition, 0.02 pF (ps) | 130.8 | 158.6 | 154.6 |
-| fall_transition, 0.02 pF (ps) | 79.5 | 72.0 | 89.4 |
-| rise_power energy, 0.02 pF (fJ) | 8.69 | 10.01 | 36.32 |
-| fall_power energy, 0.02 pF (fJ) | -1.68 | -1.46 | -28.22 |
-| cell_rise slope (ps/fF) | 4.109 | 5.163 | |
-| cell_fall slope (ps/fF) | 2.759 | 2.463 | |
-| rise_transition slope (ps/fF) | 6.013 | 7.161 | |
-| fall_transition slope (ps/fF) | 3.665 | 3.268 | |
+| cell_rise, 0.02 pF (ps) | 126.2 | 156.4 | 145.2 |
+| cell_fall, 0.02 pF (ps) | 90.4 | 85.9 | 99.0 |
+| rise_transition, 0.02 pF (ps) | 146.8 | 169.7 | 154.6 |
+| fall_transition, 0.02 pF (ps) | 87.6 | 77.3 | 89.4 |
+| rise_power energy, 0.02 pF (fJ) | 8.71 | 10.05 | 36.32 |
+| fall_power energy, 0.02 pF (fJ) | -1.69 | -1.47 | -28.22 |
+| cell_rise slope (ps/fF) | 4.522 | 5.465 | |
+| cell_fall slope (ps/fF) | 2.960 | 2.601 | |
+| rise_transition slope (ps/fF) | 6.740 | 7.650 | |
+| fall_transition slope (ps/fF) | 4.021 | 3.465 | |
 | leakage (nW) | 4.621 | 0.016 | 4.574 |
 
 ## burnish__buf_4 X and sky130_fd_sc_hd__buf_4 X
@@ -35,129 +35,129 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__buf_4 | sky130_fd_sc_hd__buf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 7.5072 | 7.5072 | |
-| input capacitance (fF) | 1.76 | 2.52 | 2.41 |
-| load, 4 x own input capacitance (fF) | 7.03 | 10.09 | |
-| cell_rise, 4 x own input capacitance (ps) | 136.6 | 156.8 | 192.5 |
-| cell_fall, 4 x own input capacitance (ps) | 163.1 | 213.1 | 242.6 |
-| rise_transition, 4 x own input capacitance (ps) | 52.0 | 60.6 | 72.0 |
-| fall_transition, 4 x own input capacitance (ps) | 45.7 | 51.1 | 57.6 |
-| rise_power energy, 4 x own input capacitance (fJ) | 13.10 | 18.52 | 31.58 |
-| fall_power energy, 4 x own input capacitance (fJ) | 17.14 | 24.47 | 9.58 |
+| input capacitance (fF) | 1.76 | 2.53 | 2.41 |
+| load, 4 x own input capacitance (fF) | 7.03 | 10.11 | |
+| cell_rise, 4 x own input capacitance (ps) | 147.8 | 171.0 | 192.5 |
+| cell_fall, 4 x own input capacitance (ps) | 174.2 | 228.2 | 242.6 |
+| rise_transition, 4 x own input capacitance (ps) | 61.9 | 69.7 | 72.1 |
+| fall_transition, 4 x own input capacitance (ps) | 50.9 | 57.3 | 57.7 |
+| rise_power energy, 4 x own input capacitance (fJ) | 13.02 | 18.35 | 31.59 |
+| fall_power energy, 4 x own input capacitance (fJ) | 17.10 | 24.33 | 9.57 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 176.3 | 184.8 | 226.5 |
-| cell_fall, 0.02 pF (ps) | 197.6 | 233.9 | 267.8 |
-| rise_transition, 0.02 pF (ps) | 100.1 | 94.3 | 111.0 |
-| fall_transition, 0.02 pF (ps) | 76.5 | 67.1 | 78.5 |
-| rise_power energy, 0.02 pF (fJ) | 13.58 | 19.04 | 44.65 |
-| fall_power energy, 0.02 pF (fJ) | 17.72 | 25.08 | -1.87 |
-| cell_rise slope (ps/fF) | 3.061 | 2.824 | |
-| cell_fall slope (ps/fF) | 2.662 | 2.099 | |
-| rise_transition slope (ps/fF) | 3.707 | 3.399 | |
-| fall_transition slope (ps/fF) | 2.376 | 1.616 | |
-| leakage (nW) | 6.946 | 0.037 | 6.940 |
+| cell_rise, 0.02 pF (ps) | 195.1 | 202.3 | 226.5 |
+| cell_fall, 0.02 pF (ps) | 212.1 | 251.0 | 267.8 |
+| rise_transition, 0.02 pF (ps) | 121.6 | 107.5 | 111.0 |
+| fall_transition, 0.02 pF (ps) | 86.2 | 75.6 | 78.5 |
+| rise_power energy, 0.02 pF (fJ) | 13.40 | 18.79 | 44.65 |
+| fall_power energy, 0.02 pF (fJ) | 17.61 | 24.87 | -1.87 |
+| cell_rise slope (ps/fF) | 3.642 | 3.167 | |
+| cell_fall slope (ps/fF) | 2.925 | 2.309 | |
+| rise_transition slope (ps/fF) | 4.598 | 3.813 | |
+| fall_transition slope (ps/fF) | 2.721 | 1.849 | |
+| leakage (nW) | 6.945 | 0.037 | 6.940 |
 
 ## burnish__clkbuf_8 X and sky130_fd_sc_hd__clkbuf_8 X
 
 | figure | burnish__clkbuf_8 | sky130_fd_sc_hd__clkbuf_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 13.7632 | 13.7632 | |
-| input capacitance (fF) | 3.77 | 4.16 | 3.94 |
-| load, 4 x own input capacitance (fF) | 15.09 | 16.62 | |
-| cell_rise, 4 x own input capacitance (ps) | 137.6 | 185.4 | 219.0 |
-| cell_fall, 4 x own input capacitance (ps) | 131.1 | 207.7 | 241.6 |
-| rise_transition, 4 x own input capacitance (ps) | 55.3 | 61.2 | 78.5 |
-| fall_transition, 4 x own input capacitance (ps) | 37.7 | 56.7 | 64.1 |
-| rise_power energy, 4 x own input capacitance (fJ) | 24.10 | 33.17 | 54.39 |
-| fall_power energy, 4 x own input capacitance (fJ) | 34.34 | 40.98 | 17.18 |
+| input capacitance (fF) | 3.78 | 4.16 | 3.94 |
+| load, 4 x own input capacitance (fF) | 15.11 | 16.65 | |
+| cell_rise, 4 x own input capacitance (ps) | 151.5 | 201.6 | 219.1 |
+| cell_fall, 4 x own input capacitance (ps) | 145.0 | 225.0 | 241.6 |
+| rise_transition, 4 x own input capacitance (ps) | 67.5 | 74.0 | 78.6 |
+| fall_transition, 4 x own input capacitance (ps) | 44.8 | 65.8 | 64.1 |
+| rise_power energy, 4 x own input capacitance (fJ) | 23.95 | 32.93 | 54.43 |
+| fall_power energy, 4 x own input capacitance (fJ) | 34.33 | 40.96 | 17.14 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 146.0 | 191.0 | 226.8 |
-| cell_fall, 0.02 pF (ps) | 137.1 | 213.1 | 248.0 |
-| rise_transition, 0.02 pF (ps) | 65.0 | 66.8 | 86.5 |
-| fall_transition, 0.02 pF (ps) | 42.9 | 61.3 | 69.6 |
-| rise_power energy, 0.02 pF (fJ) | 24.34 | 33.37 | 58.91 |
-| fall_power energy, 0.02 pF (fJ) | 34.65 | 41.28 | 13.35 |
-| cell_rise slope (ps/fF) | 1.707 | 1.673 | |
-| cell_fall slope (ps/fF) | 1.221 | 1.587 | |
-| rise_transition slope (ps/fF) | 1.970 | 1.653 | |
-| fall_transition slope (ps/fF) | 1.049 | 1.360 | |
-| leakage (nW) | 11.879 | 0.040 | 10.755 |
+| cell_rise, 0.02 pF (ps) | 161.6 | 208.3 | 226.8 |
+| cell_fall, 0.02 pF (ps) | 151.8 | 230.9 | 248.0 |
+| rise_transition, 0.02 pF (ps) | 79.5 | 80.9 | 86.5 |
+| fall_transition, 0.02 pF (ps) | 50.8 | 70.9 | 69.6 |
+| rise_power energy, 0.02 pF (fJ) | 24.19 | 33.14 | 58.91 |
+| fall_power energy, 0.02 pF (fJ) | 34.63 | 41.26 | 13.35 |
+| cell_rise slope (ps/fF) | 2.067 | 2.002 | |
+| cell_fall slope (ps/fF) | 1.393 | 1.754 | |
+| rise_transition slope (ps/fF) | 2.458 | 2.070 | |
+| fall_transition slope (ps/fF) | 1.232 | 1.507 | |
+| leakage (nW) | 11.878 | 0.040 | 10.755 |
 
 ## burnish__clkdiff_4 CLK and sky130_fd_sc_hd__clkbuf_4 X
 
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 7.5072 | |
-| input capacitance (fF) | 5.62 | 2.26 | 2.12 |
-| load, 4 x own input capacitance (fF) | 22.47 | 9.05 | |
-| cell_rise, 4 x own input capacitance (ps) | 253.5 | 195.7 | 228.6 |
-| cell_fall, 4 x own input capacitance (ps) | 247.8 | 218.6 | 241.4 |
-| rise_transition, 4 x own input capacitance (ps) | 116.9 | 64.2 | 77.7 |
-| fall_transition, 4 x own input capacitance (ps) | 80.5 | 59.6 | 64.6 |
-| rise_power energy, 4 x own input capacitance (fJ) | 17.09 | 17.04 | 28.69 |
-| fall_power energy, 4 x own input capacitance (fJ) | 22.65 | 21.22 | 8.42 |
+| input capacitance (fF) | 5.89 | 2.27 | 2.12 |
+| load, 4 x own input capacitance (fF) | 23.56 | 9.07 | |
+| cell_rise, 4 x own input capacitance (ps) | 255.6 | 209.6 | 228.6 |
+| cell_fall, 4 x own input capacitance (ps) | 250.1 | 233.5 | 241.5 |
+| rise_transition, 4 x own input capacitance (ps) | 119.7 | 73.9 | 77.7 |
+| fall_transition, 4 x own input capacitance (ps) | 87.3 | 66.1 | 64.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 18.45 | 16.96 | 28.71 |
+| fall_power energy, 4 x own input capacitance (fJ) | 24.49 | 21.15 | 8.41 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 246.1 | 229.5 | 271.1 |
-| cell_fall, 0.02 pF (ps) | 242.4 | 250.2 | 277.4 |
-| rise_transition, 0.02 pF (ps) | 108.7 | 100.5 | 123.0 |
-| fall_transition, 0.02 pF (ps) | 75.9 | 88.7 | 98.3 |
-| rise_power energy, 0.02 pF (fJ) | 17.02 | 17.53 | 43.16 |
-| fall_power energy, 0.02 pF (fJ) | 22.58 | 21.92 | -4.55 |
-| cell_rise slope (ps/fF) | 2.986 | 3.085 | |
-| cell_fall slope (ps/fF) | 2.171 | 2.888 | |
-| rise_transition slope (ps/fF) | 3.334 | 3.321 | |
-| fall_transition slope (ps/fF) | 1.844 | 2.656 | |
-| leakage (nW) | 10.854 | 0.021 | 6.464 |
+| cell_rise, 0.02 pF (ps) | 245.4 | 248.2 | 271.1 |
+| cell_fall, 0.02 pF (ps) | 242.2 | 267.7 | 277.4 |
+| rise_transition, 0.02 pF (ps) | 108.3 | 117.1 | 123.0 |
+| fall_transition, 0.02 pF (ps) | 80.0 | 98.1 | 98.3 |
+| rise_power energy, 0.02 pF (fJ) | 18.36 | 17.38 | 43.16 |
+| fall_power energy, 0.02 pF (fJ) | 24.39 | 21.78 | -4.55 |
+| cell_rise slope (ps/fF) | 2.867 | 3.535 | |
+| cell_fall slope (ps/fF) | 2.239 | 3.130 | |
+| rise_transition slope (ps/fF) | 3.198 | 3.951 | |
+| fall_transition slope (ps/fF) | 2.027 | 2.932 | |
+| leakage (nW) | 12.418 | 0.021 | 6.464 |
 
 ## burnish__clkdiff_4 CLK_N and sky130_fd_sc_hd__clkinv_4 Y
 
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkinv_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 8.7584 | |
-| input capacitance (fF) | 5.62 | 10.86 | 10.29 |
-| load, 4 x own input capacitance (fF) | 22.47 | 43.44 | |
-| cell_rise, 4 x own input capacitance (ps) | 248.9 | 116.1 | 135.9 |
-| cell_fall, 4 x own input capacitance (ps) | 236.2 | 139.2 | 157.6 |
-| rise_transition, 4 x own input capacitance (ps) | 95.6 | 116.6 | 141.5 |
-| fall_transition, 4 x own input capacitance (ps) | 71.6 | 138.1 | 159.1 |
-| rise_power energy, 4 x own input capacitance (fJ) | 22.65 | 25.76 | 82.72 |
-| fall_power energy, 4 x own input capacitance (fJ) | 17.09 | -4.36 | -62.71 |
+| input capacitance (fF) | 5.89 | 10.87 | 10.29 |
+| load, 4 x own input capacitance (fF) | 23.56 | 43.50 | |
+| cell_rise, 4 x own input capacitance (ps) | 251.0 | 128.1 | 136.0 |
+| cell_fall, 4 x own input capacitance (ps) | 239.6 | 148.6 | 157.7 |
+| rise_transition, 4 x own input capacitance (ps) | 105.0 | 133.7 | 141.7 |
+| fall_transition, 4 x own input capacitance (ps) | 77.7 | 151.8 | 159.3 |
+| rise_power energy, 4 x own input capacitance (fJ) | 24.49 | 25.79 | 82.79 |
+| fall_power energy, 4 x own input capacitance (fJ) | 18.45 | -4.38 | -62.78 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 242.8 | 75.8 | 87.1 |
-| cell_fall, 0.02 pF (ps) | 231.4 | 87.9 | 99.2 |
-| rise_transition, 0.02 pF (ps) | 88.1 | 60.7 | 73.4 |
-| fall_transition, 0.02 pF (ps) | 67.3 | 71.4 | 81.0 |
-| rise_power energy, 0.02 pF (fJ) | 22.58 | 25.33 | 52.74 |
-| fall_power energy, 0.02 pF (fJ) | 17.02 | -5.13 | -33.44 |
-| cell_rise slope (ps/fF) | 2.453 | 1.720 | |
-| cell_fall slope (ps/fF) | 1.973 | 2.187 | |
-| rise_transition slope (ps/fF) | 3.054 | 2.387 | |
-| fall_transition slope (ps/fF) | 1.773 | 2.844 | |
-| leakage (nW) | 10.854 | 0.025 | 6.125 |
+| cell_rise, 0.02 pF (ps) | 241.9 | 82.6 | 87.1 |
+| cell_fall, 0.02 pF (ps) | 232.4 | 93.4 | 99.2 |
+| rise_transition, 0.02 pF (ps) | 93.1 | 69.7 | 73.4 |
+| fall_transition, 0.02 pF (ps) | 70.7 | 78.7 | 81.0 |
+| rise_power energy, 0.02 pF (fJ) | 24.39 | 25.38 | 52.74 |
+| fall_power energy, 0.02 pF (fJ) | 18.36 | -5.08 | -33.44 |
+| cell_rise slope (ps/fF) | 2.561 | 1.936 | |
+| cell_fall slope (ps/fF) | 2.040 | 2.349 | |
+| rise_transition slope (ps/fF) | 3.344 | 2.726 | |
+| fall_transition slope (ps/fF) | 1.972 | 3.111 | |
+| leakage (nW) | 12.418 | 0.025 | 6.125 |
 
 ## burnish__inv_4 Y and sky130_fd_sc_hd__inv_4 Y
 
 | figure | burnish__inv_4 | sky130_fd_sc_hd__inv_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 7.5072 | 6.2560 | |
-| input capacitance (fF) | 7.80 | 9.38 | 8.97 |
-| load, 4 x own input capacitance (fF) | 31.19 | 37.52 | |
-| cell_rise, 4 x own input capacitance (ps) | 97.4 | 142.4 | 159.0 |
-| cell_fall, 4 x own input capacitance (ps) | 72.3 | 78.9 | 96.7 |
-| rise_transition, 4 x own input capacitance (ps) | 104.0 | 150.1 | 170.3 |
-| fall_transition, 4 x own input capacitance (ps) | 63.2 | 68.1 | 88.1 |
-| rise_power energy, 4 x own input capacitance (fJ) | 16.95 | 20.65 | 70.01 |
-| fall_power energy, 4 x own input capacitance (fJ) | -3.51 | -3.02 | -52.95 |
+| input capacitance (fF) | 7.82 | 9.39 | 8.97 |
+| load, 4 x own input capacitance (fF) | 31.26 | 37.55 | |
+| cell_rise, 4 x own input capacitance (ps) | 110.0 | 158.5 | 159.2 |
+| cell_fall, 4 x own input capacitance (ps) | 80.2 | 86.8 | 96.8 |
+| rise_transition, 4 x own input capacitance (ps) | 121.0 | 171.5 | 170.4 |
+| fall_transition, 4 x own input capacitance (ps) | 72.3 | 79.4 | 88.2 |
+| rise_power energy, 4 x own input capacitance (fJ) | 17.03 | 20.77 | 70.06 |
+| fall_power energy, 4 x own input capacitance (fJ) | -3.49 | -2.98 | -53.00 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 74.2 | 96.8 | 107.5 |
-| cell_fall, 0.02 pF (ps) | 56.8 | 57.2 | 69.4 |
-| rise_transition, 0.02 pF (ps) | 70.4 | 87.4 | 98.8 |
-| fall_transition, 0.02 pF (ps) | 43.2 | 39.9 | 51.6 |
-| rise_power energy, 0.02 pF (fJ) | 16.68 | 20.14 | 47.35 |
-| fall_power energy, 0.02 pF (fJ) | -3.80 | -3.40 | -30.92 |
-| cell_rise slope (ps/fF) | 2.066 | 2.600 | |
-| cell_fall slope (ps/fF) | 1.389 | 1.239 | |
-| rise_transition slope (ps/fF) | 3.006 | 3.580 | |
-| fall_transition slope (ps/fF) | 1.783 | 1.607 | |
+| cell_rise, 0.02 pF (ps) | 83.6 | 107.0 | 107.5 |
+| cell_fall, 0.02 pF (ps) | 63.0 | 62.3 | 69.4 |
+| rise_transition, 0.02 pF (ps) | 81.9 | 99.9 | 98.8 |
+| fall_transition, 0.02 pF (ps) | 49.1 | 46.3 | 51.6 |
+| rise_power energy, 0.02 pF (fJ) | 16.77 | 20.28 | 47.35 |
+| fall_power energy, 0.02 pF (fJ) | -3.76 | -3.34 | -30.92 |
+| cell_rise slope (ps/fF) | 2.344 | 2.935 | |
+| cell_fall slope (ps/fF) | 1.532 | 1.397 | |
+| rise_transition slope (ps/fF) | 3.473 | 4.076 | |
+| fall_transition slope (ps/fF) | 2.063 | 1.886 | |
 | leakage (nW) | 9.241 | 0.031 | 6.100 |
 
 ## burnish__inv_8 Y and sky130_fd_sc_hd__inv_8 Y
@@ -165,51 +165,51 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__inv_8 | sky130_fd_sc_hd__inv_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 11.2608 | 11.2608 | |
-| input capacitance (fF) | 13.60 | 18.71 | 17.61 |
-| load, 4 x own input capacitance (fF) | 54.38 | 74.85 | |
-| cell_rise, 4 x own input capacitance (ps) | 103.5 | 142.6 | 172.1 |
-| cell_fall, 4 x own input capacitance (ps) | 69.9 | 79.0 | 97.3 |
-| rise_transition, 4 x own input capacitance (ps) | 112.0 | 150.1 | 185.7 |
-| fall_transition, 4 x own input capacitance (ps) | 60.4 | 68.1 | 88.4 |
-| rise_power energy, 4 x own input capacitance (fJ) | 29.42 | 41.60 | 139.47 |
-| fall_power energy, 4 x own input capacitance (fJ) | -5.56 | -5.67 | -105.19 |
+| input capacitance (fF) | 14.57 | 18.73 | 17.61 |
+| load, 4 x own input capacitance (fF) | 58.30 | 74.94 | |
+| cell_rise, 4 x own input capacitance (ps) | 121.0 | 158.7 | 172.3 |
+| cell_fall, 4 x own input capacitance (ps) | 80.1 | 87.5 | 97.4 |
+| rise_transition, 4 x own input capacitance (ps) | 137.9 | 172.3 | 185.9 |
+| fall_transition, 4 x own input capacitance (ps) | 75.2 | 80.8 | 88.4 |
+| rise_power energy, 4 x own input capacitance (fJ) | 30.98 | 41.73 | 139.58 |
+| fall_power energy, 4 x own input capacitance (fJ) | -4.78 | -5.66 | -105.30 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 59.5 | 70.8 | 83.4 |
-| cell_fall, 0.02 pF (ps) | 43.8 | 44.8 | 53.5 |
-| rise_transition, 0.02 pF (ps) | 48.8 | 51.9 | 63.6 |
-| fall_transition, 0.02 pF (ps) | 28.4 | 25.5 | 31.8 |
-| rise_power energy, 0.02 pF (fJ) | 28.32 | 39.45 | 68.08 |
-| fall_power energy, 0.02 pF (fJ) | -6.72 | -7.49 | -36.77 |
-| cell_rise slope (ps/fF) | 1.279 | 1.309 | |
-| cell_fall slope (ps/fF) | 0.762 | 0.625 | |
-| rise_transition slope (ps/fF) | 1.840 | 1.790 | |
-| fall_transition slope (ps/fF) | 0.930 | 0.777 | |
-| leakage (nW) | 13.895 | 0.062 | 9.547 |
+| cell_rise, 0.02 pF (ps) | 65.8 | 77.1 | 83.4 |
+| cell_fall, 0.02 pF (ps) | 47.7 | 48.3 | 53.5 |
+| rise_transition, 0.02 pF (ps) | 56.5 | 59.7 | 63.6 |
+| fall_transition, 0.02 pF (ps) | 32.4 | 28.9 | 31.8 |
+| rise_power energy, 0.02 pF (fJ) | 29.76 | 39.57 | 68.08 |
+| fall_power energy, 0.02 pF (fJ) | -6.02 | -7.44 | -36.77 |
+| cell_rise slope (ps/fF) | 1.443 | 1.484 | |
+| cell_fall slope (ps/fF) | 0.848 | 0.713 | |
+| rise_transition slope (ps/fF) | 2.124 | 2.048 | |
+| fall_transition slope (ps/fF) | 1.118 | 0.946 | |
+| leakage (nW) | 13.894 | 0.062 | 9.547 |
 
 ## burnish__buf_2 X and sky130_fd_sc_hd__buf_2 X
 
 | figure | burnish__buf_2 | sky130_fd_sc_hd__buf_2 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 6.2560 | 5.0048 | |
-| input capacitance (fF) | 1.77 | 1.87 | 1.69 |
-| load, 4 x own input capacitance (fF) | 7.09 | 7.50 | |
-| cell_rise, 4 x own input capacitance (ps) | 128.8 | 169.9 | 189.0 |
-| cell_fall, 4 x own input capacitance (ps) | 146.8 | 210.4 | 239.5 |
-| rise_transition, 4 x own input capacitance (ps) | 59.6 | 76.5 | 80.7 |
-| fall_transition, 4 x own input capacitance (ps) | 47.5 | 56.1 | 64.9 |
-| rise_power energy, 4 x own input capacitance (fJ) | 8.55 | 9.53 | 19.16 |
-| fall_power energy, 4 x own input capacitance (fJ) | 13.05 | 14.07 | 3.47 |
+| input capacitance (fF) | 1.77 | 1.88 | 1.69 |
+| load, 4 x own input capacitance (fF) | 7.10 | 7.51 | |
+| cell_rise, 4 x own input capacitance (ps) | 137.0 | 180.1 | 189.0 |
+| cell_fall, 4 x own input capacitance (ps) | 155.5 | 220.1 | 239.5 |
+| rise_transition, 4 x own input capacitance (ps) | 66.9 | 84.1 | 80.7 |
+| fall_transition, 4 x own input capacitance (ps) | 52.0 | 60.6 | 64.9 |
+| rise_power energy, 4 x own input capacitance (fJ) | 8.43 | 9.42 | 19.18 |
+| fall_power energy, 4 x own input capacitance (fJ) | 12.90 | 13.97 | 3.45 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 183.5 | 236.5 | 259.1 |
-| cell_fall, 0.02 pF (ps) | 189.8 | 252.4 | 290.2 |
-| rise_transition, 0.02 pF (ps) | 134.2 | 163.6 | 170.1 |
-| fall_transition, 0.02 pF (ps) | 91.7 | 94.3 | 113.8 |
-| rise_power energy, 0.02 pF (fJ) | 8.88 | 9.95 | 35.32 |
-| fall_power energy, 0.02 pF (fJ) | 13.42 | 14.52 | -11.71 |
-| cell_rise slope (ps/fF) | 4.241 | 5.323 | |
-| cell_fall slope (ps/fF) | 3.329 | 3.356 | |
-| rise_transition slope (ps/fF) | 5.778 | 6.965 | |
-| fall_transition slope (ps/fF) | 3.427 | 3.054 | |
+| cell_rise, 0.02 pF (ps) | 197.1 | 251.4 | 259.1 |
+| cell_fall, 0.02 pF (ps) | 201.6 | 264.9 | 290.2 |
+| rise_transition, 0.02 pF (ps) | 150.5 | 179.0 | 170.1 |
+| fall_transition, 0.02 pF (ps) | 100.9 | 102.8 | 113.8 |
+| rise_power energy, 0.02 pF (fJ) | 8.65 | 9.73 | 35.32 |
+| fall_power energy, 0.02 pF (fJ) | 13.19 | 14.33 | -11.71 |
+| cell_rise slope (ps/fF) | 4.655 | 5.711 | |
+| cell_fall slope (ps/fF) | 3.573 | 3.587 | |
+| rise_transition slope (ps/fF) | 6.482 | 7.593 | |
+| fall_transition slope (ps/fF) | 3.786 | 3.376 | |
 | leakage (nW) | 4.633 | 0.021 | 5.622 |
 
 ## burnish__buf_8 X and sky130_fd_sc_hd__buf_8 X
@@ -217,51 +217,51 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__buf_8 | sky130_fd_sc_hd__buf_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 15.0144 | 15.0144 | |
-| input capacitance (fF) | 5.61 | 7.17 | 6.86 |
-| load, 4 x own input capacitance (fF) | 22.43 | 28.69 | |
-| cell_rise, 4 x own input capacitance (ps) | 117.1 | 144.4 | 185.6 |
-| cell_fall, 4 x own input capacitance (ps) | 135.7 | 177.3 | 223.1 |
-| rise_transition, 4 x own input capacitance (ps) | 50.6 | 71.7 | 94.6 |
-| fall_transition, 4 x own input capacitance (ps) | 41.4 | 49.2 | 62.9 |
-| rise_power energy, 4 x own input capacitance (fJ) | 31.53 | 37.59 | 74.00 |
-| fall_power energy, 4 x own input capacitance (fJ) | 44.64 | 55.15 | 15.89 |
+| input capacitance (fF) | 5.62 | 7.18 | 6.86 |
+| load, 4 x own input capacitance (fF) | 22.46 | 28.74 | |
+| cell_rise, 4 x own input capacitance (ps) | 132.1 | 164.2 | 185.7 |
+| cell_fall, 4 x own input capacitance (ps) | 152.7 | 196.7 | 223.2 |
+| rise_transition, 4 x own input capacitance (ps) | 62.4 | 87.0 | 94.7 |
+| fall_transition, 4 x own input capacitance (ps) | 49.5 | 59.8 | 63.0 |
+| rise_power energy, 4 x own input capacitance (fJ) | 31.23 | 37.14 | 74.06 |
+| fall_power energy, 4 x own input capacitance (fJ) | 44.53 | 54.77 | 15.83 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 114.2 | 132.4 | 169.5 |
-| cell_fall, 0.02 pF (ps) | 133.2 | 168.9 | 212.4 |
-| rise_transition, 0.02 pF (ps) | 47.3 | 56.8 | 74.6 |
-| fall_transition, 0.02 pF (ps) | 39.2 | 42.1 | 53.3 |
-| rise_power energy, 0.02 pF (fJ) | 31.39 | 37.02 | 62.49 |
-| fall_power energy, 0.02 pF (fJ) | 44.46 | 54.47 | 25.96 |
-| cell_rise slope (ps/fF) | 1.174 | 1.390 | |
-| cell_fall slope (ps/fF) | 1.034 | 0.969 | |
-| rise_transition slope (ps/fF) | 1.370 | 1.718 | |
-| fall_transition slope (ps/fF) | 0.896 | 0.809 | |
-| leakage (nW) | 18.528 | 0.077 | 12.215 |
+| cell_rise, 0.02 pF (ps) | 128.6 | 149.9 | 169.5 |
+| cell_fall, 0.02 pF (ps) | 149.8 | 186.9 | 212.4 |
+| rise_transition, 0.02 pF (ps) | 58.2 | 69.3 | 74.6 |
+| fall_transition, 0.02 pF (ps) | 46.9 | 51.5 | 53.3 |
+| rise_power energy, 0.02 pF (fJ) | 31.09 | 36.56 | 62.49 |
+| fall_power energy, 0.02 pF (fJ) | 44.36 | 54.14 | 25.96 |
+| cell_rise slope (ps/fF) | 1.420 | 1.641 | |
+| cell_fall slope (ps/fF) | 1.180 | 1.117 | |
+| rise_transition slope (ps/fF) | 1.693 | 2.028 | |
+| fall_transition slope (ps/fF) | 1.063 | 0.957 | |
+| leakage (nW) | 18.527 | 0.077 | 12.215 |
 
 ## burnish__clkbuf_4 X and sky130_fd_sc_hd__clkbuf_4 X
 
 | figure | burnish__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 8.7584 | 7.5072 | |
-| input capacitance (fF) | 1.97 | 2.26 | 2.12 |
-| load, 4 x own input capacitance (fF) | 7.87 | 9.05 | |
-| cell_rise, 4 x own input capacitance (ps) | 150.9 | 195.7 | 228.6 |
-| cell_fall, 4 x own input capacitance (ps) | 145.7 | 218.6 | 241.4 |
-| rise_transition, 4 x own input capacitance (ps) | 55.6 | 64.2 | 77.7 |
-| fall_transition, 4 x own input capacitance (ps) | 39.6 | 59.6 | 64.6 |
-| rise_power energy, 4 x own input capacitance (fJ) | 14.46 | 17.04 | 28.69 |
-| fall_power energy, 4 x own input capacitance (fJ) | 19.72 | 21.22 | 8.42 |
+| input capacitance (fF) | 1.97 | 2.27 | 2.12 |
+| load, 4 x own input capacitance (fF) | 7.88 | 9.07 | |
+| cell_rise, 4 x own input capacitance (ps) | 161.9 | 209.6 | 228.6 |
+| cell_fall, 4 x own input capacitance (ps) | 157.5 | 233.5 | 241.5 |
+| rise_transition, 4 x own input capacitance (ps) | 64.4 | 73.9 | 77.7 |
+| fall_transition, 4 x own input capacitance (ps) | 44.6 | 66.1 | 64.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 14.38 | 16.96 | 28.71 |
+| fall_power energy, 4 x own input capacitance (fJ) | 19.66 | 21.15 | 8.41 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 186.9 | 229.5 | 271.1 |
-| cell_fall, 0.02 pF (ps) | 171.4 | 250.2 | 277.4 |
-| rise_transition, 0.02 pF (ps) | 97.5 | 100.5 | 123.0 |
-| fall_transition, 0.02 pF (ps) | 61.8 | 88.7 | 98.3 |
-| rise_power energy, 0.02 pF (fJ) | 14.94 | 17.53 | 43.16 |
-| fall_power energy, 0.02 pF (fJ) | 20.31 | 21.92 | -4.55 |
-| cell_rise slope (ps/fF) | 2.968 | 3.085 | |
-| cell_fall slope (ps/fF) | 2.114 | 2.888 | |
-| rise_transition slope (ps/fF) | 3.450 | 3.321 | |
-| fall_transition slope (ps/fF) | 1.827 | 2.656 | |
+| cell_rise, 0.02 pF (ps) | 203.3 | 248.2 | 271.1 |
+| cell_fall, 0.02 pF (ps) | 185.9 | 267.7 | 277.4 |
+| rise_transition, 0.02 pF (ps) | 114.4 | 117.1 | 123.0 |
+| fall_transition, 0.02 pF (ps) | 70.1 | 98.1 | 98.3 |
+| rise_power energy, 0.02 pF (fJ) | 14.78 | 17.38 | 43.16 |
+| fall_power energy, 0.02 pF (fJ) | 20.17 | 21.78 | -4.55 |
+| cell_rise slope (ps/fF) | 3.419 | 3.535 | |
+| cell_fall slope (ps/fF) | 2.338 | 3.130 | |
+| rise_transition slope (ps/fF) | 4.117 | 3.951 | |
+| fall_transition slope (ps/fF) | 2.109 | 2.932 | |
 | leakage (nW) | 6.786 | 0.021 | 6.464 |
 
 ## burnish__clkbuf_16 X and sky130_fd_sc_hd__clkbuf_16 X
@@ -269,24 +269,71 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 25.0240 | 25.0240 | |
-| input capacitance (fF) | 6.12 | 7.99 | 7.45 |
-| load, 4 x own input capacitance (fF) | 24.49 | 31.94 | |
-| cell_rise, 4 x own input capacitance (ps) | 170.9 | 184.0 | 229.7 |
-| cell_fall, 4 x own input capacitance (ps) | 163.1 | 206.4 | 262.2 |
-| rise_transition, 4 x own input capacitance (ps) | 56.1 | 60.3 | 86.0 |
-| fall_transition, 4 x own input capacitance (ps) | 43.5 | 56.0 | 70.5 |
-| rise_power energy, 4 x own input capacitance (fJ) | 52.73 | 66.60 | 107.76 |
-| fall_power energy, 4 x own input capacitance (fJ) | 66.83 | 81.72 | 36.11 |
+| input capacitance (fF) | 6.13 | 8.00 | 7.45 |
+| load, 4 x own input capacitance (fF) | 24.54 | 32.01 | |
+| cell_rise, 4 x own input capacitance (ps) | 186.1 | 203.3 | 229.8 |
+| cell_fall, 4 x own input capacitance (ps) | 184.1 | 228.4 | 262.3 |
+| rise_transition, 4 x own input capacitance (ps) | 68.8 | 76.5 | 86.1 |
+| fall_transition, 4 x own input capacitance (ps) | 53.0 | 69.8 | 70.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 52.41 | 65.71 | 107.85 |
+| fall_power energy, 4 x own input capacitance (fJ) | 67.10 | 81.42 | 36.04 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 166.3 | 173.2 | 212.7 |
-| cell_fall, 0.02 pF (ps) | 159.2 | 196.0 | 247.9 |
-| rise_transition, 0.02 pF (ps) | 52.3 | 50.2 | 69.4 |
-| fall_transition, 0.02 pF (ps) | 40.6 | 47.7 | 58.8 |
-| rise_power energy, 0.02 pF (fJ) | 52.57 | 65.72 | 91.40 |
-| fall_power energy, 0.02 pF (fJ) | 66.53 | 80.53 | 49.21 |
-| cell_rise slope (ps/fF) | 1.026 | 0.911 | |
-| cell_fall slope (ps/fF) | 0.853 | 0.871 | |
-| rise_transition slope (ps/fF) | 0.852 | 0.845 | |
-| fall_transition slope (ps/fF) | 0.656 | 0.698 | |
-| leakage (nW) | 30.066 | 0.080 | 19.015 |
+| cell_rise, 0.02 pF (ps) | 180.5 | 189.6 | 212.7 |
+| cell_fall, 0.02 pF (ps) | 179.7 | 216.5 | 247.9 |
+| rise_transition, 0.02 pF (ps) | 63.6 | 63.2 | 69.4 |
+| fall_transition, 0.02 pF (ps) | 49.5 | 60.1 | 58.8 |
+| rise_power energy, 0.02 pF (fJ) | 52.27 | 64.72 | 91.40 |
+| fall_power energy, 0.02 pF (fJ) | 66.84 | 80.08 | 49.21 |
+| cell_rise slope (ps/fF) | 1.245 | 1.140 | |
+| cell_fall slope (ps/fF) | 0.982 | 0.996 | |
+| rise_transition slope (ps/fF) | 1.156 | 1.102 | |
+| fall_transition slope (ps/fF) | 0.779 | 0.804 | |
+| leakage (nW) | 30.065 | 0.080 | 19.015 |
+
+## Leakage by transistor
+
+Leakage in pW for each input state, from the same operating points. Each rail's column is the current of the transistors that are off (the gate within half the supply of the source or the drain) and touch that rail, times the supply, by model. The rest is junction and gate leakage.
+
+| cell | A | leakage (pW) | off at VPWR (pW) | off at VGND (pW) | rest (pW) |
+|---|---|---|---|---|---|
+| burnish__inv_2 | 0 | 32.3 | none | 25.8 (nfet_01v8_lvt) | 6.5 |
+| burnish__inv_2 | 1 | 4620.6 | 4613.8 (pfet_01v8) | none | 6.8 |
+| sky130_fd_sc_hd__inv_2 | 0 | 15.5 | none | 9.0 (nfet_01v8) | 6.5 |
+| sky130_fd_sc_hd__inv_2 | 1 | 8.3 | 1.4 (pfet_01v8_hvt) | none | 6.9 |
+| burnish__buf_4 | 0 | 6945.4 | 6920.7 (pfet_01v8) | 8.4 (nfet_01v8_lvt) | 16.3 |
+| burnish__buf_4 | 1 | 1677.8 | 1623.1 (pfet_01v8) | 38.7 (nfet_01v8_lvt) | 16.0 |
+| sky130_fd_sc_hd__buf_4 | 0 | 25.6 | 2.8 (pfet_01v8_hvt) | 4.5 (nfet_01v8) | 18.4 |
+| sky130_fd_sc_hd__buf_4 | 1 | 37.4 | 0.7 (pfet_01v8_hvt) | 18.0 (nfet_01v8) | 18.7 |
+| burnish__clkbuf_8 | 0 | 11878.3 | 11829.4 (pfet_01v8) | 16.8 (nfet_01v8_lvt) | 32.2 |
+| burnish__clkbuf_8 | 1 | 4735.0 | 4613.8 (pfet_01v8) | 90.4 (nfet_01v8_lvt) | 30.8 |
+| sky130_fd_sc_hd__clkbuf_8 | 0 | 39.8 | 5.5 (pfet_01v8_hvt) | 0.3 (nfet_01v8) | 33.9 |
+| sky130_fd_sc_hd__clkbuf_8 | 1 | 34.6 | 1.4 (pfet_01v8_hvt) | 1.2 (nfet_01v8) | 32.0 |
+| burnish__clkdiff_4 | 0 | 11643.2 | 11534.6 (pfet_01v8) | 66.4 (nfet_01v8_lvt) | 42.2 |
+| burnish__clkdiff_4 | 1 | 12417.5 | 12311.7 (pfet_01v8) | 64.5 (nfet_01v8_lvt) | 41.3 |
+| sky130_fd_sc_hd__clkbuf_4 | 0 | 20.8 | 2.8 (pfet_01v8_hvt) | 0.2 (nfet_01v8) | 17.9 |
+| sky130_fd_sc_hd__clkbuf_4 | 1 | 19.5 | 0.7 (pfet_01v8_hvt) | 0.6 (nfet_01v8) | 18.2 |
+| sky130_fd_sc_hd__clkinv_4 | 0 | 13.2 | none | 0.6 (nfet_01v8) | 12.6 |
+| sky130_fd_sc_hd__clkinv_4 | 1 | 24.9 | 4.2 (pfet_01v8_hvt) | none | 20.7 |
+| burnish__inv_4 | 0 | 64.7 | none | 51.6 (nfet_01v8_lvt) | 13.0 |
+| burnish__inv_4 | 1 | 9241.2 | 9227.6 (pfet_01v8) | none | 13.7 |
+| sky130_fd_sc_hd__inv_4 | 0 | 31.1 | none | 18.0 (nfet_01v8) | 13.1 |
+| sky130_fd_sc_hd__inv_4 | 1 | 16.5 | 2.8 (pfet_01v8_hvt) | none | 13.7 |
+| burnish__inv_8 | 0 | 115.4 | none | 89.5 (nfet_01v8_lvt) | 25.9 |
+| burnish__inv_8 | 1 | 13894.3 | 13866.5 (pfet_01v8) | none | 27.8 |
+| sky130_fd_sc_hd__inv_8 | 0 | 62.2 | none | 36.0 (nfet_01v8) | 26.2 |
+| sky130_fd_sc_hd__inv_8 | 1 | 33.1 | 5.5 (pfet_01v8_hvt) | none | 27.5 |
+| burnish__buf_2 | 0 | 4633.3 | 4613.9 (pfet_01v8) | 8.4 (nfet_01v8_lvt) | 11.0 |
+| burnish__buf_2 | 1 | 1660.5 | 1623.1 (pfet_01v8) | 25.8 (nfet_01v8_lvt) | 11.5 |
+| sky130_fd_sc_hd__buf_2 | 0 | 12.5 | 1.4 (pfet_01v8_hvt) | 0.2 (nfet_01v8) | 11.0 |
+| sky130_fd_sc_hd__buf_2 | 1 | 21.3 | 0.6 (pfet_01v8_hvt) | 9.0 (nfet_01v8) | 11.7 |
+| burnish__buf_8 | 0 | 18527.3 | 18455.0 (pfet_01v8) | 34.2 (nfet_01v8_lvt) | 38.1 |
+| burnish__buf_8 | 1 | 6378.0 | 6236.9 (pfet_01v8) | 103.3 (nfet_01v8_lvt) | 37.9 |
+| sky130_fd_sc_hd__buf_8 | 0 | 57.7 | 5.5 (pfet_01v8_hvt) | 13.5 (nfet_01v8) | 38.7 |
+| sky130_fd_sc_hd__buf_8 | 1 | 76.8 | 2.1 (pfet_01v8_hvt) | 36.0 (nfet_01v8) | 38.7 |
+| burnish__clkbuf_4 | 0 | 6786.2 | 6759.7 (pfet_01v8) | 8.4 (nfet_01v8_lvt) | 18.1 |
+| burnish__clkbuf_4 | 1 | 2376.8 | 2306.9 (pfet_01v8) | 51.6 (nfet_01v8_lvt) | 18.3 |
+| burnish__clkbuf_16 | 0 | 30065.0 | 29989.1 (pfet_01v8) | 18.1 (nfet_01v8_lvt) | 57.8 |
+| burnish__clkbuf_16 | 1 | 7117.9 | 6920.6 (pfet_01v8) | 134.1 (nfet_01v8_lvt) | 63.2 |
+| sky130_fd_sc_hd__clkbuf_16 | 0 | 79.6 | 11.1 (pfet_01v8_hvt) | 0.6 (nfet_01v8) | 67.9 |
+| sky130_fd_sc_hd__clkbuf_16 | 1 | 69.2 | 2.8 (pfet_01v8_hvt) | 2.4 (nfet_01v8) | 64.0 |
 

@@ -1,6 +1,6 @@
 # Side by side at tt
 
-Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/tt/GROUP/char.spice, one for each group of cells, on the netlists of `signoff extract`. The kit Liberty column is sky130_fd_sc_hd__tt_025C_1v80, interpolated at the same point, for context.
+Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/tt/GROUP/first.spice for this library's cells and build/char/tt/GROUP/kit.spice for the kit cells, one pair for each group of cells. Both columns come from netlists that `signoff extract` wrote with resistance and capacitance, this library's through signoff/burnish.toml and the kit cells' through signoff/kit.toml. The kit Liberty column is sky130_fd_sc_hd__tt_025C_1v80, interpolated at the same point, for context.
 
 Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output.
 
@@ -9,25 +9,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__inv_2 | sky130_fd_sc_hd__inv_2 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 5.0048 | 3.7536 | |
-| input capacitance (fF) | 4.04 | 4.69 | 4.46 |
-| load, 4 x own input capacitance (fF) | 16.14 | 18.75 | |
-| cell_rise, 4 x own input capacitance (ps) | 80.1 | 106.4 | 93.1 |
-| cell_fall, 4 x own input capacitance (ps) | 51.4 | 56.4 | 57.0 |
-| rise_transition, 4 x own input capacitance (ps) | 82.9 | 109.0 | 91.6 |
-| fall_transition, 4 x own input capacitance (ps) | 42.6 | 44.6 | 45.3 |
-| rise_power energy, 4 x own input capacitance (fJ) | 10.58 | 12.24 | 42.83 |
-| fall_power energy, 4 x own input capacitance (fJ) | -2.51 | -2.24 | -33.92 |
+| input capacitance (fF) | 4.03 | 4.70 | 4.46 |
+| load, 4 x own input capacitance (fF) | 16.14 | 18.81 | |
+| cell_rise, 4 x own input capacitance (ps) | 88.5 | 113.9 | 93.2 |
+| cell_fall, 4 x own input capacitance (ps) | 55.7 | 60.2 | 57.1 |
+| rise_transition, 4 x own input capacitance (ps) | 95.5 | 118.9 | 91.8 |
+| fall_transition, 4 x own input capacitance (ps) | 48.1 | 49.0 | 45.5 |
+| rise_power energy, 4 x own input capacitance (fJ) | 10.65 | 12.32 | 42.92 |
+| fall_power energy, 4 x own input capacitance (fJ) | -2.50 | -2.24 | -34.01 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 92.3 | 111.1 | 97.0 |
-| cell_fall, 0.02 pF (ps) | 58.2 | 58.4 | 59.0 |
-| rise_transition, 0.02 pF (ps) | 100.9 | 115.6 | 97.2 |
-| fall_transition, 0.02 pF (ps) | 50.8 | 47.1 | 47.9 |
-| rise_power energy, 0.02 pF (fJ) | 10.66 | 12.28 | 44.88 |
-| fall_power energy, 0.02 pF (fJ) | -2.43 | -2.21 | -35.92 |
-| cell_rise slope (ps/fF) | 3.162 | 3.737 | |
-| cell_fall slope (ps/fF) | 1.764 | 1.614 | |
-| rise_transition slope (ps/fF) | 4.663 | 5.249 | |
-| fall_transition slope (ps/fF) | 2.129 | 1.965 | |
+| cell_rise, 0.02 pF (ps) | 102.3 | 118.6 | 97.0 |
+| cell_fall, 0.02 pF (ps) | 63.2 | 62.3 | 59.0 |
+| rise_transition, 0.02 pF (ps) | 116.2 | 125.7 | 97.2 |
+| fall_transition, 0.02 pF (ps) | 57.6 | 51.6 | 47.9 |
+| rise_power energy, 0.02 pF (fJ) | 10.74 | 12.35 | 44.88 |
+| fall_power energy, 0.02 pF (fJ) | -2.43 | -2.22 | -35.92 |
+| cell_rise slope (ps/fF) | 3.563 | 4.007 | |
+| cell_fall slope (ps/fF) | 1.937 | 1.744 | |
+| rise_transition slope (ps/fF) | 5.367 | 5.690 | |
+| fall_transition slope (ps/fF) | 2.447 | 2.165 | |
 | leakage (nW) | 0.808 | 0.012 | 0.004 |
 
 ## burnish__buf_4 X and sky130_fd_sc_hd__buf_4 X
@@ -35,25 +35,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__buf_4 | sky130_fd_sc_hd__buf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 7.5072 | 7.5072 | |
-| input capacitance (fF) | 1.79 | 2.57 | 2.40 |
-| load, 4 x own input capacitance (fF) | 7.14 | 10.30 | |
-| cell_rise, 4 x own input capacitance (ps) | 93.4 | 108.1 | 110.7 |
-| cell_fall, 4 x own input capacitance (ps) | 116.2 | 151.0 | 140.6 |
-| rise_transition, 4 x own input capacitance (ps) | 37.1 | 42.7 | 43.1 |
-| fall_transition, 4 x own input capacitance (ps) | 31.7 | 36.3 | 33.9 |
-| rise_power energy, 4 x own input capacitance (fJ) | 16.01 | 22.69 | 38.53 |
-| fall_power energy, 4 x own input capacitance (fJ) | 21.64 | 30.81 | 10.48 |
+| input capacitance (fF) | 1.79 | 2.58 | 2.40 |
+| load, 4 x own input capacitance (fF) | 7.15 | 10.31 | |
+| cell_rise, 4 x own input capacitance (ps) | 103.7 | 120.4 | 110.7 |
+| cell_fall, 4 x own input capacitance (ps) | 125.8 | 163.7 | 140.6 |
+| rise_transition, 4 x own input capacitance (ps) | 46.6 | 51.0 | 43.1 |
+| fall_transition, 4 x own input capacitance (ps) | 36.2 | 41.6 | 33.9 |
+| rise_power energy, 4 x own input capacitance (fJ) | 15.86 | 22.45 | 38.55 |
+| fall_power energy, 4 x own input capacitance (fJ) | 21.58 | 30.63 | 10.46 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 122.2 | 127.4 | 130.8 |
-| cell_fall, 0.02 pF (ps) | 139.7 | 165.1 | 154.9 |
-| rise_transition, 0.02 pF (ps) | 74.4 | 66.8 | 67.7 |
-| fall_transition, 0.02 pF (ps) | 51.2 | 46.4 | 45.2 |
-| rise_power energy, 0.02 pF (fJ) | 16.58 | 23.32 | 54.60 |
-| fall_power energy, 0.02 pF (fJ) | 22.23 | 31.54 | -3.71 |
-| cell_rise slope (ps/fF) | 2.246 | 1.991 | |
-| cell_fall slope (ps/fF) | 1.826 | 1.449 | |
-| rise_transition slope (ps/fF) | 2.905 | 2.480 | |
-| fall_transition slope (ps/fF) | 1.519 | 1.050 | |
+| cell_rise, 0.02 pF (ps) | 139.7 | 142.7 | 130.8 |
+| cell_fall, 0.02 pF (ps) | 152.3 | 179.5 | 154.9 |
+| rise_transition, 0.02 pF (ps) | 95.0 | 78.8 | 67.7 |
+| fall_transition, 0.02 pF (ps) | 59.6 | 53.7 | 45.2 |
+| rise_power energy, 0.02 pF (fJ) | 16.29 | 22.94 | 54.60 |
+| fall_power energy, 0.02 pF (fJ) | 22.06 | 31.23 | -3.71 |
+| cell_rise slope (ps/fF) | 2.805 | 2.295 | |
+| cell_fall slope (ps/fF) | 2.057 | 1.630 | |
+| rise_transition slope (ps/fF) | 3.766 | 2.870 | |
+| fall_transition slope (ps/fF) | 1.827 | 1.250 | |
 | leakage (nW) | 1.217 | 0.027 | 0.005 |
 
 ## burnish__clkbuf_8 X and sky130_fd_sc_hd__clkbuf_8 X
@@ -61,25 +61,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkbuf_8 | sky130_fd_sc_hd__clkbuf_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 13.7632 | 13.7632 | |
-| input capacitance (fF) | 3.83 | 4.24 | 3.92 |
-| load, 4 x own input capacitance (fF) | 15.32 | 16.96 | |
-| cell_rise, 4 x own input capacitance (ps) | 93.9 | 119.6 | 129.3 |
-| cell_fall, 4 x own input capacitance (ps) | 96.2 | 144.3 | 144.4 |
-| rise_transition, 4 x own input capacitance (ps) | 39.3 | 41.5 | 48.2 |
-| fall_transition, 4 x own input capacitance (ps) | 26.4 | 37.3 | 38.3 |
-| rise_power energy, 4 x own input capacitance (fJ) | 29.35 | 40.90 | 67.10 |
-| fall_power energy, 4 x own input capacitance (fJ) | 43.49 | 51.59 | 20.37 |
+| input capacitance (fF) | 3.84 | 4.25 | 3.92 |
+| load, 4 x own input capacitance (fF) | 15.35 | 16.99 | |
+| cell_rise, 4 x own input capacitance (ps) | 107.1 | 133.6 | 129.4 |
+| cell_fall, 4 x own input capacitance (ps) | 108.1 | 158.4 | 144.4 |
+| rise_transition, 4 x own input capacitance (ps) | 51.0 | 53.1 | 48.3 |
+| fall_transition, 4 x own input capacitance (ps) | 32.1 | 44.4 | 38.3 |
+| rise_power energy, 4 x own input capacitance (fJ) | 29.20 | 40.58 | 67.15 |
+| fall_power energy, 4 x own input capacitance (fJ) | 43.63 | 51.71 | 20.33 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 99.6 | 123.0 | 133.9 |
-| cell_fall, 0.02 pF (ps) | 100.2 | 147.4 | 148.2 |
-| rise_transition, 0.02 pF (ps) | 46.3 | 45.2 | 52.9 |
-| fall_transition, 0.02 pF (ps) | 29.5 | 39.8 | 41.3 |
-| rise_power energy, 0.02 pF (fJ) | 29.60 | 41.12 | 72.32 |
-| fall_power energy, 0.02 pF (fJ) | 43.82 | 51.88 | 16.11 |
-| cell_rise slope (ps/fF) | 1.213 | 1.132 | |
-| cell_fall slope (ps/fF) | 0.852 | 1.018 | |
-| rise_transition slope (ps/fF) | 1.493 | 1.206 | |
-| fall_transition slope (ps/fF) | 0.659 | 0.818 | |
+| cell_rise, 0.02 pF (ps) | 114.3 | 137.9 | 133.9 |
+| cell_fall, 0.02 pF (ps) | 112.8 | 161.9 | 148.2 |
+| rise_transition, 0.02 pF (ps) | 60.2 | 57.8 | 52.9 |
+| fall_transition, 0.02 pF (ps) | 36.1 | 47.2 | 41.3 |
+| rise_power energy, 0.02 pF (fJ) | 29.46 | 40.80 | 72.32 |
+| fall_power energy, 0.02 pF (fJ) | 43.90 | 52.02 | 16.11 |
+| cell_rise slope (ps/fF) | 1.556 | 1.433 | |
+| cell_fall slope (ps/fF) | 0.999 | 1.160 | |
+| rise_transition slope (ps/fF) | 1.966 | 1.559 | |
+| fall_transition slope (ps/fF) | 0.843 | 0.943 | |
 | leakage (nW) | 1.806 | 0.054 | 0.007 |
 
 ## burnish__clkdiff_4 CLK and sky130_fd_sc_hd__clkbuf_4 X
@@ -87,77 +87,77 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 7.5072 | |
-| input capacitance (fF) | 5.71 | 2.30 | 2.11 |
-| load, 4 x own input capacitance (fF) | 22.84 | 9.22 | |
-| cell_rise, 4 x own input capacitance (ps) | 166.2 | 125.6 | 131.8 |
-| cell_fall, 4 x own input capacitance (ps) | 172.6 | 151.0 | 142.7 |
-| rise_transition, 4 x own input capacitance (ps) | 83.4 | 43.5 | 46.3 |
-| fall_transition, 4 x own input capacitance (ps) | 55.2 | 39.0 | 37.8 |
-| rise_power energy, 4 x own input capacitance (fJ) | 21.33 | 20.98 | 35.30 |
-| fall_power energy, 4 x own input capacitance (fJ) | 28.37 | 26.63 | 9.63 |
+| input capacitance (fF) | 5.98 | 2.31 | 2.11 |
+| load, 4 x own input capacitance (fF) | 23.92 | 9.23 | |
+| cell_rise, 4 x own input capacitance (ps) | 173.6 | 137.6 | 131.8 |
+| cell_fall, 4 x own input capacitance (ps) | 179.2 | 163.2 | 142.7 |
+| rise_transition, 4 x own input capacitance (ps) | 90.0 | 52.6 | 46.4 |
+| fall_transition, 4 x own input capacitance (ps) | 61.6 | 44.3 | 37.8 |
+| rise_power energy, 4 x own input capacitance (fJ) | 22.85 | 20.85 | 35.33 |
+| fall_power energy, 4 x own input capacitance (fJ) | 30.57 | 26.57 | 9.60 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 160.3 | 148.4 | 157.0 |
-| cell_fall, 0.02 pF (ps) | 168.4 | 170.9 | 163.2 |
-| rise_transition, 0.02 pF (ps) | 76.1 | 69.6 | 75.4 |
-| fall_transition, 0.02 pF (ps) | 51.9 | 56.0 | 56.5 |
-| rise_power energy, 0.02 pF (fJ) | 21.24 | 21.60 | 53.16 |
-| fall_power energy, 0.02 pF (fJ) | 28.29 | 27.47 | -6.49 |
-| cell_rise slope (ps/fF) | 2.102 | 2.115 | |
-| cell_fall slope (ps/fF) | 1.489 | 1.847 | |
-| rise_transition slope (ps/fF) | 2.556 | 2.423 | |
-| fall_transition slope (ps/fF) | 1.166 | 1.577 | |
-| leakage (nW) | 1.739 | 0.027 | 0.005 |
+| cell_rise, 0.02 pF (ps) | 165.3 | 164.7 | 157.0 |
+| cell_fall, 0.02 pF (ps) | 173.0 | 185.2 | 163.2 |
+| rise_transition, 0.02 pF (ps) | 79.8 | 84.9 | 75.4 |
+| fall_transition, 0.02 pF (ps) | 56.3 | 64.0 | 56.5 |
+| rise_power energy, 0.02 pF (fJ) | 22.76 | 21.36 | 53.16 |
+| fall_power energy, 0.02 pF (fJ) | 30.45 | 27.30 | -6.49 |
+| cell_rise slope (ps/fF) | 2.114 | 2.522 | |
+| cell_fall slope (ps/fF) | 1.576 | 2.051 | |
+| rise_transition slope (ps/fF) | 2.595 | 3.003 | |
+| fall_transition slope (ps/fF) | 1.364 | 1.825 | |
+| leakage (nW) | 2.084 | 0.027 | 0.005 |
 
 ## burnish__clkdiff_4 CLK_N and sky130_fd_sc_hd__clkinv_4 Y
 
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkinv_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 18.7680 | 8.7584 | |
-| input capacitance (fF) | 5.71 | 11.05 | 10.22 |
-| load, 4 x own input capacitance (fF) | 22.84 | 44.22 | |
-| cell_rise, 4 x own input capacitance (ps) | 174.3 | 89.5 | 93.6 |
-| cell_fall, 4 x own input capacitance (ps) | 161.2 | 90.0 | 94.8 |
-| rise_transition, 4 x own input capacitance (ps) | 70.7 | 86.3 | 91.7 |
-| fall_transition, 4 x own input capacitance (ps) | 49.1 | 83.0 | 90.0 |
-| rise_power energy, 4 x own input capacitance (fJ) | 28.37 | 32.14 | 104.21 |
-| fall_power energy, 4 x own input capacitance (fJ) | 21.33 | -6.68 | -81.13 |
+| input capacitance (fF) | 5.98 | 11.06 | 10.22 |
+| load, 4 x own input capacitance (fF) | 23.92 | 44.25 | |
+| cell_rise, 4 x own input capacitance (ps) | 183.8 | 100.1 | 93.6 |
+| cell_fall, 4 x own input capacitance (ps) | 168.5 | 97.9 | 94.8 |
+| rise_transition, 4 x own input capacitance (ps) | 82.1 | 102.0 | 91.7 |
+| fall_transition, 4 x own input capacitance (ps) | 54.7 | 95.0 | 90.1 |
+| rise_power energy, 4 x own input capacitance (fJ) | 30.57 | 32.25 | 104.26 |
+| fall_power energy, 4 x own input capacitance (fJ) | 22.85 | -6.65 | -81.18 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 169.2 | 59.3 | 61.9 |
-| cell_fall, 0.02 pF (ps) | 157.3 | 58.1 | 60.9 |
-| rise_transition, 0.02 pF (ps) | 64.0 | 44.2 | 46.4 |
-| fall_transition, 0.02 pF (ps) | 45.8 | 42.6 | 45.5 |
-| rise_power energy, 0.02 pF (fJ) | 28.29 | 31.33 | 64.65 |
-| fall_power energy, 0.02 pF (fJ) | 21.24 | -7.87 | -42.78 |
-| cell_rise slope (ps/fF) | 1.796 | 1.248 | |
-| cell_fall slope (ps/fF) | 1.353 | 1.318 | |
-| rise_transition slope (ps/fF) | 2.366 | 1.738 | |
-| fall_transition slope (ps/fF) | 1.132 | 1.669 | |
-| leakage (nW) | 1.739 | 0.036 | 0.004 |
+| cell_rise, 0.02 pF (ps) | 176.0 | 65.3 | 61.9 |
+| cell_fall, 0.02 pF (ps) | 162.9 | 62.6 | 60.9 |
+| rise_transition, 0.02 pF (ps) | 71.5 | 52.1 | 46.4 |
+| fall_transition, 0.02 pF (ps) | 49.5 | 48.2 | 45.5 |
+| rise_power energy, 0.02 pF (fJ) | 30.45 | 31.49 | 64.65 |
+| fall_power energy, 0.02 pF (fJ) | 22.76 | -7.72 | -42.78 |
+| cell_rise slope (ps/fF) | 1.971 | 1.436 | |
+| cell_fall slope (ps/fF) | 1.430 | 1.454 | |
+| rise_transition slope (ps/fF) | 2.689 | 2.061 | |
+| fall_transition slope (ps/fF) | 1.311 | 1.928 | |
+| leakage (nW) | 2.084 | 0.036 | 0.004 |
 
 ## burnish__inv_4 Y and sky130_fd_sc_hd__inv_4 Y
 
 | figure | burnish__inv_4 | sky130_fd_sc_hd__inv_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 7.5072 | 6.2560 | |
-| input capacitance (fF) | 7.95 | 9.57 | 9.00 |
-| load, 4 x own input capacitance (fF) | 31.82 | 38.30 | |
-| cell_rise, 4 x own input capacitance (ps) | 79.1 | 108.5 | 107.5 |
-| cell_fall, 4 x own input capacitance (ps) | 50.8 | 57.3 | 59.8 |
-| rise_transition, 4 x own input capacitance (ps) | 81.6 | 111.4 | 110.2 |
-| fall_transition, 4 x own input capacitance (ps) | 42.0 | 45.5 | 50.1 |
-| rise_power energy, 4 x own input capacitance (fJ) | 20.78 | 25.31 | 87.36 |
-| fall_power energy, 4 x own input capacitance (fJ) | -5.05 | -4.55 | -68.55 |
+| input capacitance (fF) | 7.94 | 9.59 | 9.00 |
+| load, 4 x own input capacitance (fF) | 31.75 | 38.38 | |
+| cell_rise, 4 x own input capacitance (ps) | 91.1 | 122.7 | 107.7 |
+| cell_fall, 4 x own input capacitance (ps) | 57.8 | 64.3 | 59.8 |
+| rise_transition, 4 x own input capacitance (ps) | 97.6 | 131.0 | 110.4 |
+| fall_transition, 4 x own input capacitance (ps) | 49.2 | 55.2 | 50.2 |
+| rise_power energy, 4 x own input capacitance (fJ) | 20.98 | 25.60 | 87.49 |
+| fall_power energy, 4 x own input capacitance (fJ) | -4.98 | -4.45 | -68.68 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 60.4 | 74.1 | 73.6 |
-| cell_fall, 0.02 pF (ps) | 40.3 | 42.4 | 43.9 |
-| rise_transition, 0.02 pF (ps) | 54.7 | 63.4 | 62.5 |
-| fall_transition, 0.02 pF (ps) | 30.5 | 28.6 | 30.7 |
-| rise_power energy, 0.02 pF (fJ) | 20.43 | 24.56 | 57.43 |
-| fall_power energy, 0.02 pF (fJ) | -5.44 | -5.18 | -39.49 |
-| cell_rise slope (ps/fF) | 1.581 | 1.881 | |
-| cell_fall slope (ps/fF) | 0.896 | 0.815 | |
-| rise_transition slope (ps/fF) | 2.275 | 2.622 | |
-| fall_transition slope (ps/fF) | 0.977 | 0.925 | |
+| cell_rise, 0.02 pF (ps) | 69.3 | 82.8 | 73.6 |
+| cell_fall, 0.02 pF (ps) | 45.9 | 46.8 | 43.9 |
+| rise_transition, 0.02 pF (ps) | 65.1 | 74.6 | 62.5 |
+| fall_transition, 0.02 pF (ps) | 34.9 | 33.3 | 30.7 |
+| rise_power energy, 0.02 pF (fJ) | 20.61 | 24.84 | 57.43 |
+| fall_power energy, 0.02 pF (fJ) | -5.34 | -5.02 | -39.49 |
+| cell_rise slope (ps/fF) | 1.854 | 2.171 | |
+| cell_fall slope (ps/fF) | 1.011 | 0.950 | |
+| rise_transition slope (ps/fF) | 2.763 | 3.068 | |
+| fall_transition slope (ps/fF) | 1.225 | 1.193 | |
 | leakage (nW) | 1.616 | 0.024 | 0.004 |
 
 ## burnish__inv_8 Y and sky130_fd_sc_hd__inv_8 Y
@@ -165,25 +165,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__inv_8 | sky130_fd_sc_hd__inv_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 11.2608 | 11.2608 | |
-| input capacitance (fF) | 13.90 | 19.10 | 17.65 |
-| load, 4 x own input capacitance (fF) | 55.58 | 76.41 | |
-| cell_rise, 4 x own input capacitance (ps) | 82.7 | 108.6 | 117.1 |
-| cell_fall, 4 x own input capacitance (ps) | 49.0 | 57.4 | 61.1 |
-| rise_transition, 4 x own input capacitance (ps) | 86.4 | 111.3 | 120.9 |
-| fall_transition, 4 x own input capacitance (ps) | 40.2 | 45.5 | 50.7 |
-| rise_power energy, 4 x own input capacitance (fJ) | 35.97 | 50.96 | 175.99 |
-| fall_power energy, 4 x own input capacitance (fJ) | -8.00 | -8.64 | -135.65 |
+| input capacitance (fF) | 14.82 | 19.13 | 17.65 |
+| load, 4 x own input capacitance (fF) | 59.29 | 76.54 | |
+| cell_rise, 4 x own input capacitance (ps) | 98.0 | 122.8 | 117.2 |
+| cell_fall, 4 x own input capacitance (ps) | 56.9 | 64.9 | 61.1 |
+| rise_transition, 4 x own input capacitance (ps) | 109.4 | 131.5 | 121.1 |
+| fall_transition, 4 x own input capacitance (ps) | 51.0 | 56.2 | 50.8 |
+| rise_power energy, 4 x own input capacitance (fJ) | 38.09 | 51.39 | 176.20 |
+| fall_power energy, 4 x own input capacitance (fJ) | -6.93 | -8.55 | -135.85 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 48.7 | 55.4 | 59.0 |
-| cell_fall, 0.02 pF (ps) | 30.2 | 33.0 | 34.4 |
-| rise_transition, 0.02 pF (ps) | 38.5 | 38.0 | 40.4 |
-| fall_transition, 0.02 pF (ps) | 22.7 | 20.6 | 21.5 |
-| rise_power energy, 0.02 pF (fJ) | 34.76 | 48.17 | 82.07 |
-| fall_power energy, 0.02 pF (fJ) | -9.40 | -11.41 | -47.10 |
-| cell_rise slope (ps/fF) | 0.956 | 0.944 | |
-| cell_fall slope (ps/fF) | 0.530 | 0.433 | |
-| rise_transition slope (ps/fF) | 1.347 | 1.300 | |
-| fall_transition slope (ps/fF) | 0.491 | 0.441 | |
+| cell_rise, 0.02 pF (ps) | 54.2 | 60.9 | 59.0 |
+| cell_fall, 0.02 pF (ps) | 34.1 | 36.8 | 34.4 |
+| rise_transition, 0.02 pF (ps) | 45.1 | 44.2 | 40.4 |
+| fall_transition, 0.02 pF (ps) | 25.5 | 23.3 | 21.5 |
+| rise_power energy, 0.02 pF (fJ) | 36.54 | 48.42 | 82.07 |
+| fall_power energy, 0.02 pF (fJ) | -8.47 | -11.19 | -47.10 |
+| cell_rise slope (ps/fF) | 1.114 | 1.095 | |
+| cell_fall slope (ps/fF) | 0.580 | 0.496 | |
+| rise_transition slope (ps/fF) | 1.636 | 1.544 | |
+| fall_transition slope (ps/fF) | 0.649 | 0.581 | |
 | leakage (nW) | 2.131 | 0.048 | 0.006 |
 
 ## burnish__buf_2 X and sky130_fd_sc_hd__buf_2 X
@@ -192,24 +192,24 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 |---|---|---|---|
 | area (um2) | 6.2560 | 5.0048 | |
 | input capacitance (fF) | 1.80 | 1.92 | 1.73 |
-| load, 4 x own input capacitance (fF) | 7.21 | 7.67 | |
-| cell_rise, 4 x own input capacitance (ps) | 89.4 | 112.8 | 110.8 |
-| cell_fall, 4 x own input capacitance (ps) | 105.2 | 144.6 | 129.7 |
-| rise_transition, 4 x own input capacitance (ps) | 44.2 | 54.4 | 49.4 |
-| fall_transition, 4 x own input capacitance (ps) | 32.3 | 38.3 | 35.2 |
-| rise_power energy, 4 x own input capacitance (fJ) | 10.38 | 11.65 | 23.46 |
-| fall_power energy, 4 x own input capacitance (fJ) | 16.35 | 17.68 | 3.47 |
+| load, 4 x own input capacitance (fF) | 7.22 | 7.68 | |
+| cell_rise, 4 x own input capacitance (ps) | 97.1 | 121.7 | 110.9 |
+| cell_fall, 4 x own input capacitance (ps) | 112.7 | 153.0 | 129.8 |
+| rise_transition, 4 x own input capacitance (ps) | 51.4 | 61.6 | 49.4 |
+| fall_transition, 4 x own input capacitance (ps) | 36.3 | 42.4 | 35.2 |
+| rise_power energy, 4 x own input capacitance (fJ) | 10.18 | 11.46 | 23.48 |
+| fall_power energy, 4 x own input capacitance (fJ) | 16.13 | 17.52 | 3.46 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 130.6 | 159.8 | 153.0 |
-| cell_fall, 0.02 pF (ps) | 133.7 | 172.4 | 156.1 |
-| rise_transition, 0.02 pF (ps) | 102.3 | 117.8 | 106.0 |
-| fall_transition, 0.02 pF (ps) | 59.8 | 62.7 | 60.5 |
-| rise_power energy, 0.02 pF (fJ) | 10.84 | 12.19 | 43.51 |
-| fall_power energy, 0.02 pF (fJ) | 16.75 | 18.22 | -15.56 |
-| cell_rise slope (ps/fF) | 3.216 | 3.808 | |
-| cell_fall slope (ps/fF) | 2.229 | 2.253 | |
-| rise_transition slope (ps/fF) | 4.545 | 5.142 | |
-| fall_transition slope (ps/fF) | 2.149 | 1.984 | |
+| cell_rise, 0.02 pF (ps) | 143.2 | 172.8 | 153.0 |
+| cell_fall, 0.02 pF (ps) | 144.0 | 183.3 | 156.1 |
+| rise_transition, 0.02 pF (ps) | 118.0 | 132.1 | 106.0 |
+| fall_transition, 0.02 pF (ps) | 67.9 | 70.2 | 60.5 |
+| rise_power energy, 0.02 pF (fJ) | 10.43 | 11.80 | 43.51 |
+| fall_power energy, 0.02 pF (fJ) | 16.41 | 17.92 | -15.56 |
+| cell_rise slope (ps/fF) | 3.605 | 4.146 | |
+| cell_fall slope (ps/fF) | 2.446 | 2.460 | |
+| rise_transition slope (ps/fF) | 5.212 | 5.719 | |
+| fall_transition slope (ps/fF) | 2.476 | 2.259 | |
 | leakage (nW) | 0.813 | 0.015 | 0.004 |
 
 ## burnish__buf_8 X and sky130_fd_sc_hd__buf_8 X
@@ -217,25 +217,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__buf_8 | sky130_fd_sc_hd__buf_8 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 15.0144 | 15.0144 | |
-| input capacitance (fF) | 5.70 | 7.33 | 7.01 |
-| load, 4 x own input capacitance (fF) | 22.80 | 29.31 | |
-| cell_rise, 4 x own input capacitance (ps) | 82.4 | 101.3 | 112.1 |
-| cell_fall, 4 x own input capacitance (ps) | 98.9 | 126.7 | 132.8 |
-| rise_transition, 4 x own input capacitance (ps) | 37.4 | 51.6 | 60.2 |
-| fall_transition, 4 x own input capacitance (ps) | 28.5 | 34.0 | 37.5 |
-| rise_power energy, 4 x own input capacitance (fJ) | 38.33 | 45.72 | 90.93 |
-| fall_power energy, 4 x own input capacitance (fJ) | 56.20 | 69.17 | 16.70 |
+| input capacitance (fF) | 5.71 | 7.34 | 7.01 |
+| load, 4 x own input capacitance (fF) | 22.84 | 29.36 | |
+| cell_rise, 4 x own input capacitance (ps) | 96.6 | 118.6 | 112.1 |
+| cell_fall, 4 x own input capacitance (ps) | 113.6 | 142.8 | 132.8 |
+| rise_transition, 4 x own input capacitance (ps) | 48.4 | 65.4 | 60.3 |
+| fall_transition, 4 x own input capacitance (ps) | 35.3 | 43.0 | 37.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 38.02 | 45.18 | 91.00 |
+| fall_power energy, 4 x own input capacitance (fJ) | 56.23 | 68.81 | 16.63 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 80.0 | 92.1 | 101.3 |
-| cell_fall, 0.02 pF (ps) | 96.9 | 120.5 | 126.0 |
-| rise_transition, 0.02 pF (ps) | 34.3 | 39.8 | 46.4 |
-| fall_transition, 0.02 pF (ps) | 26.9 | 29.2 | 31.6 |
-| rise_power energy, 0.02 pF (fJ) | 38.17 | 44.97 | 75.37 |
-| fall_power energy, 0.02 pF (fJ) | 55.98 | 68.32 | 30.41 |
-| cell_rise slope (ps/fF) | 0.855 | 0.987 | |
-| cell_fall slope (ps/fF) | 0.720 | 0.663 | |
-| rise_transition slope (ps/fF) | 1.112 | 1.274 | |
-| fall_transition slope (ps/fF) | 0.571 | 0.518 | |
+| cell_rise, 0.02 pF (ps) | 93.5 | 107.3 | 101.3 |
+| cell_fall, 0.02 pF (ps) | 111.2 | 135.5 | 126.0 |
+| rise_transition, 0.02 pF (ps) | 44.5 | 51.0 | 46.4 |
+| fall_transition, 0.02 pF (ps) | 33.2 | 36.9 | 31.6 |
+| rise_power energy, 0.02 pF (fJ) | 37.84 | 44.44 | 75.37 |
+| fall_power energy, 0.02 pF (fJ) | 56.03 | 68.02 | 30.41 |
+| cell_rise slope (ps/fF) | 1.094 | 1.206 | |
+| cell_fall slope (ps/fF) | 0.845 | 0.789 | |
+| rise_transition slope (ps/fF) | 1.385 | 1.546 | |
+| fall_transition slope (ps/fF) | 0.741 | 0.648 | |
 | leakage (nW) | 3.248 | 0.058 | 0.007 |
 
 ## burnish__clkbuf_4 X and sky130_fd_sc_hd__clkbuf_4 X
@@ -243,25 +243,25 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 8.7584 | 7.5072 | |
-| input capacitance (fF) | 2.00 | 2.30 | 2.11 |
-| load, 4 x own input capacitance (fF) | 7.99 | 9.22 | |
-| cell_rise, 4 x own input capacitance (ps) | 102.0 | 125.6 | 131.8 |
-| cell_fall, 4 x own input capacitance (ps) | 106.0 | 151.0 | 142.7 |
-| rise_transition, 4 x own input capacitance (ps) | 38.8 | 43.5 | 46.3 |
-| fall_transition, 4 x own input capacitance (ps) | 27.9 | 39.0 | 37.8 |
-| rise_power energy, 4 x own input capacitance (fJ) | 17.69 | 20.98 | 35.30 |
-| fall_power energy, 4 x own input capacitance (fJ) | 25.03 | 26.63 | 9.63 |
+| input capacitance (fF) | 2.00 | 2.31 | 2.11 |
+| load, 4 x own input capacitance (fF) | 8.00 | 9.23 | |
+| cell_rise, 4 x own input capacitance (ps) | 112.0 | 137.6 | 131.8 |
+| cell_fall, 4 x own input capacitance (ps) | 116.1 | 163.2 | 142.7 |
+| rise_transition, 4 x own input capacitance (ps) | 47.4 | 52.6 | 46.4 |
+| fall_transition, 4 x own input capacitance (ps) | 32.2 | 44.3 | 37.8 |
+| rise_power energy, 4 x own input capacitance (fJ) | 17.55 | 20.85 | 35.33 |
+| fall_power energy, 4 x own input capacitance (fJ) | 25.01 | 26.57 | 9.60 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 127.3 | 148.4 | 157.0 |
-| cell_fall, 0.02 pF (ps) | 123.6 | 170.9 | 163.2 |
-| rise_transition, 0.02 pF (ps) | 70.6 | 69.6 | 75.4 |
-| fall_transition, 0.02 pF (ps) | 42.1 | 56.0 | 56.5 |
-| rise_power energy, 0.02 pF (fJ) | 18.22 | 21.60 | 53.16 |
-| fall_power energy, 0.02 pF (fJ) | 25.63 | 27.47 | -6.49 |
-| cell_rise slope (ps/fF) | 2.109 | 2.115 | |
-| cell_fall slope (ps/fF) | 1.468 | 1.847 | |
-| rise_transition slope (ps/fF) | 2.648 | 2.423 | |
-| fall_transition slope (ps/fF) | 1.179 | 1.577 | |
+| cell_rise, 0.02 pF (ps) | 142.5 | 164.7 | 157.0 |
+| cell_fall, 0.02 pF (ps) | 136.1 | 185.2 | 163.2 |
+| rise_transition, 0.02 pF (ps) | 86.9 | 84.9 | 75.4 |
+| fall_transition, 0.02 pF (ps) | 49.3 | 64.0 | 56.5 |
+| rise_power energy, 0.02 pF (fJ) | 17.97 | 21.36 | 53.16 |
+| fall_power energy, 0.02 pF (fJ) | 25.46 | 27.30 | -6.49 |
+| cell_rise slope (ps/fF) | 2.545 | 2.522 | |
+| cell_fall slope (ps/fF) | 1.665 | 2.051 | |
+| rise_transition slope (ps/fF) | 3.292 | 3.003 | |
+| fall_transition slope (ps/fF) | 1.422 | 1.825 | |
 | leakage (nW) | 1.032 | 0.027 | 0.005 |
 
 ## burnish__clkbuf_16 X and sky130_fd_sc_hd__clkbuf_16 X
@@ -269,24 +269,71 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | figure | burnish__clkbuf_16 | sky130_fd_sc_hd__clkbuf_16 | kit Liberty |
 |---|---|---|---|
 | area (um2) | 25.0240 | 25.0240 | |
-| input capacitance (fF) | 6.24 | 8.15 | 7.40 |
-| load, 4 x own input capacitance (fF) | 24.95 | 32.61 | |
-| cell_rise, 4 x own input capacitance (ps) | 114.2 | 118.7 | 138.4 |
-| cell_fall, 4 x own input capacitance (ps) | 117.5 | 143.4 | 158.4 |
-| rise_transition, 4 x own input capacitance (ps) | 38.4 | 40.7 | 55.1 |
-| fall_transition, 4 x own input capacitance (ps) | 30.3 | 36.8 | 43.7 |
-| rise_power energy, 4 x own input capacitance (fJ) | 65.29 | 82.12 | 132.55 |
-| fall_power energy, 4 x own input capacitance (fJ) | 85.41 | 102.92 | 42.91 |
+| input capacitance (fF) | 6.25 | 8.17 | 7.40 |
+| load, 4 x own input capacitance (fF) | 25.00 | 32.68 | |
+| cell_rise, 4 x own input capacitance (ps) | 128.3 | 135.9 | 138.4 |
+| cell_fall, 4 x own input capacitance (ps) | 135.5 | 161.9 | 158.5 |
+| rise_transition, 4 x own input capacitance (ps) | 49.8 | 54.6 | 55.2 |
+| fall_transition, 4 x own input capacitance (ps) | 37.7 | 47.5 | 43.7 |
+| rise_power energy, 4 x own input capacitance (fJ) | 64.95 | 80.98 | 132.66 |
+| fall_power energy, 4 x own input capacitance (fJ) | 86.77 | 102.93 | 42.81 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 110.8 | 111.0 | 127.3 |
-| cell_fall, 0.02 pF (ps) | 114.6 | 136.3 | 149.4 |
-| rise_transition, 0.02 pF (ps) | 35.2 | 33.2 | 43.2 |
-| fall_transition, 0.02 pF (ps) | 28.1 | 31.6 | 36.2 |
-| rise_power energy, 0.02 pF (fJ) | 65.21 | 80.96 | 111.09 |
-| fall_power energy, 0.02 pF (fJ) | 85.20 | 101.47 | 61.04 |
-| cell_rise slope (ps/fF) | 0.693 | 0.608 | |
-| cell_fall slope (ps/fF) | 0.589 | 0.568 | |
-| rise_transition slope (ps/fF) | 0.649 | 0.596 | |
-| fall_transition slope (ps/fF) | 0.453 | 0.412 | |
+| cell_rise, 0.02 pF (ps) | 123.8 | 125.6 | 127.3 |
+| cell_fall, 0.02 pF (ps) | 132.1 | 153.4 | 149.4 |
+| rise_transition, 0.02 pF (ps) | 45.3 | 43.9 | 43.2 |
+| fall_transition, 0.02 pF (ps) | 35.0 | 41.0 | 36.2 |
+| rise_power energy, 0.02 pF (fJ) | 64.85 | 79.71 | 111.09 |
+| fall_power energy, 0.02 pF (fJ) | 86.82 | 101.39 | 61.04 |
+| cell_rise slope (ps/fF) | 0.900 | 0.812 | |
+| cell_fall slope (ps/fF) | 0.693 | 0.670 | |
+| rise_transition slope (ps/fF) | 0.906 | 0.849 | |
+| fall_transition slope (ps/fF) | 0.533 | 0.508 | |
 | leakage (nW) | 5.266 | 0.108 | 0.012 |
+
+## Leakage by transistor
+
+Leakage in pW for each input state, from the same operating points. Each rail's column is the current of the transistors that are off (the gate within half the supply of the source or the drain) and touch that rail, times the supply, by model. The rest is junction and gate leakage.
+
+| cell | A | leakage (pW) | off at VPWR (pW) | off at VGND (pW) | rest (pW) |
+|---|---|---|---|---|---|
+| burnish__inv_2 | 0 | 10.7 | none | 4.2 (nfet_01v8_lvt) | 6.5 |
+| burnish__inv_2 | 1 | 808.2 | 797.0 (pfet_01v8) | none | 11.2 |
+| sky130_fd_sc_hd__inv_2 | 0 | 6.9 | none | 0.4 (nfet_01v8) | 6.5 |
+| sky130_fd_sc_hd__inv_2 | 1 | 11.9 | 0.0 (pfet_01v8_hvt) | none | 11.9 |
+| burnish__buf_4 | 0 | 1217.0 | 1195.4 (pfet_01v8) | 1.5 (nfet_01v8_lvt) | 20.0 |
+| burnish__buf_4 | 1 | 258.1 | 236.7 (pfet_01v8) | 6.3 (nfet_01v8_lvt) | 15.2 |
+| sky130_fd_sc_hd__buf_4 | 0 | 27.2 | 0.0 (pfet_01v8_hvt) | 0.2 (nfet_01v8) | 27.0 |
+| sky130_fd_sc_hd__buf_4 | 1 | 19.7 | 0.0 (pfet_01v8_hvt) | 0.8 (nfet_01v8) | 18.9 |
+| burnish__clkbuf_8 | 0 | 1806.5 | 1758.4 (pfet_01v8) | 3.0 (nfet_01v8_lvt) | 45.1 |
+| burnish__clkbuf_8 | 1 | 845.4 | 797.0 (pfet_01v8) | 14.6 (nfet_01v8_lvt) | 33.9 |
+| sky130_fd_sc_hd__clkbuf_8 | 0 | 54.2 | 0.1 (pfet_01v8_hvt) | 0.1 (nfet_01v8) | 54.0 |
+| sky130_fd_sc_hd__clkbuf_8 | 1 | 38.3 | 0.0 (pfet_01v8_hvt) | 0.4 (nfet_01v8) | 37.8 |
+| burnish__clkdiff_4 | 0 | 2050.6 | 1992.4 (pfet_01v8) | 10.6 (nfet_01v8_lvt) | 47.6 |
+| burnish__clkdiff_4 | 1 | 2084.4 | 2024.4 (pfet_01v8) | 10.4 (nfet_01v8_lvt) | 49.6 |
+| sky130_fd_sc_hd__clkbuf_4 | 0 | 27.1 | 0.0 (pfet_01v8_hvt) | 0.1 (nfet_01v8) | 27.0 |
+| sky130_fd_sc_hd__clkbuf_4 | 1 | 19.1 | 0.0 (pfet_01v8_hvt) | 0.2 (nfet_01v8) | 18.9 |
+| sky130_fd_sc_hd__clkinv_4 | 0 | 13.2 | none | 0.2 (nfet_01v8) | 13.0 |
+| sky130_fd_sc_hd__clkinv_4 | 1 | 35.7 | 0.0 (pfet_01v8_hvt) | none | 35.6 |
+| burnish__inv_4 | 0 | 21.3 | none | 8.3 (nfet_01v8_lvt) | 13.0 |
+| burnish__inv_4 | 1 | 1616.3 | 1593.9 (pfet_01v8) | none | 22.4 |
+| sky130_fd_sc_hd__inv_4 | 0 | 13.8 | none | 0.8 (nfet_01v8) | 13.0 |
+| sky130_fd_sc_hd__inv_4 | 1 | 23.8 | 0.0 (pfet_01v8_hvt) | none | 23.8 |
+| burnish__inv_8 | 0 | 40.9 | none | 14.9 (nfet_01v8_lvt) | 25.9 |
+| burnish__inv_8 | 1 | 2130.7 | 2086.5 (pfet_01v8) | none | 44.1 |
+| sky130_fd_sc_hd__inv_8 | 0 | 27.6 | none | 1.6 (nfet_01v8) | 25.9 |
+| sky130_fd_sc_hd__inv_8 | 1 | 47.6 | 0.1 (pfet_01v8_hvt) | none | 47.5 |
+| burnish__buf_2 | 0 | 812.9 | 797.0 (pfet_01v8) | 1.5 (nfet_01v8_lvt) | 14.4 |
+| burnish__buf_2 | 1 | 252.8 | 236.7 (pfet_01v8) | 4.2 (nfet_01v8_lvt) | 12.0 |
+| sky130_fd_sc_hd__buf_2 | 0 | 15.2 | 0.0 (pfet_01v8_hvt) | 0.1 (nfet_01v8) | 15.1 |
+| sky130_fd_sc_hd__buf_2 | 1 | 12.7 | 0.0 (pfet_01v8_hvt) | 0.4 (nfet_01v8) | 12.3 |
+| burnish__buf_8 | 0 | 3248.0 | 3187.8 (pfet_01v8) | 5.7 (nfet_01v8_lvt) | 54.5 |
+| burnish__buf_8 | 1 | 1092.9 | 1033.6 (pfet_01v8) | 16.7 (nfet_01v8_lvt) | 42.6 |
+| sky130_fd_sc_hd__buf_8 | 0 | 57.9 | 0.1 (pfet_01v8_hvt) | 0.6 (nfet_01v8) | 57.2 |
+| sky130_fd_sc_hd__buf_8 | 1 | 45.4 | 0.0 (pfet_01v8_hvt) | 1.6 (nfet_01v8) | 43.7 |
+| burnish__clkbuf_4 | 0 | 1031.6 | 1004.8 (pfet_01v8) | 1.5 (nfet_01v8_lvt) | 25.3 |
+| burnish__clkbuf_4 | 1 | 425.4 | 398.5 (pfet_01v8) | 8.3 (nfet_01v8_lvt) | 18.6 |
+| burnish__clkbuf_16 | 0 | 5266.1 | 5180.2 (pfet_01v8) | 3.2 (nfet_01v8_lvt) | 82.7 |
+| burnish__clkbuf_16 | 1 | 1288.0 | 1195.4 (pfet_01v8) | 23.9 (nfet_01v8_lvt) | 68.7 |
+| sky130_fd_sc_hd__clkbuf_16 | 0 | 108.3 | 0.1 (pfet_01v8_hvt) | 0.2 (nfet_01v8) | 108.0 |
+| sky130_fd_sc_hd__clkbuf_16 | 1 | 76.5 | 0.0 (pfet_01v8_hvt) | 0.9 (nfet_01v8) | 75.6 |
 
