@@ -148,6 +148,12 @@ proc figures::counts {masters} {
     return $counts
 }
 
+# Say how far the mean arrival of CLK_N lies from that of CLK, in ps
+proc figures::arrival_sentence {difference} {
+    set side [expr {$difference < 0 ? "before" : "after"}]
+    format "The mean arrival of CLK_N is %.1f ps %s that of CLK." [expr {abs($difference)}] $side
+}
+
 # Write the report as Markdown lines
 proc figures::report_lines {figures} {
     set clk [figures::tree [dict get $figures arrivals clk]]
@@ -177,7 +183,7 @@ proc figures::report_lines {figures} {
             [dict get $tree mean] [expr {1000.0 * [dict get $tree skew]}]]
     }
     set difference [expr {1000.0 * ([dict get $clk_n mean] - [dict get $clk mean])}]
-    lappend lines "" "The mean arrival of CLK_N is [format %.1f $difference] ps after that of CLK." ""
+    lappend lines "" [figures::arrival_sentence $difference] ""
 
     lappend lines "| cell | instances |" "|---|---|"
     dict for {master count} [dict get $counts burnish] {

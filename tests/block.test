@@ -35,6 +35,12 @@ case figures_report {the report gives both trees, their difference and the pin w
         [lsearch -inline $lines {The mean arrival*}] [lsearch -inline $lines {- *}] \
         [lsearch -inline $lines {| kit logic cells*}] [lsearch -inline $lines {| kit tap*}]
 } {{| CLK | 3 | 0.3000 | 0.3500 | 0.3200 | 50.0 |} {| CLK_N | 3 | 0.3200 | 0.3600 | 0.3400 | 40.0 |} {The mean arrival of CLK_N is 20.0 ps after that of CLK.} {- burnish__buf_4 input1/X} {| kit logic cells | 89 |} {| kit tap and fill cells | 313 |}}
+case figures_arrival_later {a later CLK_N is after CLK} {
+    figures::arrival_sentence 3.1
+} {The mean arrival of CLK_N is 3.1 ps after that of CLK.}
+case figures_arrival_earlier {an earlier CLK_N is before CLK} {
+    figures::arrival_sentence -0.4
+} {The mean arrival of CLK_N is 0.4 ps before that of CLK.}
 case figures_slack_zero {a slack of 0 passes} {
     refused {figures::check_slack setup 0.0000}
 } accepted

@@ -195,26 +195,32 @@ platform, swaps a cell only for another drive of the same family.
 | clkbuf_4, clkbuf_8, clkbuf_16 | burnish__clkbuf |
 | clkdiff_4 | burnish__clkdiff |
 
-| output | largest load (pF) |
-|---|---|
-| inv_2 Y | 0.32 |
-| buf_4 X | 0.47 |
-| clkbuf_8 X | 0.91 |
-| clkdiff_4 CLK | 0.53 |
-| clkdiff_4 CLK_N | 0.58 |
-| inv_4 Y | 0.64 |
-| inv_8 Y | 1.05 |
-| buf_2 X | 0.31 |
-| buf_8 X | 1.27 |
-| clkbuf_4 X | 0.52 |
-| clkbuf_16 X | 2.07 |
+Resistance slowed every output's rise at its old largest load to 1.67 to 2.04
+ns, so each largest load was chosen again. The table gives each with the
+rise transition that `make char` printed there on the commit that set them.
+
+| output | largest load (pF) | rise transition there at 0.01 ns (ns) |
+|---|---|---|
+| inv_2 Y | 0.27 | 1.4572 |
+| buf_4 X | 0.37 | 1.4793 |
+| clkbuf_8 X | 0.71 | 1.4979 |
+| clkdiff_4 CLK | 0.53 | 1.4922 |
+| clkdiff_4 CLK_N | 0.52 | 1.4800 |
+| inv_4 Y | 0.53 | 1.4816 |
+| inv_8 Y | 0.89 | 1.4916 |
+| buf_2 X | 0.27 | 1.4562 |
+| buf_8 X | 1.02 | 1.4949 |
+| clkbuf_4 X | 0.42 | 1.4858 |
+| clkbuf_16 X | 1.51 | 1.4953 |
 
 The units and thresholds are the kit's. The Verilog models take their specify
 delays from the typical Liberty at the slew and load that each model names.
 reports/side_by_side_tt.md and reports/side_by_side_ss.md compare each cell
-with its nearest kit cell, both simulated in the same ngspice session, at
-0.05 ns input slew with a load of four of the cell's own input capacitances and
-with 0.02 pF. The kit's Liberty value at the same point stands beside them for
+with its nearest kit cell at 0.05 ns input slew, with a load of four of the
+cell's own input capacitances and with 0.02 pF. Both come from netlists with
+resistance, simulated with the same models and options at the same corner,
+this library's cells in the first and tables decks and the kit cells in the
+kit deck. The kit's Liberty value at the same point stands beside them for
 context.
 
 The mean of rise and fall delay, in ps, this library's cell first and the
@@ -222,26 +228,34 @@ kit cell second, at 0.05 ns input slew:
 
 | cell | kit cell | tt, 4 x own input capacitance | tt, 0.02 pF | ss, 4 x own input capacitance | ss, 0.02 pF |
 |---|---|---|---|---|---|
-| inv_2 | inv_2 | 65.8 / 81.4 | 75.2 / 84.8 | 86.0 / 108.4 | 100.2 / 114.7 |
-| buf_4 | buf_4 | 104.8 / 129.6 | 130.9 / 146.2 | 149.8 / 184.9 | 186.9 / 209.4 |
-| clkbuf_8 | clkbuf_8 | 95.1 / 131.9 | 99.9 / 135.2 | 134.3 / 196.6 | 141.6 / 202.1 |
-| clkdiff_4 CLK | clkbuf_4 | 169.4 / 138.3 | 164.4 / 159.7 | 250.7 / 207.1 | 244.2 / 239.8 |
-| clkdiff_4 CLK_N | clkinv_4 | 167.8 / 89.8 | 163.2 / 58.7 | 242.6 / 127.6 | 237.1 / 81.8 |
-| inv_4 | inv_4 | 64.9 / 82.9 | 50.3 / 58.2 | 84.8 / 110.7 | 65.5 / 77.0 |
-| inv_8 | inv_8 | 65.8 / 83.0 | 39.5 / 44.2 | 86.7 / 110.8 | 51.6 / 57.8 |
-| buf_2 | buf_2 | 97.3 / 128.7 | 132.1 / 166.1 | 137.8 / 190.2 | 186.7 / 244.4 |
-| buf_8 | buf_8 | 90.7 / 114.0 | 88.5 / 106.3 | 126.4 / 160.9 | 123.7 / 150.7 |
-| clkbuf_4 | clkbuf_4 | 104.0 / 138.3 | 125.4 / 159.7 | 148.3 / 207.1 | 179.2 / 239.8 |
-| clkbuf_16 | clkbuf_16 | 115.8 / 131.1 | 112.7 / 123.7 | 167.0 / 195.2 | 162.8 / 184.6 |
+| inv_2 | inv_2 | 72.1 / 87.1 | 82.8 / 90.4 | 92.9 / 114.5 | 108.3 / 121.2 |
+| buf_4 | buf_4 | 114.8 / 142.1 | 146.0 / 161.1 | 161.0 / 199.6 | 203.6 / 226.7 |
+| clkbuf_8 | clkbuf_8 | 107.6 / 146.0 | 113.5 / 149.9 | 148.2 / 213.3 | 156.7 / 219.6 |
+| clkdiff_4 CLK | clkbuf_4 | 176.4 / 150.4 | 169.2 / 174.9 | 252.8 / 221.6 | 243.8 / 257.9 |
+| clkdiff_4 CLK_N | clkinv_4 | 176.2 / 99.0 | 169.4 / 64.0 | 245.3 / 138.3 | 237.2 / 88.0 |
+| inv_4 | inv_4 | 74.4 / 93.5 | 57.6 / 64.8 | 95.1 / 122.7 | 73.3 / 84.7 |
+| inv_8 | inv_8 | 77.5 / 93.8 | 44.2 / 48.8 | 100.5 / 123.1 | 56.8 / 62.7 |
+| buf_2 | buf_2 | 104.9 / 137.3 | 143.6 / 178.1 | 146.2 / 200.1 | 199.3 / 258.1 |
+| buf_8 | buf_8 | 105.1 / 130.7 | 102.3 / 121.4 | 142.4 / 180.4 | 139.2 / 168.4 |
+| clkbuf_4 | clkbuf_4 | 114.0 / 150.4 | 139.3 / 174.9 | 159.7 / 221.6 | 194.6 / 257.9 |
+| clkbuf_16 | clkbuf_16 | 131.9 / 148.9 | 127.9 / 139.5 | 185.1 / 215.9 | 180.1 / 203.1 |
 
 Every cell but clkdiff_4 is faster than its kit cell at both loads and
 corners. clkdiff_4 keeps its two outputs in step rather than racing either
-kit cell. Its CLK goes through a stacked input stage and is 2% to 23% slower
-than sky130_fd_sc_hd__clkbuf_4, and its CLK_N goes through three inversions
-against the one of sky130_fd_sc_hd__clkinv_4. Both misses stand in
-signoff/pending. The tables also give energy for
-each output edge and leakage. The leakage of every cell is 33 to 517 times
-the kit cell's, because nfet_01v8_lvt leaks more than the kit's nfet_01v8.
+kit cell. Its CLK goes through a stacked input stage and is 14% to 17% slower
+than sky130_fd_sc_hd__clkbuf_4 at four of its own input capacitances and 3%
+to 5% faster at 0.02 pF, and its CLK_N goes through three inversions against
+the one of sky130_fd_sc_hd__clkinv_4. Both misses stand in signoff/pending.
+
+The tables also give energy for each output edge and leakage, and split each
+input state's leakage between the transistors that are off at each rail.
+The leakage of every cell is 33 to 77 times the kit cell's at tt, in the
+larger state of each. In every cell of this library the off pfet_01v8
+pull-ups carry 97% or more of the larger state's leakage at tt, and the off
+nfet_01v8_lvt pull-downs carry at most 24 pW in either state. The cause is the
+standard-threshold pfet_01v8, which this library uses where the kit uses
+pfet_01v8_hvt, not the lvt pull-downs. The off transistors of the kit cells
+carry under 2 pW, and most of their leakage is junction and gate leakage.
 
 ## Skew of clkdiff_4
 
@@ -322,21 +336,21 @@ benches/fanout_measures.spice.
 
 | corner | delay_n3_ps | delay_n4_ps | delay_n5_ps | delay_n6_ps | slope_ps, bench | slope_ps, study |
 |---|---|---|---|---|---|---|
-| tt | 101.48 | 103.08 | 104.64 | 106.15 | 1.5568 | 1.5567 |
-| ss | 153.33 | 155.75 | 158.08 | 160.35 | 2.3389 | 2.3389 |
+| tt | 111.18 | 113.27 | 115.28 | 117.23 | 2.0188 | 2.0189 |
+| ss | 164.73 | 167.67 | 170.51 | 173.26 | 2.8433 | 2.8430 |
 
-The delays and bench slopes come from `signoff sim signoff/burnish.toml
-fanout`, the study slopes from `make char`, both run on the commit that added
-this section.
+The delays and bench slopes come from the fan-out bench of `signoff run
+signoff/burnish.toml`, the study slopes from `make char`, both run on the
+netlists with resistance of the commit that renewed this table.
 
 A hand estimate of the slope at tt takes clkbuf_8's cell_rise slope, the
-change of its 50% delay between the side-by-side table's two loads, 1.209
+change of its 50% delay between the side-by-side table's two loads, 1.556
 ps/fF in reports/side_by_side_tt.md, times the gate capacitance that one S
 input adds. The select nfet has W x L = 0.84 x 0.15 um, and with the kit's
 nfet_01v8_lvt oxide of 4.148 nm its channel holds 8.32 fF/um2 x 0.126 um2 =
 1.05 fF, and its two overlaps 2 x 0.239 fF/um x 0.84 um = 0.40 fF, so 1.45 fF
-in all. The estimate, 1.209 x 1.45 = 1.75 ps, is 1.13 times the bench's 1.557
-ps. The slope comes from `make char` on the commit that added it.
+in all. The estimate, 1.556 x 1.45 = 2.26 ps, is 1.12 times the bench's 2.019
+ps. The slope comes from `make char` on the commit that renewed it.
 
 The document's dynamic multiplexers, in 250 nm CMOS, took 138, 145, 150 and
 153 ps from 6:3 to 12:6, about 5 ps for each added S input. Those figures are

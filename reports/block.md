@@ -20,7 +20,7 @@ through the clock driver, clkdiff_4 and the tree, to the clock pins of the flip-
 | CLK | 50 | 0.4879 | 0.4930 | 0.4906 | 5.1 |
 | CLK_N | 39 | 0.4863 | 0.4934 | 0.4902 | 7.2 |
 
-The mean arrival of CLK_N is -0.4 ps after that of CLK.
+The mean arrival of CLK_N is 0.4 ps before that of CLK.
 
 | cell | instances |
 |---|---|
