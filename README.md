@@ -423,15 +423,15 @@ The block of the CI run in the CI section used these cells.
 | burnish__buf_2 | 33 | the placer's port buffering |
 | burnish__buf_4 | 16 | the RTL, one output driver for each sum bit |
 | burnish__buf_8 | 1 | the RTL, driving the select of the 12:6 multiplexer |
-| burnish__clkbuf_16 | 2 | the RTL, driving clkdiff_4's input from the clock port (1), and clock tree synthesis, as a dummy load (1) |
-| burnish__clkbuf_4 | 4 | clock tree synthesis, as dummy loads |
-| burnish__clkbuf_8 | 10 | clock tree synthesis, the root and four leaf buffers of each tree |
+| burnish__clkbuf_16 | 3 | the RTL, driving clkdiff_4's input from the clock port (1), and clock tree synthesis, as dummy loads (2) |
+| burnish__clkbuf_4 | 3 | clock tree synthesis, as dummy loads |
+| burnish__clkbuf_8 | 11 | clock tree synthesis, the root and four leaf buffers of each tree (10) and a dummy load (1) |
 | burnish__clkdiff_4 | 1 | the RTL |
 | burnish__inv_2 | 4 | synthesis |
 | burnish__inv_4 | 1 | the RTL, before the carry-out's driver |
 | burnish__inv_8 | 1 | the RTL, driving carry_out |
 | kit logic cells | 148 | synthesis, 89 of them dfxtp flip-flops |
-| kit tap and fill cells | 645 | the flow |
+| kit tap and fill cells | 622 | the flow |
 
 Synthesis and repair pick buf_2, buf_4 and inv_2 on their own. Clock tree
 synthesis may use all three clock buffers (CTS_BUF_LIST), builds both trees
