@@ -91,10 +91,12 @@ if {$mode eq "--group"} {
     puts "char: extracting [join [concat $library $kit] {, }] with resistance"
     if {[catch {
         extract signoff/burnish.toml $library
-        set lef [kit_report::read_lef [kit_files::pdk_file $kit_report::kit_lef]]
-        kit_report::check_cells $lef $kit [kit_files::pdk_file $kit_report::kit_lef]
-        kit_report::write_kit_views [file join $build kit char_$group] $kit $lef
-        extract signoff/kit.toml $kit -D run=char_$group
+        if {[llength $kit]} {
+            set lef [kit_report::read_lef [kit_files::pdk_file $kit_report::kit_lef]]
+            kit_report::check_cells $lef $kit [kit_files::pdk_file $kit_report::kit_lef]
+            kit_report::write_kit_views [file join $build kit char_$group] $kit $lef
+            extract signoff/kit.toml $kit -D run=char_$group
+        }
     } message]} {
         puts stderr "char: FAIL $message"
         exit 1

@@ -67,8 +67,8 @@ namespace eval char {
     variable first_margin_ns 1.0
 
     # Settling time of each load in the table rows after the first: the
-    # slowest need of the first row at that load, with a margin. Every
-    # slower input slew needed less in the ten-cell tables.
+    # slowest need of the first row at that load, with a margin. No later
+    # row of the ten-cell tables needed more than its group's first row.
     variable window_factor 1.2
     variable window_margin_ns 0.2
 

@@ -163,8 +163,8 @@ Verilog models.
 
 Each table point and comparison point is one transient with a rising and a
 falling input edge. After each edge's ramp the transient waits the point's
-settling time, so most points take a small part of the 10 ns that the
-slowest need.
+settling time, so most points wait a small part of the 10 ns that the
+slowest edges need.
 
 | points | settling time after each ramp |
 |---|---|
@@ -176,13 +176,13 @@ slowest need.
 
 An edge's need is the time from the end of its input ramp to three of its 20%
 to 80% transitions past its 50% point, which a single-pole edge reaches at
-99% of its swing. A slower input slew needed less than the first row in every
-table of the ten cells. The tables deck gets its times only when no edge of
-the first row needs more than its own, and `char/characterise.tcl --views`
-refuses the tables when any edge of a table or comparison point needs more
-than its point's time. It prints the tightest edge of each corner. It also
-refuses an output whose largest load breaks the kit's rule, judged along the
-last two load points.
+99% of its swing. In the tables of the ten cells no edge of a later row
+needed more than the slowest edge of its group's first row at the same load.
+The tables deck gets its times only when no edge of the first row needs more
+than its own, and `char/characterise.tcl --views` refuses the tables when any
+edge of a table or comparison point needs more than its point's time. It
+prints the tightest edge of each corner. It also refuses an output whose
+largest load breaks the kit's rule, judged along the last two load points.
 
 Each cell's Liberty group carries the footprint of its family, as the kit's
 does, so that OpenROAD's resizer, which matches footprints on the sky130hd
@@ -679,27 +679,39 @@ fails with the name of a missing tool, or when FLOW_HOME holds no OpenROAD
 flow scripts with the sky130hd platform, makes an empty HOME usable for
 xschem, runs `make test` and prints signoff/pending.
 
-| stage | time (s), four cells | time (s), eight cells | time (s), ten cells |
-|---|---|---|---|
-| views | 2 | 2 | 3 |
-| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 |
-| characterisation, other group | | 197 | 283 |
-| cell tests | 522 | 463 | 524 |
-| block | 121 | 106 | 143 |
-| block tests | 1 | 0 | 1 |
-| seam, this library and the nearest kit cells | 50 | 57 | 72 |
-| access, this library and the nearest kit cells | 13 | 9 | 21 |
-| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 |
-| `signoff run` | 296 | 298 | 352 |
-| whole `.ci/run` | 1365 | 1451 | 1668 |
+| stage | time (s), four cells | time (s), eight cells | time (s), ten cells | time (s), ten cells with resistance |
+|---|---|---|---|---|
+| views | 2 | 2 | 3 | 3 |
+| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 | 173 |
+| characterisation, other group | | 197 | 283 | 235 |
+| cell tests | 522 | 463 | 524 | 298 |
+| block | 121 | 106 | 143 | 143 |
+| block tests | 1 | 0 | 1 | 1 |
+| seam, this library and the nearest kit cells | 50 | 57 | 72 | 39 |
+| access, this library and the nearest kit cells | 13 | 9 | 21 | 21 |
+| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 | 11 |
+| `signoff run` | 296 | 298 | 352 | 264 |
+| whole `.ci/run` | 1365 | 1451 | 1668 | 1188 |
 
 Each column was measured by `bash .ci/run` on a clean clone with an empty
-HOME, held to 2 cores with `taskset` on this 8-core machine while other runs
-used the other cores: four cells at commit 552a137 and ten cells at commit
-5c14d33 on cores 6 and 7, eight cells at commit 01b11d2 on cores 2 and 3. A
-ten-cell run before the kit nearest stage, at commit 35e497f, took 1613 s.
-With ten cells the whole run takes 28 minutes, under the 45 minutes at which
-the budget calls for a repair. The cell tests took 227 s at commit ed5d5b3.
-Most of the growth is in tests/seam.test, which alone took 7 min 45 s on one
-core when its new cases were written, because every broken copy of inv_2 now
-also runs the kit's tap and inv_2 rows.
+HOME, held to 2 cores with `taskset` on this 8-core machine: four cells at
+commit 552a137 and ten cells at commit 5c14d33 on cores 6 and 7, eight cells
+at commit 01b11d2 on cores 2 and 3, while other runs used the other cores,
+and ten cells with resistance at commit 9bf4be0 on cores 0 and 1 with the other
+cores nearly idle. With resistance the whole run takes 20 minutes, under the
+35 minutes that the budget allows before the fast corner and the dynamic
+stages are added.
+
+A profile of the earlier run, before resistance, showed where the time went.
+The central group alone, on 2 idle cores of this machine at commit 13aa09c,
+took 291 s: 6 s for the models and leakage, 3 s for the pin capacitance, 147 s
+for the 49 table points, about 3 s each because each waited 10 ns after each
+edge at a 5 ps step, 9 s for the comparison points, 36 s for the skew study
+and 80 s for the fan-out study, both at a 0.1 ps step. With resistance and no
+other change a central table point took 6.4 s. Of the cell tests, each file
+run alone on one core, tests/seam.test took 471 s, because each of its
+fifteen broken copies of inv_2 ran qa/seam's library and kit batches one
+after the other, against 16 s for tests/kit_report.test, 10 s for
+tests/pinaccess.test, 5 s for tests/layout.test and 2 s for
+tests/access.test. The review of the characterisation with resistance in
+doc/design_review.rst gives what changed for each.
