@@ -35,14 +35,14 @@ proc char::cell_text {value scale decimals} {
 }
 
 # Write the side-by-side table of one corner
-proc char::write_side_by_side {path corner results areas} {
+proc char::write_side_by_side {path corner results areas extracted} {
     variable cells
     variable corners
     variable compare_slew
     set setting [dict get $corners $corner]
     set kit_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $setting kit_liberty].lib]
     set lines [list "# Side by side at $corner" "" \
-        "Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/$corner/GROUP/char.spice, one for each group of cells, on the netlists of \`signoff extract\`. The kit Liberty column is [dict get $setting kit_liberty], interpolated at the same point, for context." "" \
+        "Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/$corner/GROUP/first.spice for this library's cells and build/char/$corner/GROUP/kit.spice for the kit cells, one pair for each group of cells. Both columns come from netlists that \`signoff extract\` wrote with resistance and capacitance, this library's through signoff/burnish.toml and the kit cells' through signoff/kit.toml. The kit Liberty column is [dict get $setting kit_liberty], interpolated at the same point, for context." "" \
         "Input slew $compare_slew ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output." ""]
     dict for {cell spec} $cells {
         set outputs [dict map {pin output} [dict get $spec outputs] { dict get $output sense }]
@@ -87,7 +87,36 @@ proc char::write_side_by_side {path corner results areas} {
             lappend lines "| leakage (nW) | [cell_text [dict get $ours leakage] 1 3] | [cell_text [dict get $theirs leakage] 1 3] | [cell_text [kit_value $kit_group cell_leakage_power] 1 3] |" ""
         }
     }
+    lappend lines {*}[leakage_section $corner $results $extracted]
     write_lines $path $lines
+}
+
+# Return the section that splits each cell's leakage between its off transistors
+proc char::leakage_section {corner results extracted} {
+    variable cells
+    variable corners
+    set vdd [dict get $corners $corner vdd]
+    set lines [list "## Leakage by transistor" "" \
+        "Leakage in pW for each input state, from the same operating points. Each rail's column is the current of the transistors that are off (the gate within half the supply of the source or the drain) and touch that rail, times the supply, by model. The rest is junction and gate leakage." "" \
+        "| cell | A | leakage (pW) | off at VPWR (pW) | off at VGND (pW) | rest (pW) |" "|---|---|---|---|---|---|"]
+    set listed {}
+    dict for {cell spec} $cells {
+        set kits [lmap {pin output} [dict get $spec outputs] { lindex [dict get $output kit] 0 }]
+        foreach name [list $cell {*}$kits] {
+            if {$name in $listed} {
+                continue
+            }
+            lappend listed $name
+            set leakage [device_leakage $results $name [file join $extracted $name.spice] $vdd]
+            foreach state {0 1} {
+                set total [dict get $leakage $state total]
+                set rails [dict get $leakage $state rails]
+                set rest [expr {$total - [tcl::mathop::+ 0.0 {*}[dict values [dict get $rails VPWR]] {*}[dict values [dict get $rails VGND]]]}]
+                lappend lines "| $name | $state | [format %.1f [expr {$total * 1000.0}]] | [rail_text [dict get $rails VPWR]] | [rail_text [dict get $rails VGND]] | [format %.1f [expr {$rest * 1000.0}]] |"
+            }
+        }
+    }
+    lappend lines ""
 }
 
 # Return the change of a delay or transition between two comparison points, in ps/fF

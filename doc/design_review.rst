@@ -604,3 +604,155 @@ signoff/kit.toml on every macro of sky130_fd_sc_hd that is 2.72 um high.
      - the driver writes each run's cell list into build/kit/RUN/cells.toml,
        which signoff/kit.toml includes through its run variable.
      - `make kit-nearest` in CI
+
+Fourth review of the plan
+-------------------------
+
+These cases come from a review of the plan's fast corner and dynamic stages,
+which broke them with small ngspice decks of stand-in stages at tt, ss and
+ff. X3 is covered now. The others wait for the parts named by their pending
+keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - With inputs held through precharge, the pull-downs of Fig. 3.7 join
+       VDD to ground through the precharge pfet whenever the top input of a
+       path is high. A stand-in 12-input comparator ended precharge with its
+       dynamic node at 54% of VDD at tt, so the pulse-width check would fail
+       at 2 ns for every stage with the pull-downs.
+     - high
+     - each stage states one input convention. Held stages have no
+       precharge-phase pull-down on a node that an input can join to the
+       dynamic node, and their pulse check holds the top input of the
+       longest path high through precharge. Domino stages see inputs low
+       through precharge and keep the pull-downs.
+     - brief:check:pulse_width and brief:stage:comparator_2 to
+       brief:stage:bec_6 in signoff/pending
+   * - X2
+     - slow_foot cut the foot to a third of its width. From a foot of 1.12 um
+       that is 0.37, below the 0.42 model bin, so ngspice stops. From 1.26 it
+       is 0.42 and the four-high path only 27% slower (250 ps at ss), inside
+       the 500 ps row.
+     - high
+     - slow_foot draws the foot 1.0 long with its width unchanged, and the
+       length is raised if the row does not fail. A test gives
+       stages/size.tcl a width of 0.41, which it must refuse.
+     - brief:fault:slow_foot in signoff/pending
+   * - X3
+     - The ten cells already took 44 minutes on 2 cores, at the 45-minute
+       tripwire, before resistance, the fast corner and the stages. A third
+       corner adds half again to the characterisation, and one ngspice
+       process for each pulse probe would add hundreds of model loads.
+     - high
+     - the budget is repaired before resistance is added, and each landing
+       gives its 2-core stage times. Each pulse search stays in one ngspice
+       process for each stage and corner, and the stage benches run only
+       under `signoff`.
+     - the stage table in the README's CI section
+   * - X4
+     - stages/size.tcl wrote the committed sizes in CI, so `signoff` rebuilt
+       compared the file with itself.
+     - medium
+     - size.tcl writes build/stages/NAME.sizes.spice, which `signoff` rebuilt
+       pairs with the committed copy.
+     - brief:stage:comparator_2 in signoff/pending
+   * - X5
+     - The charge-sharing row gates the output rise, but the second
+       simulation covered only the droop, and the evaluate delay had none, so
+       a check that halved the rise would pass every gate.
+     - medium
+     - plain decks of the worst sequence and of the slowest evaluation give
+       the output rise and the evaluate delay, each held within 5% by its own
+       spec row.
+     - brief:check:charge_sharing in signoff/pending
+
+Review of the characterisation with resistance as built
+-------------------------------------------------------
+
+These cases came from profiling the characterisation and the cell tests
+before resistance was added, and from the first runs on netlists with
+resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Every table point was one transient of about 20 ns at a maximum step
+       of 5 ps, although most points settle in a small part of that, and
+       with resistance the central group took 6.4 s a point, about 310 s
+       for its tables at each corner.
+     - high
+     - each point waits its own settling time after each ramp: the first
+       row by its load's share of the largest load, the later rows by the
+       first row's slowest need at that load, with margins. Every edge is
+       held to its own point's time, so a short time is refused, never
+       read.
+     - tests settling_*, windows_*, first_windows_*, comparison_windows_*
+       and comparison_settling_* in tests/char.test; the tightest edge that
+       each characterisation prints
+   * - C2
+     - The kit cells sat idle in every table transient of their group, about
+       half of the central group's transistors, and each circuit that the
+       long deck loaded after the tables took about 30 s to load against 10 s
+       in a fresh ngspice.
+     - medium
+     - the kit cells, the skew study and the fan-out study each have a deck
+       and process of their own, which run beside the first deck.
+     - the char stages of the CI table in the README
+   * - C3
+     - `signoff extract` through signoff/burnish.toml gives resistance only
+       to the library's cells, so the side-by-side tables would compare
+       netlists with resistance against kit netlists without it.
+     - high
+     - the kit cells are extracted through signoff/kit.toml, which sets
+       `parasitics = "rc"`, on views cut from the kit's files.
+     - test kit_second_simulation, which also asks for resistors in the kit
+       cell's netlist
+   * - C4
+     - A transistor is named drain first or source first as Magic extracts
+       it, so its gate-source voltage alone called half of inv_2's off
+       pull-ups on, and the leakage split gave the off pfets half of the
+       supply current with A high.
+     - medium
+     - a transistor is off when its gate lies within half the supply of
+       either terminal, and only a transistor that touches a rail counts,
+       so a stack of off transistors counts once.
+     - tests leakage_split, leakage_half_supply, leakage_under_half and
+       leakage_second_simulation
+   * - C5
+     - qa/seam ran the library batch and the kit batch of each broken copy
+       of inv_2 one after the other, and the test files ran one after the
+       other, so seam.test alone took 471 s of the cell tests on one core.
+     - medium
+     - qa/seam runs its batches two at a time in the tests and in `make
+       seam`, and `make cell-tests` runs each test file as a process of its
+       own with its own work folder.
+     - the cell tests stage of the CI table in the README
+   * - C6
+     - The skew bench waited 3 ns between its edges and ran to 7 ns, and the
+       fan-out bench started at 1 ns and ran to 3 ns, all at a 0.1 ps step,
+       so each run of them took at least 70,000 and 30,000 steps, in the
+       characterisation and in `signoff`'s skew, fan-out and agreement
+       benches. With resistance a step of the three clkdiff_4 took about
+       1.5 ms at tt.
+     - both benches and both studies start their edges earlier and stop
+       sooner: the skew edges at 0.1 and 0.9 ns to 1.4 ns, the clock at
+       0.1 ns and the select edge at 0.3 ns to 0.7 ns. A trial at tt on the
+       extracted clkdiff_4, clkbuf_8 and inv_2 gave the same equal-load skews
+       (4.2573 and 0.2121 ps) and the same six-multiplexer delay (117.233 ps)
+       with the old and the new times.
+     - the skew, fan-out and agreement benches under `signoff`

@@ -136,8 +136,8 @@ Cells as built
    * - burnish__clkdiff_4
      - 15
      - 2 in series for the input stage, 4 for CLK, 4 for CLK_N, 2 pre-drivers
-     - 0.42 and 0.515 in series; 4 x 0.515; 4 x 0.515; 0.42, 0.515
-     - 0.55; 4 x 0.72; 4 x 0.79; 0.685, 0.685
+     - 2 x 0.505 in series; 4 x 0.515; 4 x 0.515; 0.515, 0.51
+     - 0.66; 4 x 0.865; 4 x 0.845; 0.865, 0.735
    * - burnish__inv_4
      - 6
      - 4
@@ -236,7 +236,9 @@ alone reaches the p diffusion; the outer nfet's poly ends in the middle band.
 The pre-drivers sit on a diffusion of their own, 0.65 apart, so that each
 gate's poly contact can sit beside it. The input runs on met1 from the stack to
 the first pre-driver, and the stack's output and the first pre-driver's output
-also run on met1.
+also run on met1. The two CLK drains join on met1 above the stack's output,
+so that the CLK source between them keeps its full pdc. An li1 join would
+cross that source column and leave it one contact cut.
 
 inv_4 needs 6 sites, because four contacted fingers with their outer gates
 0.44 from the sides need 2.32 um and 5 sites are 2.30 um. Its gates start
@@ -245,9 +247,14 @@ full width, and the input pad left of the first drain covers two tracks.
 
 inv_8's outer gates lie 0.49 from the sides, where lvtn.9 allows an nfet of
 0.48 and the hvtp foot a pfet of 0.71. Fingers 0.28 apart have equal widths,
-so all eight take those widths. The output runs across the middle band from
-the first drain to the last, so the input has a pad at each end, and the gate
-poly joins the two.
+so all eight take those widths. The gate poly runs as one band across the
+middle. Poly contacts at both ends and at each inner source put a contact
+beside every gate, and a met1 strap on the track row at y = 1.19 joins their
+li1 pads, so the input does not reach the inner gates along the band. A holds
+five track points, at x = 0.23, 1.15, 2.07, 2.99 and 3.91. Each drain crosses the band between two
+pads and is widened above it over its track at x = 0.69, 1.61, 2.53 or 3.45. A
+second met1 strap at y = 2.21 joins the drains, and Y holds its track points
+at y = 1.53, 1.87 and 2.21 on each of those four tracks.
 
 buf_2 needs 5 sites, because three gates 0.44 from the sides at a contacted
 pitch of 0.43 need 0.60 + 0.43 x 3 = 1.89 um and 4 sites are 1.84 um. buf_2

@@ -77,7 +77,7 @@ On a fresh machine, from the project's root:
 | views | exports the schematics and generates the layouts, GDS and LEF |
 | char central | extracts and characterises the central group at tt and ss |
 | char other | extracts and characterises the other group, then writes Liberty, Verilog and the side-by-side tables |
-| cell tests | `tclsh tests/all.tcl -notfile block.test` |
+| cell tests | `make cell-tests`, each test file but the block's in a process of its own, side by side |
 | block | places and routes the carry-select adder and writes its figures |
 | block tests | `tclsh tests/all.tcl -file block.test` |
 | seam | `make seam` |
@@ -111,18 +111,35 @@ which CI prints at the end of every run.
 
 ## Characterisation
 
-The cells are characterised in groups, each group at both corners at once
-and the central group first. Each group's run of `char/characterise.tcl
---group NAME` runs `signoff extract` for its cells and for the nearest kit
-cells that no earlier group holds, writes one ngspice deck for each corner into
-build/char/CORNER/NAME/ and runs one ngspice process a corner, with one thread.
-So no cell is simulated twice. It prints each corner's progress as it runs.
-ngspice runs in its HSPICE-compatible mode hsa, as it does under `signoff`.
-The central group's deck also holds the skew and fan-out studies, as circuits
-of their own that the deck loads after the tables, so that their 0.1 ps steps
-do not carry the other cells. `char/characterise.tcl --views` then reads every
-group's results of a corner and writes one Liberty file a corner, the
-side-by-side tables, the studies and the Verilog models.
+Every cell is characterised from the netlist that `signoff extract` writes
+with resistance as well as capacitance (`parasitics = "rc"` in
+signoff/burnish.toml). The nearest kit cells are extracted the same way,
+through signoff/kit.toml, on views that qa/kit_report.tcl cuts from the kit's
+files into build/kit/char_GROUP/, because `signoff extract` gives resistance
+only to a configuration's own cells.
+
+The cells are characterised in groups, the central group first. Each group's
+run of `char/characterise.tcl --group NAME --jobs N` extracts its cells and
+the nearest kit cells that no earlier group holds, so no cell is simulated
+twice, and writes its ngspice decks into build/char/CORNER/NAME/. It runs them
+at most N at a time, each in its own ngspice process with one thread, in
+ngspice's HSPICE-compatible mode hsa, as `signoff` runs it, and prints each
+deck's progress. `make` passes `--jobs 2`.
+
+| deck | circuit | what it simulates |
+|---|---|---|
+| first | the group's cells | leakage, with each transistor's current and voltages, pin capacitance and the first table row, at 0.01 ns input slew |
+| kit | the nearest kit cells of the group | leakage, pin capacitance and the two comparison points |
+| skew | three copies of clkdiff_4, central group only | the skew study |
+| fanout | clkbuf_8 and the multiplexers, central group only | the fan-out study |
+| tables | the group's cells | the other six table rows and the two comparison points |
+
+The tables deck runs after the others, because the first table row gives
+each load its settling time there. Each deck writes the keys of the results
+that it promises into NAME.keys beside it. `char/characterise.tcl --views`
+then reads every group's results of a corner against those keys and writes
+one Liberty file a corner, the side-by-side tables, the studies and the
+Verilog models.
 
 | group | cells |
 |---|---|
@@ -144,32 +161,66 @@ side-by-side tables, the studies and the Verilog models.
 | internal energy | each output edge, from the supplies, less leakage and the load's C V^2; a cell with two outputs gives each half |
 | time step | 5 ps at most |
 
-`char/characterise.tcl --views` refuses the tables when an output's largest
-load breaks that rule, judged along the last two load points, and when the
-slowest edge of any table point needs more than the 10 ns that the deck leaves
-between edges: three of its 20% to 80% transitions past its 50% point, from
-the input's 50% point. It prints the slowest edge of each corner.
+Each table point and comparison point is one transient with a rising and a
+falling input edge. After each edge's ramp the transient waits the point's
+settling time, so most points wait a small part of the 10 ns that the
+slowest edges need.
 
-| output | largest load (pF) |
+| points | settling time after each ramp |
 |---|---|
-| inv_2 Y | 0.32 |
-| buf_4 X | 0.47 |
-| clkbuf_8 X | 0.91 |
-| clkdiff_4 CLK | 0.53 |
-| clkdiff_4 CLK_N | 0.58 |
-| inv_4 Y | 0.64 |
-| inv_8 Y | 1.05 |
-| buf_2 X | 0.31 |
-| buf_8 X | 1.27 |
-| clkbuf_4 X | 0.52 |
-| clkbuf_16 X | 2.07 |
+| pin capacitance | 10 ns |
+| first table row | 10 ns times the load's largest share of an output's largest load, plus 1 ns, and at most 10 ns |
+| later table rows | 1.2 times the slowest need of the first row at that load, plus 0.2 ns |
+| comparison points | that of the smallest table load at or above the point's load, for every output |
+| kit cells' comparison points | 10 ns |
+
+An edge's need is the time from the end of its input ramp to three of its 20%
+to 80% transitions past its 50% point, which a single-pole edge reaches at
+99% of its swing. In the tables of the ten cells no edge of a later row
+needed more than the slowest edge of its group's first row at the same load.
+The tables deck gets its times only when no edge of the first row needs more
+than its own, and `char/characterise.tcl --views` refuses the tables when any
+edge of a table or comparison point needs more than its point's time. It
+prints the tightest edge of each corner. It also refuses an output whose
+largest load breaks the kit's rule, judged along the last two load points.
+
+Each cell's Liberty group carries the footprint of its family, as the kit's
+does, so that OpenROAD's resizer, which matches footprints on the sky130hd
+platform, swaps a cell only for another drive of the same family.
+
+| family | footprint |
+|---|---|
+| inv_2, inv_4, inv_8 | burnish__inv |
+| buf_2, buf_4, buf_8 | burnish__buf |
+| clkbuf_4, clkbuf_8, clkbuf_16 | burnish__clkbuf |
+| clkdiff_4 | burnish__clkdiff |
+
+Resistance slowed every output's rise at its old largest load to 1.67 to 2.04
+ns, so each largest load was chosen again. The table gives each with the
+rise transition that `make char` printed there on the commit that set them.
+
+| output | largest load (pF) | rise transition there at 0.01 ns (ns) |
+|---|---|---|
+| inv_2 Y | 0.27 | 1.4572 |
+| buf_4 X | 0.37 | 1.4793 |
+| clkbuf_8 X | 0.71 | 1.4979 |
+| clkdiff_4 CLK | 0.53 | 1.4922 |
+| clkdiff_4 CLK_N | 0.52 | 1.4800 |
+| inv_4 Y | 0.53 | 1.4816 |
+| inv_8 Y | 0.89 | 1.4916 |
+| buf_2 X | 0.27 | 1.4562 |
+| buf_8 X | 1.02 | 1.4949 |
+| clkbuf_4 X | 0.42 | 1.4858 |
+| clkbuf_16 X | 1.51 | 1.4953 |
 
 The units and thresholds are the kit's. The Verilog models take their specify
 delays from the typical Liberty at the slew and load that each model names.
 reports/side_by_side_tt.md and reports/side_by_side_ss.md compare each cell
-with its nearest kit cell, both simulated in the same ngspice session, at
-0.05 ns input slew with a load of four of the cell's own input capacitances and
-with 0.02 pF. The kit's Liberty value at the same point stands beside them for
+with its nearest kit cell at 0.05 ns input slew, with a load of four of the
+cell's own input capacitances and with 0.02 pF. Both come from netlists with
+resistance, simulated with the same models and options at the same corner,
+this library's cells in the first and tables decks and the kit cells in the
+kit deck. The kit's Liberty value at the same point stands beside them for
 context.
 
 The mean of rise and fall delay, in ps, this library's cell first and the
@@ -177,33 +228,41 @@ kit cell second, at 0.05 ns input slew:
 
 | cell | kit cell | tt, 4 x own input capacitance | tt, 0.02 pF | ss, 4 x own input capacitance | ss, 0.02 pF |
 |---|---|---|---|---|---|
-| inv_2 | inv_2 | 65.8 / 81.4 | 75.2 / 84.8 | 86.0 / 108.4 | 100.2 / 114.7 |
-| buf_4 | buf_4 | 104.8 / 129.6 | 130.9 / 146.2 | 149.8 / 184.9 | 186.9 / 209.4 |
-| clkbuf_8 | clkbuf_8 | 95.1 / 131.9 | 99.9 / 135.2 | 134.3 / 196.6 | 141.6 / 202.1 |
-| clkdiff_4 CLK | clkbuf_4 | 169.4 / 138.3 | 164.4 / 159.7 | 250.7 / 207.1 | 244.2 / 239.8 |
-| clkdiff_4 CLK_N | clkinv_4 | 167.8 / 89.8 | 163.2 / 58.7 | 242.6 / 127.6 | 237.1 / 81.8 |
-| inv_4 | inv_4 | 64.9 / 82.9 | 50.3 / 58.2 | 84.8 / 110.7 | 65.5 / 77.0 |
-| inv_8 | inv_8 | 65.8 / 83.0 | 39.5 / 44.2 | 86.7 / 110.8 | 51.6 / 57.8 |
-| buf_2 | buf_2 | 97.3 / 128.7 | 132.1 / 166.1 | 137.8 / 190.2 | 186.7 / 244.4 |
-| buf_8 | buf_8 | 90.7 / 114.0 | 88.5 / 106.3 | 126.4 / 160.9 | 123.7 / 150.7 |
-| clkbuf_4 | clkbuf_4 | 104.0 / 138.3 | 125.4 / 159.7 | 148.3 / 207.1 | 179.2 / 239.8 |
-| clkbuf_16 | clkbuf_16 | 115.8 / 131.1 | 112.7 / 123.7 | 167.0 / 195.2 | 162.8 / 184.6 |
+| inv_2 | inv_2 | 72.1 / 87.1 | 82.8 / 90.4 | 92.9 / 114.5 | 108.3 / 121.2 |
+| buf_4 | buf_4 | 114.8 / 142.1 | 146.0 / 161.1 | 161.0 / 199.6 | 203.6 / 226.7 |
+| clkbuf_8 | clkbuf_8 | 107.6 / 146.0 | 113.5 / 149.9 | 148.2 / 213.3 | 156.7 / 219.6 |
+| clkdiff_4 CLK | clkbuf_4 | 176.4 / 150.4 | 169.2 / 174.9 | 252.8 / 221.6 | 243.8 / 257.9 |
+| clkdiff_4 CLK_N | clkinv_4 | 176.2 / 99.0 | 169.4 / 64.0 | 245.3 / 138.3 | 237.2 / 88.0 |
+| inv_4 | inv_4 | 74.4 / 93.5 | 57.6 / 64.8 | 95.1 / 122.7 | 73.3 / 84.7 |
+| inv_8 | inv_8 | 77.5 / 93.8 | 44.2 / 48.8 | 100.5 / 123.1 | 56.8 / 62.7 |
+| buf_2 | buf_2 | 104.9 / 137.3 | 143.6 / 178.1 | 146.2 / 200.1 | 199.3 / 258.1 |
+| buf_8 | buf_8 | 105.1 / 130.7 | 102.3 / 121.4 | 142.4 / 180.4 | 139.2 / 168.4 |
+| clkbuf_4 | clkbuf_4 | 114.0 / 150.4 | 139.3 / 174.9 | 159.7 / 221.6 | 194.6 / 257.9 |
+| clkbuf_16 | clkbuf_16 | 131.9 / 148.9 | 127.9 / 139.5 | 185.1 / 215.9 | 180.1 / 203.1 |
 
 Every cell but clkdiff_4 is faster than its kit cell at both loads and
 corners. clkdiff_4 keeps its two outputs in step rather than racing either
-kit cell. Its CLK goes through a stacked input stage and is 2% to 23% slower
-than sky130_fd_sc_hd__clkbuf_4, and its CLK_N goes through three inversions
-against the one of sky130_fd_sc_hd__clkinv_4. Both misses stand in
-signoff/pending. The tables also give energy for
-each output edge and leakage. The leakage of every cell is 33 to 517 times
-the kit cell's, because nfet_01v8_lvt leaks more than the kit's nfet_01v8.
+kit cell. Its CLK goes through a stacked input stage and is 14% to 17% slower
+than sky130_fd_sc_hd__clkbuf_4 at four of its own input capacitances and 3%
+to 5% faster at 0.02 pF, and its CLK_N goes through three inversions against
+the one of sky130_fd_sc_hd__clkinv_4. Both misses stand in signoff/pending.
+
+The tables also give energy for each output edge and leakage, and split each
+input state's leakage between the transistors that are off at each rail.
+The leakage of every cell is 33 to 77 times the kit cell's at tt, in the
+larger state of each. In every cell of this library the off pfet_01v8
+pull-ups carry 97% or more of the larger state's leakage at tt, and the off
+nfet_01v8_lvt pull-downs carry at most 24 pW in either state. The cause is the
+standard-threshold pfet_01v8, which this library uses where the kit uses
+pfet_01v8_hvt, not the lvt pull-downs. The off transistors of the kit cells
+carry under 2 pW, and most of their leakage is junction and gate leakage.
 
 ## Skew of clkdiff_4
 
 benches/skew.spice is a plain ngspice testbench. It drives three copies of
-clkdiff_4 with a 0.05 ns edge from 20% to 80% and prints the signed skew
-t50(CLK_N) - t50(CLK) for A rising and for A falling, with a maximum time step
-of 0.1 ps.
+clkdiff_4 with a 0.05 ns edge from 20% to 80%, rising at 0.1 ns and falling at
+0.9 ns, and prints the signed skew t50(CLK_N) - t50(CLK) for A rising and for
+A falling, with a maximum time step of 0.1 ps, to 1.4 ns.
 
 | loads on CLK and CLK_N (pF) | printed figures |
 |---|---|
@@ -212,8 +271,8 @@ of 0.1 ps.
 | 0.005 and 0.02 | skew_rise_clk5_clkn20_ps, skew_fall_clk5_clkn20_ps |
 
 The locked spec rows hold the equal-load pair within 5 ps at tt and ss. The
-characteriser runs the same circuit, edge, loads and time step in each
-corner's ngspice session with its own measurement, and writes
+characteriser runs the same circuit, edges, loads and time step in the skew
+deck of each corner with its own measurement, and writes
 build/char/CORNER/study.txt. A skew too small for 5% of it to reach 0.02 ps
 is printed as below resolution by the agreement bench, with no figure, so
 that its row fails and must be listed.
@@ -226,8 +285,8 @@ because the select signal's fan-out grows with n. benches/fanout.spice
 measures the same effect on SKY130 after extraction. burnish__clkbuf_8
 drives the S inputs of 3, 4, 5 and 6 dynamic 2:1 multiplexers, in four copies
 of the circuit, from a 0.05 ns edge (20% to 80%). A burnish__inv_2 on the same
-edge drives S_N, so clkbuf_8 carries only S. The clock rises at 1 ns and stays
-high, D0 is held at 0 and D1 at 1, and the input rises at 2 ns, so every
+edge drives S_N, so clkbuf_8 carries only S. The clock rises at 0.1 ns and stays
+high, D0 is held at 0 and D1 at 1, and the input rises at 0.3 ns, so every
 output rises.
 
 The multiplexer is benches/dynamic_mux_2.sch, after Fig. 2.9(b) of the same
@@ -262,8 +321,8 @@ Every device has L = 0.15 um.
 
 The locked row mux_fanout_slope holds slope_ps at 0.5 ps or more at tt and
 ss. The characteriser runs the same circuits, edges and time step of 0.1 ps
-in each corner's session, from its own netlist text and with its own
-measurement and least-squares code, and adds the delays and slope to
+in the fan-out deck of each corner, from its own netlist text and with its
+own measurement and least-squares code, and adds the delays and slope to
 build/char/CORNER/study.txt.
 
 The agreement bench runs benches/agreement.spice, which holds the skew and
@@ -277,21 +336,21 @@ benches/fanout_measures.spice.
 
 | corner | delay_n3_ps | delay_n4_ps | delay_n5_ps | delay_n6_ps | slope_ps, bench | slope_ps, study |
 |---|---|---|---|---|---|---|
-| tt | 101.48 | 103.08 | 104.64 | 106.15 | 1.5568 | 1.5567 |
-| ss | 153.33 | 155.75 | 158.08 | 160.35 | 2.3389 | 2.3389 |
+| tt | 111.18 | 113.27 | 115.28 | 117.23 | 2.0188 | 2.0189 |
+| ss | 164.73 | 167.67 | 170.51 | 173.26 | 2.8433 | 2.8430 |
 
-The delays and bench slopes come from `signoff sim signoff/burnish.toml
-fanout`, the study slopes from `make char`, both run on the commit that added
-this section.
+The delays and bench slopes come from the fan-out bench of `signoff run
+signoff/burnish.toml`, the study slopes from `make char`, both run on the
+netlists with resistance of the commit that renewed this table.
 
 A hand estimate of the slope at tt takes clkbuf_8's cell_rise slope, the
-change of its 50% delay between the side-by-side table's two loads, 1.209
+change of its 50% delay between the side-by-side table's two loads, 1.556
 ps/fF in reports/side_by_side_tt.md, times the gate capacitance that one S
 input adds. The select nfet has W x L = 0.84 x 0.15 um, and with the kit's
 nfet_01v8_lvt oxide of 4.148 nm its channel holds 8.32 fF/um2 x 0.126 um2 =
 1.05 fF, and its two overlaps 2 x 0.239 fF/um x 0.84 um = 0.40 fF, so 1.45 fF
-in all. The estimate, 1.209 x 1.45 = 1.75 ps, is 1.13 times the bench's 1.557
-ps. The slope comes from `make char` on the commit that added it.
+in all. The estimate, 1.556 x 1.45 = 2.26 ps, is 1.12 times the bench's 2.019
+ps. The slope comes from `make char` on the commit that renewed it.
 
 The document's dynamic multiplexers, in 250 nm CMOS, took 138, 145, 150 and
 153 ps from 6:3 to 12:6, about 5 ps for each added S input. Those figures are
@@ -364,15 +423,15 @@ The block of the CI run in the CI section used these cells.
 | burnish__buf_2 | 33 | the placer's port buffering |
 | burnish__buf_4 | 16 | the RTL, one output driver for each sum bit |
 | burnish__buf_8 | 1 | the RTL, driving the select of the 12:6 multiplexer |
-| burnish__clkbuf_16 | 2 | the RTL, driving clkdiff_4's input from the clock port (1), and clock tree synthesis, as a dummy load (1) |
-| burnish__clkbuf_4 | 4 | clock tree synthesis, as dummy loads |
-| burnish__clkbuf_8 | 10 | clock tree synthesis, the root and four leaf buffers of each tree |
+| burnish__clkbuf_16 | 3 | the RTL, driving clkdiff_4's input from the clock port (1), and clock tree synthesis, as dummy loads (2) |
+| burnish__clkbuf_4 | 3 | clock tree synthesis, as dummy loads |
+| burnish__clkbuf_8 | 11 | clock tree synthesis, the root and four leaf buffers of each tree (10) and a dummy load (1) |
 | burnish__clkdiff_4 | 1 | the RTL |
 | burnish__inv_2 | 4 | synthesis |
 | burnish__inv_4 | 1 | the RTL, before the carry-out's driver |
 | burnish__inv_8 | 1 | the RTL, driving carry_out |
 | kit logic cells | 148 | synthesis, 89 of them dfxtp flip-flops |
-| kit tap and fill cells | 645 | the flow |
+| kit tap and fill cells | 622 | the flow |
 
 Synthesis and repair pick buf_2, buf_4 and inv_2 on their own. Clock tree
 synthesis may use all three clock buffers (CTS_BUF_LIST), builds both trees
@@ -620,27 +679,39 @@ fails with the name of a missing tool, or when FLOW_HOME holds no OpenROAD
 flow scripts with the sky130hd platform, makes an empty HOME usable for
 xschem, runs `make test` and prints signoff/pending.
 
-| stage | time (s), four cells | time (s), eight cells | time (s), ten cells |
-|---|---|---|---|
-| views | 2 | 2 | 3 |
-| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 |
-| characterisation, other group | | 197 | 283 |
-| cell tests | 522 | 463 | 524 |
-| block | 121 | 106 | 143 |
-| block tests | 1 | 0 | 1 |
-| seam, this library and the nearest kit cells | 50 | 57 | 72 |
-| access, this library and the nearest kit cells | 13 | 9 | 21 |
-| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 |
-| `signoff run` | 296 | 298 | 352 |
-| whole `.ci/run` | 1365 | 1451 | 1668 |
+| stage | time (s), four cells | time (s), eight cells | time (s), ten cells | time (s), ten cells with resistance |
+|---|---|---|---|---|
+| views | 2 | 2 | 3 | 3 |
+| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 | 173 |
+| characterisation, other group | | 197 | 283 | 235 |
+| cell tests | 522 | 463 | 524 | 298 |
+| block | 121 | 106 | 143 | 143 |
+| block tests | 1 | 0 | 1 | 1 |
+| seam, this library and the nearest kit cells | 50 | 57 | 72 | 39 |
+| access, this library and the nearest kit cells | 13 | 9 | 21 | 21 |
+| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 | 11 |
+| `signoff run` | 296 | 298 | 352 | 264 |
+| whole `.ci/run` | 1365 | 1451 | 1668 | 1188 |
 
 Each column was measured by `bash .ci/run` on a clean clone with an empty
-HOME, held to 2 cores with `taskset` on this 8-core machine while other runs
-used the other cores: four cells at commit 552a137 and ten cells at commit
-5c14d33 on cores 6 and 7, eight cells at commit 01b11d2 on cores 2 and 3. A
-ten-cell run before the kit nearest stage, at commit 35e497f, took 1613 s.
-With ten cells the whole run takes 28 minutes, under the 45 minutes at which
-the budget calls for a repair. The cell tests took 227 s at commit ed5d5b3.
-Most of the growth is in tests/seam.test, which alone took 7 min 45 s on one
-core when its new cases were written, because every broken copy of inv_2 now
-also runs the kit's tap and inv_2 rows.
+HOME, held to 2 cores with `taskset` on this 8-core machine: four cells at
+commit 552a137 and ten cells at commit 5c14d33 on cores 6 and 7, eight cells
+at commit 01b11d2 on cores 2 and 3, while other runs used the other cores,
+and ten cells with resistance at commit 9bf4be0 on cores 0 and 1 with the other
+cores nearly idle. With resistance the whole run takes 20 minutes, under the
+35 minutes that the budget allows before the fast corner and the dynamic
+stages are added.
+
+A profile of the earlier run, before resistance, showed where the time went.
+The central group alone, on 2 idle cores of this machine at commit 13aa09c,
+took 291 s: 6 s for the models and leakage, 3 s for the pin capacitance, 147 s
+for the 49 table points, about 3 s each because each waited 10 ns after each
+edge at a 5 ps step, 9 s for the comparison points, 36 s for the skew study
+and 80 s for the fan-out study, both at a 0.1 ps step. With resistance and no
+other change a central table point took 6.4 s. Of the cell tests, each file
+run alone on one core, tests/seam.test took 471 s, because each of its
+fifteen broken copies of inv_2 ran qa/seam's library and kit batches one
+after the other, against 16 s for tests/kit_report.test, 10 s for
+tests/pinaccess.test, 5 s for tests/layout.test and 2 s for
+tests/access.test. The review of the characterisation with resistance in
+doc/design_review.rst gives what changed for each.
