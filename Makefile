@@ -14,6 +14,9 @@ SHELL := /bin/bash
 
 SPICE := $(CELLS:%=$(BUILD)/spice/%.spice)
 BENCH_SPICE := $(BUILD)/bench_spice/dynamic_mux_2.spice
+STAGES := comparator_2
+STAGE_SPICE := $(STAGES:%=$(BUILD)/stage_spice/%.spice)
+STAGE_SIZES := $(STAGES:%=$(BUILD)/stages/%.sizes.spice)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 LAYOUT_SOURCES := layout/template.tcl layout/rules.tcl layout/build.tcl
@@ -43,12 +46,12 @@ CELL_TESTS := $(filter seam,$(TEST_NAMES)) $(filter-out seam block,$(TEST_NAMES)
 
 export PDK_ROOT PDK
 
-.PHONY: all views char-central char block pictures seam access pinaccess kit-nearest kit-report kit-seam kit-access kit-signoff signoff test unit cell-tests $(CELL_TESTS:%=test-%) update clean
+.PHONY: all views char-central char stages block pictures seam access pinaccess kit-nearest kit-report kit-seam kit-access kit-signoff signoff test unit cell-tests $(CELL_TESTS:%=test-%) update clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
-views: $(SPICE) $(GDS) $(LEF) $(BENCH_SPICE)
+views: $(SPICE) $(GDS) $(LEF) $(BENCH_SPICE) $(STAGE_SPICE)
 
 # Export a schematic in its own work folder, $(1) naming the output folder
 define export_schematic
@@ -65,6 +68,9 @@ $(BUILD)/spice/%.spice: cells/%.sch cells/%.sym
 $(BUILD)/bench_spice/%.spice: benches/%.sch benches/%.sym
 	$(call export_schematic,bench_spice)
 
+$(BUILD)/stage_spice/%.spice: stages/%.sch stages/%.sym
+	$(call export_schematic,stage_spice)
+
 # Generate each layout in its own work folder
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p $(BUILD)/work/layout/$*
@@ -76,7 +82,7 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: layout/%.tcl $(LAYOUT_SOURCES)
 # Characterise each group at both corners after extraction, the central group first
 char-central: $(BUILD)/char/central.done
 
-char: $(CHAR_DONE)
+char: $(CHAR_DONE) $(STAGE_SIZES)
 
 CHAR_INPUTS := $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) benches/dynamic_mux_2.spice \
     qa/kit_report.tcl qa/kit_files.tcl qa/kit_cells.py qa/access.tcl signoff/burnish.toml signoff/kit.toml
@@ -88,6 +94,14 @@ $(BUILD)/char/central.done: $(CHAR_INPUTS)
 $(BUILD)/char/other.done: $(CHAR_INPUTS) $(BUILD)/char/central.done
 	tclsh char/characterise.tcl --group other --jobs $(CHAR_JOBS)
 	touch $@
+
+# Size each dynamic stage by repeat and weight at tt, on CLK of the extracted clkdiff_4
+stages: $(STAGE_SIZES)
+
+$(BUILD)/stages/%.sizes.spice: stages/%.stage $(BUILD)/stage_spice/%.spice stages/size.tcl stages/stage.tcl \
+        stages/session.tcl $(BUILD)/char/central.done
+	tclsh stages/size.tcl stages/$*.stage --netlist $(BUILD)/stage_spice/$*.spice \
+	    --clock $(BUILD)/extracted/burnish__clkdiff_4.spice --out $@ --table $(BUILD)/stages/$*.table.md
 
 # Write Liberty, side-by-side tables, studies and Verilog from every group
 $(CHAR_DONE): $(CHAR_RUNS)
@@ -186,6 +200,8 @@ signoff: views char block seam pinaccess
 update: views char block seam pinaccess
 	cp -p $(BUILD)/spice/*.spice netlist/
 	cp -p $(BENCH_SPICE) benches/
+	cp -p $(STAGE_SPICE) stages/
+	cp $(STAGE_SIZES) stages/
 	cp -p $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
@@ -206,7 +222,7 @@ test:
 	$(MAKE) --no-print-directory views && t1=$$(date +%s) && echo "stage: views $$((t1 - t0)) s" && \
 	$(MAKE) --no-print-directory char-central && tc=$$(date +%s) && echo "stage: char central $$((tc - t1)) s" && \
 	$(MAKE) --no-print-directory char && t2=$$(date +%s) && echo "stage: char other $$((t2 - tc)) s" && \
-	$(MAKE) --no-print-directory cell-tests && t3=$$(date +%s) && echo "stage: cell tests $$((t3 - t2)) s" && \
+	$(MAKE) --no-print-directory -k cell-tests && t3=$$(date +%s) && echo "stage: cell tests $$((t3 - t2)) s" && \
 	$(MAKE) --no-print-directory block && t4=$$(date +%s) && echo "stage: block $$((t4 - t3)) s" && \
 	tclsh tests/all.tcl -file block.test && t5=$$(date +%s) && echo "stage: block tests $$((t5 - t4)) s" && \
 	$(MAKE) --no-print-directory seam && t6=$$(date +%s) && echo "stage: seam $$((t6 - t5)) s" && \

@@ -756,3 +756,64 @@ resistance.
        (4.2573 and 0.2121 ps) and the same six-multiplexer delay (117.233 ps)
        with the old and the new times.
      - the skew, fan-out and agreement benches under `signoff`
+
+Review of the 2-bit comparator and the pulse-width check as built
+-----------------------------------------------------------------
+
+These cases came from the first runs of stages/size.tcl, qa/pulse.tcl and
+qa/stage_check.tcl on comparator_2 at tt and ss, and of the slow_foot patch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The check read each output at the driver input's fall plus the
+       clock's delay at 1 ns pulses. Near the shortest pulse the clock at
+       the stage falls sooner, so the check read the outputs late, found
+       136.7 ps at tt, and the plain deck failed 5% above it.
+     - high
+     - the outputs and dynamic nodes are read where the clock at the stage
+       crosses half the supply, as in the plain deck, once the clock's
+       extremes show that it crossed in every phase. A pulse that never
+       reaches the stage fails.
+     - tests pulse_clock_windows and pulse_clock_short; the bracket rows of
+       the stage_check bench
+   * - D2
+     - The clock's edges push a dynamic node to 1.88 V and an output a few
+       mV under 0 V, so a check that read "within 10% of the rail" as a band
+       refused a stage that works at 1 ns.
+     - medium
+     - each node is checked on one side: an output that must be high at 90%
+       of the supply or more, one that must be low at 10% or less, a node
+       beyond its rail counting as on it.
+     - tests pulse_judge_at_limit, pulse_judge_past_limit and
+       pulse_judge_beyond_rail
+   * - D3
+     - With its feet 1.0 um long the stage still evaluated in 248 ps at tt
+       and 387 ps at ss, inside the 500 ps row, so `signoff` faults would
+       not have seen slow_foot caught.
+     - high
+     - slow_foot draws the feet 2.0 um long.
+     - the slow_foot entry of `signoff` faults
+   * - D4
+     - `signoff` ran the benches two at a time in an order of its own, so
+       the stage_check bench cannot count on the pulse bench's figures of
+       the same run.
+     - medium
+     - the stage_check bench searches the pulses again, in its own ngspice
+       process, before it runs the plain deck, which costs a second search
+       at each corner.
+     - the stage times of the CI table in the README
+   * - D5
+     - With a 0.42 um precharge pfet the stage needed 264 ps of precharge at
+       tt, because the inputs of the next vector change halfway through the
+       precharge and join internal nodes to the dynamic node.
+     - low
+     - the precharge pfets are 0.84 um wide.
+     - the precharge row of the pulse bench at tt and ss

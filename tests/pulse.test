@@ -1,0 +1,119 @@
+# Pulse-width check tests
+
+puts "tests: pulse-width check"
+source [file join $root qa stage_check.tcl]
+set comparator [stage::read [file join $root stages comparator_2.stage]]
+
+# Bisection between 0 and 2 ns with exactly 10 halvings
+proc works_from {threshold value} {
+    incr ::probes
+    expr {$value >= $threshold}
+}
+case pulse_bisect_finds {a stage that works from 0.1305 ns is found within one step above it, in 11 probes} {
+    set ::probes 0
+    lassign [pulse::bisect {works_from 0.1305} 0.0 2.0 10] works value
+    list $works [expr {$value >= 0.1305 && $value - 0.1305 < 2.0 / 1024}] $::probes
+} {1 1 11}
+case pulse_bisect_just_inside {a stage that works from just inside 2 ns gives 2 ns} {
+    set ::probes 0
+    list {*}[pulse::bisect {works_from 1.999} 0.0 2.0 10] $::probes
+} {1 2.0 11}
+case pulse_bisect_fails_at_end {a stage that fails at 2 ns is a failure with that figure, after one probe} {
+    set ::probes 0
+    list {*}[pulse::bisect {works_from 2.001} 0.0 2.0 10] $::probes
+} {0 2.0 1}
+case pulse_bisect_no_halvings {a bisection of no halvings is refused} {
+    refused {pulse::bisect {works_from 1.0} 0.0 2.0 0}
+} {pulse: the number of halvings must be a whole number of 1 or more, not '0'}
+case pulse_figures_failure {a stage that fails at 2 ns prints its figure and says so} {
+    lrange [pulse::figure_lines comparator_2 {evaluate 2000.0 evaluate_works 0 precharge 263.7 precharge_works 1 delay 97.4}] 0 1
+} {{pulse: comparator_2 fails with a evaluate pulse of 2000 ps, the longest searched} {comparator_2_evaluate_ps = 2000.0}}
+
+# Judging a probe: each node on its rail within 10% of the supply
+case pulse_judge_at_limit {an output exactly 10% under the supply works} {
+    pulse::judge {end_1_EQ 1.62} {{end_1_EQ above 1.62}}
+} 1
+case pulse_judge_past_limit {an output just past 10% under the supply fails} {
+    pulse::judge {end_1_EQ 1.619} {{end_1_EQ above 1.62}}
+} 0
+case pulse_judge_low_past {an output that must stay low just over 10% of the supply fails} {
+    pulse::judge {end_1_GT 0.181} {{end_1_GT below 0.18}}
+} 0
+case pulse_judge_beyond_rail {a node pushed beyond its rail is on it} {
+    pulse::judge {end_1_GT -0.002 start_2_EQ 1.88} {{end_1_GT below 0.18} {start_2_EQ above 1.62}}
+} 1
+case pulse_judge_missing {a missing measurement stops the check} {
+    refused {pulse::judge {end_1_GT 0.0} {{end_1_GT below 0.18} {end_1_EQ above 1.62}}}
+} {pulse: no end_1_EQ in the ngspice output}
+
+# The check list: every path's vector, the held-top path first
+case pulse_vectors {the check list starts with the path whose top input is held high through precharge} {
+    pulse::vectors $comparator
+} {1 2 3 4 5 6 7 8 9 10}
+case pulse_checks_count {each vector checks three outputs, and each after the first three dynamic nodes} {
+    lassign [pulse::stage_commands $comparator 1.8] commands checks
+    list [llength $checks] [llength [lsearch -all $checks {start_*}]] [lsearch -inline $checks {end_1_EQ *}] \
+        [lsearch -inline $commands {meas tran end_1_EQ *}]
+} {57 27 {end_1_EQ above 1.62} {meas tran end_1_EQ find v(out_EQ) when v(clock)=0.9 fall=1}}
+case pulse_clock_windows {the clock must pass half the supply in each phase, read in the driver's phases widened by its delays} {
+    lassign [pulse::probe_commands $comparator 0.5 1.0 1.8 {0.17 0.16}] commands checks
+    list [lsearch -inline $commands {meas tran high_1 *}] [lsearch -inline $checks {high_1 *}] [llength $checks]
+} [list [format {meas tran high_1 max v(clock) from=0.200000n to=%.6fn} [expr {0.2 + 0.5 + 0.05 / 0.6 + 0.16}]] {high_1 above 0.9} 20]
+case pulse_clock_short {a pulse whose clock stays under half the supply at the stage fails} {
+    pulse::judge {high_1 0.85 low_1 0.0} {{high_1 above 0.9} {low_1 below 0.9}}
+} 0
+
+# The slowest evaluation, with the slower vector first and last
+case pulse_slowest_last {the slowest delay is found when it comes last} {
+    pulse::slowest {delay_1 90e-12 delay_2 110e-12} 2
+} 110.0
+case pulse_slowest_first {the slowest delay is found when it comes first} {
+    pulse::slowest {delay_1 110e-12 delay_2 90e-12} 2
+} 110.0
+case pulse_slowest_missing {a vector without its delay stops the check} {
+    refused {pulse::slowest {delay_1 110e-12} 2}
+} {pulse: no delay_2 in the ngspice output}
+
+# The second simulation's verdicts
+case check_bracket_good {working 5% above and failing 5% below brackets the pulse} {
+    stage_check::bracket 1 0
+} 1
+case check_bracket_both_work {working 5% below too does not} {
+    stage_check::bracket 1 1
+} 0
+case check_bracket_both_fail {failing 5% above does not} {
+    stage_check::bracket 0 0
+} 0
+case check_agreement_over {a check delay 5.1% over the plain deck's gives 5.100} {
+    format %.3f [stage_check::agreement 105.1 100.0]
+} 5.100
+case check_agreement_under {a check delay 4.9% under the plain deck's gives 4.900} {
+    format %.3f [stage_check::agreement 95.1 100.0]
+} 4.900
+case check_no_verdict {a plain deck that printed no works figure stops the check} {
+    refused {stage_check::works {delay_ps 97.0} evaluate_above}
+} {stage_check: the plain deck evaluate_above printed no works figure}
+
+# Command lines with missing or garbled inputs
+foreach {name options message} [list \
+    no_netlist [list --netlist [file join $cases no_such.spice]] {pulse: FAIL no netlist file *} \
+    no_sizes [list --sizes [file join $cases no_such.spice]] {pulse: FAIL no sizes file *} \
+    garbled_vdd [list --vdd 1.8V] {pulse: FAIL garbled supply '1.8V'} \
+] {
+    case pulse_command_$name "a check with $name stops" -body {
+        set arguments [dict create --netlist [file join $root stages comparator_2.spice] \
+            --sizes [file join $root stages comparator_2.sizes.spice] --header [file join $root stages comparator_2.spice] \
+            --cells [file join $root stages comparator_2.spice] --vdd 1.8 --folder [file join $work pulse_command]]
+        set arguments [dict merge $arguments $options]
+        lassign [run tclsh [file join $root qa pulse.tcl] [file join $root stages comparator_2.stage] {*}$arguments] status output
+        list $status $output
+    } -result [list 1 $message] -match glob
+}
+case pulse_garbled_description {a garbled description stops the check} -body {
+    set path [file join $work garbled.stage]
+    stage::write_text $path "name comparator_2 \{"
+    lassign [run tclsh [file join $root qa pulse.tcl] $path --netlist [file join $root stages comparator_2.spice] \
+        --sizes [file join $root stages comparator_2.sizes.spice] --header [file join $root stages comparator_2.spice] \
+        --cells [file join $root stages comparator_2.spice] --vdd 1.8 --folder [file join $work pulse_garbled]] status output
+    list $status $output
+} -result {1 {pulse: FAIL stage: * is not a list of keys and values}} -match glob

@@ -74,9 +74,9 @@ On a fresh machine, from the project's root:
 
 | stage | what it does |
 |---|---|
-| views | exports the schematics and generates the layouts, GDS and LEF |
+| views | exports the schematics of the cells, the bench multiplexer and the dynamic stages, and generates the layouts, GDS and LEF |
 | char central | extracts and characterises the central group at tt and ss |
-| char other | extracts and characterises the other group, then writes Liberty, Verilog and the side-by-side tables |
+| char other | extracts and characterises the other group and sizes the dynamic stages, then writes Liberty, Verilog and the side-by-side tables |
 | cell tests | `make cell-tests`, each test file but the block's in a process of its own, side by side |
 | block | places and routes the carry-select adder and writes its figures |
 | block tests | `tclsh tests/all.tcl -file block.test` |
@@ -355,6 +355,30 @@ ps. The slope comes from `make char` on the commit that renewed it.
 The document's dynamic multiplexers, in 250 nm CMOS, took 138, 145, 150 and
 153 ps from 6:3 to 12:6, about 5 ps for each added S input. Those figures are
 context only, with no pass mark.
+
+## Dynamic stages
+
+The next release adds a pulse-width check and a charge-sharing check for
+dynamic stages, proven on the stages of *Timing and Power Optimization Using
+Mixed-Dynamic-Static CMOS*, clocked by CLK of the extracted clkdiff_4. The
+first stage is comparator_2, the dynamic 2-bit comparator of section
+3.2.2.1. [doc/stages.rst](doc/stages.rst) is its guide: the circuit, the
+input convention, the sizing and both checks, with their figures.
+
+| part | what it does |
+|---|---|
+| stages/size.tcl | sizes a stage's pull-down transistors by repeat and weight at tt, which `make` runs into build/stages/NAME.sizes.spice |
+| qa/pulse.tcl | finds the shortest evaluate and precharge pulses, as the `pulse` bench of `signoff` at every corner |
+| qa/stage_check.tcl | runs the stage's plain deck 5% above and below each pulse and compares the evaluate delay, as the `stage_check` bench |
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| comparator_2 evaluate pulse (ps) | 160.2 | 248.0 | 500 or less |
+| comparator_2 precharge pulse (ps) | 228.5 | 287.1 | 500 or less |
+| comparator_2 evaluate delay (ps) | 99.61 | 156.55 | |
+
+The figures come from `signoff run` on the commit that added the stage. The
+charge-sharing rows wait for the charge-sharing check, on the pending list.
 
 ## Routed block
 
@@ -652,6 +676,7 @@ not split it into batches.
 | pin_one_track | pin A of the committed inv_2 LEF moved one track, 0.46 um | `signoff` lef |
 | offgrid_vertex | one li1 vertex of the built inv_2 GDS moved by 0.001 um | `signoff` drc |
 | nwell_notch | the nwell of the built inv_2 GDS cut 0.01 um short of its right boundary | qa/seam, which prints "nwell does not reach the right boundary" |
+| slow_foot | the feet of comparator_2 drawn 2.0 um long, their widths unchanged | the spec row comparator_2_evaluate_pulse, at ss |
 
 ## Layout of the project
 
@@ -666,11 +691,12 @@ not split it into batches.
 | lib/ | the Liberty files, written by char/ and held equal to build/lib |
 | reports/ | the side-by-side tables, written by char/, the block's figures, written by block/figures.tcl, and the reports of the checks in qa/ |
 | benches/ | plain ngspice testbenches, their shared circuit and measure files and post scripts, which `signoff` runs at each corner, and the dynamic multiplexer's schematic, symbol and exported SPICE |
-| qa/ | the kit's own checks: qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report, the kit report qa/kit_report.tcl with qa/kit_cells.py, and qa/kit_files.tcl, which finds the kit's files for them |
+| stages/ | the dynamic stages: each stage's schematic, symbol, exported SPICE, description, sizes and plain check deck, the stage reader, the ngspice session and the sizing tool size.tcl |
+| qa/ | the kit's own checks: qa/pulse.tcl and qa/stage_check.tcl for the dynamic stages, qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report, the kit report qa/kit_report.tcl with qa/kit_cells.py, and qa/kit_files.tcl, which finds the kit's files for them |
 | block/ | the routed block: RTL, flow configuration, constraints, hooks, and the scripts for its figures and picture |
 | signoff/ | the sign-off configuration, the locked limits, the kit report's configuration kit.toml and the pending list |
 | tests/ | all.tcl, one .test file a part, the block's testbench, the cases, and the planted faults |
-| doc/ | the template guide, the design review and the pictures of the library and the routed block |
+| doc/ | the template guide, the stage guide, the design review and the pictures of the library and the routed block |
 
 ## CI
 
