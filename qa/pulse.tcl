@@ -267,7 +267,7 @@ proc pulse::figure_lines {name figures} {
     set lines {}
     foreach kind {evaluate precharge} {
         if {![dict get $figures ${kind}_works]} {
-            lappend lines "pulse: $name fails with a $kind pulse of [format %.0f [dict get $figures $kind]] ps, the longest searched"
+            lappend lines "pulse: $name fails at the longest $kind pulse searched, [format %.0f [dict get $figures $kind]] ps"
         }
     }
     lappend lines [format "%s_evaluate_ps = %.1f" $name [dict get $figures evaluate]] \

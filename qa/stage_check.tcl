@@ -113,7 +113,7 @@ proc stage_check::main {arguments} {
             set value [expr {$pulse * $factor}]
             set times [expr {$kind eq "evaluate" ? [list $value $fixed] : [list $fixed $value]}]
             set works [works [run_plain $folder ${kind}_$side $options {*}$times] ${kind}_$side]
-            puts "stage_check: $name plain deck with a $kind pulse of [format %.1f [expr {$value * 1000.0}]] ps [expr {$works ? "works" : "fails"}]"
+            puts "stage_check: $name plain deck, $kind pulse [format %.1f [expr {$value * 1000.0}]] ps, [expr {$works ? "works" : "fails"}]"
             lappend verdicts $works
         }
         puts "${name}_${kind}_bracket = [bracket {*}$verdicts]"

@@ -10,6 +10,7 @@ namespace eval size {
     variable edge_ns 0.2
     variable stop_ns 0.6
     variable max_step_ps 1
+    variable vdd 1.8
     variable usage "usage: tclsh stages/size.tcl STAGE --netlist SPICE --clock CLOCK_NETLIST --out SIZES ?--table TABLE?"
 }
 
@@ -172,7 +173,7 @@ proc size::run {body simulate} {
 # a clkdiff_4 of its own on the clock, and its output loaded
 proc size::write_deck {path body netlist clock_netlist} {
     variable edge_ns
-    set vdd 1.8
+    variable vdd
     set ramp [expr {0.05 / 0.6}]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set name [dict get $body name]
@@ -208,7 +209,8 @@ proc size::write_deck {path body netlist clock_netlist} {
 proc size::path_commands {body widths} {
     variable stop_ns
     variable max_step_ps
-    set half 0.9
+    variable vdd
+    set half [expr {$vdd / 2.0}]
     set commands {}
     dict for {name width} $widths {
         lappend commands "alterparam [stage::width_parameter $name]=$width"

@@ -137,9 +137,16 @@ proc stage::check {body path} {
             }
         }
     }
+    # The path whose top input stays high through precharge
     set held [dict get $body held_top]
     if {[catch {dict get $held path} number] || ![dict exists [dict get $body paths] $number]} {
         stage::fail "$path names no path of its own as held_top"
+    }
+    set top [lindex [dict get $body paths $number transistors] 0]
+    if {[catch {dict get $held transistor} transistor] || $transistor ne $top
+            || [catch {dict get $held input} input] || $input ne [dict get $body transistors $top gate]
+            || [dict get $body paths $number inputs $input] != 1} {
+        stage::fail "$path has a held_top that is not path $number's top transistor $top with its input high"
     }
 }
 

@@ -27,7 +27,7 @@ case pulse_bisect_no_halvings {a bisection of no halvings is refused} {
 } {pulse: the number of halvings must be a whole number of 1 or more, not '0'}
 case pulse_figures_failure {a stage that fails at 2 ns prints its figure and says so} {
     lrange [pulse::figure_lines comparator_2 {evaluate 2000.0 evaluate_works 0 precharge 263.7 precharge_works 1 delay 97.4}] 0 1
-} {{pulse: comparator_2 fails with a evaluate pulse of 2000 ps, the longest searched} {comparator_2_evaluate_ps = 2000.0}}
+} {{pulse: comparator_2 fails at the longest evaluate pulse searched, 2000 ps} {comparator_2_evaluate_ps = 2000.0}}
 
 # Judging a probe: each node on its rail within 10% of the supply
 case pulse_judge_at_limit {an output exactly 10% under the supply works} {

@@ -168,3 +168,6 @@ case size_sizes_garbled {a garbled sizes line is refused} -body {
     stage::write_text $path "* test\n.param w_t1 = 0.5x"
     refused {stage::read_sizes [stage::read [file join $cases stage_tiny.stage]] $path}
 } -result {stage: garbled line '.param w_t1 = 0.5x' in *} -match glob
+case size_held_top_low {a held-top path whose top input is low is refused} -body {
+    tiny_variant held_low "inputs {A 1 B 1}" "inputs {A 0 B 1}"
+} -result {stage: * has a held_top that is not path 1's top transistor T1 with its input high} -match glob
