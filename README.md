@@ -705,28 +705,32 @@ fails with the name of a missing tool, or when FLOW_HOME holds no OpenROAD
 flow scripts with the sky130hd platform, makes an empty HOME usable for
 xschem, runs `make test` and prints signoff/pending.
 
-| stage | time (s), four cells | time (s), eight cells | time (s), ten cells | time (s), ten cells with resistance |
-|---|---|---|---|---|
-| views | 2 | 2 | 3 | 3 |
-| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 | 173 |
-| characterisation, other group | | 197 | 283 | 235 |
-| cell tests | 522 | 463 | 524 | 298 |
-| block | 121 | 106 | 143 | 143 |
-| block tests | 1 | 0 | 1 | 1 |
-| seam, this library and the nearest kit cells | 50 | 57 | 72 | 39 |
-| access, this library and the nearest kit cells | 13 | 9 | 21 | 21 |
-| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 | 11 |
-| `signoff run` | 296 | 298 | 352 | 264 |
-| whole `.ci/run` | 1365 | 1451 | 1668 | 1188 |
+| stage | time (s), four cells | time (s), eight cells | time (s), ten cells | time (s), ten cells with resistance | time (s), with comparator_2 |
+|---|---|---|---|---|---|
+| views | 2 | 2 | 3 | 3 | 3 |
+| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 | 173 | 196 |
+| characterisation, other group, and the sizing of the stages | | 197 | 283 | 235 | 267 |
+| cell tests | 522 | 463 | 524 | 298 | 271 |
+| block | 121 | 106 | 143 | 143 | 107 |
+| block tests | 1 | 0 | 1 | 1 | 0 |
+| seam, this library and the nearest kit cells | 50 | 57 | 72 | 39 | 30 |
+| access, this library and the nearest kit cells | 13 | 9 | 21 | 21 | 16 |
+| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 | 11 | 9 |
+| `signoff run` | 296 | 298 | 352 | 264 | 564 |
+| whole `.ci/run` | 1365 | 1451 | 1668 | 1188 | 1464 |
 
 Each column was measured by `bash .ci/run` on a clean clone with an empty
 HOME, held to 2 cores with `taskset` on this 8-core machine: four cells at
 commit 552a137 and ten cells at commit 5c14d33 on cores 6 and 7, eight cells
 at commit 01b11d2 on cores 2 and 3, while other runs used the other cores,
-and ten cells with resistance at commit 9bf4be0 on cores 0 and 1 with the other
-cores nearly idle. With resistance the whole run takes 20 minutes, under the
-35 minutes that the budget allows before the fast corner and the dynamic
-stages are added.
+and ten cells with resistance at commit 9bf4be0 and with comparator_2 at
+commit 10d2081 on cores 0 and 1 with the other cores nearly idle. With
+resistance the whole run took 20 minutes, under the 35 minutes that the
+budget allowed before the fast corner and the dynamic stages. comparator_2
+adds its sizing, about 90 s on one core beside the other group's
+characterisation, and its pulse and stage_check benches, about 60 s and 70 s
+a corner, which slow the rest of `signoff run` while they share its 2 cores.
+The whole run takes 24 minutes.
 
 A profile of the earlier run, before resistance, showed where the time went.
 The central group alone, on 2 idle cores of this machine at commit 13aa09c,
