@@ -13,14 +13,20 @@ proc stage::fail {message} {
     return -code error "stage: $message"
 }
 
-# Read a stage description, refusing a missing or garbled one
-proc stage::read {path} {
+# Return the text of a file, refusing a missing one
+proc stage::read_text {path what} {
     if {![file isfile $path]} {
-        stage::fail "no stage description $path"
+        stage::fail "no $what $path"
     }
     set handle [open $path]
     set text [::read $handle]
     close $handle
+    return $text
+}
+
+# Read a stage description, refusing a missing or garbled one
+proc stage::read {path} {
+    set text [read_text $path "stage description"]
 
     # Drop comment lines, then read the rest as a dictionary
     set kept {}
@@ -190,12 +196,7 @@ proc stage::sizes_text {body widths generator} {
 
 # Read a sizes file back into widths, refusing a missing or garbled one
 proc stage::read_sizes {body path} {
-    if {![file isfile $path]} {
-        stage::fail "no sizes file $path"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [read_text $path "sizes file"]
     set widths {}
     foreach line [split $text \n] {
         if {[string match "\\**" $line] || [string trim $line] eq ""} { continue }
@@ -224,12 +225,7 @@ proc stage::write_text {path text} {
 # transistor on its nets with its width parameter, and every fixed device of
 # each output at its width. Refuse a missing or garbled netlist.
 proc stage::check_netlist {body path} {
-    if {![file isfile $path]} {
-        stage::fail "no stage netlist $path"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [read_text $path "stage netlist"]
     set name [dict get $body name]
     if {![regexp -line "^\\.subckt $name (.*)$" $text -> ports]} {
         stage::fail "$path has no subcircuit $name"
