@@ -137,6 +137,11 @@ proc char::transistors {path} {
 # and the gate-source and drain-source voltages of each of its transistors
 proc char::leakage_lines {benches indexes extracted vdd expected_name} {
     upvar 1 $expected_name expected
+    set devices {}
+    foreach k $indexes {
+        set cell [lindex $benches $k 0]
+        dict set devices $k [transistors [file join $extracted $cell.spice]]
+    }
     set lines {}
     foreach {state level} [list 0 0 1 $vdd] {
         foreach k $indexes {
@@ -148,7 +153,7 @@ proc char::leakage_lines {benches indexes extracted vdd expected_name} {
             lappend lines "let leakage = -vsup_$k#branch*$vdd" \
                 "echo \"RESULT $cell leakage_$state 0 0 \$&leakage\""
             dict set expected [list $cell leakage_$state 0 0] 1
-            foreach device [transistors [file join $extracted $cell.spice]] {
+            foreach device [dict get $devices $k] {
                 lassign $device instance model
                 set name "@m.x_$k.[string tolower $instance].m$model"
                 foreach quantity {id vgs vds} {

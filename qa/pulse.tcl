@@ -301,45 +301,60 @@ proc pulse::search {body deck folder vdd} {
     return $figures
 }
 
-# Check one stage at one corner from the command line, inside signoff or alone
-proc pulse::main {arguments} {
-    variable usage
-    set description [lindex $arguments 0]
-    set options [dict create header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
-        cells [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : ""}] \
-        folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]]
+# Read a check's command line: the stage description, then options whose
+# defaults come from signoff's environment. Every option must be given, every
+# file must exist and the supply must be a number. Return {description options}.
+proc pulse::options {tool arguments usage keys files} {
     if {[llength $arguments] % 2 != 1} {
-        error "pulse: $usage"
+        error "$tool: $usage"
+    }
+    set options {}
+    foreach {key name} {header SIGNOFF_HEADER cells SIGNOFF_NETLIST vdd SIGNOFF_VDD folder SIGNOFF_DIR} {
+        dict set options $key [expr {[info exists ::env($name)] ? $::env($name) : ""}]
     }
     foreach {option value} [lrange $arguments 1 end] {
-        switch -- $option {
-            --netlist - --sizes - --header - --cells - --vdd - --folder { dict set options [string range $option 2 end] $value }
-            default { error "pulse: unknown option '$option'; $usage" }
+        set key [string range $option 2 end]
+        if {![string match --* $option] || $key ni $keys} {
+            error "$tool: unknown option '$option'; $usage"
         }
+        dict set options $key $value
     }
-    foreach key {netlist sizes header cells vdd folder} {
+    foreach key $keys {
         if {![dict exists $options $key] || [dict get $options $key] eq ""} {
-            error "pulse: no --$key; $usage"
+            error "$tool: no --$key; $usage"
         }
     }
-    foreach key {netlist sizes header cells} {
+    foreach key $files {
         if {![file isfile [dict get $options $key]]} {
-            error "pulse: no $key file [dict get $options $key]"
+            error "$tool: no $key file [dict get $options $key]"
         }
     }
     set vdd [dict get $options vdd]
     if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "pulse: garbled supply '$vdd'"
+        error "$tool: garbled supply '$vdd'"
     }
+    list [lindex $arguments 0] $options
+}
+
+# Read a stage and search its pulses in a folder of the run's own. Return {body figures}.
+proc pulse::find {description options prefix} {
+    set vdd [dict get $options vdd]
     set body [stage::read $description]
     stage::check_netlist $body [dict get $options netlist]
     stage::read_sizes $body [dict get $options sizes]
-    set folder [file join [file normalize [dict get $options folder]] pulse_[dict get $body name]]
+    set folder [file join [file normalize [dict get $options folder]] ${prefix}_[dict get $body name]]
     set deck [file join $folder probe.spice]
     write_deck $deck $body [dict get $options header] [dict get $options cells] [dict get $options netlist] \
         [dict get $options sizes] $vdd
-    set figures [search $body $deck $folder $vdd]
+    list $body [search $body $deck $folder $vdd]
+}
+
+# Check one stage at one corner from the command line, inside signoff or alone
+proc pulse::main {arguments} {
+    variable usage
+    lassign [options pulse $arguments $usage {netlist sizes header cells vdd folder} {netlist sizes header cells}] \
+        description options
+    lassign [find $description $options pulse] body figures
     puts [join [figure_lines [dict get $body name] $figures] \n]
     return $figures
 }

@@ -62,42 +62,13 @@ proc stage_check::agreement {check plain} {
 proc stage_check::main {arguments} {
     variable bracket
     variable usage
-    if {[llength $arguments] % 2 != 1} {
-        error "stage_check: $usage"
-    }
-    set description [lindex $arguments 0]
-    set options [dict create header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
-        cells [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : ""}] \
-        folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]]
-    foreach {option value} [lrange $arguments 1 end] {
-        switch -- $option {
-            --netlist - --sizes - --plain - --header - --cells - --vdd - --folder { dict set options [string range $option 2 end] $value }
-            default { error "stage_check: unknown option '$option'; $usage" }
-        }
-    }
-    foreach key {netlist sizes plain header cells vdd folder} {
-        if {![dict exists $options $key] || [dict get $options $key] eq ""} {
-            error "stage_check: no --$key; $usage"
-        }
-    }
-    foreach key {netlist sizes plain header cells} {
-        if {![file isfile [dict get $options $key]]} {
-            error "stage_check: no $key file [dict get $options $key]"
-        }
-    }
+    lassign [pulse::options stage_check $arguments $usage {netlist sizes plain header cells vdd folder} \
+        {netlist sizes plain header cells}] description options
 
     # Find the pulses as the pulse check does
-    set vdd [dict get $options vdd]
-    set body [stage::read $description]
-    stage::check_netlist $body [dict get $options netlist]
-    stage::read_sizes $body [dict get $options sizes]
+    lassign [pulse::find $description $options check] body found
     set name [dict get $body name]
     set folder [file join [file normalize [dict get $options folder]] check_$name]
-    set deck [file join $folder probe.spice]
-    pulse::write_deck $deck $body [dict get $options header] [dict get $options cells] [dict get $options netlist] \
-        [dict get $options sizes] $vdd
-    set found [pulse::search $body $deck $folder $vdd]
 
     # Run the plain deck 5% above and below each pulse, and with both phases fixed
     set fixed $pulse::fixed_ns

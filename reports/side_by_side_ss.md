@@ -1,6 +1,6 @@
 # Side by side at ss
 
-Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/ss/GROUP/first.spice for this library's cells and build/char/ss/GROUP/kit.spice for the kit cells, one pair for each group of cells. Both columns come from netlists that `signoff extract` wrote with resistance and capacitance, this library's through signoff/burnish.toml and the kit cells' through signoff/kit.toml. The kit Liberty column is sky130_fd_sc_hd__ss_100C_1v60, interpolated at the same point, for context.
+Written by char/characterise.tcl. Every simulated figure comes from the ngspice runs of build/char/ss/GROUP/first.spice and tables.spice for this library's cells and build/char/ss/GROUP/kit.spice for the kit cells, one set for each group of cells. Both columns come from netlists that `signoff extract` wrote with resistance and capacitance, this library's through signoff/burnish.toml and the kit cells' through signoff/kit.toml. The kit Liberty column is sky130_fd_sc_hd__ss_100C_1v60, interpolated at the same point, for context.
 
 Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each output edge, less leakage and the load's C V^2; a cell with two outputs gives each half of its supply energy. Leakage in nW, the larger input state. Each slope is the change of a delay or transition from the smaller load to 0.02 pF, in ps/fF. The transition slopes measure drive, and the cell_rise slope gives the added delay of one more load on a rising output.
 
