@@ -85,7 +85,8 @@ char-central: $(BUILD)/char/central.done
 char: $(CHAR_DONE) $(STAGE_SIZES)
 
 CHAR_INPUTS := $(GDS) $(LEF) $(wildcard char/*.tcl) $(wildcard netlist/*.spice) benches/dynamic_mux_2.spice \
-    qa/kit_report.tcl qa/kit_files.tcl qa/kit_cells.py qa/access.tcl signoff/burnish.toml signoff/kit.toml
+    qa/kit_report.tcl qa/kit_files.tcl qa/kit_cells.py qa/access.tcl stages/session.tcl benches/skew.spice \
+    benches/skew_circuit.spice benches/skew_measures.spice signoff/burnish.toml signoff/kit.toml
 
 $(BUILD)/char/central.done: $(CHAR_INPUTS)
 	tclsh char/characterise.tcl --group central --jobs $(CHAR_JOBS)

@@ -20,10 +20,11 @@ proc read_figures {path what} {
     return $figures
 }
 
-# Return the difference of the study's signed skew from the bench's, in percent
-proc agreement {bench study} {
-    set resolution 0.02
-    if {0.05 * abs($bench) < $resolution} {
+# Return the difference of the study's signed skew from the bench's, in
+# percent, or "below" where 5% of the bench's skew does not exceed the
+# resolution that the characteriser measured
+proc agreement {bench study resolution} {
+    if {0.05 * abs($bench) <= $resolution} {
         return below
     }
     expr {100.0 * abs($study - $bench) / abs($bench)}
@@ -50,13 +51,22 @@ proc require {name bench study bench_path study_path} {
 proc compare {bench_path study_path} {
     set bench [read_figures $bench_path "bench log"]
     set study [read_figures $study_path "study results"]
+    if {![dict exists $study skew_resolution_ps]} {
+        error "agreement: no skew_resolution_ps in the study results $study_path"
+    }
+    set resolution [dict get $study skew_resolution_ps]
+    if {$resolution < 0} {
+        error "agreement: a negative skew resolution, $resolution ps, in $study_path"
+    }
     set lines {}
     foreach edge {rise fall} {
         set name skew_${edge}_ps
         require $name $bench $study $bench_path $study_path
-        set value [agreement [dict get $bench $name] [dict get $study $name]]
+        set value [agreement [dict get $bench $name] [dict get $study $name] $resolution]
         if {$value eq "below"} {
-            lappend lines "skew_${edge}: below resolution, 5% of [dict get $bench $name] ps is under 0.02 ps"
+            set share [expr {0.05 * abs([dict get $bench $name])}]
+            lappend lines [format "skew_%s: below resolution, 5%% of %s ps is %.6f ps, not over the measured resolution %.6f ps" \
+                $edge [dict get $bench $name] $share $resolution]
         } else {
             lappend lines [format "skew_%s_pct = %.3f" $edge $value]
         }

@@ -5,6 +5,7 @@ foreach part {library deck run results table figures liberty views} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 source [file join [file dirname [info script]] .. qa kit_report.tcl]
+source [file join [file dirname [info script]] .. stages session.tcl]
 set build [file join $root build]
 set usage "usage: tclsh char/characterise.tcl --group GROUP ?--jobs N? ?CORNER ...?\n       tclsh char/characterise.tcl --views ?CORNER ...?"
 cd $root

@@ -352,14 +352,16 @@ proc char::write_kit_deck {path corner extracted group} {
 }
 
 # Write the skew study of one corner: the skew bench's circuit, edges, loads
-# and time step, with its own measurement. Return the results it promises.
-proc char::write_skew_deck {path corner extracted} {
+# and time step, with its own measurement. A kind of "fine" runs it at the
+# finer step. Return the results it promises.
+proc char::write_skew_deck {path corner extracted {kind study}} {
     variable corners
     variable study_cell
     variable study_loads
     variable study_max_step_ps
     variable study_edges_ns
     variable study_stop_ns
+    set step [step_of $kind $study_max_step_ps]
     set setting [dict get $corners $corner]
     set vdd [dict get $setting vdd]
     set half [expr {$vdd / 2.0}]
@@ -375,15 +377,75 @@ proc char::write_skew_deck {path corner extracted} {
             "c_clk_$case clk_$case 0 ${clk_load}p" "c_clkn_$case clkn_$case 0 ${clkn_load}p"
     }
     lappend deck ".control" "set noaskquit" "set num_threads=1" \
-        "tran 0.1p ${study_stop_ns}n 0 ${study_max_step_ps}p"
+        "tran ${step}p ${study_stop_ns}n 0 ${step}p"
     foreach {case case_loads} $study_loads {
         foreach {edge clk_edge clkn_edge} {rise rise fall fall fall rise} {
             lappend deck "meas tran skew_${edge}_$case trig v(clk_$case) val=$half $clk_edge=1 targ v(clkn_$case) val=$half $clkn_edge=1" \
-                "echo \"RESULT study skew_${edge}_$case 0 0 \$&skew_${edge}_$case\""
-            dict set expected [list study skew_${edge}_$case 0 0] 1
+                "echo \"RESULT $kind skew_${edge}_$case 0 0 \$&skew_${edge}_$case\""
+            dict set expected [list $kind skew_${edge}_$case 0 0] 1
         }
     }
-    lappend deck "echo \"PROGRESS $corner skew study done\"" "echo \"RESULT END\"" "quit" ".endc" ".end"
+    lappend deck "echo \"PROGRESS $corner skew study at ${step} ps done\"" "echo \"RESULT END\"" "quit" ".endc" ".end"
+    write_lines $path $deck
+    return [dict keys $expected]
+}
+
+# Return the time step of a kind of skew run in ps: the step itself, or the
+# finer step for a kind or deck that ends in "fine"
+proc char::step_of {kind step} {
+    variable fine_step_factor
+    expr {[string match *fine $kind] ? $step * $fine_step_factor : $step}
+}
+
+# Return the names of the skew bench's printed skews, in the study's order of loads and edges
+proc char::bench_skew_names {} {
+    variable study_loads
+    set names {}
+    foreach {case loads} $study_loads {
+        foreach edge {rise fall} {
+            lappend names [expr {$case eq "equal" ? "skew_${edge}_ps" : "skew_${edge}_${case}_ps"}]
+        }
+    }
+    return $names
+}
+
+# Write the skew bench's own deck at one corner, its time step scaled for the
+# deck bench_skew_fine, with the models and cell that signoff would give it.
+# Return the results it promises.
+proc char::write_bench_skew_deck {path corner extracted kind} {
+    variable corners
+    variable study_cell
+    variable skew_bench
+    global root
+    set setting [dict get $corners $corner]
+    set text [read_text [file join $root $skew_bench] "deck: no skew bench"]
+    set lines [split [string trim $text] \n]
+    set transients [lsearch -all -regexp $lines {^\.tran\s}]
+    if {[llength $transients] != 1
+            || ![regexp {^\.tran\s+([0-9.]+)p\s+(\S+)\s+0\s+([0-9.]+)p\s*$} [lindex $lines $transients] -> step stop max_step]} {
+        error "deck: $skew_bench has no single '.tran STEPp STOP 0 MAXp' line"
+    }
+    set lines [lreplace $lines $transients $transients \
+        [format ".tran %gp %s 0 %gp" [step_of $kind $step] $stop [step_of $kind $max_step]]]
+    if {[lindex $lines end] ne ".end"} {
+        error "deck: $skew_bench does not end with .end"
+    }
+    set kind [expr {$kind eq "bench_skew_fine" ? "bench_fine" : "bench"}]
+    set deck [list "* skew bench deck at $corner, [expr {$kind eq "bench" ? "its own" : "a finer"}] step, written by char/characterise.tcl" \
+        ".lib [models] [dict get $setting process]" ".temp [dict get $setting temp]" ".option numdgt=10" \
+        ".param vdd=[dict get $setting vdd]" ".include [file join $extracted $study_cell.spice]"]
+    foreach line [lrange $lines 1 end-1] {
+        lappend deck [string map [list {$ROOT} $root] $line]
+    }
+    # The bench's .meas results print as "name = value" and are no vectors
+    # that echo could reach, so char::read_bench_results reads those lines
+    set expected {}
+    lappend deck ".control" "set noaskquit" "set num_threads=1" "run"
+    foreach name [bench_skew_names] {
+        dict set expected [list $kind $name 0 0] 1
+    }
+    lappend deck "echo \"PROGRESS $corner skew bench deck at [step_of $kind $max_step] ps done\"" \
+        "echo \"RESULT END\"" "quit" ".endc" ".end"
     write_lines $path $deck
     return [dict keys $expected]
 }
@@ -436,8 +498,9 @@ proc char::first_decks {group} {
     variable fanout_driver
     set benches [benches $group]
     set decks {}
+    if {[lsearch -index 0 $benches $study_cell] >= 0} { lappend decks skew_fine bench_skew_fine }
     if {[lsearch -index 0 $benches $fanout_driver] >= 0} { lappend decks fanout }
-    if {[lsearch -index 0 $benches $study_cell] >= 0} { lappend decks skew }
+    if {[lsearch -index 0 $benches $study_cell] >= 0} { lappend decks skew bench_skew }
     lappend decks first
     if {[llength [lindex [bench_places $benches] 1]]} { lappend decks kit }
     return $decks
@@ -449,6 +512,8 @@ proc char::write_group_deck {name path corner extracted group} {
         first { write_first_deck $path $corner $extracted $group }
         kit { write_kit_deck $path $corner $extracted $group }
         skew { write_skew_deck $path $corner $extracted }
+        skew_fine { write_skew_deck $path $corner $extracted study_fine }
+        bench_skew - bench_skew_fine { write_bench_skew_deck $path $corner $extracted $name }
         fanout { write_fanout_deck $path $corner $extracted }
         default { error "deck: unknown deck '$name'" }
     }

@@ -172,7 +172,43 @@ proc char::study_lines {results} {
         lappend points [list $count $delay]
     }
     lappend lines [format "slope_ps = %.4f" [char::least_squares_slope $points]]
+    lassign [skew_resolution $results] resolution name kind coarse fine
+    lappend lines [format "* largest change at the finer step: %s of the %s deck, %.6f to %.6f ps" \
+        $name [expr {$kind eq "study" ? "study's" : "bench's"}] $coarse $fine] \
+        [format "skew_resolution_ps = %.6f" $resolution]
     return $lines
+}
+
+# Return the resolution of the skew measurements: the largest change of any
+# skew of the study or of the bench's deck when the time step is made finer,
+# in ps, with the skew, the deck and both values, as {resolution name kind coarse fine}
+proc char::skew_resolution {results} {
+    variable study_loads
+    set largest {}
+    set names [bench_skew_names]
+    set index 0
+    foreach {case loads} $study_loads {
+        foreach edge {rise fall} {
+            set name [lindex $names $index]
+            incr index
+            foreach {kind key scale} [list study skew_${edge}_$case 1e12 bench $name 1.0] {
+                set values {}
+                foreach run [list $kind ${kind}_fine] {
+                    set result [list $run $key 0 0]
+                    if {![dict exists $results $result] || ![string is double -strict [dict get $results $result]]} {
+                        error "resolution: no $run result for $key"
+                    }
+                    lappend values [expr {[dict get $results $result] * $scale}]
+                }
+                lassign $values coarse fine
+                set change [expr {abs($fine - $coarse)}]
+                if {![llength $largest] || $change > [lindex $largest 0]} {
+                    set largest [list $change $name $kind $coarse $fine]
+                }
+            }
+        }
+    }
+    return $largest
 }
 
 # Return the least-squares slope of y against x over a list of {x y} points

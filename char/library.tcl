@@ -37,6 +37,12 @@ namespace eval char {
     variable study_loads {equal {0.01 0.01} clk20_clkn5 {0.02 0.005} clk5_clkn20 {0.005 0.02}}
     variable study_max_step_ps 0.1
 
+    # The skew bench's deck, run beside the study at the same step and both
+    # again at a finer step, so that the largest change of a skew gives the
+    # resolution of the skew measurements
+    variable skew_bench benches/skew.spice
+    variable fine_step_factor 0.5
+
     # The fan-out study: the fan-out bench's driver, multiplexer and counts of S inputs
     variable fanout_driver burnish__clkbuf_8
     variable fanout_complement burnish__inv_2

@@ -103,9 +103,46 @@ proc char::read_keys {path} {
     return $keys
 }
 
+# Read the "name = value" lines that a bench deck's .meas lines print, for
+# the keys {kind name 0 0} that it promised, refusing an error, a failed or
+# missing measure, a garbled value and a log without RESULT END
+proc char::read_bench_results {log expected} {
+    set text [read_text $log "results: no ngspice log"]
+    foreach line [split $text \n] {
+        if {[regexp {^(Error|ERROR)\y|failed!} $line]} {
+            error "results: ngspice reported '[string trim $line]' in $log"
+        }
+    }
+    if {[lsearch -exact [lmap line [split $text \n] {string trim $line}] "RESULT END"] < 0} {
+        error "results: $log is truncated, with no RESULT END"
+    }
+    set results {}
+    foreach key $expected {
+        set name [lindex $key 1]
+        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $text]
+        if {![llength $found]} {
+            error "results: missing measurement $name in $log"
+        }
+        if {[llength $found] > 2} {
+            error "results: $name appears twice in $log"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            error "results: garbled value '$value' of $name in $log"
+        }
+        dict set results $key $value
+    }
+    return $results
+}
+
 # Read the results of one deck of a folder against the keys that it promised
 proc char::read_deck_results {folder deck} {
-    read_results [file join $folder $deck.log] [read_keys [file join $folder $deck.keys]]
+    set keys [read_keys [file join $folder $deck.keys]]
+    set log [file join $folder $deck.log]
+    if {[string match bench_* $deck]} {
+        return [read_bench_results $log $keys]
+    }
+    read_results $log $keys
 }
 
 # Merge two sets of results, refusing a key that both hold

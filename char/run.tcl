@@ -3,8 +3,9 @@
 # Run each deck in its own ngspice process with one thread, at most jobs at a
 # time in the given order, printing progress. Decks are {name path} pairs, and
 # the result holds {status message seconds} under each name. ngspice runs in
-# the deck's folder, in the HSPICE-compatible mode hsa that `signoff` runs it
-# in: the default mode moved a clkdiff_4 skew at ss by 2.9 ps.
+# the deck's folder with the project's start-up file, in the HSPICE-compatible
+# mode hsa that `signoff` runs it in: the default mode moved a clkdiff_4 skew
+# at ss by 2.9 ps.
 proc char::run_decks {decks {jobs 2}} {
     variable running {}
     variable finished
@@ -28,7 +29,7 @@ proc char::start_deck {name deck} {
     variable running
     set here [pwd]
     set folder [file dirname [file normalize $deck]]
-    write_lines [file join $folder .spiceinit] {"set ngbehavior=hsa"}
+    session::write_init $folder
     set log [open [file rootname [file normalize $deck]].log w]
     cd $folder
     set pipe [open "|env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b [file normalize $deck] 2>@1" r]

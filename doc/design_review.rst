@@ -783,7 +783,7 @@ qa/stage_check.tcl on comparator_2 at tt and ss, and of the slow_foot patch.
        extremes show that it crossed in every phase. A pulse that never
        reaches the stage fails.
      - tests pulse_clock_windows and pulse_clock_short; the bracket rows of
-       the stage_check bench
+       the pulse bench
    * - D2
      - The clock's edges push a dynamic node to 1.88 V and an output a few
        mV under 0 V, so a check that read "within 10% of the rail" as a band
@@ -806,10 +806,10 @@ qa/stage_check.tcl on comparator_2 at tt and ss, and of the slow_foot patch.
        the stage_check bench cannot count on the pulse bench's figures of
        the same run.
      - medium
-     - the stage_check bench searches the pulses again, in its own ngspice
-       process, before it runs the plain deck, which costs a second search
-       at each corner.
-     - the stage times of the CI table in the README
+     - the stage_check bench searched the pulses again, in its own ngspice
+       process, before it ran the plain deck, which cost a second search at
+       each corner. Row Y1 replaced it with one bench for both.
+     - row Y1
    * - D5
      - With a 0.42 um precharge pfet the stage needed 264 ps of precharge at
        tt, because the inputs of the next vector change halfway through the
@@ -817,3 +817,70 @@ qa/stage_check.tcl on comparator_2 at tt and ss, and of the slow_foot patch.
      - low
      - the precharge pfets are 0.84 um wide.
      - the precharge row of the pulse bench at tt and ss
+
+Review of the CI budget and the fast corner
+-------------------------------------------
+
+These cases came from a review of the plan's CI budget and its fast corner,
+after a fresh-clone run on 2 cores showed the stage_check bench's plain decks
+running 20 times slower than alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - The fast corner, six more sized stages, slow_foot at three corners and
+       21 stage-corners, each with a pulse search in the pulse bench and a
+       second search in the stage_check bench, come to about 54 minutes on
+       2 cores, over the 45-minute tripwire.
+     - high
+     - each check and its second simulation share one bench, so the pulses
+       are searched once: the pulse bench prints the pulses, the delay, both
+       brackets and the delay agreement, and the charge bench will print the
+       rise and its agreement.
+     - the stage times of the CI table in the README; the pulse bench's
+       figures under `signoff run`
+   * - Y2
+     - Moving the stage rows' figures to another bench changes the locked
+       limits, so `signoff run` fails its lock check as soon as it is made.
+     - high
+     - the lock changed first, naming the pulse and charge benches, and
+       signoff/burnish.limits.toml is a copy of it.
+     - `signoff run`'s lock check
+   * - Y3
+     - A fast corner written in signoff/burnish.toml like tt's, with a name
+       and a Liberty file only, stops `signoff validate`, because the lock
+       holds no ff process, supply or temperature.
+     - medium
+     - the fast corner goes into signoff/burnish.toml whole, with the work
+       that characterises it.
+     - pending row brief:corner:ff
+   * - Y4
+     - A .spiceinit of the project's in a bench folder hides `signoff`'s own
+       (one thread, hsa mode, ten digits), and one without hsa mode moves a
+       clkdiff_4 edge by about 2.9 ps.
+     - medium
+     - a bench command that `signoff` runs writes no .spiceinit, and
+       elsewhere one procedure, session::write_init, writes hsa mode and one
+       thread together for the sizing and pulse sessions, the characteriser's
+       run folders and the tests' hand decks.
+     - tests session_init_text, session_init_one_thread (one thread counted
+       while ngspice runs) and session_init_hsa_only (two threads without
+       the setting) in tests/session.test; pulse_init_alone,
+       pulse_init_signoff, pulse_init_empty_folder and pulse_bench_folder
+       in tests/pulse.test
+   * - Y5
+     - With CORNERS set, the flow scripts read each corner's Liberty from
+       its own variable, ss is no flow corner, and the block's hold at tt
+       is 0.907 ns or more, so a rule of hold at ff of 0 or more cannot bind
+       through a flow repair.
+     - medium
+     - the block flow stays at tt, and OpenSTA times the routed block at
+       tt, ss and ff for setup at tt and ss and hold at ff.
+     - pending row brief:corner:ff

@@ -330,9 +330,15 @@ ngspice process a corner loads the models once and moves between probes with
 CLK's 50% point to the 50% point of the slowest output, with both phases at
 1 ns.
 
-The ``stage_check`` bench finds the same pulses and then runs
+Once the search has found both pulses, the same bench runs
 stages/comparator_2_check.spice, a plain deck with its own measurements, 5%
 above and 5% below each pulse, and with both phases at 1 ns for the delay.
+The bench searches the pulses once, because `signoff` runs its benches side
+by side and a second bench could not read the first one's figures.
+Under `signoff` the check writes no ngspice start-up file into its run
+folders, so `signoff`'s own file, with one thread, hsa mode and ten digits,
+stays in force. Run alone, it writes the project's file, with hsa mode and
+one thread, into each folder.
 
 .. list-table::
    :header-rows: 1
@@ -350,10 +356,10 @@ above and 5% below each pulse, and with both phases at 1 ns for the delay.
      - pulse
      - evaluate delay of the slowest output, ps
    * - comparator_2_evaluate_bracket, comparator_2_precharge_bracket
-     - stage_check
+     - pulse
      - 1 where the plain deck works 5% above the pulse and fails 5% below it
    * - comparator_2_delay_agreement_pct
-     - stage_check
+     - pulse
      - the plain deck's delay against the check's, in percent of the plain deck's
 
 `signoff run signoff/burnish.toml` on the commit that added this guide gave

@@ -12,7 +12,8 @@ namespace eval pulse {
     variable share 0.1
     variable max_step_ps 5
     variable clock_cell burnish__clkdiff_4
-    variable usage "usage: tclsh qa/pulse.tcl STAGE --netlist SPICE --sizes SIZES ?--header HEADER --cells CELLS --vdd VDD --folder FOLDER?"
+    variable bracket 0.05
+    variable usage "usage: tclsh qa/pulse.tcl STAGE --netlist SPICE --sizes SIZES --plain DECK ?--header HEADER --cells CELLS --vdd VDD --folder FOLDER?"
 }
 
 source [file join $pulse::root stages stage.tcl]
@@ -275,12 +276,22 @@ proc pulse::figure_lines {name figures} {
         [format "%s_delay_ps = %.2f" $name [dict get $figures delay]]
 }
 
+# Return 1 where ngspice should get the project's start-up file in a run
+# folder. Under signoff, SPICE_USERINIT_DIR names signoff's own file, with
+# one thread, hsa mode and ten digits, and a file in the run folder would hide it.
+proc pulse::own_init {} {
+    if {![info exists ::env(SPICE_USERINIT_DIR)] || $::env(SPICE_USERINIT_DIR) eq ""} {
+        return 1
+    }
+    expr {![file isfile [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]}
+}
+
 # Search both pulses of a stage in one ngspice process and return its figures in ps
 proc pulse::search {body deck folder vdd} {
     variable low_ns
     variable high_ns
     variable halvings
-    set channel [session::start $folder]
+    set channel [session::start $folder [own_init]]
     if {[catch {
         session::run $channel [list "source [file normalize $deck]"]
         lassign [delay $channel $body $vdd] delays delay
@@ -349,13 +360,106 @@ proc pulse::find {description options prefix} {
     list $body [search $body $deck $folder $vdd]
 }
 
-# Check one stage at one corner from the command line, inside signoff or alone
+# Run the plain deck once at given clock high and low times in ns, and return
+# the figures that it printed
+proc pulse::run_plain {folder name options evaluate precharge} {
+    set deck [file join $folder $name.spice]
+    stage::write_text $deck [join [list "* plain deck at evaluate $evaluate ns and precharge $precharge ns, written by qa/pulse.tcl" \
+        ".include [file normalize [dict get $options header]]" ".include [file normalize [dict get $options cells]]" \
+        ".include [file normalize [dict get $options netlist]]" ".include [file normalize [dict get $options sizes]]" \
+        [format ".param evaluate=%.6fn precharge=%.6fn" $evaluate $precharge] \
+        ".include [file normalize [dict get $options plain]]" ".end"] \n]
+    if {[own_init]} {
+        session::write_init $folder
+    }
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
+    cd $here
+    stage::write_text [file join $folder $name.log] $output
+    if {$status && ![regexp -line {^\s*works\s*=} $output]} {
+        error "pulse: ngspice failed on the plain deck $name: [lindex [split [string trim $output] \n] end]"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(works|delay_ps)\s*=\s*(\S+)} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                error "pulse: garbled line '$line' in the plain deck $name"
+            }
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Return 1 where the plain deck works, refusing a run that gave no verdict
+proc pulse::works {figures name} {
+    if {![dict exists $figures works]} {
+        error "pulse: the plain deck $name printed no works figure"
+    }
+    expr {[dict get $figures works] > 0.5}
+}
+
+# Return 1 where a pulse brackets the plain deck's verdicts: it works 5%
+# above the pulse and fails 5% below it
+proc pulse::bracket {above below} {
+    expr {$above && !$below}
+}
+
+# Return how far the plain deck's delay lies from the check's, in percent of the plain deck's
+proc pulse::agreement {check plain} {
+    if {![string is double -strict $check] || ![string is double -strict $plain] || $plain <= 0} {
+        error "pulse: no delays to compare, $check and $plain ps"
+    }
+    expr {100.0 * abs($check - $plain) / $plain}
+}
+
+# Run the plain deck 5% above and below each pulse that the search found, and
+# with both phases fixed for the delay. Return the lines that the bench prints.
+proc pulse::second_simulation {body found options} {
+    variable bracket
+    variable fixed_ns
+    set name [dict get $body name]
+    set folder [file join [file normalize [dict get $options folder]] plain_$name]
+    set lines {}
+    foreach kind {evaluate precharge} {
+        set pulse [expr {[dict get $found $kind] / 1000.0}]
+        if {![dict get $found ${kind}_works]} {
+            puts "pulse: $name fails at the longest $kind pulse, so there is no pulse to bracket"
+            lappend lines "${name}_${kind}_bracket = 0"
+            continue
+        }
+        set verdicts {}
+        foreach {side factor} [list above [expr {1.0 + $bracket}] below [expr {1.0 - $bracket}]] {
+            set value [expr {$pulse * $factor}]
+            set times [expr {$kind eq "evaluate" ? [list $value $fixed_ns] : [list $fixed_ns $value]}]
+            set works [works [run_plain $folder ${kind}_$side $options {*}$times] ${kind}_$side]
+            puts "pulse: $name plain deck, $kind pulse [format %.1f [expr {$value * 1000.0}]] ps, [expr {$works ? "works" : "fails"}]"
+            lappend verdicts $works
+        }
+        lappend lines "${name}_${kind}_bracket = [bracket {*}$verdicts]"
+    }
+    set plain [run_plain $folder delay $options $fixed_ns $fixed_ns]
+    if {![works $plain delay]} {
+        error "pulse: the plain deck of $name does not work with both phases at $fixed_ns ns"
+    }
+    if {![dict exists $plain delay_ps]} {
+        error "pulse: the plain deck of $name printed no delay"
+    }
+    puts [format "pulse: %s evaluate delay %.2f ps in the check, %.2f ps in the plain deck" $name \
+        [dict get $found delay] [dict get $plain delay_ps]]
+    lappend lines [format "%s_delay_agreement_pct = %.3f" $name [agreement [dict get $found delay] [dict get $plain delay_ps]]]
+}
+
+# Check one stage at one corner from the command line, inside signoff or alone:
+# search the pulses, then hold them and the delay to the plain deck
 proc pulse::main {arguments} {
     variable usage
-    lassign [options pulse $arguments $usage {netlist sizes header cells vdd folder} {netlist sizes header cells}] \
-        description options
+    lassign [options pulse $arguments $usage {netlist sizes plain header cells vdd folder} \
+        {netlist sizes plain header cells}] description options
     lassign [find $description $options pulse] body figures
     puts [join [figure_lines [dict get $body name] $figures] \n]
+    puts [join [second_simulation $body $figures $options] \n]
     return $figures
 }
 

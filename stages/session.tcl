@@ -4,12 +4,25 @@ namespace eval session {
     variable count 0
 }
 
-# Start ngspice in a folder, reading commands from a pipe, with one thread
-proc session::start {folder} {
+# Write the project's ngspice start-up file into a folder. ngspice sets two
+# threads itself and ignores OMP_NUM_THREADS, and two such runs on two cores
+# spin against each other, so the file holds one thread beside hsa mode.
+proc session::write_init {folder} {
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set ngbehavior=hsa"
+    puts $handle "set num_threads=1"
     close $handle
+}
+
+# Start ngspice in a folder, reading commands from a pipe, with one thread.
+# With own_init 0 the folder gets no start-up file, so that the one that
+# signoff names in SPICE_USERINIT_DIR stays in force.
+proc session::start {folder {own_init 1}} {
+    file mkdir $folder
+    if {$own_init} {
+        write_init $folder
+    }
     set here [pwd]
     cd $folder
     set channel [open "|env OMP_NUM_THREADS=1 ngspice -p 2>@1" r+]

@@ -74,12 +74,21 @@ case agreement_slope_missing {a study file without the slope stops the bench} -b
 case agreement_swapped {a signed skew of the wrong sense differs by 200%} {
     lindex [agreement_lines agreement_bench.log agreement_swapped.txt] 0
 } {skew_rise_pct = 200.000}
-case agreement_resolution {a skew of 0.3 ps is below resolution, not a figure} {
+case agreement_resolution {a skew of 0.3 ps is below a resolution of 0.02 ps, not a figure} {
     lindex [agreement_lines agreement_small.log agreement_study.txt] 0
-} {skew_rise: below resolution, 5% of 0.3 ps is under 0.02 ps}
+} {skew_rise: below resolution, 5% of 0.3 ps is 0.015000 ps, not over the measured resolution 0.020000 ps}
+case agreement_resolution_above {a skew of 0.081 ps, 5% of it just over a resolution of 0.004 ps, gives a figure} {
+    lindex [agreement_lines agreement_near_resolution.log agreement_fine_study.txt] 0
+} {skew_rise_pct = 3785.185}
+case agreement_resolution_below {a skew of -0.079 ps, 5% of it just under a resolution of 0.004 ps, is below resolution} {
+    lindex [agreement_lines agreement_near_resolution.log agreement_fine_study.txt] 1
+} {skew_fall: below resolution, 5% of -0.079 ps is 0.003950 ps, not over the measured resolution 0.004000 ps}
 foreach {name message} {
     garbled {agreement: garbled figure 'skew_fall_ps = -2.O' in *}
     missing {agreement: no skew_fall_ps in the study results *}
+    no_resolution {agreement: no skew_resolution_ps in the study results *}
+    garbled_resolution {agreement: garbled figure 'skew_resolution_ps = 0.O12' in *}
+    negative_resolution {agreement: a negative skew resolution, -0.012 ps, in *}
 } {
     case agreement_$name "a $name study file stops the bench" -body {
         refused {agreement_lines agreement_bench.log agreement_$name.txt}

@@ -5,6 +5,7 @@ puts "tests: characteriser"
 foreach part {library deck run results table figures liberty views} {
     source [file join $root char $part.tcl]
 }
+source [file join $root stages session.tcl]
 set keys {{cell_a leakage_0 0 0} {cell_a leakage_1 0 0} {cell_a cell_rise 0 0}}
 case results_good {a complete log gives every value} {
     set results [char::read_results [file join $cases char_good.log] $keys]
@@ -74,6 +75,23 @@ case largest_none {no value is refused} {
     refused {char::largest {}}
 } {largest: no values}
 
+# Return the results of the four skew runs: every skew 1 ps in the study and
+# the bench at their step, and moved by the given changes in ps at the finer step
+proc skew_runs {study_change bench_change} {
+    set results {}
+    foreach {case loads} $char::study_loads {
+        foreach edge {rise fall} {
+            dict set results [list study skew_${edge}_$case 0 0] 1e-12
+            dict set results [list study_fine skew_${edge}_$case 0 0] [expr {(1.0 + $study_change) * 1e-12}]
+        }
+    }
+    foreach name [char::bench_skew_names] {
+        dict set results [list bench $name 0 0] 1.0
+        dict set results [list bench_fine $name 0 0] [expr {$name eq "skew_rise_ps" ? 1.0 + $bench_change : 1.0}]
+    }
+    return $results
+}
+
 # Fan-out slope by least squares, in ps for each added S input
 case slope_line {four delays on a line give their slope} {
     format %.4f [char::least_squares_slope {{3 100} {4 101.5} {5 103} {6 104.5}}]
@@ -92,17 +110,72 @@ case slope_garbled {a garbled delay is refused} {
 } {slope: garbled point '4 1O1.5'}
 case study_slowest {each fan-out delay is that of the slowest output} {
     set results {}
-    foreach {case loads} $char::study_loads {
-        foreach edge {rise fall} { dict set results [list study skew_${edge}_$case 0 0] 1e-12 }
-    }
+    set results [skew_runs 0.0 0.0]
     foreach count $char::fanout_counts {
         for {set index 1} {$index <= $count} {incr index} {
             set delay [expr {$index == 2 ? 100e-12 + $count * 2e-12 : 90e-12}]
             dict set results [list study fanout_${count}_$index 0 0] $delay
         }
     }
-    lrange [char::study_lines $results] end-4 end
+    lrange [char::study_lines $results] end-6 end-2
 } {{delay_n3_ps = 106.0000} {delay_n4_ps = 108.0000} {delay_n5_ps = 110.0000} {delay_n6_ps = 112.0000} {slope_ps = 2.0000}}
+
+# Resolution of the skew measurements: the largest change at the finer step
+case resolution_study_larger {a study change of 0.012 ps outweighs a bench change of 0.003 ps} {
+    lassign [char::skew_resolution [skew_runs 0.012 0.003]] resolution name kind coarse fine
+    list [format %.4f $resolution] $name $kind [format %.4f $coarse] [format %.4f $fine]
+} {0.0120 skew_rise_ps study 1.0000 1.0120}
+case resolution_bench_larger {a bench change of 0.012 ps outweighs a study change of 0.003 ps} {
+    lassign [char::skew_resolution [skew_runs 0.003 0.012]] resolution name kind coarse fine
+    list [format %.4f $resolution] $name $kind [format %.4f $coarse] [format %.4f $fine]
+} {0.0120 skew_rise_ps bench 1.0000 1.0120}
+case resolution_last_skew {a change in the last skew is found when the others change less} {
+    set results [skew_runs 0.001 0.001]
+    dict set results {bench_fine skew_fall_clk5_clkn20_ps 0 0} 0.98
+    lrange [char::skew_resolution $results] 1 2
+} {skew_fall_clk5_clkn20_ps bench}
+case resolution_missing {a missing run at the finer step is refused} {
+    set results [skew_runs 0.001 0.001]
+    dict unset results {study_fine skew_fall_equal 0 0}
+    refused {char::skew_resolution $results}
+} {resolution: no study_fine result for skew_fall_equal}
+case resolution_study_line {the study file gives the resolution and where it came from} {
+    set results [skew_runs 0.0119 0.0001]
+    foreach count $char::fanout_counts {
+        for {set index 1} {$index <= $count} {incr index} { dict set results [list study fanout_${count}_$index 0 0] 1e-10 }
+    }
+    lrange [char::study_lines $results] end-1 end
+} {{* largest change at the finer step: skew_rise_ps of the study's deck, 1.000000 to 1.011900 ps} {skew_resolution_ps = 0.011900}}
+
+# The skew bench's own deck at both steps, and its printed measures
+case bench_skew_deck {the bench's deck at the finer step keeps its text, with half its step} {
+    set path [file join $work bench_skew_fine.spice]
+    set keys [char::write_bench_skew_deck $path tt [file join $root build extracted] bench_skew_fine]
+    set text [char::read_text $path "no deck"]
+    list [llength $keys] [lindex $keys 0] [regexp -line {^\.tran 0.05p 1.4n 0 0.05p$} $text] \
+        [regexp -line "^\\.include [file join $root benches skew_measures.spice]$" $text]
+} {6 {bench_fine skew_rise_ps 0 0} 1 1}
+case bench_skew_no_tran {a bench deck without a single .tran line is refused} {
+    set saved $char::skew_bench
+    set char::skew_bench tests/cases/char_bench_no_tran.spice
+    set message [refused {char::write_bench_skew_deck [file join $work no_tran.spice] tt [file join $root build extracted] bench_skew}]
+    set char::skew_bench $saved
+    set message
+} {deck: tests/cases/char_bench_no_tran.spice has no single '.tran STEPp STOP 0 MAXp' line}
+set bench_keys [lmap name [char::bench_skew_names] { list bench $name 0 0 }]
+case bench_results_good {a bench log gives each printed skew} {
+    dict get [char::read_bench_results [file join $cases char_bench_skew.log] $bench_keys] {bench skew_fall_ps 0 0}
+} 2.14710e-01
+foreach {name message} {
+    missing {results: missing measurement skew_fall_clk5_clkn20_ps in *}
+    garbled {results: garbled value '3.18O88e+01' of skew_fall_clk5_clkn20_ps in *}
+    failed {results: ngspice reported 'skew_fall_ps failed!' in *}
+    truncated {results: * is truncated, with no RESULT END}
+} {
+    case bench_results_$name "a $name bench log is refused" -body {
+        refused {char::read_bench_results [file join $cases char_bench_skew_$name.log] $bench_keys}
+    } -result $message -match glob
+}
 case slope_rising {a transition slope from the smaller load to the larger} {
     format %.3f [char::load_slope {load 0.010 rise_transition 0.040} {load 0.020 rise_transition 0.060} rise_transition]
 } 2.000
@@ -464,9 +537,7 @@ proc hand_deck {name deck netlist} {
     close $handle
     file copy -force $netlist [file join $folder cell.spice]
     file copy -force [file join $::cases $deck] $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa"
-    close $handle
+    session::write_init $folder
     cd $folder
     lassign [run ngspice -b $deck] status output
     cd $::root

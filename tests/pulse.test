@@ -1,7 +1,7 @@
 # Pulse-width check tests
 
 puts "tests: pulse-width check"
-source [file join $root qa stage_check.tcl]
+source [file join $root qa pulse.tcl]
 set comparator [stage::read [file join $root stages comparator_2.stage]]
 
 # Bisection between 0 and 2 ns with exactly 10 halvings
@@ -76,34 +76,36 @@ case pulse_slowest_missing {a vector without its delay stops the check} {
 
 # The second simulation's verdicts
 case check_bracket_good {working 5% above and failing 5% below brackets the pulse} {
-    stage_check::bracket 1 0
+    pulse::bracket 1 0
 } 1
 case check_bracket_both_work {working 5% below too does not} {
-    stage_check::bracket 1 1
+    pulse::bracket 1 1
 } 0
 case check_bracket_both_fail {failing 5% above does not} {
-    stage_check::bracket 0 0
+    pulse::bracket 0 0
 } 0
 case check_agreement_over {a check delay 5.1% over the plain deck's gives 5.100} {
-    format %.3f [stage_check::agreement 105.1 100.0]
+    format %.3f [pulse::agreement 105.1 100.0]
 } 5.100
 case check_agreement_under {a check delay 4.9% under the plain deck's gives 4.900} {
-    format %.3f [stage_check::agreement 95.1 100.0]
+    format %.3f [pulse::agreement 95.1 100.0]
 } 4.900
 case check_no_verdict {a plain deck that printed no works figure stops the check} {
-    refused {stage_check::works {delay_ps 97.0} evaluate_above}
-} {stage_check: the plain deck evaluate_above printed no works figure}
+    refused {pulse::works {delay_ps 97.0} evaluate_above}
+} {pulse: the plain deck evaluate_above printed no works figure}
 
 # Command lines with missing or garbled inputs
 foreach {name options message} [list \
     no_netlist [list --netlist [file join $cases no_such.spice]] {pulse: FAIL no netlist file *} \
     no_sizes [list --sizes [file join $cases no_such.spice]] {pulse: FAIL no sizes file *} \
+    no_plain [list --plain [file join $cases no_such.spice]] {pulse: FAIL no plain file *} \
     garbled_vdd [list --vdd 1.8V] {pulse: FAIL garbled supply '1.8V'} \
 ] {
     case pulse_command_$name "a check with $name stops" -body {
         set arguments [dict create --netlist [file join $root stages comparator_2.spice] \
-            --sizes [file join $root stages comparator_2.sizes.spice] --header [file join $root stages comparator_2.spice] \
-            --cells [file join $root stages comparator_2.spice] --vdd 1.8 --folder [file join $work pulse_command]]
+            --sizes [file join $root stages comparator_2.sizes.spice] --plain [file join $root stages comparator_2_check.spice] \
+            --header [file join $root stages comparator_2.spice] --cells [file join $root stages comparator_2.spice] \
+            --vdd 1.8 --folder [file join $work pulse_command]]
         set arguments [dict merge $arguments $options]
         lassign [run tclsh [file join $root qa pulse.tcl] [file join $root stages comparator_2.stage] {*}$arguments] status output
         list $status $output
@@ -113,7 +115,45 @@ case pulse_garbled_description {a garbled description stops the check} -body {
     set path [file join $work garbled.stage]
     stage::write_text $path "name comparator_2 \{"
     lassign [run tclsh [file join $root qa pulse.tcl] $path --netlist [file join $root stages comparator_2.spice] \
-        --sizes [file join $root stages comparator_2.sizes.spice] --header [file join $root stages comparator_2.spice] \
-        --cells [file join $root stages comparator_2.spice] --vdd 1.8 --folder [file join $work pulse_garbled]] status output
+        --sizes [file join $root stages comparator_2.sizes.spice] --plain [file join $root stages comparator_2_check.spice] \
+        --header [file join $root stages comparator_2.spice] --cells [file join $root stages comparator_2.spice] \
+        --vdd 1.8 --folder [file join $work pulse_garbled]] status output
     list $status $output
 } -result {1 {pulse: FAIL stage: * is not a list of keys and values}} -match glob
+
+# The start-up file of a run folder: signoff's in force under signoff, the project's elsewhere
+proc with_init_folder {value script} {
+    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? [list $::env(SPICE_USERINIT_DIR)] : {}}]
+    if {$value eq ""} {
+        unset -nocomplain ::env(SPICE_USERINIT_DIR)
+    } else {
+        set ::env(SPICE_USERINIT_DIR) $value
+    }
+    set status [catch {uplevel 1 $script} result]
+    if {[llength $saved]} { set ::env(SPICE_USERINIT_DIR) [lindex $saved 0] } else { unset -nocomplain ::env(SPICE_USERINIT_DIR) }
+    return -code $status $result
+}
+set signoff_init [file join $work signoff_init]
+file mkdir $signoff_init
+stage::write_text [file join $signoff_init .spiceinit] "set num_threads=1\nset numdgt=10\nset ngbehavior=hsa"
+case pulse_init_alone {a check run alone writes the project's start-up file} {
+    with_init_folder "" { pulse::own_init }
+} 1
+case pulse_init_signoff {a check run under signoff writes none} {
+    with_init_folder $signoff_init { pulse::own_init }
+} 0
+case pulse_init_empty_folder {a start-up folder without a start-up file gets the project's} {
+    with_init_folder [file join $work no_init] { pulse::own_init }
+} 1
+case pulse_bench_folder {the plain deck under signoff leaves no start-up file of the project's in its folder} -body {
+    set header [file join $work plain_header.spice]
+    stage::write_text $header [join [list ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".temp 25" ".param vdd=1.8"] \n]
+    set options [dict create header $header cells [file join $root build extracted burnish__clkdiff_4.spice] \
+        netlist [file join $root stages comparator_2.spice] sizes [file join $root stages comparator_2.sizes.spice] \
+        plain [file join $root stages comparator_2_check.spice]]
+    set folder [file join $work bench_folder]
+    set figures [with_init_folder $signoff_init { pulse::run_plain $folder delay $options 1.0 1.0 }]
+    puts "    plain deck at 1 ns: [dict get $figures works] works, delay [dict get $figures delay_ps] ps"
+    list [file exists [file join $folder .spiceinit]] [pulse::works $figures delay]
+} -result {0 1}

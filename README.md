@@ -131,6 +131,8 @@ deck's progress. `make` passes `--jobs 2`.
 | first | the group's cells | leakage, with each transistor's current and voltages, pin capacitance and the first table row, at 0.01 ns input slew |
 | kit | the nearest kit cells of the group | leakage, pin capacitance and the two comparison points |
 | skew | three copies of clkdiff_4, central group only | the skew study |
+| skew_fine | the same, at half the time step | the skew study again, for the resolution |
+| bench_skew, bench_skew_fine | benches/skew.spice, at its step and at half of it | the skew bench's own deck, for the resolution |
 | fanout | clkbuf_8 and the multiplexers, central group only | the fan-out study |
 | tables | the group's cells | the other six table rows and the two comparison points |
 
@@ -273,9 +275,27 @@ A falling, with a maximum time step of 0.1 ps, to 1.4 ns.
 The locked spec rows hold the equal-load pair within 5 ps at tt and ss. The
 characteriser runs the same circuit, edges, loads and time step in the skew
 deck of each corner with its own measurement, and writes
-build/char/CORNER/study.txt. A skew too small for 5% of it to reach 0.02 ps
-is printed as below resolution by the agreement bench, with no figure, so
-that its row fails and must be listed.
+build/char/CORNER/study.txt.
+
+The characteriser also measures the resolution of the skews. It runs its
+skew study again at half the time step, 0.05 ps, and runs the skew bench's
+own deck, benches/skew.spice with its circuit and measure files, at 0.1 ps
+and at 0.05 ps. The largest change of any of the six skews of either deck
+is that corner's resolution, which study.txt gives as skew_resolution_ps
+beside the skew and deck that set it. The agreement bench prints a skew's
+agreement only where 5% of the bench's skew exceeds that resolution.
+Otherwise it prints both figures and no agreement, so that the row fails
+and must be listed.
+
+| corner | resolution (ps) | set by |
+|---|---|---|
+| tt | 0.0119 | skew_rise_clk20_clkn5_ps of the study, -28.4792 to -28.4911 ps |
+| ss | 0.0157 | skew_rise_clk20_clkn5_ps of the study, -49.5123 to -49.5280 ps |
+
+The resolutions come from `make char` on the commit that added the
+measurement. At tt the equal-load fall skew is 0.2147 ps in the bench, and
+5% of it, 0.0107 ps, does not exceed 0.0119 ps, so the agreement bench gives
+it no figure and its row stays on the pending list.
 
 ## Fan-out of clkbuf_8
 
@@ -368,8 +388,12 @@ input convention, the sizing and both checks, with their figures.
 | part | what it does |
 |---|---|
 | stages/size.tcl | sizes a stage's pull-down transistors by repeat and weight at tt, which `make` runs into build/stages/NAME.sizes.spice |
-| qa/pulse.tcl | finds the shortest evaluate and precharge pulses, as the `pulse` bench of `signoff` at every corner |
-| qa/stage_check.tcl | runs the stage's plain deck 5% above and below each pulse and compares the evaluate delay, as the `stage_check` bench |
+| qa/pulse.tcl | finds the shortest evaluate and precharge pulses, then runs the stage's plain deck 5% above and below each pulse and compares the evaluate delay, as the `pulse` bench of `signoff` at every corner |
+
+The `pulse` bench prints each stage's evaluate and precharge pulses and
+evaluate delay, then from the plain deck the two brackets and the delay
+agreement. Each check and its plain deck share one bench, so the pulses are
+searched once a corner.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
@@ -692,7 +716,7 @@ not split it into batches.
 | reports/ | the side-by-side tables, written by char/, the block's figures, written by block/figures.tcl, and the reports of the checks in qa/ |
 | benches/ | plain ngspice testbenches, their shared circuit and measure files and post scripts, which `signoff` runs at each corner, and the dynamic multiplexer's schematic, symbol and exported SPICE |
 | stages/ | the dynamic stages: each stage's schematic, symbol, exported SPICE, description, sizes and plain check deck, the stage reader, the ngspice session and the sizing tool size.tcl |
-| qa/ | the kit's own checks: qa/pulse.tcl and qa/stage_check.tcl for the dynamic stages, qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report, the kit report qa/kit_report.tcl with qa/kit_cells.py, and qa/kit_files.tcl, which finds the kit's files for them |
+| qa/ | the kit's own checks: qa/pulse.tcl for the dynamic stages, qa/seam.tcl with its row builder, qa/access.tcl, qa/pinaccess.tcl and their report, the kit report qa/kit_report.tcl with qa/kit_cells.py, and qa/kit_files.tcl, which finds the kit's files for them |
 | block/ | the routed block: RTL, flow configuration, constraints, hooks, and the scripts for its figures and picture |
 | signoff/ | the sign-off configuration, the locked limits, the kit report's configuration kit.toml and the pending list |
 | tests/ | all.tcl, one .test file a part, the block's testbench, the cases, and the planted faults |
