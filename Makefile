@@ -17,6 +17,7 @@ BENCH_SPICE := $(BUILD)/bench_spice/dynamic_mux_2.spice
 STAGES := comparator_2
 STAGE_SPICE := $(STAGES:%=$(BUILD)/stage_spice/%.spice)
 STAGE_SIZES := $(STAGES:%=$(BUILD)/stages/%.sizes.spice)
+STAGE_PLAIN := $(STAGES:%=$(BUILD)/stages/%_check.spice)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 LAYOUT_SOURCES := layout/template.tcl layout/rules.tcl layout/build.tcl
@@ -51,7 +52,7 @@ export PDK_ROOT PDK
 
 all: signoff
 
-views: $(SPICE) $(GDS) $(LEF) $(BENCH_SPICE) $(STAGE_SPICE)
+views: $(SPICE) $(GDS) $(LEF) $(BENCH_SPICE) $(STAGE_SPICE) $(STAGE_PLAIN)
 
 # Export a schematic in its own work folder, $(1) naming the output folder
 define export_schematic
@@ -95,6 +96,10 @@ $(BUILD)/char/central.done: $(CHAR_INPUTS)
 $(BUILD)/char/other.done: $(CHAR_INPUTS) $(BUILD)/char/central.done
 	tclsh char/characterise.tcl --group other --jobs $(CHAR_JOBS)
 	touch $@
+
+# Write each dynamic stage's plain check deck for the pulse check's vector order
+$(BUILD)/stages/%_check.spice: stages/%.stage stages/plain_deck.tcl stages/stage.tcl qa/pulse.tcl
+	tclsh stages/plain_deck.tcl $< --out $@
 
 # Size each dynamic stage by repeat and weight at tt, on CLK of the extracted clkdiff_4
 stages: $(STAGE_SIZES)
@@ -202,7 +207,7 @@ update: views char block seam pinaccess
 	cp -p $(BUILD)/spice/*.spice netlist/
 	cp -p $(BENCH_SPICE) benches/
 	cp -p $(STAGE_SPICE) stages/
-	cp $(STAGE_SIZES) stages/
+	cp $(STAGE_SIZES) $(STAGE_PLAIN) stages/
 	cp -p $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/

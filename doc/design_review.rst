@@ -884,3 +884,27 @@ running 20 times slower than alone.
      - the block flow stays at tt, and OpenSTA times the routed block at
        tt, ss and ff for setup at tt and ss and hold at ff.
      - pending row brief:corner:ff
+   * - Y6
+     - A walk through all 16 input combinations of comparator_2, each of
+       the 256 ordered transitions once, failed 35 of 257 cycles at tt and
+       24 at ss at the reported precharge pulses (228.5 and 287.1 ps). The
+       next vector's inputs were set halfway through the clock driver
+       input's low time, so they finished changing before the clock at the
+       stage fell, 148.5 ps after the driver's input, and the stage
+       evaluated the next vector early. The ten vectors, grouped by output,
+       rarely put a vector after one of another output, which hid it.
+     - high
+     - every input edge of the probes and of the plain deck is timed from
+       the clock at the stage: held inputs change from a quarter to half of
+       the stage's low phase, domino inputs rise just after the clock at
+       the stage and fall in its low phase. A probe reads the clock's own
+       crossings and runs again with their delays where an edge left its
+       phase, and the plain deck measures the same and refuses such a run.
+       The vectors run in an order in which every pair of outputs that the
+       vectors can show follows at least once.
+     - tests pulse_edges_after_fall, pulse_fits_just_shorter,
+       pulse_fits_just_longer, pulse_fits_domino_high, pulse_edges_domino,
+       pulse_timing_inside, pulse_timing_outside, pulse_vectors,
+       pulse_vectors_three, pulse_pairs_unshown, pulse_vectors_one_output
+       and check_bad_timing in tests/pulse.test; the pulse bench's
+       brackets at tt and ss

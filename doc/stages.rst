@@ -300,14 +300,32 @@ CLK of the extracted clkdiff_4, whose input A gets edges of 0.05 ns from 20%
 to 80%. The pulses that it reports are the high and low times of A, at their
 50% points.
 
-A probe runs the ten path vectors in turn in one transient, the vector of
-path 1 first. Each vector is set halfway through the precharge before its
-evaluation, and the vector of path 1 holds A1, the top input of the longest
-path, high through precharge, as does the vector of path 2 after it. The
-stage works when, for every vector, each output lies within 10% of its rail
-where CLK at the stage falls through half the supply, and each dynamic node
-lies within 10% of VDD where CLK rises again. A probe whose clock at the
-stage never crosses half the supply in a phase fails.
+A probe runs the ten path vectors in one transient, in the order 1, 5, 8,
+2, 9, 6, 3, 4, 7, 10. The vector of path 1 comes first, because it holds A1,
+the top input of the longest path, high through precharge. In the rest of
+the order each output follows each other output at least once, EQ then GT,
+GT then LT, LT then EQ, EQ then LT, LT then GT and GT then EQ. A stage that
+evaluates the next vector early shows a wrong output only where that vector
+discharges an output that the current one leaves high, so a check list
+grouped by output would hide it. The check builds the order from the stage
+description: it finds the outputs that each path's vector discharges, then
+picks each next vector for the pairs of outputs that it shows.
+
+Every input edge is timed from the clock at the stage, not from the clock
+driver's input, because clkdiff_4 delays the clock's edges by 100 to 220
+ps. Each input changes from a quarter to half of the stage's low phase,
+after CLK at the stage has fallen through half the supply and well before it
+rises again. The check first runs three cycles with both phases at 1 ns for
+the clock's rise and fall delays. A short phase changes the delays of the
+edges that follow it, so a probe also reads the clock's own crossings, and
+where an input edge lay outside its phase it runs again with the delays of
+those crossings. An edge still outside its phase stops the check.
+
+The stage works when, for every vector, each output lies within 10% of its
+rail where CLK at the stage falls through half the supply, and each dynamic
+node lies within 10% of VDD where CLK rises again. A probe whose clock at
+the stage never crosses half the supply in a phase, or whose low phase at
+the stage is too short to hold an input edge, fails.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +351,12 @@ CLK's 50% point to the 50% point of the slowest output, with both phases at
 Once the search has found both pulses, the same bench runs
 stages/comparator_2_check.spice, a plain deck with its own measurements, 5%
 above and 5% below each pulse, and with both phases at 1 ns for the delay.
+stages/plain_deck.tcl writes the plain deck for the check's order, with its
+input edges placed by SPICE functions of the clock's delays, which the check
+measures at each of the deck's pulses. The deck measures the clock's
+crossings itself and prints ``timing``, 1 where every input edge lay inside
+its phase, and the check refuses a run that prints 0. `signoff` rebuilt
+holds the committed deck equal to the one that `make` writes.
 The bench searches the pulses once, because `signoff` runs its benches side
 by side and a second bench could not read the first one's figures.
 Under `signoff` the check writes no ngspice start-up file into its run
@@ -362,8 +386,10 @@ one thread, into each folder.
      - pulse
      - the plain deck's delay against the check's, in percent of the plain deck's
 
-`signoff run signoff/burnish.toml` on the commit that added this guide gave
-these figures.
+`signoff run signoff/burnish.toml` on the commit that timed the inputs
+from the clock at the stage gave these figures. The earlier figures, from
+the commit that added the stage, came from inputs set halfway through the
+clock driver input's low time, in the order 1 to 10.
 
 .. list-table::
    :header-rows: 1
@@ -371,16 +397,24 @@ these figures.
    * - figure
      - tt
      - ss
+     - tt, earlier
+     - ss, earlier
      - limit
    * - evaluate pulse (ps)
      - 160.2
      - 248.0
+     - 160.2
+     - 248.0
      - 500 or less
    * - precharge pulse (ps)
+     - 189.5
+     - 248.0
      - 228.5
      - 287.1
      - 500 or less
    * - evaluate delay (ps)
+     - 99.61
+     - 156.55
      - 99.61
      - 156.55
      -
@@ -388,14 +422,31 @@ these figures.
      - 1
      - 1
      - 1
+     - 1
+     - 1
    * - precharge bracket
+     - 1
+     - 1
      - 1
      - 1
      - 1
    * - delay agreement (%)
      - 0.000
      - 0.000
+     - 0.000
+     - 0.000
      - 5 or less
+
+The earlier stimulus set the next vector's inputs before the clock at the
+stage had fallen, 148.5 ps after the driver's input at tt, so at its
+precharge pulse the stage evaluated the next vector while CLK was still
+high, and a walk through all 16 input combinations failed 35 of 257 cycles
+at tt. The ten vectors, grouped by output, seldom put a vector after one of
+another output, which hid the fault. With every input edge inside the
+stage's low phase the precharge pulse is shorter, because the inputs no
+longer change during evaluation and the dynamic nodes have the second half
+of the low phase to recover. The evaluate pulse and the delay are the same,
+because the evaluate search holds the low phase at 1 ns.
 
 The plain deck gave the same evaluate delay as the check to 0.01 ps at both
 corners. The document's dynamic comparator, at 250 nm, had a delay of 152 ps

@@ -180,6 +180,34 @@ proc stage::levels {body number vdd} {
     return $levels
 }
 
+# Return the outputs whose dynamic node a path's vector joins to its foot
+# through pull-down transistors that the vector turns on
+proc stage::discharged {body number} {
+    set levels [levels $body $number 1]
+    set found {}
+    dict for {output nodes} [dict get $body outputs] {
+        set reached [list [dict get $nodes dynamic]]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            dict for {name device} [dict get $body transistors] {
+                if {![dict get $levels [dict get $device gate]]} { continue }
+                foreach {from to} [list [dict get $device drain] [dict get $device source] \
+                        [dict get $device source] [dict get $device drain]] {
+                    if {$from in $reached && $to ni $reached} {
+                        lappend reached $to
+                        set grown 1
+                    }
+                }
+            }
+        }
+        if {[dict get $nodes foot] in $reached} {
+            lappend found $output
+        }
+    }
+    return $found
+}
+
 # Return the parameter name of a transistor's width
 proc stage::width_parameter {name} {
     return "w_[string tolower $name]"

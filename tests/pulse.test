@@ -46,15 +46,99 @@ case pulse_judge_missing {a missing measurement stops the check} {
     refused {pulse::judge {end_1_GT 0.0} {{end_1_GT below 0.18} {end_1_EQ above 1.62}}}
 } {pulse: no end_1_EQ in the ngspice output}
 
-# The check list: every path's vector, the held-top path first
-case pulse_vectors {the check list starts with the path whose top input is held high through precharge} {
-    pulse::vectors $comparator
-} {1 2 3 4 5 6 7 8 9 10}
+# The outputs that a vector discharges
+case stage_discharged_one {path 6's vector discharges GT alone} {
+    stage::discharged $comparator 6
+} GT
+case stage_discharged_two {a vector that turns on two outputs' paths discharges both} {
+    stage::discharged [stage::read [file join $cases stage_three.stage]] 3
+} {X Z}
+case stage_discharged_through_middle {a path through a shared middle node discharges its output} {
+    stage::discharged $comparator 2
+} EQ
+
+# The check list: the held-top vector first, then every pair of outputs in turn
+proc shown_in_order {body} {
+    set discharges [pulse::discharges $body]
+    set order [pulse::vectors $body]
+    set shown {}
+    foreach from [lrange $order 0 end-1] to [lrange $order 1 end] {
+        foreach pair [pulse::shown_pairs [pulse::output_pairs [dict keys [dict get $body outputs]] $discharges] $discharges $from $to] {
+            if {$pair ni $shown} { lappend shown $pair }
+        }
+    }
+    list $order [lsort $shown]
+}
+case pulse_vectors {comparator_2's check list starts with the held-top path and puts every output after every other} {
+    shown_in_order $comparator
+} {{1 5 8 2 9 6 3 4 7 10} {{EQ GT} {EQ LT} {GT EQ} {GT LT} {LT EQ} {LT GT}}}
+case pulse_vectors_three {three outputs give every ordered pair that the vectors can show, and every path} {
+    set body [stage::read [file join $cases stage_three.stage]]
+    lassign [shown_in_order $body] order shown
+    list [lindex $order 0] [lsort -unique $order] $shown [pulse::output_pairs {X Y Z} [pulse::discharges $body]]
+} {1 {1 2 3} {{X Y} {Y X} {Y Z} {Z X} {Z Y}} {{X Y} {Y X} {Y Z} {Z X} {Z Y}}}
+case pulse_pairs_unshown {no vector discharges Z without X, so X then Z is no pair} {
+    set body [stage::read [file join $cases stage_three.stage]]
+    expr {{X Z} in [pulse::output_pairs {X Y Z} [pulse::discharges $body]]}
+} 0
+case pulse_vectors_one_output {a stage with one output has no pairs and still runs every path, the held-top one first} {
+    set body [stage::read [file join $cases stage_tiny.stage]]
+    list [pulse::output_pairs Y [pulse::discharges $body]] [pulse::vectors $body]
+} {{} {1 2}}
+case pulse_larger_first {the order's scores compare their first elements first} {
+    list [pulse::first_larger {1 0 0} {0 1 5}] [pulse::first_larger {0 1 5} {1 0 0}] [pulse::first_larger {1 1 2} {1 1 2}]
+} {1 0 0}
+
+# Input edges timed from the clock at the stage. At 228.5 ps of precharge the
+# old stimulus set the inputs before the clock at the stage fell, because
+# the driver delayed the fall by 148.5 ps.
+case pulse_edges_after_fall {a held input changes after the stage's clock has fallen, with a fall delay of 148.5 ps} {
+    lassign [pulse::input_edges held 1.0 0.2285 {0.1347 0.1485} 1] from to
+    set fall [expr {0.2 + 1.0 + $pulse::ramp_ns / 2 + 0.1485}]
+    set rise [expr {0.2 + 1.2285 + $pulse::ramp_ns / 2 + 0.1347}]
+    list [expr {$from > $fall}] [expr {$to < $rise}] [format %.4f [expr {$from - $fall}]] [format %.4f [expr {$rise - $to}]]
+} {1 1 0.0537 0.1074}
+case pulse_fits_just_shorter {a fall delay 1 ps shorter than the precharge and rise delay leaves a low phase to change in} {
+    pulse::fits held 1.0 0.2285 [list 0.1347 [expr {0.2285 + 0.1347 - 0.001}]]
+} 1
+case pulse_fits_just_longer {a fall delay 1 ps longer leaves none, so the probe fails} {
+    pulse::fits held 1.0 0.2285 [list 0.1347 [expr {0.2285 + 0.1347 + 0.001}]]
+} 0
+case pulse_fits_domino_high {a domino stage needs a high phase longer than an input's rise} {
+    set ramp $pulse::ramp_ns
+    list [pulse::fits domino [expr {$ramp + 0.001}] 1.0 {0.15 0.15}] [pulse::fits domino [expr {$ramp - 0.001}] 1.0 {0.15 0.15}]
+} {1 0}
+case pulse_edges_domino {a domino input rises after the clock at the stage and falls in the low phase after it} {
+    lassign [pulse::input_edges domino 0.5 0.5 {0.15 0.14} 0] rise_from rise_to fall_from fall_to
+    set rise [expr {0.2 + $pulse::ramp_ns / 2 + 0.15}]
+    set fall [expr {0.2 + 0.5 + $pulse::ramp_ns / 2 + 0.14}]
+    list [expr {$rise_from > $rise}] [expr {$rise_to < $fall}] [expr {$fall_from > $fall}] [expr {$fall_to < $fall + 0.51}]
+} {1 1 1 1}
+
+# An edge that the probe's own clock crossings show outside its phase
+proc crossings {delays shift} {
+    set results {}
+    for {set k 0} {$k < 2} {incr k} {
+        set rise [expr {0.2 + $k * 1.2285 + $pulse::ramp_ns / 2 + [lindex $delays 0]}]
+        dict set results clock_rise_[expr {$k + 1}] [expr {$rise * 1e-9}]
+        dict set results clock_fall_[expr {$k + 1}] [expr {($rise - [lindex $delays 0] + 1.0 + [lindex $delays 1] + $shift) * 1e-9}]
+    }
+    return $results
+}
+case pulse_timing_inside {edges placed from the clock's own crossings give no fault} {
+    pulse::timing_faults held 1.0 0.2285 {0.1347 0.1485} 2 [crossings {0.1347 0.1485} 0.0]
+} {}
+case pulse_timing_outside {a clock that fell 60 ps later than its delay said puts the change before the fall} {
+    llength [pulse::timing_faults held 1.0 0.2285 {0.1347 0.1485} 2 [crossings {0.1347 0.1485} 0.060]]
+} 1
+case pulse_timing_missing {a probe without the clock's crossings stops the check} {
+    refused {pulse::timing_faults held 1.0 0.2285 {0.1347 0.1485} 2 {clock_rise_1 1e-9}}
+} {pulse: no clock_fall_1 in the ngspice output}
 case pulse_checks_count {each vector checks three outputs, and each after the first three dynamic nodes} {
     lassign [pulse::stage_commands $comparator 1.8] commands checks
     list [llength $checks] [llength [lsearch -all $checks {start_*}]] [lsearch -inline $checks {end_1_EQ *}] \
-        [lsearch -inline $commands {meas tran end_1_EQ *}]
-} {57 27 {end_1_EQ above 1.62} {meas tran end_1_EQ find v(out_EQ) when v(clock)=0.9 fall=1}}
+        [lsearch -inline $checks {end_2_GT *}] [lsearch -inline $commands {meas tran end_1_EQ *}]
+} {57 27 {end_1_EQ above 1.62} {end_2_GT above 1.62} {meas tran end_1_EQ find v(out_EQ) when v(clock)=0.9 fall=1}}
 case pulse_clock_windows {the clock must pass half the supply in each phase, read in the driver's phases widened by its delays} {
     lassign [pulse::probe_commands $comparator 0.5 1.0 1.8 {0.17 0.16}] commands checks
     list [lsearch -inline $commands {meas tran high_1 *}] [lsearch -inline $checks {high_1 *}] [llength $checks]
@@ -65,14 +149,17 @@ case pulse_clock_short {a pulse whose clock stays under half the supply at the s
 
 # The slowest evaluation, with the slower vector first and last
 case pulse_slowest_last {the slowest delay is found when it comes last} {
-    pulse::slowest {delay_1 90e-12 delay_2 110e-12} 2
+    pulse::slowest {delay_1_EQ 90e-12 delay_2_GT 110e-12} {delay_1_EQ delay_2_GT}
 } 110.0
 case pulse_slowest_first {the slowest delay is found when it comes first} {
-    pulse::slowest {delay_1 110e-12 delay_2 90e-12} 2
+    pulse::slowest {delay_1_EQ 110e-12 delay_2_GT 90e-12} {delay_1_EQ delay_2_GT}
 } 110.0
 case pulse_slowest_missing {a vector without its delay stops the check} {
-    refused {pulse::slowest {delay_1 110e-12} 2}
-} {pulse: no delay_2 in the ngspice output}
+    refused {pulse::slowest {delay_1_EQ 110e-12} {delay_1_EQ delay_2_GT}}
+} {pulse: no delay_2_GT in the ngspice output}
+case pulse_slowest_none {a stage whose vectors discharge nothing stops the check} {
+    refused {pulse::slowest {} {}}
+} {pulse: no vector discharges an output}
 
 # The second simulation's verdicts
 case check_bracket_good {working 5% above and failing 5% below brackets the pulse} {
@@ -91,8 +178,14 @@ case check_agreement_under {a check delay 4.9% under the plain deck's gives 4.90
     format %.3f [pulse::agreement 95.1 100.0]
 } 4.900
 case check_no_verdict {a plain deck that printed no works figure stops the check} {
-    refused {pulse::works {delay_ps 97.0} evaluate_above}
+    refused {pulse::works {timing 1 delay_ps 97.0} evaluate_above}
 } {pulse: the plain deck evaluate_above printed no works figure}
+case check_no_timing {a plain deck that printed no timing figure stops the check} {
+    refused {pulse::works {works 1 delay_ps 97.0} evaluate_above}
+} {pulse: the plain deck evaluate_above printed no timing figure}
+case check_bad_timing {a plain deck whose inputs left their phase stops the check, even where it fails} {
+    refused {pulse::works {works 0 timing 0 delay_ps 97.0} precharge_below}
+} {pulse: the plain deck precharge_below put an input edge outside the phase that its convention allows}
 
 # Command lines with missing or garbled inputs
 foreach {name options message} [list \
@@ -153,7 +246,16 @@ case pulse_bench_folder {the plain deck under signoff leaves no start-up file of
         netlist [file join $root stages comparator_2.spice] sizes [file join $root stages comparator_2.sizes.spice] \
         plain [file join $root stages comparator_2_check.spice]]
     set folder [file join $work bench_folder]
-    set figures [with_init_folder $signoff_init { pulse::run_plain $folder delay $options 1.0 1.0 }]
+    set figures [with_init_folder $signoff_init { pulse::run_plain $folder delay $options 1.0 1.0 {0.1347 0.1488} }]
     puts "    plain deck at 1 ns: [dict get $figures works] works, delay [dict get $figures delay_ps] ps"
     list [file exists [file join $folder .spiceinit]] [pulse::works $figures delay]
 } -result {0 1}
+
+# The clock's delays from a probe's own crossings
+case pulse_crossing_delays {the mean delays over the cycles after the first rise and before the last fall} {
+    set results [crossings {0.1347 0.1485} 0.0]
+    lmap delay [pulse::crossing_delays 1.0 0.2285 2 $results] { format %.4f $delay }
+} {0.1347 0.1485}
+case pulse_crossing_missing {a probe without a crossing stops the check} {
+    refused {pulse::crossing_delays 1.0 0.2285 2 {clock_rise_2 1.6e-9}}
+} {pulse: no clock_fall_1 in the ngspice output}

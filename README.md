@@ -398,11 +398,14 @@ searched once a corner.
 | figure | tt | ss | limit |
 |---|---|---|---|
 | comparator_2 evaluate pulse (ps) | 160.2 | 248.0 | 500 or less |
-| comparator_2 precharge pulse (ps) | 228.5 | 287.1 | 500 or less |
+| comparator_2 precharge pulse (ps) | 189.5 | 248.0 | 500 or less |
 | comparator_2 evaluate delay (ps) | 99.61 | 156.55 | |
 
-The figures come from `signoff run` on the commit that added the stage. The
-charge-sharing rows wait for the charge-sharing check, on the pending list.
+The check times every input edge from the clock at the stage and runs the
+vectors in an order in which each output follows each other output. The
+figures come from `signoff run` on the commit that made that change, and
+doc/stages.rst gives the earlier ones beside them. The charge-sharing rows
+wait for the charge-sharing check, on the pending list.
 
 ## Routed block
 
