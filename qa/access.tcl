@@ -38,8 +38,9 @@ proc access::rect {words where} {
     list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
-# Read the macros of a LEF: origin, size, each pin's use and li1 rectangles in nm, and the macro's text.
-# A pin without a USE statement is a signal pin, as LEF defines it.
+# Read the macros of a LEF: origin, size, each pin's use and li1 rectangles in nm, the li1 OBS
+# rectangles in nm, and the macro's text. A pin without a USE statement is a signal pin, as LEF
+# defines it. OBS rectangles of other layers are read for their syntax only.
 proc access::read_lef {path} {
     if {![file isfile $path]} {
         access::fail "no LEF $path"
@@ -75,6 +76,7 @@ proc access::read_lef {path} {
                     set origin {0 0}
                     set size {}
                     set pins [dict create]
+                    set obstructions {}
                     set state macro
                 }
             }
@@ -102,6 +104,10 @@ proc access::read_lef {path} {
                         set state pin
                     }
                     OBS {
+                        if {[llength $words] != 1} {
+                            access::fail "garbled OBS line in $where"
+                        }
+                        set layer ""
                         set state obs
                     }
                     END {
@@ -112,7 +118,8 @@ proc access::read_lef {path} {
                             access::fail "MACRO $macro has no SIZE in $path"
                         }
                         set text [join [lrange $lines $start [expr {$number - 1}]] \n]
-                        dict set macros $macro [dict create origin $origin size $size pins $pins text $text]
+                        dict set macros $macro [dict create origin $origin size $size pins $pins \
+                            obstructions $obstructions text $text]
                         set state top
                     }
                 }
@@ -168,11 +175,29 @@ proc access::read_lef {path} {
             }
             obs {
                 switch -- $keyword {
+                    LAYER {
+                        if {[llength $words] != 3 || [lindex $words 2] ne ";"} {
+                            access::fail "unparsed LAYER statement in OBS of $macro at $where"
+                        }
+                        set layer [lindex $words 1]
+                    }
                     RECT {
-                        access::rect $words $where
+                        set rect [access::rect $words $where]
+                        if {$layer eq ""} {
+                            access::fail "RECT before any LAYER in OBS of $macro at $where"
+                        }
+                        if {$layer eq "li1"} {
+                            lappend obstructions $rect
+                        }
                     }
                     END {
+                        if {[llength $words] != 1} {
+                            access::fail "unexpected END inside OBS of $macro at $where"
+                        }
                         set state macro
+                    }
+                    default {
+                        access::fail "unparsed statement in OBS of $macro at $where"
                     }
                 }
             }
@@ -233,9 +258,25 @@ proc access::covered {rects left bottom right top} {
     return 1
 }
 
-# List the track grid points whose contact square lies inside the rectangles.
+# Give the part that two rectangles share, or nothing where they share no area.
+# Rectangles that only meet at an edge or a corner share no area.
+proc access::overlap {first second} {
+    lassign $first x1 y1 x2 y2
+    lassign $second x3 y3 x4 y4
+    set left [expr {max($x1, $x3)}]
+    set bottom [expr {max($y1, $y3)}]
+    set right [expr {min($x2, $x4)}]
+    set top [expr {min($y2, $y4)}]
+    if {$left >= $right || $bottom >= $top} {
+        return {}
+    }
+    list $left $bottom $right $top
+}
+
+# List the track grid points whose contact square lies inside the rectangles and
+# shares no area with an obstruction, since a router cannot drop an mcon there.
 # LEF shapes are drawn with the cell's lower left corner at minus ORIGIN.
-proc access::points {rects width height {origin {0 0}}} {
+proc access::points {rects width height {origin {0 0}} {obstructions {}}} {
     variable offset_x
     variable pitch_x
     variable offset_y
@@ -267,8 +308,19 @@ proc access::points {rects width height {origin {0 0}}} {
             if {$y - $half_contact < $low_y || $y + $half_contact > $high_y} {
                 continue
             }
-            if {[access::covered $rects [expr {$x - $half_contact}] [expr {$y - $half_contact}] \
-                    [expr {$x + $half_contact}] [expr {$y + $half_contact}]]} {
+            set square [list [expr {$x - $half_contact}] [expr {$y - $half_contact}] \
+                [expr {$x + $half_contact}] [expr {$y + $half_contact}]]
+            if {![access::covered $rects {*}$square]} {
+                continue
+            }
+            set blocked 0
+            foreach obstruction $obstructions {
+                if {[llength [access::overlap $square $obstruction]]} {
+                    set blocked 1
+                    break
+                }
+            }
+            if {!$blocked} {
                 lappend points [list $x $y]
             }
         }
@@ -293,10 +345,40 @@ proc access::counts {macro} {
         if {![access::counted [dict get $data use] "pin $pin"]} {
             continue
         }
-        set points [access::points [dict get $data rects] $width $height [dict get $macro origin]]
+        set points [access::points [dict get $data rects] $width $height [dict get $macro origin] \
+            [dict get $macro obstructions]]
         dict set counts $pin [list [dict get $data use] [llength $points]]
     }
     return $counts
+}
+
+# List where the li1 of any pin of one macro overlaps its li1 OBS: pin and shared rectangle
+proc access::overlaps {macro} {
+    set found {}
+    dict for {pin data} [dict get $macro pins] {
+        foreach rect [dict get $data rects] {
+            foreach obstruction [dict get $macro obstructions] {
+                set shared [access::overlap $rect $obstruction]
+                if {[llength $shared]} {
+                    lappend found [list $pin {*}$shared]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Write a length in nm as microns with three decimals
+proc access::um {nm} {
+    set sign [expr {$nm < 0 ? "-" : ""}]
+    set nm [expr {abs($nm)}]
+    format %s%d.%03d $sign [expr {$nm / 1000}] [expr {$nm % 1000}]
+}
+
+# Write an overlap as its pin and rectangle in microns
+proc access::overlap_text {overlap} {
+    lassign $overlap pin x1 y1 x2 y2
+    string cat $pin " " [join [lmap value [list $x1 $y1 $x2 $y2] {access::um $value}] " "]
 }
 
 # Pick the pin with the fewest points, the first listed on a tie
@@ -323,14 +405,17 @@ proc access::other_uses {macros} {
     return [lmap {use count} [lsort -stride 2 $uses] {string cat "USE $use $count"}]
 }
 
-# Write the counts file, one line a pin
-proc access::write_counts {path results} {
+# Write the counts file, one line a pin, then one line for each overlap of pin li1 and OBS
+proc access::write_counts {path results overlaps} {
     set pins 0
     set handle [open $path w]
     dict for {macro counts} $results {
         dict for {pin used} $counts {
             puts $handle "ONTRACK $macro $pin [join $used { }]"
             incr pins
+        }
+        foreach overlap [dict get $overlaps $macro] {
+            puts $handle "OVERLAP $macro [access::overlap_text $overlap]"
         }
     }
     puts $handle "END macros [dict size $results] pins $pins"
@@ -373,14 +458,22 @@ proc access::main {arguments} {
         set selected [list $macros $names]
     }
 
-    # Count the points of every pin but supply and well pins
+    # Count the points of every pin but supply and well pins, and find pin li1 over OBS li1
     set results [dict create]
+    set overlaps [dict create]
     set missing {}
+    set shorted {}
     foreach {macros names} $selected {
         foreach name $names {
             set macro [dict get $macros $name]
             set counts [access::counts $macro]
             dict set results $name $counts
+            dict set overlaps $name [access::overlaps $macro]
+            foreach overlap [dict get $overlaps $name] {
+                if {"$name [lindex $overlap 0]" ni $shorted} {
+                    lappend shorted "$name [lindex $overlap 0]"
+                }
+            }
             dict for {pin used} $counts {
                 lassign $used use count
                 if {$command eq "check"} {
@@ -400,28 +493,40 @@ proc access::main {arguments} {
             puts "access: not counted, [join $others {, }]"
         }
     }
-    set pins [access::write_counts $out $results]
+    set pins [access::write_counts $out $results $overlaps]
     puts "access: wrote $out, [dict size $results] macros, $pins pins"
 
     # Judge this library, report the kit
     if {$command eq "kit"} {
         puts "access: [llength $missing] of $pins kit pins have no on-track point, reported without a pass mark"
-        foreach pin [lrange $missing 0 4] {
-            puts "access: no point $pin"
-        }
-        if {[llength $missing] > 5} {
-            puts "access: and [expr {[llength $missing] - 5}] more, listed in $out"
-        }
+        access::list_some "no point" $missing $out
+        puts "access: [llength $shorted] kit pins have li1 that overlaps li1 OBS of their macro, reported without a pass mark"
+        access::list_some "li1 over OBS" $shorted $out
         return 0
     }
-    if {[llength $missing]} {
-        foreach pin $missing {
-            puts "access: FAIL $pin has no on-track access point"
+    foreach pin $missing {
+        puts "access: FAIL $pin has no on-track access point"
+    }
+    dict for {name found} $overlaps {
+        foreach overlap $found {
+            puts "access: FAIL $name [lindex $overlap 0] li1 overlaps li1 OBS of its macro at [lrange [access::overlap_text $overlap] 1 end]"
         }
+    }
+    if {[llength $missing] || [llength $shorted]} {
         return 1
     }
-    puts "access: PASS every one of $pins pins in [dict size $results] macros has an on-track access point"
+    puts "access: PASS every one of $pins pins in [dict size $results] macros has an on-track access point, and no pin li1 overlaps li1 OBS"
     return 0
+}
+
+# Print the first five of a list of kit pins
+proc access::list_some {label pins out} {
+    foreach pin [lrange $pins 0 4] {
+        puts "access: $label $pin"
+    }
+    if {[llength $pins] > 5} {
+        puts "access: and [expr {[llength $pins] - 5}] more, listed in $out"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -8,17 +8,22 @@ proc access_report::fail {message} {
     return -code error "access_report: $message"
 }
 
-# Read the on-track counts: macro, pin, use, points
-proc access_report::read_ontrack {path} {
+# Read the on-track counts file: macro, pin, use and points, each overlap of pin li1 and OBS li1,
+# and the number of macros read
+proc access_report::read_counts {path} {
     set counts [dict create]
+    set overlaps {}
     set ended 0
+    set number {(-?[0-9]+\.[0-9]{3})}
     foreach line [access_report::lines $path] {
         if {$ended} {
             access_report::fail "line '$line' after END in $path"
         }
         if {[regexp {^ONTRACK (\S+) (\S+) (SIGNAL|CLOCK|ANALOG) ([0-9]+)$} $line -> macro pin use count]} {
             dict set counts $macro $pin [list $use $count]
-        } elseif {[regexp {^END macros [0-9]+ pins ([0-9]+)$} $line -> pins]} {
+        } elseif {[regexp "^OVERLAP (\\S+) (\\S+) $number $number $number $number\$" $line -> macro pin x1 y1 x2 y2]} {
+            lappend overlaps [list $macro $pin "$x1 $y1 $x2 $y2"]
+        } elseif {[regexp {^END macros ([0-9]+) pins [0-9]+$} $line -> macros]} {
             set ended 1
         } else {
             access_report::fail "garbled line '$line' in $path"
@@ -27,7 +32,34 @@ proc access_report::read_ontrack {path} {
     if {!$ended} {
         access_report::fail "$path has no END line; the check stopped early"
     }
-    return $counts
+    dict create counts $counts overlaps $overlaps macros $macros
+}
+
+proc access_report::read_ontrack {path} {
+    dict get [access_report::read_counts $path] counts
+}
+
+proc access_report::read_overlaps {path} {
+    dict get [access_report::read_counts $path] overlaps
+}
+
+# Write the section of pins whose li1 overlaps li1 OBS of their macro
+proc access_report::overlap_lines {overlaps macros} {
+    set pins [lsort -unique [lmap overlap $overlaps {lrange $overlap 0 1}]]
+    set cells [lsort -unique [lmap overlap $overlaps {lindex $overlap 0}]]
+    set lines [list "## Pins whose li1 overlaps li1 OBS" "" \
+        "Every pin of the $macros macros that the on-track check reads is compared, supply and well pins among them." \
+        "A pin's li1 rectangle that shares area with an li1 OBS rectangle of its macro is a short as the LEF" \
+        "describes it. [llength $pins] pins of [llength $cells] macros overlap." "" \
+        "| cell | pin | overlap (um) |" "|---|---|---|"]
+    foreach overlap $overlaps {
+        lassign $overlap macro pin rectangle
+        lappend lines "| $macro | $pin | $rectangle |"
+    }
+    if {![llength $overlaps]} {
+        lappend lines "| none | | |"
+    }
+    return $lines
 }
 
 # Read the router's counts: the least over instances of each macro, pin and orientation
@@ -104,8 +136,8 @@ proc access_report::pairs {ontrack pinaccess macros} {
     return $pairs
 }
 
-# Write this library's table, and list the pins below the design target
-proc access_report::library_lines {pairs} {
+# Write this library's table, and list the pins below the design target and the overlaps
+proc access_report::library_lines {pairs {overlaps {}} {macros_read 0}} {
     variable target
     set orientations {}
     foreach pair $pairs {
@@ -133,6 +165,7 @@ proc access_report::library_lines {pairs} {
             lappend below "| $macro | $pin | $points | $least |"
         }
     }
+    lappend lines "" {*}[access_report::overlap_lines $overlaps $macros_read]
     lappend lines "" "## Pins below the design target" "" \
         "The target is $target or more on-track points and $target or more router points in every orientation." ""
     if {[llength $below]} {
@@ -144,7 +177,7 @@ proc access_report::library_lines {pairs} {
 }
 
 # Write the kit's report, without a pass mark
-proc access_report::kit_lines {pairs how {grid_only_macros {}}} {
+proc access_report::kit_lines {pairs how {grid_only_macros {}} {overlaps {}} {macros_read 0}} {
     set grid_none {}
     set router_none {}
     set disagree {}
@@ -205,6 +238,7 @@ proc access_report::kit_lines {pairs how {grid_only_macros {}}} {
             lappend lines "None."
         }
     }
+    lappend lines "" {*}[access_report::overlap_lines $overlaps $macros_read]
     return $lines
 }
 
@@ -230,11 +264,14 @@ proc access_report::main {arguments} {
             access_report::fail "give --$key COUNTS"
         }
     }
-    set ontrack [access_report::read_ontrack [dict get $options ontrack]]
+    set read [access_report::read_counts [dict get $options ontrack]]
+    set ontrack [dict get $read counts]
+    set overlaps [dict get $read overlaps]
     set pinaccess [access_report::read_pinaccess [dict get $options pinaccess]]
     if {[dict exists $options library]} {
         set pairs [access_report::pairs $ontrack $pinaccess [lsort [dict keys $ontrack]]]
-        access_report::write [dict get $options library] [access_report::library_lines $pairs]
+        access_report::write [dict get $options library] \
+            [access_report::library_lines $pairs $overlaps [dict get $read macros]]
     } elseif {[dict exists $options kit]} {
         set both {}
         set grid_only {}
@@ -246,7 +283,8 @@ proc access_report::main {arguments} {
             }
         }
         set pairs [access_report::pairs $ontrack $pinaccess $both]
-        access_report::write [dict get $options kit] [access_report::kit_lines $pairs [dict get $options how] $grid_only]
+        access_report::write [dict get $options kit] \
+            [access_report::kit_lines $pairs [dict get $options how] $grid_only $overlaps [dict get $read macros]]
     } else {
         access_report::fail "give --library REPORT or --kit REPORT"
     }

@@ -11,7 +11,7 @@ namespace eval kit_report {
     variable config signoff/kit.toml
     variable checks {lef drc lvs}
     variable titles {lef "LEF against layout" drc "DRC with the manufacturing grid" lvs "LVS"}
-    variable use_cases {seam 1 ontrack 3 pinaccess 3 lef 2 drc 3 lvs -}
+    variable use_cases {seam 1 ontrack 3 overlap 3 pinaccess 3 lef 2 drc 3 lvs -}
     variable most 5
     variable usage "usage: tclsh qa/kit_report.tcl --name NAME (--cells CELL ... | --all) --seam REPORT --access REPORT --out REPORT ?--cores N? ?--how TEXT? ?--json REPORT_JSON?"
 }
@@ -481,7 +481,7 @@ proc kit_report::read_access {path} {
             kit_report::fail "$path lists [llength [dict get $lists $list]] pins under $list, not $count"
         }
     }
-    set result [dict create how $how router_only $router_only]
+    set result [dict create how $how router_only $router_only overlap [kit_report::read_overlaps $lines $path]]
     foreach {check macros} [list ontrack [expr {$both + $grid_only}] pinaccess $both] {
         lassign [dict get $figures $check] pins pins_without clock_pins clock_without
         set cells [lsort -unique [lmap pin [dict get $lists $check] {lindex $pin 0}]]
@@ -489,6 +489,36 @@ proc kit_report::read_access {path} {
             pins_without $pins_without clock_pins $clock_pins clock_without $clock_without]
     }
     return $result
+}
+
+# Read the access report's pins whose li1 overlaps li1 OBS of their macro
+proc kit_report::read_overlaps {lines path} {
+    set index [lsearch -exact $lines "## Pins whose li1 overlaps li1 OBS"]
+    if {$index < 0} {
+        kit_report::fail "$path has no section 'Pins whose li1 overlaps li1 OBS'"
+    }
+    set flat [join [lrange $lines $index end] " "]
+    if {![regexp {Every pin of the ([0-9]+) macros that the on-track check reads} $flat -> checked]
+            || ![regexp {([0-9]+) pins of ([0-9]+) macros overlap\.} $flat -> pins cells]} {
+        kit_report::fail "$path has no count of macros read and pins that overlap OBS"
+    }
+    set rows [kit_report::table [lrange $lines $index end] "| cell | pin | overlap (um) |" $path]
+    if {$rows eq {{none {} {}}}} {
+        set rows {}
+    }
+    foreach row $rows {
+        if {[llength $row] != 3 || ![regexp {^(-?[0-9]+\.[0-9]{3} ){3}-?[0-9]+\.[0-9]{3}$} [lindex $row 2]]} {
+            kit_report::fail "garbled overlap row '[join $row { | }]' in $path"
+        }
+    }
+
+    # Hold the rows to the counts above them
+    set listed_pins [llength [lsort -unique [lmap row $rows {lrange $row 0 1}]]]
+    set listed_cells [llength [lsort -unique [lmap row $rows {lindex $row 0}]]]
+    if {$listed_pins != $pins || $listed_cells != $cells} {
+        kit_report::fail "$path lists $listed_pins pins of $listed_cells macros under overlaps, not $pins of $cells"
+    }
+    dict create checked $checked found $cells pins_without $pins
 }
 
 # Give a link from one folder to a file, both under the project
@@ -533,14 +563,15 @@ proc kit_report::report_lines {options tallies version seam access} {
         "Written by qa/kit_report.tcl ($how). The checks of this library run on kit cells here," \
         "without a pass mark. `original` is not run, because every kit cell equals itself." "" \
         "A seam finding is one rule broken at one seam or rail crossing of one arrangement, and an access" \
-        "finding is one pin without access. A signoff finding is one item of its report.json that failed," \
-        "or that signoff could not judge as given (not judged), with signoff's text." "" \
+        "finding is one pin without access or one pin whose li1 overlaps li1 OBS of its macro. A signoff" \
+        "finding is one item of its report.json that failed, or that signoff could not judge as given" \
+        "(not judged), with signoff's text." "" \
         "| use case | check | cells checked | cells with findings | findings | full list | made by |" \
         "|---|---|---|---|---|---|---|" \
         "| [dict get $use_cases seam] | seam continuity | [dict get $seam checked] | [dict get $seam found] | [dict get $seam findings] | $seam_link | qa/seam.tcl ([dict get $seam how]) |"]
-    foreach {check title} {ontrack "on-track access" pinaccess "OpenROAD pin access"} {
+    foreach {check title} {ontrack "on-track access" overlap "pin li1 over li1 OBS" pinaccess "OpenROAD pin access"} {
         set figures [dict get $access $check]
-        lappend lines "| [dict get $use_cases $check] | $title | [dict get $figures checked] | [dict get $figures found] | [dict get $figures pins_without] | $access_link | qa/[expr {$check eq "ontrack" ? "access" : "pinaccess"}].tcl, qa/access_report.tcl ([dict get $access how]) |"
+        lappend lines "| [dict get $use_cases $check] | $title | [dict get $figures checked] | [dict get $figures found] | [dict get $figures pins_without] | $access_link | qa/[expr {$check eq "pinaccess" ? "pinaccess" : "access"}].tcl, qa/access_report.tcl ([dict get $access how]) |"
     }
     foreach check {lef drc lvs} {
         set tally [dict get $tallies $check]

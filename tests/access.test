@@ -74,6 +74,61 @@ case access_gap {a square over a gap of 0.005 in x or in y does not count} {
     access_counts access_gap
 } {{access_gap {A 0 Y 0}}}
 
+# Obstructions on li1 near the one point at (2.070, 1.190), whose square is the pin's li1 but in access_obs_pin_over
+puts "tests: access under li1 OBS"
+case access_obs_under {check fails on a pin whose only on-track point lies under an li1 OBS square} {
+    lassign [access_run obs_under check [file join $cases access_obs_under.lef]] status output lines
+    list $status [regexp {access: FAIL access_obs_under A has no on-track access point} $output] \
+        [regexp {access: FAIL access_obs_under A li1 overlaps li1 OBS of its macro at 1.985 1.105 2.155 1.275} $output] $lines
+} {1 1 1 {{ONTRACK access_obs_under A SIGNAL 0} {OVERLAP access_obs_under A 1.985 1.105 2.155 1.275} {END macros 1 pins 1}}}
+case access_obs_off {check passes with the OBS square moved 0.005 above the point's square} {
+    lassign [access_run obs_off check [file join $cases access_obs_off.lef]] status output lines
+    list $status [regexp {access: PASS every one of 1 pins} $output] $lines
+} {0 1 {{ONTRACK access_obs_off A SIGNAL 1} {END macros 1 pins 1}}}
+case access_obs_edge {check passes with an OBS square that only shares the top edge of the point's square} {
+    lassign [access_run obs_edge check [file join $cases access_obs_edge.lef]] status output lines
+    list $status [regexp {access: PASS every one of 1 pins} $output] $lines
+} {0 1 {{ONTRACK access_obs_edge A SIGNAL 1} {END macros 1 pins 1}}}
+case access_obs_over {check fails with an OBS square that overlaps the point's square by 0.005} {
+    lassign [access_run obs_over check [file join $cases access_obs_over.lef]] status output lines
+    list $status [regexp {access: FAIL access_obs_over A has no on-track access point} $output] $lines
+} {1 1 {{ONTRACK access_obs_over A SIGNAL 0} {OVERLAP access_obs_over A 1.985 1.270 2.155 1.275} {END macros 1 pins 1}}}
+case access_obs_pin_over {check fails on pin li1 that overlaps li1 OBS by 0.005 in x away from its one point} {
+    lassign [access_run obs_pin_over check [file join $cases access_obs_pin_over.lef]] status output lines
+    list $status [regexp {access: FAIL access_obs_pin_over A li1 overlaps li1 OBS of its macro at 1.985 0.800 1.990 1.000} $output] \
+        [regexp {no on-track access point|PASS} $output] $lines
+} {1 1 0 {{ONTRACK access_obs_pin_over A SIGNAL 1} {OVERLAP access_obs_pin_over A 1.985 0.800 1.990 1.000} {END macros 1 pins 1}}}
+case access_obs_garbled {check fails on an li1 OBS RECT whose field is not a number} -body {
+    lassign [access_run obs_garbled check [file join $cases access_obs_garbled.lef]] status output lines
+    list $status $output $lines
+} -result {1 {*access: FAIL '2.I55' is not a number in line 40 of *access_obs_garbled.lef: 'RECT 1.985 1.280 2.I55 1.450 ;'} {}} -match glob
+case access_obs_garbled_met1 {check fails on a met1 OBS RECT with three numbers, though met1 OBS is not used} -body {
+    lassign [access_run obs_garbled_met1 check [file join $cases access_obs_garbled_met1.lef]] status output lines
+    list $status $output $lines
+} -result {1 {*access: FAIL garbled RECT line in line 42 of *access_obs_garbled_met1.lef: 'RECT 0.300 0.600 0.530 ;'} {}} -match glob
+case access_obs_polygon {a POLYGON in OBS is refused rather than skipped} -body {
+    refused {access::read_lef [file join $cases access_obs_polygon.lef]}
+} -result {access: unparsed statement in OBS of access_obs_polygon at line 40 of *} -match glob
+case access_obs_no_layer {an OBS RECT before any LAYER is refused} -body {
+    refused {access::read_lef [file join $cases access_obs_no_layer.lef]}
+} -result {access: RECT before any LAYER in OBS of access_obs_no_layer at line 39 of *} -match glob
+case access_obs_layer_spacing {an OBS LAYER statement with a SPACING is refused rather than read as li1} -body {
+    refused {access::read_lef [file join $cases access_obs_layer_spacing.lef]}
+} -result {access: unparsed LAYER statement in OBS of access_obs_layer_spacing at line 39 of *} -match glob
+case access_obs_kept {the reader keeps the li1 OBS rectangle in nm and leaves out met1} {
+    dict get [access::read_lef [file join $cases access_obs_edge.lef]] access_obs_edge obstructions
+} {{1985 1275 2155 1445}}
+case access_overlap_edge {rectangles that meet at an edge or a corner share nothing} {
+    list [access::overlap {0 0 170 170} {170 0 340 170}] [access::overlap {0 0 170 170} {170 170 340 340}] \
+        [access::overlap {170 0 340 170} {0 0 170 170}]
+} {{} {} {}}
+case access_overlap_both_orders {a shared strip of 5 nm is found with either rectangle first} {
+    list [access::overlap {0 0 170 170} {165 0 340 170}] [access::overlap {165 0 340 170} {0 0 170 170}]
+} {{165 0 170 170} {165 0 170 170}}
+case access_um {lengths in nm are written as microns with three decimals} {
+    lmap nm {0 5 1985 -85 -1200} {access::um $nm}
+} {0.000 0.005 1.985 -0.085 -1.200}
+
 # The least count of a cell, in both orders
 puts "tests: access least count"
 case access_least_high_first {counts 3 and 1 give 1 at Y} {
@@ -209,6 +264,25 @@ case access_report_target {the library report lists a pin just below two points 
 case access_report_target_none {the library report says None when every pin meets the target} {
     lindex [access_report::library_lines {{cell_x A 2 {N 2 FN 3} 2 agree SIGNAL}}] end
 } None.
+case access_report_overlaps_read {the overlaps of pin li1 and OBS li1 are read in their order} {
+    access_report::read_overlaps [file join $cases access_report_ontrack_overlap.txt]
+} {{cell_a A {1.985 1.105 2.155 1.275}} {cell_a A {2.155 1.105 2.200 1.275}} {cell_c VPWR {-0.085 2.635 0.500 2.805}}}
+case access_report_overlaps_kit {the kit report counts pins and macros that overlap, a pin of two overlaps once} {
+    set read [access_report::read_counts [file join $cases access_report_ontrack_overlap.txt]]
+    set pairs [access_report::pairs [dict get $read counts] \
+        [access_report::read_pinaccess [file join $cases access_report_pinaccess.txt]] {cell_a cell_b}]
+    set lines [access_report::kit_lines $pairs test {} [dict get $read overlaps] [dict get $read macros]]
+    set index [lsearch $lines "## Pins whose li1 overlaps li1 OBS"]
+    list [lindex $lines $index+2] [lindex $lines $index+4] [lrange $lines $index+8 end]
+} {{Every pin of the 3 macros that the on-track check reads is compared, supply and well pins among them.} {describes it. 2 pins of 2 macros overlap.} {{| cell_a | A | 1.985 1.105 2.155 1.275 |} {| cell_a | A | 2.155 1.105 2.200 1.275 |} {| cell_c | VPWR | -0.085 2.635 0.500 2.805 |}}}
+case access_report_overlaps_none {the library report gives a row of none when no pin overlaps} {
+    set lines [access_report::library_lines {{cell_x A 2 {N 2 FN 2} 2 agree SIGNAL}} {} 1]
+    set index [lsearch $lines "## Pins whose li1 overlaps li1 OBS"]
+    list [lindex $lines $index+4] [lindex $lines $index+8]
+} {{describes it. 0 pins of 0 macros overlap.} {| none | | |}}
+case access_report_overlap_garbled {an overlap line with three numbers is refused} -body {
+    refused {access_report::read_ontrack [file join $cases access_report_overlap_garbled.txt]}
+} -result {access_report: garbled line 'OVERLAP cell_a A 1.985 1.105 2.155' in *} -match glob
 foreach {name message} {
     no_end {access_report: * has no END line; the check stopped early}
     garbled {access_report: garbled line 'PINACCESS cell_a FN cell_1_FN Y five' in *}

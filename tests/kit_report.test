@@ -66,6 +66,16 @@ case kit_report_seam_access {the seam and access parts come from their reports, 
         [kit_report_rows $text "Seam continuity" "| kind | rules | findings |"]
 } {1 1 1 {{| own hvtp | 1 | 8 |} {| own psdm | 1 | 6 |} {| sky130A.lydrc | 2 | 3 |} {| sky130A_mr.drc | 1 | 2 |}}}
 
+case kit_report_overlap {pins whose li1 overlaps li1 OBS are counted by pin and cell from the access report} {
+    lassign [kit_report_run overlap [file join $cases kit_report_findings.json] \
+        --access [file join $cases kit_report_access_overlap.md]] status output text
+    list $status [regexp {\| 3 \| pin li1 over li1 OBS \| 4 \| 2 \| 2 \| } $text]
+} {0 1}
+case kit_report_overlap_none {an access report with no overlap gives a row of none} {
+    lassign [kit_report_run overlap_none [file join $cases kit_report_findings.json]] status output text
+    list $status [regexp {\| 3 \| pin li1 over li1 OBS \| 4 \| 0 \| 0 \| } $text]
+} {0 1}
+
 # The cells with the most findings, in both orders
 puts "tests: kit report order of the cells with the most findings"
 case kit_report_most_first {inv_2 with two findings comes before buf_4 with one} {
@@ -121,6 +131,8 @@ foreach {name option file pattern} {
     access_missing --access kit_report_nothing.md {FAIL no access report \S+kit_report_nothing.md}
     access_count --access kit_report_access_count.md {FAIL \S+ lists 3 pins under ontrack, not 2}
     access_garbled --access kit_report_access_garbled.md {FAIL garbled pin 'sky130_fd_sc_hd__dlclkp_1' under 'Pins with no OpenROAD access point'}
+    access_no_overlap --access kit_report_access_no_overlap.md {FAIL \S+ has no section 'Pins whose li1 overlaps li1 OBS'}
+    access_overlap_count --access kit_report_access_overlap_count.md {FAIL \S+ lists 2 pins of 2 macros under overlaps, not 3 of 2}
 } {
     case kit_report_$name "the driver fails on $file as $option" {
         lassign [kit_report_run $name [file join $cases kit_report_findings.json] $option [file join $cases $file]] status output text

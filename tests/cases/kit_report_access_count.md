@@ -38,3 +38,13 @@ sky130_fd_sc_hd__buf_4 A, sky130_fd_sc_hd__inv_2 Y, sky130_fd_sc_hd__dlclkp_1 CL
 ## Pins with no OpenROAD access point
 
 sky130_fd_sc_hd__dlclkp_1 GATE (FN, S)
+
+## Pins whose li1 overlaps li1 OBS
+
+Every pin of the 4 macros that the on-track check reads is compared, supply and well pins among them.
+A pin's li1 rectangle that shares area with an li1 OBS rectangle of its macro is a short as the LEF
+describes it. 0 pins of 0 macros overlap.
+
+| cell | pin | overlap (um) |
+|---|---|---|
+| none | | |
