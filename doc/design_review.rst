@@ -817,3 +817,40 @@ qa/stage_check.tcl on comparator_2 at tt and ss, and of the slow_foot patch.
      - low
      - the precharge pfets are 0.84 um wide.
      - the precharge row of the pulse bench at tt and ss
+
+Review of the access check's obstructions
+-----------------------------------------
+
+This case came from a random draw of twelve pin-access faults planted in
+copies of the ten LEF files. The three faults that put li1 OBS squares over
+every on-track point of a pin passed qa/access.tcl with the old counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - qa/access.tcl read each OBS RECT for its syntax only and dropped it,
+       so a point where an mcon would land in an li1 obstruction of the cell
+       still counted. Li1 OBS squares of 0.17 um on the 13, 2 and 3 on-track
+       points of clkbuf_16 X, clkdiff_4 CLK and clkbuf_4 X passed with those
+       counts, and a pin's li1 drawn over li1 OBS of its own cell passed too.
+       qa/pinaccess.tcl passed the same copies, because OpenROAD's pin access
+       found the same access points with the squares as without them.
+     - high
+     - the reader keeps the li1 OBS rectangles in whole nm and refuses an OBS
+       statement that it cannot parse on any layer. A point counts only where
+       its square shares no area with them, an edge being no shared area. A
+       pin li1 rectangle that shares area with one is a finding with the
+       cell, pin and shared rectangle, which fails `check` and is counted
+       without a pass mark in reports/access_kit.md and reports/kit_report.md.
+     - tests access_obs_under, access_obs_off, access_obs_edge,
+       access_obs_over, access_obs_pin_over and access_obs_garbled, with
+       access_obs_garbled_met1, access_obs_polygon, access_obs_no_layer,
+       access_obs_layer_spacing, kit_report_overlap and
+       kit_report_access_no_overlap

@@ -577,7 +577,7 @@ and ANALOG, and a pin with no USE. A pin of any other USE fails the check.
 
 | check | what it counts |
 |---|---|
-| qa/access.tcl | on-track access points in the LEF: points of the li1 track grid (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j) where a 0.17 um mcon square lies inside the union of the pin's li1 rectangles, compared in whole nm |
+| qa/access.tcl | on-track access points in the LEF: points of the li1 track grid (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j) where a 0.17 um mcon square lies inside the union of the pin's li1 rectangles and shares no area with an li1 OBS rectangle of the cell, compared in whole nm |
 | qa/pinaccess.tcl | OpenROAD's access points after `pin_access`, in a block that the script places itself: every cell in N and FN between the kit's tap and inv_2, in two rows, the second flipped to FS and S, with every counted pin on a net of its own |
 
 Each check fails on a pin of this library with no access point, and on a
@@ -588,25 +588,40 @@ a pin with no access point at all, it leaves that pin off its net, runs again
 and reports the pin with a count of 0. qa/access_report.tcl then sets the two
 counts side by side.
 
+A router cannot drop an mcon into an obstruction, so qa/access.tcl keeps the
+li1 OBS rectangles of each cell and counts no point whose square overlaps
+one. A square that only meets an obstruction at an edge still counts. A pin
+whose li1 shares area with an li1 OBS rectangle of its own cell is shorted to
+it as the LEF describes it. qa/access.tcl reports each such overlap with the
+cell, the pin and the shared rectangle, and on this library it fails the
+check. OBS of other layers are read for their syntax only, and an OBS
+statement that the check cannot parse fails it. qa/pinaccess.tcl does not
+catch either fault. With li1 OBS squares planted on every on-track point of
+three pins of this library, OpenROAD's pin access found the same access
+points as without them.
+
 The design target of this library is two or more on-track points on every
 pin and two or more router points in every orientation, so that no pin hangs
 on a single point. reports/access.md lists every pin below it with its
-counts. A pin below the target does not fail the check. Every pin of the ten
-cells meets it, with 2 to 15 on-track points and 3 to 19 router points.
+counts, and every pin whose li1 overlaps li1 OBS. A pin below the target does
+not fail the check. Every pin of the ten cells meets it, with 2 to 15
+on-track points and 3 to 19 router points, and none overlaps.
 
 | command | cells | result |
 |---|---|---|
 | `make access`, `make pinaccess` | this library, and the nearest kit cells | build/reports/access.md, copied to reports/access.md by `make update`; build/qa/access/kit_nearest.md for the kit cells |
-| `make kit-report` | every macro of sky130_fd_sc_hd for qa/access.tcl, every macro 2.72 high for qa/pinaccess.tcl | reports/access_kit.md, with the pins that either check leaves without access and the pins where the two disagree |
+| `make kit-report` | every macro of sky130_fd_sc_hd for qa/access.tcl, every macro 2.72 high for qa/pinaccess.tcl | reports/access_kit.md, with the pins that either check leaves without access, the pins where the two disagree and the pins whose li1 overlaps li1 OBS |
 
 In reports/access_kit.md OpenROAD reaches every one of the 1,751 kit pins
 that both checks read, while 207 of them have no on-track point, most of them
 li1 pins off the grid and some that have met1 only. Of the 69 clock pins, 4
 have no on-track point, the CLK pins of dlclkp_1, dlclkp_2, dlclkp_4 and
-sdlclkp_4. The access part of `make kit-report` took 13 min 15 s, nearly all
-of it in OpenROAD's pin access on 5,162 instances, on two threads held to 2
-cores with `taskset -c 6,7`, with the access checks of commit 818b64e, while
-other runs used the other cores.
+sdlclkp_4. No pin of the 437 kit macros has li1 that overlaps li1 OBS of its
+macro, so the kit's obstructions take no on-track point away. These figures
+come from one run of `make kit-report` with the access checks of commit
+3edbb3f, held to 2 cores with `taskset -c 6,7` while other runs used the
+other cores. Its access part took 28 min 45 s, nearly all of it in
+OpenROAD's pin access on 5,162 instances on two threads.
 
 ## Kit report
 

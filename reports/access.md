@@ -28,6 +28,16 @@ Every pin but the supply and well pins is counted.
 | burnish__inv_8 | A | SIGNAL | 5 | 14 | 14 | 14 | 14 |
 | burnish__inv_8 | Y | SIGNAL | 12 | 13 | 13 | 13 | 13 |
 
+## Pins whose li1 overlaps li1 OBS
+
+Every pin of the 10 macros that the on-track check reads is compared, supply and well pins among them.
+A pin's li1 rectangle that shares area with an li1 OBS rectangle of its macro is a short as the LEF
+describes it. 0 pins of 0 macros overlap.
+
+| cell | pin | overlap (um) |
+|---|---|---|
+| none | | |
+
 ## Pins below the design target
 
 The target is 2 or more on-track points and 2 or more router points in every orientation.

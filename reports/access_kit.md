@@ -242,3 +242,13 @@ sky130_fd_sc_hd__a211o_2 B1, sky130_fd_sc_hd__a211oi_4 B1, sky130_fd_sc_hd__a21b
 ## Pins with no OpenROAD access point
 
 None.
+
+## Pins whose li1 overlaps li1 OBS
+
+Every pin of the 437 macros that the on-track check reads is compared, supply and well pins among them.
+A pin's li1 rectangle that shares area with an li1 OBS rectangle of its macro is a short as the LEF
+describes it. 0 pins of 0 macros overlap.
+
+| cell | pin | overlap (um) |
+|---|---|---|
+| none | | |

@@ -4,13 +4,15 @@ Written by qa/kit_report.tcl (make kit-report). The checks of this library run o
 without a pass mark. `original` is not run, because every kit cell equals itself.
 
 A seam finding is one rule broken at one seam or rail crossing of one arrangement, and an access
-finding is one pin without access. A signoff finding is one item of its report.json that failed,
-or that signoff could not judge as given (not judged), with signoff's text.
+finding is one pin without access or one pin whose li1 overlaps li1 OBS of its macro. A signoff
+finding is one item of its report.json that failed, or that signoff could not judge as given
+(not judged), with signoff's text.
 
 | use case | check | cells checked | cells with findings | findings | full list | made by |
 |---|---|---|---|---|---|---|
 | 1 | seam continuity | 430 | 88 | 9479 | [reports/seam_kit.md](seam_kit.md) | qa/seam.tcl (make kit-report) |
 | 3 | on-track access | 418 | 119 | 207 | [reports/access_kit.md](access_kit.md) | qa/access.tcl, qa/access_report.tcl (make kit-report) |
+| 3 | pin li1 over li1 OBS | 437 | 0 | 0 | [reports/access_kit.md](access_kit.md) | qa/access.tcl, qa/access_report.tcl (make kit-report) |
 | 3 | OpenROAD pin access | 411 | 0 | 0 | [reports/access_kit.md](access_kit.md) | qa/pinaccess.tcl, qa/access_report.tcl (make kit-report) |
 | 2 | LEF against layout | 430 | 0 | 0 | below | signoff 1.6c, `signoff run signoff/kit.toml --only drc,lef,lvs` (make kit-report) |
 | 3 | DRC with the manufacturing grid | 430 | 2 | 4 | below | signoff 1.6c, `signoff run signoff/kit.toml --only drc,lef,lvs` (make kit-report) |
