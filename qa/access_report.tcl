@@ -39,10 +39,6 @@ proc access_report::read_ontrack {path} {
     dict get [access_report::read_counts $path] counts
 }
 
-proc access_report::read_overlaps {path} {
-    dict get [access_report::read_counts $path] overlaps
-}
-
 # Write the section of pins whose li1 overlaps li1 OBS of their macro
 proc access_report::overlap_lines {overlaps macros} {
     set pins [lsort -unique [lmap overlap $overlaps {lrange $overlap 0 1}]]

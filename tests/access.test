@@ -265,7 +265,7 @@ case access_report_target_none {the library report says None when every pin meet
     lindex [access_report::library_lines {{cell_x A 2 {N 2 FN 3} 2 agree SIGNAL}}] end
 } None.
 case access_report_overlaps_read {the overlaps of pin li1 and OBS li1 are read in their order} {
-    access_report::read_overlaps [file join $cases access_report_ontrack_overlap.txt]
+    dict get [access_report::read_counts [file join $cases access_report_ontrack_overlap.txt]] overlaps
 } {{cell_a A {1.985 1.105 2.155 1.275}} {cell_a A {2.155 1.105 2.200 1.275}} {cell_c VPWR {-0.085 2.635 0.500 2.805}}}
 case access_report_overlaps_kit {the kit report counts pins and macros that overlap, a pin of two overlaps once} {
     set read [access_report::read_counts [file join $cases access_report_ontrack_overlap.txt]]
