@@ -1,0 +1,7 @@
+* 3626 Ohm driver in place of clkbuf_16
+
+* With 10 fF on A and no wire, A rises in 3626 Ohm x 10 fF x ln 4 = 50.27 ps.
+.subckt burnish__clkbuf_16 A VGND VNB VPB VPWR X
+ecopy copy VGND A VGND 1
+rdrive copy X 3626
+.ends
