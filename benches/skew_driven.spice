@@ -16,7 +16,8 @@ cclkn clkn 0 0.01p
 .control
 * Find the wire capacitance that gives A a 0.05 ns rise from 20% to 80%.
 * The rise time is close to linear in the capacitance, so five secant steps
-* from 0 and 30 fF settle it. Each step simulates only A's rise.
+* from 0 and 30 fF settle it. Each step simulates only A's rise, and a step
+* that leaves the rise unchanged has settled and keeps its capacitance.
 let wire_last = 0
 let wire_try = 30e-15
 let rise_last = 0
@@ -34,11 +35,13 @@ while step < 6
   let level_high = 0.8 * v(sup)[0]
   meas tran search_edge trig v(a) val=$&level_low rise=1 targ v(a) val=$&level_high rise=1
   if step > 0
-    let wire_next = wire_now + (50e-12 - search_edge) * (wire_now - wire_last) / (search_edge - rise_last)
-    let wire_last = wire_now
-    let wire_try = wire_next
-    if wire_try < 0
-      let wire_try = 0
+    if search_edge ne rise_last
+      let wire_next = wire_now + (50e-12 - search_edge) * (wire_now - wire_last) / (search_edge - rise_last)
+      let wire_last = wire_now
+      let wire_try = wire_next
+      if wire_try < 0
+        let wire_try = 0
+      end
     end
   end
   let rise_last = search_edge
