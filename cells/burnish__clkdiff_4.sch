@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {burnish__clkdiff_4: CLK from a stacked input stage, CLK_N from two pre-drivers} 120 -560 0 0 0.4 0.4 {}
+T {burnish__clkdiff_4: CLK and CLK_N each from a stacked input stage, CLK_N through one more pre-driver, and a cross-coupled pair between the outputs} 120 -560 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 120 -240 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} 100 -400 0 1 {name=p2 lab=VGND}
 C {devices/iopin.sym} 100 -370 0 1 {name=p3 lab=VNB}
@@ -14,7 +14,7 @@ C {devices/opin.sym} 2400 -240 0 0 {name=p6 lab=CLK}
 C {devices/opin.sym} 2400 -210 0 0 {name=p7 lab=CLK_N}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=MNSA
 L=0.15
-W=0.505
+W=0.48
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 320 -160 0 1 {name=l3 lab=VNB}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l4 lab=s1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -160 0 0 {name=MNSB
 L=0.15
-W=0.505
+W=0.48
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 460 -160 0 1 {name=l7 lab=VNB}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=l8 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -320 0 0 {name=MPS
 L=0.15
-W=0.66
+W=0.655
 nf=1
 mult=1
 model=pfet_01v8
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 3120 -320 0 1 {name=l83 lab=VPB}
 C {devices/lab_pin.sym} 3120 -350 0 1 {name=l84 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -160 0 0 {name=MNP1
 L=0.15
-W=0.51
+W=0.515
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -275,10 +275,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3220 -160 0 0 {name=l85 lab=A}
 C {devices/lab_pin.sym} 3260 -190 0 1 {name=l86 lab=m1}
 C {devices/lab_pin.sym} 3260 -160 0 1 {name=l87 lab=VNB}
-C {devices/lab_pin.sym} 3260 -130 0 1 {name=l88 lab=VGND}
+C {devices/lab_pin.sym} 3260 -130 0 1 {name=l88 lab=s2}
 C {sky130_fd_pr/pfet_01v8.sym} 3380 -320 0 0 {name=MPP1
 L=0.15
-W=0.735
+W=0.865
 nf=1
 mult=1
 model=pfet_01v8
@@ -288,3 +288,63 @@ C {devices/lab_pin.sym} 3360 -320 0 0 {name=l89 lab=A}
 C {devices/lab_pin.sym} 3400 -290 0 1 {name=l90 lab=m1}
 C {devices/lab_pin.sym} 3400 -320 0 1 {name=l91 lab=VPB}
 C {devices/lab_pin.sym} 3400 -350 0 1 {name=l92 lab=VPWR}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3520 -160 0 0 {name=MNP1B
+L=0.15
+W=0.515
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3500 -160 0 0 {name=l93 lab=A}
+C {devices/lab_pin.sym} 3540 -190 0 1 {name=l94 lab=s2}
+C {devices/lab_pin.sym} 3540 -160 0 1 {name=l95 lab=VNB}
+C {devices/lab_pin.sym} 3540 -130 0 1 {name=l96 lab=VGND}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -160 0 0 {name=MNX1
+L=0.15
+W=0.515
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3780 -160 0 0 {name=l97 lab=CLK_N}
+C {devices/lab_pin.sym} 3820 -190 0 1 {name=l98 lab=CLK}
+C {devices/lab_pin.sym} 3820 -160 0 1 {name=l99 lab=VNB}
+C {devices/lab_pin.sym} 3820 -130 0 1 {name=l100 lab=VGND}
+C {sky130_fd_pr/pfet_01v8.sym} 3940 -320 0 0 {name=MPX1
+L=0.15
+W=0.865
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -320 0 0 {name=l101 lab=CLK_N}
+C {devices/lab_pin.sym} 3960 -350 0 1 {name=l102 lab=VPWR}
+C {devices/lab_pin.sym} 3960 -320 0 1 {name=l103 lab=VPB}
+C {devices/lab_pin.sym} 3960 -290 0 1 {name=l104 lab=CLK}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4080 -160 0 0 {name=MNX2
+L=0.15
+W=0.515
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4060 -160 0 0 {name=l105 lab=CLK}
+C {devices/lab_pin.sym} 4100 -190 0 1 {name=l106 lab=CLK_N}
+C {devices/lab_pin.sym} 4100 -160 0 1 {name=l107 lab=VNB}
+C {devices/lab_pin.sym} 4100 -130 0 1 {name=l108 lab=VGND}
+C {sky130_fd_pr/pfet_01v8.sym} 4220 -320 0 0 {name=MPX2
+L=0.15
+W=0.845
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4200 -320 0 0 {name=l109 lab=CLK}
+C {devices/lab_pin.sym} 4240 -350 0 1 {name=l110 lab=VPWR}
+C {devices/lab_pin.sym} 4240 -320 0 1 {name=l111 lab=VPB}
+C {devices/lab_pin.sym} 4240 -290 0 1 {name=l112 lab=CLK_N}

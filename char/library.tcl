@@ -16,8 +16,8 @@ namespace eval char {
         burnish__clkbuf_8 {group central footprint burnish__clkbuf input A clock 1 outputs {
             X {function "(A)" sense positive_unate max_load 0.71 kit {sky130_fd_sc_hd__clkbuf_8 X}}}}
         burnish__clkdiff_4 {group central footprint burnish__clkdiff input A clock 1 outputs {
-            CLK {function "(A)" sense positive_unate max_load 0.53 kit {sky130_fd_sc_hd__clkbuf_4 X}}
-            CLK_N {function "(!A)" sense negative_unate max_load 0.52 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
+            CLK {function "(A)" sense positive_unate max_load 0.58 kit {sky130_fd_sc_hd__clkbuf_4 X}}
+            CLK_N {function "(!A)" sense negative_unate max_load 0.58 kit {sky130_fd_sc_hd__clkinv_4 Y}}}}
         burnish__inv_4 {group other footprint burnish__inv input A outputs {
             Y {function "(!A)" sense negative_unate max_load 0.53 kit {sky130_fd_sc_hd__inv_4 Y}}}}
         burnish__inv_8 {group other footprint burnish__inv input A outputs {

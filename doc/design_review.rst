@@ -945,3 +945,14 @@ every on-track point of a pin passed qa/access.tcl with the old counts.
        access_obs_garbled_met1, access_obs_polygon, access_obs_no_layer,
        access_obs_layer_spacing, kit_report_overlap and
        kit_report_access_no_overlap
+   * - Z2
+     - clkdiff_4 driven through clkbuf_4 and clkbuf_16 had a rise skew of
+       -10.49 ps at ss. CLK's input stage pulled down through two series
+       nfets and CLK_N's through one, so the slow top of a cell's edge delayed
+       CLK alone.
+     - high
+     - CLK_N's input stage is a series stack too, and a cross-coupled pair of
+       one-finger inverters joins CLK and CLK_N. The cell grew from 15 to 19
+       sites.
+     - rows clkdiff_driven_skew_rise and clkdiff_driven_skew_fall of the
+       skew_driven bench, and tests/skew_driven.test

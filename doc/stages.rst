@@ -295,7 +295,7 @@ The pulse-width check
 
 ``tclsh qa/pulse.tcl stages/comparator_2.stage`` finds the shortest clock
 high time (evaluate) and the shortest clock low time (precharge) at which the
-stage works. It runs as the ``pulse`` bench of `signoff` at every corner, on
+stage works for the ten path vectors in the order below. It runs as the ``pulse`` bench of `signoff` at every corner, on
 CLK of the extracted clkdiff_4, whose input A gets edges of 0.05 ns from 20%
 to 80%. The pulses that it reports are the high and low times of A, at their
 50% points.
@@ -386,10 +386,9 @@ one thread, into each folder.
      - pulse
      - the plain deck's delay against the check's, in percent of the plain deck's
 
-`signoff run signoff/burnish.toml` on the commit that timed the inputs
-from the clock at the stage gave these figures. The earlier figures, from
-the commit that added the stage, came from inputs set halfway through the
-clock driver input's low time, in the order 1 to 10.
+`signoff sim signoff/burnish.toml pulse` at tt and at ss, on the commit that
+added clkdiff_4's second input stack and cross-coupled pair, gave these
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -397,30 +396,20 @@ clock driver input's low time, in the order 1 to 10.
    * - figure
      - tt
      - ss
-     - tt, earlier
-     - ss, earlier
      - limit
    * - evaluate pulse (ps)
-     - 160.2
-     - 248.0
-     - 160.2
-     - 248.0
+     - 173.8
+     - 267.6
      - 500 or less
    * - precharge pulse (ps)
-     - 189.5
-     - 248.0
-     - 228.5
-     - 287.1
+     - 183.6
+     - 240.2
      - 500 or less
    * - evaluate delay (ps)
-     - 99.61
-     - 156.55
-     - 99.61
-     - 156.55
+     - 99.04
+     - 155.33
      -
    * - evaluate bracket
-     - 1
-     - 1
      - 1
      - 1
      - 1
@@ -428,25 +417,26 @@ clock driver input's low time, in the order 1 to 10.
      - 1
      - 1
      - 1
-     - 1
-     - 1
    * - delay agreement (%)
      - 0.000
      - 0.000
-     - 0.000
-     - 0.000
      - 5 or less
+
+The precharge pulse holds only for the ten vectors in the check's order. At
+this low time the stage fails when A = B = 3 is followed by A = B = 1, or
+A = 2, B = 0 by A = B = 0, so other input sequences need a longer low phase.
+A plain deck that stages/plain_deck.tcl wrote for the order 1, 3, 7, 4, with
+the check's stimulus and clock delays, left EQ's dynamic node at 0.87 and
+0.77 VDD at tt and at 0.89 and 0.82 VDD at ss where CLK rose, against the
+0.9 VDD that the check asks. No such pair occurs in the order 1, 5, 8, 2, 9,
+6, 3, 4, 7, 10.
 
 The earlier stimulus set the next vector's inputs before the clock at the
 stage had fallen, 148.5 ps after the driver's input at tt, so at its
 precharge pulse the stage evaluated the next vector while CLK was still
 high, and a walk through all 16 input combinations failed 35 of 257 cycles
 at tt. The ten vectors, grouped by output, seldom put a vector after one of
-another output, which hid the fault. With every input edge inside the
-stage's low phase the precharge pulse is shorter, because the inputs no
-longer change during evaluation and the dynamic nodes have the second half
-of the low phase to recover. The evaluate pulse and the delay are the same,
-because the evaluate search holds the low phase at 1 ns.
+another output, which hid the fault.
 
 The plain deck gave the same evaluate delay as the check to 0.01 ps at both
 corners. The document's dynamic comparator, at 250 nm, had a delay of 152 ps
@@ -455,10 +445,11 @@ and a minimum clock pulse of 200 ps, for context only.
 The fault slow_foot, tests/faults/slow_foot.patch, draws the three feet
 2.0 um long with their widths unchanged, and `signoff` faults expects
 the spec row comparator_2_evaluate_pulse to fail under it.
-In the same run the row failed at ss, where the evaluate pulse rose to 607.4
-ps, and held at tt, where it rose to 390.6 ps. With the feet 1.0 um long the
-pulse rose only to 248 ps at tt and 387 ps at ss, inside the row, so the
-patch draws them 2.0 um long.
+In `signoff run` on the commit that added clkdiff_4's second input stack
+and cross-coupled pair, the row failed at ss, where the evaluate pulse rose
+to 613.3 ps, and held at tt, where it rose to 396.5 ps. In a trial on an
+earlier clkdiff_4, feet 1.0 um long kept the pulse inside the row at both
+corners, so the patch draws them 2.0 um long.
 
 The charge-sharing rows of comparator_2 stay on the pending list until the
 charge-sharing check exists.

@@ -134,10 +134,10 @@ Cells as built
      - 2 x 0.42; 7 x 0.515
      - 2 x 0.865; 7 x 0.70
    * - burnish__clkdiff_4
-     - 15
-     - 2 in series for the input stage, 4 for CLK, 4 for CLK_N, 2 pre-drivers
-     - 2 x 0.505 in series; 4 x 0.515; 4 x 0.515; 0.515, 0.51
-     - 0.66; 4 x 0.865; 4 x 0.845; 0.865, 0.735
+     - 19
+     - 2 in series for CLK's input stage, 4 for CLK, 1 for the pair onto CLK, 1 for the pair onto CLK_N, 4 for CLK_N, 1 pre-driver, 2 in series for CLK_N's input stage
+     - 2 x 0.48 in series; 4 x 0.515; 0.515; 0.515; 4 x 0.515; 0.515; 2 x 0.515 in series
+     - 0.655; 4 x 0.865; 0.865; 0.845; 4 x 0.845; 0.865; 0.865
    * - burnish__inv_4
      - 6
      - 4
@@ -213,7 +213,7 @@ leave between the diffusions.
      - 1.61, at y = 1.19 and 1.53
    * - burnish__clkdiff_4
      - CLK_N
-     - 3.45, 3.91
+     - 4.37, 4.83, 5.29, 5.75
 
 inv_2's fingers lie 0.70 and 1.13 from the left side, so that its output
 crosses the gap right of the 0.69 track. The right pfet is then 0.18 from the
@@ -228,17 +228,26 @@ output's drain at the 3.45 track is widened over its full height. In
 clkdiff_4 the input crosses the gap from the stack's poly contact to the 1.15
 track, 0.17 above the source column below it, and one CLK drain is widened
 over two rows only. Each widening adds to the load of CLK and so to its skew
-against CLK_N. In `signoff sim` of the skew bench a full-height widening
-moved the rise skew at ss 0.13 ps further than the two rows.
+against CLK_N.
 
-clkdiff_4's input stage has two nfets in series and one pfet, whose column
-alone reaches the p diffusion; the outer nfet's poly ends in the middle band.
-The pre-drivers sit on a diffusion of their own, 0.65 apart, so that each
-gate's poly contact can sit beside it. The input runs on met1 from the stack to
-the first pre-driver, and the stack's output and the first pre-driver's output
-also run on met1. The two CLK drains join on met1 above the stack's output,
-so that the CLK source between them keeps its full pdc. An li1 join would
-cross that source column and leave it one contact cut.
+Each input stage of clkdiff_4 has two nfets in series and one pfet, whose
+column alone reaches the p diffusion; the outer nfet's poly ends in the middle
+band. The input contact between a stack's two gates lies over its series
+node, which holds both stacks' nfets to 0.515 or less under the 0.19 spacing
+of a poly contact to diffusion. The cell has three diffusions. The first holds
+CLK's input stage, the CLK driver and the pair's inverter onto CLK. The
+second holds the pair's inverter onto CLK_N and the CLK_N driver. The third
+holds the pre-driver and CLK_N's input stage, which share a source column.
+
+The pair's inputs cross between the first two diffusions. CLK reaches the
+inverter onto CLK_N through that inverter's own gate poly, which runs along
+the middle band under the CLK_N drain beside it to a poly contact under the
+last CLK drain. CLK_N reaches the inverter onto CLK on met1 over the middle
+band, from a poly contact on that inverter's gate to the first CLK_N drain.
+The input runs on met1 from CLK's stack to CLK_N's, and each stack's output
+also runs on met1. The three CLK drains join on met1 above the stack's output,
+so that the CLK sources between them keep their full pdc. An li1 join would
+cross those source columns and leave them one contact cut.
 
 inv_4 needs 6 sites, because four contacted fingers with their outer gates
 0.44 from the sides need 2.32 um and 5 sites are 2.30 um. Its gates start

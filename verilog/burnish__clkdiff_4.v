@@ -17,8 +17,8 @@ module burnish__clkdiff_4 (
     assign CLK_N = ~A;
 
     specify
-        (A => CLK) = (0.141, 0.154);
-        (A => CLK_N) = (0.155, 0.145);
+        (A => CLK) = (0.175, 0.165);
+        (A => CLK_N) = (0.169, 0.175);
     endspecify
 
 endmodule

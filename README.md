@@ -13,7 +13,7 @@ rebuilt from source on each run, and `signoff` judges the result.
 | burnish__inv_2 | Y = !A | A, Y | 4 | 5.0048 | sky130_fd_sc_hd__inv_2 (3 sites) |
 | burnish__buf_4 | X = A | A, X | 6 | 7.5072 | sky130_fd_sc_hd__buf_4 (6 sites) |
 | burnish__clkbuf_8 | X = A | A, X | 11 | 13.7632 | sky130_fd_sc_hd__clkbuf_8 (11 sites) |
-| burnish__clkdiff_4 | CLK = A, CLK_N = !A | A, CLK, CLK_N | 15 | 18.768 | sky130_fd_sc_hd__clkbuf_4 with __clkinv_4 (6 + 7 sites) |
+| burnish__clkdiff_4 | CLK = A, CLK_N = !A | A, CLK, CLK_N | 19 | 23.7728 | sky130_fd_sc_hd__clkbuf_4 with __clkinv_4 (6 + 7 sites) |
 | burnish__inv_4 | Y = !A | A, Y | 6 | 7.5072 | sky130_fd_sc_hd__inv_4 (5 sites) |
 | burnish__inv_8 | Y = !A | A, Y | 9 | 11.2608 | sky130_fd_sc_hd__inv_8 (9 sites) |
 | burnish__buf_2 | X = A | A, X | 5 | 6.256 | sky130_fd_sc_hd__buf_2 (4 sites) |
@@ -30,8 +30,11 @@ need 1.46 um. inv_4 (four gates, 2.32 um) and buf_2 (three gates, 1.89 um)
 are one site wider than theirs, whose 5 and 4 sites are 2.30 and 1.84 um.
 clkbuf_4 is one site wider than the kit's, because its rise and fall delays
 meet only with a full-width input pfet, whose gate lies 0.56 um from the side.
-clkdiff_4 is two sites wider than the kit's pair, for the stacked input stage
-that keeps CLK within 5 ps of CLK_N. These misses stand in signoff/pending.
+clkdiff_4 is six sites wider than the kit's pair, for its two stacked input
+stages and the cross-coupled pair between its outputs. These keep CLK within
+5 ps of CLK_N with 0.01 pF on each output and a 0.05 ns input edge, from a
+straight ramp or from clkbuf_16, at tt and ss. The five area misses stand
+in signoff/pending.
 The template, the device rules and each cell's finger widths are in
 [doc/template.rst](doc/template.rst).
 
@@ -44,9 +47,13 @@ side at one scale above its name.
 clkdiff_4 drives CLK and CLK_N with matched edges for full-time dynamic
 stages, where alternate stages run on the inverted clock. CLK comes from A
 through two inversions: an input stage whose pull-down is two nfets in series,
-and a driver of four fingers. CLK_N comes through three: two pre-drivers and a
-driver of four fingers. The series pull-down slows CLK's rising edge by the
-delay of the extra inversion. The drive bench (benches/drive.spice) holds each
+and a driver of four fingers. CLK_N comes through three: an input stage of the
+same kind, a pre-driver and a driver of four fingers. CLK's input stage drives
+the four CLK fingers, so its series pull-down slows CLK's rising edge by about
+the delay of the extra inversion. Both input stages pull down through two
+nfets in series, so both respond alike to the top of A's edge, whether a
+straight ramp or a cell drives it. A pair of cross-coupled inverters, one
+finger each, joins CLK and CLK_N and pulls their edges together. The drive bench (benches/drive.spice) holds each
 output at the far rail and compares its current with that of
 sky130_fd_sc_hd__clkbuf_4's output, and four spec rows hold each ratio at 1 or
 more at tt and ss. The side-by-side tables give each output's transition slope
@@ -206,8 +213,8 @@ rise transition that `make char` printed there on the commit that set them.
 | inv_2 Y | 0.27 | 1.4572 |
 | buf_4 X | 0.37 | 1.4793 |
 | clkbuf_8 X | 0.71 | 1.4979 |
-| clkdiff_4 CLK | 0.53 | 1.4922 |
-| clkdiff_4 CLK_N | 0.52 | 1.4800 |
+| clkdiff_4 CLK | 0.58 | 1.4817 |
+| clkdiff_4 CLK_N | 0.58 | 1.4885 |
 | inv_4 Y | 0.53 | 1.4816 |
 | inv_8 Y | 0.89 | 1.4916 |
 | buf_2 X | 0.27 | 1.4562 |
@@ -233,8 +240,8 @@ kit cell second, at 0.05 ns input slew:
 | inv_2 | inv_2 | 72.1 / 87.1 | 82.8 / 90.4 | 92.9 / 114.5 | 108.3 / 121.2 |
 | buf_4 | buf_4 | 114.8 / 142.1 | 146.0 / 161.1 | 161.0 / 199.6 | 203.6 / 226.7 |
 | clkbuf_8 | clkbuf_8 | 107.6 / 146.0 | 113.5 / 149.9 | 148.2 / 213.3 | 156.7 / 219.6 |
-| clkdiff_4 CLK | clkbuf_4 | 176.4 / 150.4 | 169.2 / 174.9 | 252.8 / 221.6 | 243.8 / 257.9 |
-| clkdiff_4 CLK_N | clkinv_4 | 176.2 / 99.0 | 169.4 / 64.0 | 245.3 / 138.3 | 237.2 / 88.0 |
+| clkdiff_4 CLK | clkbuf_4 | 205.4 / 150.4 | 190.1 / 174.9 | 290.8 / 221.6 | 270.9 / 257.9 |
+| clkdiff_4 CLK_N | clkinv_4 | 206.4 / 99.0 | 191.4 / 64.0 | 288.2 / 138.3 | 269.1 / 88.0 |
 | inv_4 | inv_4 | 74.4 / 93.5 | 57.6 / 64.8 | 95.1 / 122.7 | 73.3 / 84.7 |
 | inv_8 | inv_8 | 77.5 / 93.8 | 44.2 / 48.8 | 100.5 / 123.1 | 56.8 / 62.7 |
 | buf_2 | buf_2 | 104.9 / 137.3 | 143.6 / 178.1 | 146.2 / 200.1 | 199.3 / 258.1 |
@@ -244,10 +251,13 @@ kit cell second, at 0.05 ns input slew:
 
 Every cell but clkdiff_4 is faster than its kit cell at both loads and
 corners. clkdiff_4 keeps its two outputs in step rather than racing either
-kit cell. Its CLK goes through a stacked input stage and is 14% to 17% slower
-than sky130_fd_sc_hd__clkbuf_4 at four of its own input capacitances and 3%
-to 5% faster at 0.02 pF, and its CLK_N goes through three inversions against
-the one of sky130_fd_sc_hd__clkinv_4. Both misses stand in signoff/pending.
+kit cell. Its CLK goes through a stacked input stage and is 31% to 37%
+slower than sky130_fd_sc_hd__clkbuf_4 at four of its own input capacitances
+and 5% to 9% slower at 0.02 pF. Its CLK_N goes through three inversions
+against the one of sky130_fd_sc_hd__clkinv_4 and is 108% to 206% slower.
+The cross-coupled pair adds to both delays, because each inverter of the
+pair resists its output's edge until the other output has switched. Both
+misses stand in signoff/pending.
 
 The tables also give energy for each output edge and leakage, and split each
 input state's leakage between the transistors that are off at each rail.
@@ -289,13 +299,42 @@ and must be listed.
 
 | corner | resolution (ps) | set by |
 |---|---|---|
-| tt | 0.0119 | skew_rise_clk20_clkn5_ps of the study, -28.4792 to -28.4911 ps |
-| ss | 0.0157 | skew_rise_clk20_clkn5_ps of the study, -49.5123 to -49.5280 ps |
+| tt | 0.0049 | skew_fall_clk5_clkn20_ps of the bench's deck, 25.9621 to 25.9670 ps |
+| ss | 0.0069 | skew_rise_ps of the study, 1.2190 to 1.2121 ps |
 
-The resolutions come from `make char` on the commit that added the
-measurement. At tt the equal-load fall skew is 0.2147 ps in the bench, and
-5% of it, 0.0107 ps, does not exceed 0.0119 ps, so the agreement bench gives
-it no figure and its row stays on the pending list.
+The resolutions come from `make char` on the commit that added clkdiff_4's
+second input stack and cross-coupled pair. 5% of each equal-load skew
+exceeds its corner's resolution, so the agreement bench gives a figure for
+each.
+
+benches/skew_driven.spice drives A as the routed block does, from a 0.05 ns
+ramp through clkbuf_4 and then clkbuf_16, with 0.01 pF on each output. A
+cell's edge ends more slowly than a straight ramp of the same 20% to 80%
+time, and each input stage answers the top of A's edge in its own way. The
+bench first finds the wire capacitance on A that makes A's rise 0.05 ns from
+20% to 80%, by six simulations of A's rise alone, one at 0 fF and then five
+secant steps. It then simulates both edges at that capacitance and prints
+driven_skew_rise_ps and driven_skew_fall_ps only where A's rise lies within
+0.25 ps of 0.05 ns. The rows clkdiff_driven_skew_rise and
+clkdiff_driven_skew_fall in signoff/burnish.toml hold both within 5 ps at tt
+and ss. tests/skew_driven.test runs the bench's own file on stand-in cells
+with ideal delays.
+
+| figure | tt | ss |
+|---|---|---|
+| skew_rise_ps, straight ramp (ps) | 0.61 | 1.22 |
+| skew_fall_ps, straight ramp (ps) | 2.98 | -2.42 |
+| driven_skew_rise_ps, from clkbuf_16 (ps) | -1.43 | -0.67 |
+| driven_skew_fall_ps, from clkbuf_16 (ps) | 2.25 | -3.41 |
+| wire capacitance on A (fF) | 17.95 | 1.59 |
+| skews at 0.02 and 0.005 pF (ps) | -21.2 to 26.0 | -31.5 to 30.0 |
+
+clkdiff_4 holds CLK within 5 ps of CLK_N with 0.01 pF on each output and a
+0.05 ns input edge, from a straight ramp or from clkbuf_16, at tt and ss.
+With the unequal loads of the skew bench the skew exceeds 5 ps. The
+benches run no other equal load and no other input edge. The figures come
+from `signoff run signoff/burnish.toml` on the commit that added clkdiff_4's
+second input stack and cross-coupled pair.
 
 ## Fan-out of clkbuf_8
 
@@ -397,15 +436,18 @@ searched once a corner.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| comparator_2 evaluate pulse (ps) | 160.2 | 248.0 | 500 or less |
-| comparator_2 precharge pulse (ps) | 189.5 | 248.0 | 500 or less |
-| comparator_2 evaluate delay (ps) | 99.61 | 156.55 | |
+| comparator_2 evaluate pulse (ps) | 173.8 | 267.6 | 500 or less |
+| comparator_2 precharge pulse (ps) | 183.6 | 240.2 | 500 or less |
+| comparator_2 evaluate delay (ps) | 99.04 | 155.33 | |
 
 The check times every input edge from the clock at the stage and runs the
-vectors in an order in which each output follows each other output. The
-figures come from `signoff run` on the commit that made that change, and
-doc/stages.rst gives the earlier ones beside them. The charge-sharing rows
-wait for the charge-sharing check, on the pending list.
+ten path vectors in an order in which each output follows each other output.
+The pulses hold for those vectors in that order. At the precharge pulse the
+stage fails when A = B = 3 is followed by A = B = 1, or A = 2, B = 0 by
+A = B = 0, so other input sequences need a longer low phase. The figures
+come from `signoff sim signoff/burnish.toml pulse` at each corner on the
+commit that added clkdiff_4's second input stack and cross-coupled pair. The
+charge-sharing rows wait for the charge-sharing check, on the pending list.
 
 ## Routed block
 

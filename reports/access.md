@@ -18,9 +18,9 @@ Every pin but the supply and well pins is counted.
 | burnish__clkbuf_4 | X | SIGNAL | 3 | 9 | 9 | 9 | 9 |
 | burnish__clkbuf_8 | A | SIGNAL | 3 | 3 | 3 | 3 | 3 |
 | burnish__clkbuf_8 | X | SIGNAL | 5 | 10 | 10 | 10 | 10 |
-| burnish__clkdiff_4 | A | SIGNAL | 2 | 18 | 18 | 18 | 18 |
-| burnish__clkdiff_4 | CLK | SIGNAL | 2 | 6 | 6 | 6 | 6 |
-| burnish__clkdiff_4 | CLK_N | SIGNAL | 2 | 8 | 8 | 8 | 8 |
+| burnish__clkdiff_4 | A | SIGNAL | 2 | 22 | 22 | 22 | 22 |
+| burnish__clkdiff_4 | CLK | SIGNAL | 2 | 8 | 8 | 8 | 8 |
+| burnish__clkdiff_4 | CLK_N | SIGNAL | 4 | 6 | 6 | 6 | 6 |
 | burnish__inv_2 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |
 | burnish__inv_2 | Y | SIGNAL | 2 | 7 | 7 | 7 | 7 |
 | burnish__inv_4 | A | SIGNAL | 2 | 3 | 3 | 3 | 3 |

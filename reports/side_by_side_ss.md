@@ -42,7 +42,7 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | rise_transition, 4 x own input capacitance (ps) | 61.9 | 69.7 | 72.1 |
 | fall_transition, 4 x own input capacitance (ps) | 50.9 | 57.3 | 57.7 |
 | rise_power energy, 4 x own input capacitance (fJ) | 13.02 | 18.35 | 31.59 |
-| fall_power energy, 4 x own input capacitance (fJ) | 17.10 | 24.33 | 9.57 |
+| fall_power energy, 4 x own input capacitance (fJ) | 17.11 | 24.33 | 9.57 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
 | cell_rise, 0.02 pF (ps) | 195.1 | 202.3 | 226.5 |
 | cell_fall, 0.02 pF (ps) | 212.1 | 251.0 | 267.8 |
@@ -68,14 +68,14 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | rise_transition, 4 x own input capacitance (ps) | 67.5 | 74.0 | 78.6 |
 | fall_transition, 4 x own input capacitance (ps) | 44.8 | 65.8 | 64.1 |
 | rise_power energy, 4 x own input capacitance (fJ) | 23.95 | 32.93 | 54.43 |
-| fall_power energy, 4 x own input capacitance (fJ) | 34.33 | 40.96 | 17.14 |
+| fall_power energy, 4 x own input capacitance (fJ) | 34.34 | 40.96 | 17.14 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
 | cell_rise, 0.02 pF (ps) | 161.6 | 208.3 | 226.8 |
 | cell_fall, 0.02 pF (ps) | 151.8 | 230.9 | 248.0 |
 | rise_transition, 0.02 pF (ps) | 79.5 | 80.9 | 86.5 |
 | fall_transition, 0.02 pF (ps) | 50.8 | 70.9 | 69.6 |
 | rise_power energy, 0.02 pF (fJ) | 24.19 | 33.14 | 58.91 |
-| fall_power energy, 0.02 pF (fJ) | 34.63 | 41.26 | 13.35 |
+| fall_power energy, 0.02 pF (fJ) | 34.64 | 41.26 | 13.35 |
 | cell_rise slope (ps/fF) | 2.067 | 2.002 | |
 | cell_fall slope (ps/fF) | 1.393 | 1.754 | |
 | rise_transition slope (ps/fF) | 2.458 | 2.070 | |
@@ -86,53 +86,53 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
-| area (um2) | 18.7680 | 7.5072 | |
-| input capacitance (fF) | 5.89 | 2.27 | 2.12 |
-| load, 4 x own input capacitance (fF) | 23.56 | 9.07 | |
-| cell_rise, 4 x own input capacitance (ps) | 255.6 | 209.6 | 228.6 |
-| cell_fall, 4 x own input capacitance (ps) | 250.1 | 233.5 | 241.5 |
-| rise_transition, 4 x own input capacitance (ps) | 119.7 | 73.9 | 77.7 |
-| fall_transition, 4 x own input capacitance (ps) | 87.3 | 66.1 | 64.6 |
-| rise_power energy, 4 x own input capacitance (fJ) | 18.45 | 16.96 | 28.71 |
-| fall_power energy, 4 x own input capacitance (fJ) | 24.49 | 21.15 | 8.41 |
+| area (um2) | 23.7728 | 7.5072 | |
+| input capacitance (fF) | 7.06 | 2.27 | 2.12 |
+| load, 4 x own input capacitance (fF) | 28.26 | 9.07 | |
+| cell_rise, 4 x own input capacitance (ps) | 308.1 | 209.6 | 228.6 |
+| cell_fall, 4 x own input capacitance (ps) | 273.5 | 233.5 | 241.5 |
+| rise_transition, 4 x own input capacitance (ps) | 146.8 | 73.9 | 77.7 |
+| fall_transition, 4 x own input capacitance (ps) | 103.3 | 66.1 | 64.6 |
+| rise_power energy, 4 x own input capacitance (fJ) | 30.23 | 16.96 | 28.71 |
+| fall_power energy, 4 x own input capacitance (fJ) | 36.02 | 21.15 | 8.41 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 245.4 | 248.2 | 271.1 |
-| cell_fall, 0.02 pF (ps) | 242.2 | 267.7 | 277.4 |
-| rise_transition, 0.02 pF (ps) | 108.3 | 117.1 | 123.0 |
-| fall_transition, 0.02 pF (ps) | 80.0 | 98.1 | 98.3 |
-| rise_power energy, 0.02 pF (fJ) | 18.36 | 17.38 | 43.16 |
-| fall_power energy, 0.02 pF (fJ) | 24.39 | 21.78 | -4.55 |
-| cell_rise slope (ps/fF) | 2.867 | 3.535 | |
-| cell_fall slope (ps/fF) | 2.239 | 3.130 | |
-| rise_transition slope (ps/fF) | 3.198 | 3.951 | |
-| fall_transition slope (ps/fF) | 2.027 | 2.932 | |
-| leakage (nW) | 12.418 | 0.021 | 6.464 |
+| cell_rise, 0.02 pF (ps) | 285.9 | 248.2 | 271.1 |
+| cell_fall, 0.02 pF (ps) | 256.0 | 267.7 | 277.4 |
+| rise_transition, 0.02 pF (ps) | 122.9 | 117.1 | 123.0 |
+| fall_transition, 0.02 pF (ps) | 86.3 | 98.1 | 98.3 |
+| rise_power energy, 0.02 pF (fJ) | 29.49 | 17.38 | 43.16 |
+| fall_power energy, 0.02 pF (fJ) | 35.09 | 21.78 | -4.55 |
+| cell_rise slope (ps/fF) | 2.684 | 3.535 | |
+| cell_fall slope (ps/fF) | 2.117 | 3.130 | |
+| rise_transition slope (ps/fF) | 2.894 | 3.951 | |
+| fall_transition slope (ps/fF) | 2.064 | 2.932 | |
+| leakage (nW) | 15.128 | 0.021 | 6.464 |
 
 ## burnish__clkdiff_4 CLK_N and sky130_fd_sc_hd__clkinv_4 Y
 
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkinv_4 | kit Liberty |
 |---|---|---|---|
-| area (um2) | 18.7680 | 8.7584 | |
-| input capacitance (fF) | 5.89 | 10.87 | 10.29 |
-| load, 4 x own input capacitance (fF) | 23.56 | 43.50 | |
-| cell_rise, 4 x own input capacitance (ps) | 251.0 | 128.1 | 136.0 |
-| cell_fall, 4 x own input capacitance (ps) | 239.6 | 148.6 | 157.7 |
-| rise_transition, 4 x own input capacitance (ps) | 105.0 | 133.7 | 141.7 |
-| fall_transition, 4 x own input capacitance (ps) | 77.7 | 151.8 | 159.3 |
-| rise_power energy, 4 x own input capacitance (fJ) | 24.49 | 25.79 | 82.79 |
-| fall_power energy, 4 x own input capacitance (fJ) | 18.45 | -4.38 | -62.78 |
+| area (um2) | 23.7728 | 8.7584 | |
+| input capacitance (fF) | 7.06 | 10.87 | 10.29 |
+| load, 4 x own input capacitance (fF) | 28.26 | 43.50 | |
+| cell_rise, 4 x own input capacitance (ps) | 279.4 | 128.1 | 136.0 |
+| cell_fall, 4 x own input capacitance (ps) | 297.0 | 148.6 | 157.7 |
+| rise_transition, 4 x own input capacitance (ps) | 133.0 | 133.7 | 141.7 |
+| fall_transition, 4 x own input capacitance (ps) | 94.0 | 151.8 | 159.3 |
+| rise_power energy, 4 x own input capacitance (fJ) | 36.02 | 25.79 | 82.79 |
+| fall_power energy, 4 x own input capacitance (fJ) | 30.23 | -4.38 | -62.78 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 241.9 | 82.6 | 87.1 |
-| cell_fall, 0.02 pF (ps) | 232.4 | 93.4 | 99.2 |
-| rise_transition, 0.02 pF (ps) | 93.1 | 69.7 | 73.4 |
-| fall_transition, 0.02 pF (ps) | 70.7 | 78.7 | 81.0 |
-| rise_power energy, 0.02 pF (fJ) | 24.39 | 25.38 | 52.74 |
-| fall_power energy, 0.02 pF (fJ) | 18.36 | -5.08 | -33.44 |
-| cell_rise slope (ps/fF) | 2.561 | 1.936 | |
-| cell_fall slope (ps/fF) | 2.040 | 2.349 | |
-| rise_transition slope (ps/fF) | 3.344 | 2.726 | |
-| fall_transition slope (ps/fF) | 1.972 | 3.111 | |
-| leakage (nW) | 12.418 | 0.025 | 6.125 |
+| cell_rise, 0.02 pF (ps) | 257.6 | 82.6 | 87.1 |
+| cell_fall, 0.02 pF (ps) | 280.6 | 93.4 | 99.2 |
+| rise_transition, 0.02 pF (ps) | 106.6 | 69.7 | 73.4 |
+| fall_transition, 0.02 pF (ps) | 77.3 | 78.7 | 81.0 |
+| rise_power energy, 0.02 pF (fJ) | 35.09 | 25.38 | 52.74 |
+| fall_power energy, 0.02 pF (fJ) | 29.49 | -5.08 | -33.44 |
+| cell_rise slope (ps/fF) | 2.640 | 1.936 | |
+| cell_fall slope (ps/fF) | 1.981 | 2.349 | |
+| rise_transition slope (ps/fF) | 3.196 | 2.726 | |
+| fall_transition slope (ps/fF) | 2.026 | 3.111 | |
+| leakage (nW) | 15.128 | 0.025 | 6.125 |
 
 ## burnish__inv_4 Y and sky130_fd_sc_hd__inv_4 Y
 
@@ -308,8 +308,8 @@ Leakage in pW for each input state, from the same operating points. Each rail's 
 | burnish__clkbuf_8 | 1 | 4735.0 | 4613.8 (pfet_01v8) | 90.4 (nfet_01v8_lvt) | 30.8 |
 | sky130_fd_sc_hd__clkbuf_8 | 0 | 39.8 | 5.5 (pfet_01v8_hvt) | 0.3 (nfet_01v8) | 33.9 |
 | sky130_fd_sc_hd__clkbuf_8 | 1 | 34.6 | 1.4 (pfet_01v8_hvt) | 1.2 (nfet_01v8) | 32.0 |
-| burnish__clkdiff_4 | 0 | 11643.2 | 11534.6 (pfet_01v8) | 66.4 (nfet_01v8_lvt) | 42.2 |
-| burnish__clkdiff_4 | 1 | 12417.5 | 12311.7 (pfet_01v8) | 64.5 (nfet_01v8_lvt) | 41.3 |
+| burnish__clkdiff_4 | 0 | 13963.7 | 13841.4 (pfet_01v8) | 68.6 (nfet_01v8_lvt) | 53.6 |
+| burnish__clkdiff_4 | 1 | 15127.8 | 14998.3 (pfet_01v8) | 77.4 (nfet_01v8_lvt) | 52.1 |
 | sky130_fd_sc_hd__clkbuf_4 | 0 | 20.8 | 2.8 (pfet_01v8_hvt) | 0.2 (nfet_01v8) | 17.9 |
 | sky130_fd_sc_hd__clkbuf_4 | 1 | 19.5 | 0.7 (pfet_01v8_hvt) | 0.6 (nfet_01v8) | 18.2 |
 | sky130_fd_sc_hd__clkinv_4 | 0 | 13.2 | none | 0.6 (nfet_01v8) | 12.6 |

@@ -79,60 +79,60 @@ Input slew 0.05 ns (20% to 80%). Delays and slews in ps. Energies in fJ for each
 | cell_rise slope (ps/fF) | 1.556 | 1.433 | |
 | cell_fall slope (ps/fF) | 0.999 | 1.160 | |
 | rise_transition slope (ps/fF) | 1.966 | 1.559 | |
-| fall_transition slope (ps/fF) | 0.843 | 0.943 | |
+| fall_transition slope (ps/fF) | 0.842 | 0.943 | |
 | leakage (nW) | 1.806 | 0.054 | 0.007 |
 
 ## burnish__clkdiff_4 CLK and sky130_fd_sc_hd__clkbuf_4 X
 
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkbuf_4 | kit Liberty |
 |---|---|---|---|
-| area (um2) | 18.7680 | 7.5072 | |
-| input capacitance (fF) | 5.98 | 2.31 | 2.11 |
-| load, 4 x own input capacitance (fF) | 23.92 | 9.23 | |
-| cell_rise, 4 x own input capacitance (ps) | 173.6 | 137.6 | 131.8 |
-| cell_fall, 4 x own input capacitance (ps) | 179.2 | 163.2 | 142.7 |
-| rise_transition, 4 x own input capacitance (ps) | 90.0 | 52.6 | 46.4 |
-| fall_transition, 4 x own input capacitance (ps) | 61.6 | 44.3 | 37.8 |
-| rise_power energy, 4 x own input capacitance (fJ) | 22.85 | 20.85 | 35.33 |
-| fall_power energy, 4 x own input capacitance (fJ) | 30.57 | 26.57 | 9.60 |
+| area (um2) | 23.7728 | 7.5072 | |
+| input capacitance (fF) | 7.18 | 2.31 | 2.11 |
+| load, 4 x own input capacitance (fF) | 28.73 | 9.23 | |
+| cell_rise, 4 x own input capacitance (ps) | 215.1 | 137.6 | 131.8 |
+| cell_fall, 4 x own input capacitance (ps) | 195.8 | 163.2 | 142.7 |
+| rise_transition, 4 x own input capacitance (ps) | 114.6 | 52.6 | 46.4 |
+| fall_transition, 4 x own input capacitance (ps) | 73.1 | 44.3 | 37.8 |
+| rise_power energy, 4 x own input capacitance (fJ) | 39.39 | 20.85 | 35.33 |
+| fall_power energy, 4 x own input capacitance (fJ) | 46.26 | 26.57 | 9.60 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 165.3 | 164.7 | 157.0 |
-| cell_fall, 0.02 pF (ps) | 173.0 | 185.2 | 163.2 |
-| rise_transition, 0.02 pF (ps) | 79.8 | 84.9 | 75.4 |
-| fall_transition, 0.02 pF (ps) | 56.3 | 64.0 | 56.5 |
-| rise_power energy, 0.02 pF (fJ) | 22.76 | 21.36 | 53.16 |
-| fall_power energy, 0.02 pF (fJ) | 30.45 | 27.30 | -6.49 |
-| cell_rise slope (ps/fF) | 2.114 | 2.522 | |
-| cell_fall slope (ps/fF) | 1.576 | 2.051 | |
-| rise_transition slope (ps/fF) | 2.595 | 3.003 | |
-| fall_transition slope (ps/fF) | 1.364 | 1.825 | |
-| leakage (nW) | 2.084 | 0.027 | 0.005 |
+| cell_rise, 0.02 pF (ps) | 197.2 | 164.7 | 157.0 |
+| cell_fall, 0.02 pF (ps) | 182.9 | 185.2 | 163.2 |
+| rise_transition, 0.02 pF (ps) | 94.5 | 84.9 | 75.4 |
+| fall_transition, 0.02 pF (ps) | 60.9 | 64.0 | 56.5 |
+| rise_power energy, 0.02 pF (fJ) | 38.30 | 21.36 | 53.16 |
+| fall_power energy, 0.02 pF (fJ) | 44.88 | 27.30 | -6.49 |
+| cell_rise slope (ps/fF) | 2.052 | 2.522 | |
+| cell_fall slope (ps/fF) | 1.476 | 2.051 | |
+| rise_transition slope (ps/fF) | 2.301 | 3.003 | |
+| fall_transition slope (ps/fF) | 1.393 | 1.825 | |
+| leakage (nW) | 2.586 | 0.027 | 0.005 |
 
 ## burnish__clkdiff_4 CLK_N and sky130_fd_sc_hd__clkinv_4 Y
 
 | figure | burnish__clkdiff_4 | sky130_fd_sc_hd__clkinv_4 | kit Liberty |
 |---|---|---|---|
-| area (um2) | 18.7680 | 8.7584 | |
-| input capacitance (fF) | 5.98 | 11.06 | 10.22 |
-| load, 4 x own input capacitance (fF) | 23.92 | 44.25 | |
-| cell_rise, 4 x own input capacitance (ps) | 183.8 | 100.1 | 93.6 |
-| cell_fall, 4 x own input capacitance (ps) | 168.5 | 97.9 | 94.8 |
-| rise_transition, 4 x own input capacitance (ps) | 82.1 | 102.0 | 91.7 |
-| fall_transition, 4 x own input capacitance (ps) | 54.7 | 95.0 | 90.1 |
-| rise_power energy, 4 x own input capacitance (fJ) | 30.57 | 32.25 | 104.26 |
-| fall_power energy, 4 x own input capacitance (fJ) | 22.85 | -6.65 | -81.18 |
+| area (um2) | 23.7728 | 8.7584 | |
+| input capacitance (fF) | 7.18 | 11.06 | 10.22 |
+| load, 4 x own input capacitance (fF) | 28.73 | 44.25 | |
+| cell_rise, 4 x own input capacitance (ps) | 209.0 | 100.1 | 93.6 |
+| cell_fall, 4 x own input capacitance (ps) | 203.9 | 97.9 | 94.8 |
+| rise_transition, 4 x own input capacitance (ps) | 104.1 | 102.0 | 91.7 |
+| fall_transition, 4 x own input capacitance (ps) | 65.0 | 95.0 | 90.1 |
+| rise_power energy, 4 x own input capacitance (fJ) | 46.26 | 32.25 | 104.26 |
+| fall_power energy, 4 x own input capacitance (fJ) | 39.39 | -6.65 | -81.18 |
 | load, 0.02 pF (fF) | 20.00 | 20.00 | |
-| cell_rise, 0.02 pF (ps) | 176.0 | 65.3 | 61.9 |
-| cell_fall, 0.02 pF (ps) | 162.9 | 62.6 | 60.9 |
-| rise_transition, 0.02 pF (ps) | 71.5 | 52.1 | 46.4 |
-| fall_transition, 0.02 pF (ps) | 49.5 | 48.2 | 45.5 |
-| rise_power energy, 0.02 pF (fJ) | 30.45 | 31.49 | 64.65 |
-| fall_power energy, 0.02 pF (fJ) | 22.76 | -7.72 | -42.78 |
-| cell_rise slope (ps/fF) | 1.971 | 1.436 | |
-| cell_fall slope (ps/fF) | 1.430 | 1.454 | |
-| rise_transition slope (ps/fF) | 2.689 | 2.061 | |
-| fall_transition slope (ps/fF) | 1.311 | 1.928 | |
-| leakage (nW) | 2.084 | 0.036 | 0.004 |
+| cell_rise, 0.02 pF (ps) | 190.9 | 65.3 | 61.9 |
+| cell_fall, 0.02 pF (ps) | 191.8 | 62.6 | 60.9 |
+| rise_transition, 0.02 pF (ps) | 82.0 | 52.1 | 46.4 |
+| fall_transition, 0.02 pF (ps) | 53.1 | 48.2 | 45.5 |
+| rise_power energy, 0.02 pF (fJ) | 44.88 | 31.49 | 64.65 |
+| fall_power energy, 0.02 pF (fJ) | 38.30 | -7.72 | -42.78 |
+| cell_rise slope (ps/fF) | 2.076 | 1.436 | |
+| cell_fall slope (ps/fF) | 1.378 | 1.454 | |
+| rise_transition slope (ps/fF) | 2.532 | 2.061 | |
+| fall_transition slope (ps/fF) | 1.356 | 1.928 | |
+| leakage (nW) | 2.586 | 0.036 | 0.004 |
 
 ## burnish__inv_4 Y and sky130_fd_sc_hd__inv_4 Y
 
@@ -308,8 +308,8 @@ Leakage in pW for each input state, from the same operating points. Each rail's 
 | burnish__clkbuf_8 | 1 | 845.4 | 797.0 (pfet_01v8) | 14.6 (nfet_01v8_lvt) | 33.9 |
 | sky130_fd_sc_hd__clkbuf_8 | 0 | 54.2 | 0.1 (pfet_01v8_hvt) | 0.1 (nfet_01v8) | 54.0 |
 | sky130_fd_sc_hd__clkbuf_8 | 1 | 38.3 | 0.0 (pfet_01v8_hvt) | 0.4 (nfet_01v8) | 37.8 |
-| burnish__clkdiff_4 | 0 | 2050.6 | 1992.4 (pfet_01v8) | 10.6 (nfet_01v8_lvt) | 47.6 |
-| burnish__clkdiff_4 | 1 | 2084.4 | 2024.4 (pfet_01v8) | 10.4 (nfet_01v8_lvt) | 49.6 |
+| burnish__clkdiff_4 | 0 | 2458.4 | 2390.9 (pfet_01v8) | 10.8 (nfet_01v8_lvt) | 56.6 |
+| burnish__clkdiff_4 | 1 | 2586.4 | 2515.4 (pfet_01v8) | 12.5 (nfet_01v8_lvt) | 58.5 |
 | sky130_fd_sc_hd__clkbuf_4 | 0 | 27.1 | 0.0 (pfet_01v8_hvt) | 0.1 (nfet_01v8) | 27.0 |
 | sky130_fd_sc_hd__clkbuf_4 | 1 | 19.1 | 0.0 (pfet_01v8_hvt) | 0.2 (nfet_01v8) | 18.9 |
 | sky130_fd_sc_hd__clkinv_4 | 0 | 13.2 | none | 0.2 (nfet_01v8) | 13.0 |
