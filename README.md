@@ -9,7 +9,7 @@ rebuilt from source on each run, and `signoff` judges the result.
 ## Cells
 
 | cell | function | ports | sites | area (um2) | nearest kit cell |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | burnish__inv_2 | Y = !A | A, Y | 4 | 5.0048 | sky130_fd_sc_hd__inv_2 (3 sites) |
 | burnish__buf_4 | X = A | A, X | 6 | 7.5072 | sky130_fd_sc_hd__buf_4 (6 sites) |
 | burnish__clkbuf_8 | X = A | A, X | 11 | 13.7632 | sky130_fd_sc_hd__clkbuf_8 (11 sites) |
@@ -51,9 +51,11 @@ and a driver of four fingers. CLK_N comes through three: an input stage of the
 same kind, a pre-driver and a driver of four fingers. CLK's input stage drives
 the four CLK fingers, so its series pull-down slows CLK's rising edge by about
 the delay of the extra inversion. Both input stages pull down through two
-nfets in series, so both respond alike to the top of A's edge, whether a
-straight ramp or a cell drives it. A pair of cross-coupled inverters, one
-finger each, joins CLK and CLK_N and pulls their edges together. The drive bench (benches/drive.spice) holds each
+nfets in series, so the slow top of an edge that a cell drives onto A delays
+both. A pair of cross-coupled inverters, one finger each, joins CLK and
+CLK_N and pulls their edges together.
+
+The drive bench (benches/drive.spice) holds each
 output at the far rail and compares its current with that of
 sky130_fd_sc_hd__clkbuf_4's output, and four spec rows hold each ratio at 1 or
 more at tt and ss. The side-by-side tables give each output's transition slope
@@ -236,7 +238,7 @@ The mean of rise and fall delay, in ps, this library's cell first and the
 kit cell second, at 0.05 ns input slew:
 
 | cell | kit cell | tt, 4 x own input capacitance | tt, 0.02 pF | ss, 4 x own input capacitance | ss, 0.02 pF |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | inv_2 | inv_2 | 72.1 / 87.1 | 82.8 / 90.4 | 92.9 / 114.5 | 108.3 / 121.2 |
 | buf_4 | buf_4 | 114.8 / 142.1 | 146.0 / 161.1 | 161.0 / 199.6 | 203.6 / 226.7 |
 | clkbuf_8 | clkbuf_8 | 107.6 / 146.0 | 113.5 / 149.9 | 148.2 / 213.3 | 156.7 / 219.6 |
@@ -394,7 +396,7 @@ benches/skew_measures.spice, benches/fanout_circuit.spice and
 benches/fanout_measures.spice.
 
 | corner | delay_n3_ps | delay_n4_ps | delay_n5_ps | delay_n6_ps | slope_ps, bench | slope_ps, study |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | tt | 111.18 | 113.27 | 115.28 | 117.23 | 2.0188 | 2.0189 |
 | ss | 164.73 | 167.67 | 170.51 | 173.26 | 2.8433 | 2.8430 |
 
@@ -789,32 +791,38 @@ fails with the name of a missing tool, or when FLOW_HOME holds no OpenROAD
 flow scripts with the sky130hd platform, makes an empty HOME usable for
 xschem, runs `make test` and prints signoff/pending.
 
-| stage | time (s), four cells | time (s), eight cells | time (s), ten cells | time (s), ten cells with resistance | time (s), with comparator_2 |
-|---|---|---|---|---|---|
-| views | 2 | 2 | 3 | 3 | 3 |
-| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 | 173 | 196 |
-| characterisation, other group, and the sizing of the stages | | 197 | 283 | 235 | 267 |
-| cell tests | 522 | 463 | 524 | 298 | 271 |
-| block | 121 | 106 | 143 | 143 | 107 |
-| block tests | 1 | 0 | 1 | 1 | 0 |
-| seam, this library and the nearest kit cells | 50 | 57 | 72 | 39 | 30 |
-| access, this library and the nearest kit cells | 13 | 9 | 21 | 21 | 16 |
-| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 | 11 | 9 |
-| `signoff run` | 296 | 298 | 352 | 264 | 564 |
-| whole `.ci/run` | 1365 | 1451 | 1668 | 1188 | 1464 |
+| stage | time (s), four cells | time (s), eight cells | time (s), ten cells | time (s), ten cells with resistance | time (s), with comparator_2 | time (s), clkdiff_4 with its second stack and pair |
+|---|---|---|---|---|---|---|
+| views | 2 | 2 | 3 | 3 | 3 | 5 |
+| characterisation, central group, with the skew and fan-out studies | 360 | 318 | 257 | 173 | 196 | 743 |
+| characterisation, other group, and the sizing of the stages | | 197 | 283 | 235 | 267 | 463 |
+| cell tests | 522 | 463 | 524 | 298 | 271 | 396 |
+| block | 121 | 106 | 143 | 143 | 107 | 286 |
+| block tests | 1 | 0 | 1 | 1 | 0 | 1 |
+| seam, this library and the nearest kit cells | 50 | 57 | 72 | 39 | 30 | 49 |
+| access, this library and the nearest kit cells | 13 | 9 | 21 | 21 | 16 | 34 |
+| kit nearest, `signoff` lef, drc and lvs on the nearest kit cells | | | 11 | 11 | 9 | 16 |
+| `signoff run` | 296 | 298 | 352 | 264 | 564 | 1007 |
+| whole `.ci/run` | 1365 | 1451 | 1668 | 1188 | 1464 | 3000 |
 
 Each column was measured by `bash .ci/run` on a clean clone with an empty
 HOME, held to 2 cores with `taskset` on this 8-core machine: four cells at
 commit 552a137 and ten cells at commit 5c14d33 on cores 6 and 7, eight cells
 at commit 01b11d2 on cores 2 and 3, while other runs used the other cores,
-and ten cells with resistance at commit 9bf4be0 and with comparator_2 at
-commit 10d2081 on cores 0 and 1 with the other cores nearly idle. With
+and ten cells with resistance at commit 9bf4be0, with comparator_2 at
+commit 10d2081 and with clkdiff_4's second stack and pair at commit a2cd96d
+on cores 0 and 1 with the other cores nearly idle. With
 resistance the whole run took 20 minutes, under the 35 minutes that the
 budget allowed before the fast corner and the dynamic stages. comparator_2
 adds its sizing, about 90 s on one core beside the other group's
 characterisation, and its pulse and stage_check benches, about 60 s and 70 s
 a corner, which slow the rest of `signoff run` while they share its 2 cores.
-The whole run takes 24 minutes.
+In the last run the central group's four skew decks, each with three copies
+of the larger clkdiff_4 at a 0.1 or 0.05 ps step, took 72 to 133 s each at
+each corner, and `signoff run` adds the skew_driven bench at each corner.
+The whole run takes 50 minutes. That is within the 60-minute limit but over
+the 45 minutes past which the plan asks for a budget repair before more work
+is added, and the repair stands in signoff/pending.
 
 A profile of the earlier run, before resistance, showed where the time went.
 The central group alone, on 2 idle cores of this machine at commit 13aa09c,
