@@ -9,7 +9,7 @@ rebuilt from source on each run, and `signoff` judges the result.
 ## Cells
 
 | cell | function | ports | sites | area (um2) | nearest kit cell |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|
 | burnish__inv_2 | Y = !A | A, Y | 4 | 5.0048 | sky130_fd_sc_hd__inv_2 (3 sites) |
 | burnish__buf_4 | X = A | A, X | 6 | 7.5072 | sky130_fd_sc_hd__buf_4 (6 sites) |
 | burnish__clkbuf_8 | X = A | A, X | 11 | 13.7632 | sky130_fd_sc_hd__clkbuf_8 (11 sites) |
@@ -55,10 +55,9 @@ nfets in series, so the slow top of an edge that a cell drives onto A delays
 both. A pair of cross-coupled inverters, one finger each, joins CLK and
 CLK_N and pulls their edges together.
 
-The drive bench (benches/drive.spice) holds each
-output at the far rail and compares its current with that of
-sky130_fd_sc_hd__clkbuf_4's output, and four spec rows hold each ratio at 1 or
-more at tt and ss. The side-by-side tables give each output's transition slope
+The drive bench (benches/drive.spice) holds each output at the far rail and
+compares its current with that of sky130_fd_sc_hd__clkbuf_4's output, and
+four spec rows hold each ratio at 1 or more at tt and ss. The side-by-side tables give each output's transition slope
 beside the kit's.
 
 Clock buffers must have rise and fall delays within 10% of each other at the
@@ -238,7 +237,7 @@ The mean of rise and fall delay, in ps, this library's cell first and the
 kit cell second, at 0.05 ns input slew:
 
 | cell | kit cell | tt, 4 x own input capacitance | tt, 0.02 pF | ss, 4 x own input capacitance | ss, 0.02 pF |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|
 | inv_2 | inv_2 | 72.1 / 87.1 | 82.8 / 90.4 | 92.9 / 114.5 | 108.3 / 121.2 |
 | buf_4 | buf_4 | 114.8 / 142.1 | 146.0 / 161.1 | 161.0 / 199.6 | 203.6 / 226.7 |
 | clkbuf_8 | clkbuf_8 | 107.6 / 146.0 | 113.5 / 149.9 | 148.2 / 213.3 | 156.7 / 219.6 |
@@ -314,10 +313,10 @@ ramp through clkbuf_4 and then clkbuf_16, with 0.01 pF on each output. A
 cell's edge ends more slowly than a straight ramp of the same 20% to 80%
 time, and each input stage answers the top of A's edge in its own way. The
 bench first finds the wire capacitance on A that makes A's rise 0.05 ns from
-20% to 80%, by six simulations of A's rise alone, one at 0 fF and then five
-secant steps. It then simulates both edges at that capacitance and prints
-driven_skew_rise_ps and driven_skew_fall_ps only where A's rise lies within
-0.25 ps of 0.05 ns. The rows clkdiff_driven_skew_rise and
+20% to 80%. It simulates A's rise alone at 0 and 30 fF and at four secant
+steps from them, and a fifth secant step gives the capacitance at which it
+then simulates both edges. It prints driven_skew_rise_ps and
+driven_skew_fall_ps only where A's rise lies within 0.25 ps of 0.05 ns. The rows clkdiff_driven_skew_rise and
 clkdiff_driven_skew_fall in signoff/burnish.toml hold both within 5 ps at tt
 and ss. tests/skew_driven.test runs the bench's own file on stand-in cells
 with ideal delays.
@@ -396,7 +395,7 @@ benches/skew_measures.spice, benches/fanout_circuit.spice and
 benches/fanout_measures.spice.
 
 | corner | delay_n3_ps | delay_n4_ps | delay_n5_ps | delay_n6_ps | slope_ps, bench | slope_ps, study |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | tt | 111.18 | 113.27 | 115.28 | 117.23 | 2.0188 | 2.0189 |
 | ss | 164.73 | 167.67 | 170.51 | 173.26 | 2.8433 | 2.8430 |
 
